@@ -1,0 +1,2 @@
+.subckt fill_4 VGND VNB VPB VPWR
+.ends

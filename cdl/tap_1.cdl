@@ -1,0 +1,2 @@
+.subckt tap_1 VGND VPWR
+.ends

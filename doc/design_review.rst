@@ -1,0 +1,214 @@
+Design review
+=============
+
+The plan of cecasc had one round of review before any design work. Each
+finding below is a case in which the plan as first written fails, and the
+plan was changed as its fix says. The last column names the test or run that
+judges the fix. A finding that nothing judges yet names the step of the
+plan's "Order of work" that brings its coverage.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - blocks
+     - The sky130A tech file has no paintable implant. Magic grows nsdm and
+       psdm 0.125 um around each diffusion, so a diffusion near the cell
+       edge and the same diffusion in a mirrored neighbour leave an implant
+       gap that the kit's deck rejects under nsdm.1. Full-width implant
+       bands could not be drawn.
+     - The assembler writes the implant bands as Magic mask hints, nsdm
+       below the n-well edge and psdm above it, across the full width.
+       Magic adds the hints to the implant layers on output.
+     - The abutment check of ``signoff run signoff/cecasc.toml``.
+   * - R2
+     - breaks
+     - Magic extracts an ``scnfet`` narrower than 0.42 um as
+       ``special_nfet_01v8``, and the combined models have no
+       ``nfet_01v8`` bin below 0.42 um at L = 0.15 um, so ngspice stops on
+       such a device. A two-high stack of 0.36 um nfets at ss also pulls
+       too weakly against a 0.42 um pfet.
+     - Every nfet is at least 0.42 um wide, which meets the specification's
+       floor of 0.36 um. The special nfet is not used in the first release.
+     - The lvs check of ``signoff run signoff/cecasc.toml``, and
+       ``tests/lef_and_drive.test``, which reads the nfet widths of the
+       extracted netlists.
+   * - R3
+     - blocks
+     - ``lef write`` of a cell with n-well overhang wrote an origin and a
+       size that included the overhang and no ``SYMMETRY``. OpenROAD's
+       detailed placement then refused every flipped row.
+     - The assembler sets ``FIXED_BBOX`` to the cell box and
+       ``LEFsymmetry`` to ``X Y`` on every cell, so each LEF has the cell
+       box as its size and can be placed flipped.
+     - The lef check of ``signoff run signoff/cecasc.toml``, and
+       ``tests/lef_and_drive.test``, which reads the site, symmetry, size
+       and origin of every LEF.
+   * - R4
+     - breaks
+     - The delay of a DCVS output depends on the load of its partner rail.
+       A to X of ``dcvs_and2_1`` at ss with 5 fF on X goes from 0.42 ns
+       to 1.52 ns as the load on X_N grows from 0.5 fF to 20 fF. A table
+       that fixes no partner load cannot meet the arcs bar.
+     - Each table point is characterised with the partner output carrying
+       the same load as the measured one, as signoff's arcs decks load it.
+       The Liberty header and the datasheets state this, and the block
+       keeps the two rails of a pair on equal loads. Case C3 adds a limit
+       on the mismatch.
+     - Not covered yet, step 4 (characteriser).
+   * - R5
+     - breaks
+     - Magic exits with 0 after a script error, after ``getcell`` of a
+       missing cell and after loading a truncated file, and it loads a file
+       with carriage returns silently. A broken run could therefore pass
+       for a good one.
+     - Every Magic script of the project runs its body in ``catch`` and
+       exits with 1 on any error. A caller accepts a run only on exit 0
+       with a last line of ``PASS``. The checker reads a file's text before
+       Magic loads it, and the output check counts the instances and cuts
+       in both of its files.
+     - ``tests/assembler.test``, in which a Magic error fails the build.
+       The checker's part is not covered yet, step 2 (cell checker), and
+       the output check's part is not covered yet, step 8 (output check).
+   * - R6
+     - breaks
+     - The first budget summed 57 of 60 minutes on 8 cores and left out the
+       installs, ``signoff extract``, the writers and the tests. On a
+       machine with 2 cores the parallel steps and ``signoff run`` could
+       take 107 to 172 minutes.
+     - The budget is set for 2 cores, with a row for every step and 10
+       minutes of margin, and is measured with
+       ``taskset -c 0,1 bash .ci/run``. Setup and hold tables are 3 by 3.
+     - Not covered yet. Each step adds its measured time to
+       ``doc/ci-times.md``, and the whole budget is measured at step 10
+       (datasheets and kit comparison).
+   * - R7
+     - costs
+     - At the smallest binned sizes the clocked gates of ``dcvs_saff_1``
+       are 1.26 um wide in all, against 1.06 um for the clock inverter of
+       ``sky130_fd_sc_hd__dfxtp_1``. Schematic runs gave a CLK pin of
+       1.52 fF against 1.33 fF, and 16.9 fJ against 17.3 fJ per cycle with
+       data held, so per flop the SAFF is not lighter.
+     - The tail and both precharge pfets stay at 0.42 um. The clock-power
+       study reports the SAFF per flop against ``dfxtp_1`` and per
+       dual-rail bit against ``sky130_fd_sc_hd__dfxbp_1`` and two
+       ``dfxtp_1``, and the measured ratio replaces the expected one. Case
+       C1 turns the figure per dual-rail bit into a gate.
+     - Not covered yet, step 7 (clock-power study).
+   * - R8
+     - breaks
+     - The checker as planned rejected the library's own cells. The tap
+       cell joins VPB to VPWR and VNB to VGND, which ``two_names`` forbids,
+       and ``power_labels`` read "horizontal" as the direction of the label
+       instead of the rail.
+     - ``two_names`` accepts exactly these two joins in the tap cell, and a
+       logic cell that makes them is a case the checker must reject.
+       "Horizontal" names the direction of the rail, as in the section
+       "Power/Ground Label Checks" of "Magic cell check script notes", and
+       the label is a line across the rail's end on each side of the cell.
+     - Not covered yet, step 2 (cell checker).
+   * - R9
+     - blocks
+     - OpenROAD 26Q2 on this machine has no GDS writer, so the block flow
+       could not write the merged GDS that signoff's routed check reads.
+     - A KLayout step after the block flow merges the DEF with the cells'
+       GDS.
+     - Not covered yet, step 3 (block flow).
+   * - R10
+     - blocks
+     - With splitter drives chosen by fan-out, no input of the block needed
+       ``dcvs_spl_2``, and the routed check fails on a row cell that the
+       block does not use.
+     - The netlist names the drive of every instance, and ``en`` and
+       ``force`` use ``dcvs_spl_2``.
+     - Not covered yet, step 3 (block flow).
+   * - R11
+     - breaks
+     - The always-on nfet of the SAFF's sense stage was placed between the
+       sources of the input nfets, which are one node, so it did nothing.
+     - It joins the drains of the two input nfets, which are the sources of
+       the cross-coupled nfets, so the sense stage holds its state while
+       CLK stays high.
+     - Not covered yet, step 7 (``dcvs_saff_1``). The row applies only if
+       step 7 keeps this circuit, which case C1 puts in question.
+
+Further cases
+-------------
+
+Four further cases came from a second reading of the plan against the
+specification. None of them was simulated for this table. Each holds for
+the plan as written, C1 by the plan's own figures and C2 to C4 by its text.
+The parts they concern are not built yet, so each rule stands as a project
+row of ``signoff/pending`` until its step builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 23 28 17
+
+   * - Id
+     - Case
+     - Held for the plan
+     - Rule adopted
+     - Covered by
+   * - C1
+     - ``dcvs_saff_1`` loads the clock more than ``dfxbp_1``, which
+       already gives Q and Q_N for one dual-rail bit. The clock-power
+       figures are reported and not gated, so the library could pass
+       sign-off and still miss its aim of a lighter clock.
+     - Yes, by the plan's own schematic figures of 1.52 fF for the SAFF
+       against 1.33 fF for the clock inverter that ``dfxbp_1`` shares with
+       ``dfxtp_1``. The plan's comparison used the 1.78 fF of the kit's
+       Liberty, which includes wiring. Every clocked device is already at
+       minimum width, so sizing cannot close the gap. Not simulated here.
+     - The extracted CLK capacitance of the flip-flop per dual-rail bit
+       lies below that of ``dfxbp_1`` measured in the same bench, and the
+       figure is gated. Step 7 chooses the flip-flop circuit again, with
+       at most two minimum-width clocked gates.
+     - Not built yet, pending row ``plan:issue6:C1``.
+   * - C2
+     - A CLK high pulse that ends before the output latch has flipped under
+       heavy loads lets the precharge restore the old bit, though setup and
+       hold were met. A low pulse too short to precharge the sense stage
+       can repeat the previous decision.
+     - Yes, it follows from the plan's text, which characterises setup and
+       hold and no pulse width, so timing analysis has no limit to check.
+       Not simulated here.
+     - The minimum high and low CLK widths are measured at each corner at
+       the slowest input slew with the largest loads on both outputs. They
+       are written as ``min_pulse_width`` in Liberty and as ``$width`` in
+       Verilog.
+     - Not built yet, pending row ``plan:issue6:C2``.
+   * - C3
+     - Timing analysis looks up an output's delay from that output's load
+       alone, in a table made with an equal partner load. After routing,
+       a light load on X with a heavy one on X_N makes setup optimistic by
+       the spread of R4, and the exchanged loads make hold optimistic.
+       Equal fan-out does not give equal wire load.
+     - Yes, it follows from the plan's text, since neither the block flow
+       nor the arcs check looks at unequal loads. Not simulated here.
+     - The equal-load tables stay. A maximum load mismatch per dual-rail
+       pair is stated and checked on the routed parasitics, and setup and
+       hold margins are characterised at that mismatch.
+     - Not built yet, pending row ``plan:issue6:C3``.
+   * - C4
+     - The plan does not say what passes a step of the setup and hold
+       bisection. If only the final value of Q is judged, the search ends
+       where the sense stage barely resolves, and there CLK to Q is far
+       longer than the settled-data value in Liberty. A path at the setup
+       limit then shows zero slack while the next register can capture
+       wrong data.
+     - Yes, it follows from the plan's text, which states no pass
+       condition for the bisection. Not simulated here.
+     - A setup or hold bisection step passes only if both outputs are
+       right and CLK to Q is at most 10 % over its settled-data value at
+       the same slew and load.
+     - Not built yet, pending row ``plan:issue6:C4``.

@@ -1,0 +1,60 @@
+namespace eval tiles {
+    variable folder
+}
+
+# Magic loads a tile with carriage returns silently and makes an empty cell
+# from a truncated one, so each tile's text is read and judged first.
+proc tiles::check_text {path} {
+    if {![file exists $path]} {
+        error "tile $path does not exist"
+    }
+    set handle [open $path rb]
+    set text [read $handle]
+    close $handle
+    if {[string first \r $text] >= 0} {
+        error "tile $path holds carriage returns"
+    }
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "magic"} {
+        error "tile $path does not start with the line magic"
+    }
+    if {[lindex $lines 1] ne "tech sky130A"} {
+        error "tile $path is not of the sky130A tech ([lindex $lines 1])"
+    }
+    if {[lindex $lines end] ne "<< end >>"} {
+        error "tile $path is truncated (no << end >> line)"
+    }
+}
+
+proc tiles::begin {root holder} {
+    variable folder [file join $root tiles]
+    addpath $folder
+    cellname create $holder
+    load $holder
+}
+
+proc tiles::place {tile x y {orient ""}} {
+    variable folder
+    check_text [file join $folder $tile.mag]
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} {
+        getcell $tile child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $tile $orient child 0 0 parent ${x}um ${y}um
+    }
+    if {[lsearch -exact [cellname list allcells] $tile] < 0} {
+        error "tile $tile was not loaded"
+    }
+}
+
+proc tiles::merge {cell} {
+    # Magic finds its commands by their bare names, so none is called as ::name
+    flatten $cell
+    load $cell
+    select top cell
+    set bbox [box values]
+    if {[lindex $bbox 2] <= [lindex $bbox 0] || [lindex $bbox 3] <= [lindex $bbox 1]} {
+        error "flattened cell $cell is empty"
+    }
+    return $cell
+}

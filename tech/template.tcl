@@ -1,0 +1,65 @@
+# row template of cecasc, in um unless a name says otherwise
+
+namespace eval template {
+    variable site_width 0.48
+    variable row_height 3.33
+    variable site_name cecasc
+
+    # met1 routing tracks run at y = track_offset + k * track_pitch
+    variable track_offset 0.185
+    variable track_pitch 0.37
+    variable track_count 9
+
+    # li1 pin columns run at x = pin_offset + k * site_width
+    variable pin_offset 0.24
+    variable pin_width 0.17
+
+    variable rail_height 0.30
+    variable rail_contact_margin 0.095
+
+    variable nwell_bottom 1.57
+    variable nwell_band_min 1.34
+    variable nwell_band_max 1.78
+    variable nwell_overhang_max 0.19
+
+    # implant bands reach this far across the top and bottom edges, where they
+    # overlap the same band of the mirrored row
+    variable implant_overhang 0.19
+
+    variable device_width_min 0.42
+    variable device_length 0.15
+    variable gate_pitch 0.48
+
+    variable nfet_model sky130_fd_pr__nfet_01v8
+    variable pfet_model sky130_fd_pr__pfet_01v8
+
+    variable tap_cell tap_1
+    variable supply_ports {VGND VNB VPB VPWR}
+}
+
+proc template::width {sites} {
+    variable site_width
+    return [expr {$sites * $site_width}]
+}
+
+proc template::track_y {k} {
+    variable track_offset
+    variable track_pitch
+    return [expr {$track_offset + $k * $track_pitch}]
+}
+
+proc template::pin_x {k} {
+    variable pin_offset
+    variable site_width
+    return [expr {$pin_offset + $k * $site_width}]
+}
+
+# nsdm below the n-well edge and psdm above it, across the whole width
+proc template::implant_bands {width} {
+    variable nwell_bottom
+    variable row_height
+    variable implant_overhang
+    return [list \
+        NSDM [list [list 0 [expr {-$implant_overhang}] $width $nwell_bottom]] \
+        PSDM [list [list 0 $nwell_bottom $width [expr {$row_height + $implant_overhang}]]]]
+}
