@@ -1,0 +1,83 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root tests netlist.tcl]
+
+proc spice {name} {
+    return [file join $::root build spice $name.spice]
+}
+
+test drive-1.1 {drive 2 and drive 4 of the splitter have 2 and 4 times the width of each device role} -body {
+    set base [netlist::role_widths [spice dcvs_spl_1]]
+    concat [netlist::stepping_errors $base [netlist::role_widths [spice dcvs_spl_2]] 2] \
+        [netlist::stepping_errors $base [netlist::role_widths [spice dcvs_spl_4]] 4]
+} -result {}
+
+test drive-1.2 {the splitter has six device roles} -body {
+    dict size [netlist::role_widths [spice dcvs_spl_1]]
+} -result 6
+
+test drive-2.1 {every nfet and pfet is the 01v8 device at 0.42 um or wider and 0.15 um long} -body {
+    set errors {}
+    foreach cell [library_cells] {
+        set path [spice $cell]
+        if {![file exists $path]} {
+            lappend errors "$cell has no extracted netlist"
+            continue
+        }
+        set text [read_file $path]
+        if {![regexp {\mX} $text]} {
+            continue
+        }
+        foreach device [netlist::devices $path] {
+            lassign $device name drain gate source body model width
+            if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} {
+                lappend errors "$cell $name is $model"
+            }
+            if {$width < $template::device_width_min - 1e-9} {
+                lappend errors "$cell $name is $width um wide"
+            }
+        }
+        foreach {-> length} [regexp -all -inline {\ml=([0-9.]+)} $text] {
+            if {abs($length - $template::device_length) > 1e-9} {
+                lappend errors "$cell has a device $length um long"
+            }
+        }
+    }
+    set errors
+} -result {}
+
+# the comparison on made-up roles
+set one {{n gate=A} 0.42 {p gate=X} 0.42}
+
+test drive-3.1 {a role twice as wide passes at factor 2} -body {
+    netlist::stepping_errors $one {{n gate=A} 0.84 {p gate=X} 0.84} 2
+} -result {}
+
+test drive-3.2 {a stepped role narrower than the factor fails} -body {
+    llength [netlist::stepping_errors $one {{n gate=A} 0.84 {p gate=X} 0.42} 2]
+} -result 1
+
+test drive-3.3 {the same pair in the other order fails too} -body {
+    llength [netlist::stepping_errors {{n gate=A} 0.84 {p gate=X} 0.42} $one 2]
+} -result 2
+
+test drive-3.4 {a role missing from the stepped netlist fails} -body {
+    netlist::stepping_errors $one {{n gate=A} 0.84} 2
+} -result {{p gate=X is in one netlist only}}
+
+test drive-4.1 {a garbled device line fails} -setup {
+    set path [makeFile "X0 A B VGND sky130_fd_pr__nfet_01v8\n" garbled.spice]
+} -body {
+    netlist::role_widths $path
+} -returnCodes error -match glob -result {unparsed device line*}
+
+test drive-4.2 {a netlist without devices fails} -setup {
+    set path [makeFile "* empty\n.end\n" empty.spice]
+} -body {
+    netlist::role_widths $path
+} -returnCodes error -match glob -result {no device in*}
+
+test drive-4.3 {a missing netlist fails} -body {
+    netlist::role_widths [file join $root build spice nokit_1.spice]
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests

@@ -1,0 +1,62 @@
+namespace eval netlist {}
+
+# devices of an ext2spice netlist, each {name drain gate source body model width}
+proc netlist::devices {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set devices {}
+    foreach line [split $text \n] {
+        if {![string match {[Xx]*} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 7 || ![regexp {\mw=([0-9.eE+-]+)} $line -> width]
+                || ![string is double -strict $width]} {
+            error "unparsed device line in $path: $line"
+        }
+        lassign $words name drain gate source body model
+        lappend devices [list $name $drain $gate $source $body $model $width]
+    }
+    if {![llength $devices]} {
+        error "no device in $path"
+    }
+    return $devices
+}
+
+# total width of each device role, a role being the model, the gate net and
+# the two channel nets, with unlabelled nets taken as one internal net
+proc netlist::role_widths {path} {
+    set widths {}
+    foreach device [devices $path] {
+        lassign $device name drain gate source body model width
+        set nets {}
+        foreach net [list $gate $drain $source] {
+            lappend nets [expr {[string match a_*# $net] ? "internal" : $net}]
+        }
+        set role "$model gate=[lindex $nets 0] channel=[lsort [lrange $nets 1 2]]"
+        if {![dict exists $widths $role]} {
+            dict set widths $role 0.0
+        }
+        dict set widths $role [expr {[dict get $widths $role] + $width}]
+    }
+    return $widths
+}
+
+# roles of stepped whose width is not factor times that of base
+proc netlist::stepping_errors {base stepped factor} {
+    set errors {}
+    foreach role [lsort -unique [concat [dict keys $base] [dict keys $stepped]]] {
+        if {![dict exists $base $role] || ![dict exists $stepped $role]} {
+            lappend errors "$role is in one netlist only"
+            continue
+        }
+        set want [expr {$factor * [dict get $base $role]}]
+        set have [dict get $stepped $role]
+        if {abs($have - $want) > 1e-6 * $want} {
+            lappend errors "$role: [format %.3f $have] um, expected [format %.3f $want] um"
+        }
+    }
+    return $errors
+}

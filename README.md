@@ -1,0 +1,45 @@
+# cecasc
+
+cecasc is a SKY130 standard-cell library of differential cascode voltage
+switch (DCVS) cells for clocked dual-rail datapaths. Leaf tiles are drawn in
+Magic and assembled by Magic Tcl scripts, run in batch mode against the
+sky130A tech file, into leaf cells in several drives. The same scripts write
+the GDS, the extracted netlist and the LEF of every cell.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds every view of every cell under `build/` |
+| `make test` | runs the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
+| `make update-lef` | copies the built LEF views over the committed ones in `lef/` |
+
+`make test` is the project's test command, and `.ci/run` runs both commands on
+a clean clone and prints `signoff/pending`.
+
+## Sign-off
+
+The project needs the `signoff` command of the machine, which judges the
+drawn cells (DRC, abutment, LVS, extraction, LEF, originality), the routed
+block and the models. Its last line decides. Only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, the one list of what is not met or not built yet.
+
+## Tools
+
+Magic 8.3 with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, KLayout
+with the Python module at `$PYTHON_EXE`, ngspice, OpenROAD and `signoff` are
+taken from the machine. `.ci/run` installs Tcl, make and patch.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `tech/template.tcl` | every number of the row template, explained in `doc/template.md` |
+| `tiles/` | hand-drawn Magic tiles |
+| `gen/` | the assembler, its runner and one recipe per cell family |
+| `cdl/` | the schematics, written from the circuit |
+| `lef/` | committed LEF views, generated |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `tests/` | tcltest suites, planted faults and known misses |
+| `doc/` | template, design review and CI times |
