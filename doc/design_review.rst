@@ -29,7 +29,9 @@ Findings
      - The assembler writes the implant bands as Magic mask hints, nsdm
        below the n-well edge and psdm above it, across the full width.
        Magic adds the hints to the implant layers on output.
-     - The abutment check of ``signoff run signoff/cecasc.toml``.
+     - The abutment check of ``signoff run signoff/cecasc.toml``, and test
+       ``views-2.1`` of ``tests/views.test``, which reads the implant boxes
+       back from the GDS.
    * - R2
      - breaks
      - Magic extracts an ``scnfet`` narrower than 0.42 um as
@@ -39,9 +41,9 @@ Findings
        too weakly against a 0.42 um pfet.
      - Every nfet is at least 0.42 um wide, which meets the specification's
        floor of 0.36 um. The special nfet is not used in the first release.
-     - The lvs check of ``signoff run signoff/cecasc.toml``, and
-       ``tests/lef_and_drive.test``, which reads the nfet widths of the
-       extracted netlists.
+     - The lvs check of ``signoff run signoff/cecasc.toml``, and test
+       ``drive-2.1`` of ``tests/drive.test``, which reads the model, width
+       and length of every device in the extracted netlists.
    * - R3
      - blocks
      - ``lef write`` of a cell with n-well overhang wrote an origin and a
@@ -50,9 +52,9 @@ Findings
      - The assembler sets ``FIXED_BBOX`` to the cell box and
        ``LEFsymmetry`` to ``X Y`` on every cell, so each LEF has the cell
        box as its size and can be placed flipped.
-     - The lef check of ``signoff run signoff/cecasc.toml``, and
-       ``tests/lef_and_drive.test``, which reads the site, symmetry, size
-       and origin of every LEF.
+     - The lef check of ``signoff run signoff/cecasc.toml``, and test
+       ``views-1.1`` of ``tests/views.test``, which reads the site,
+       symmetry, size and origin of every LEF.
    * - R4
      - breaks
      - The delay of a DCVS output depends on the load of its partner rail.
@@ -76,8 +78,10 @@ Findings
        with a last line of ``PASS``. The checker reads a file's text before
        Magic loads it, and the output check counts the instances and cuts
        in both of its files.
-     - ``tests/assembler.test``, in which a Magic error fails the build.
-       The checker's part is not covered yet, step 2 (cell checker), and
+     - ``tests/assembler.test``, in which a Tcl error inside Magic, a wire
+       on an unknown layer, a missing tile and a tile with carriage
+       returns, truncation or another tech each fail the build and leave
+       no cell. The checker's part is not covered yet, step 2 (cell checker), and
        the output check's part is not covered yet, step 8 (output check).
    * - R6
      - breaks

@@ -60,11 +60,7 @@ proc assemble {root cell} {
     property LEFsymmetry "X Y"
     set hints [dict get $plan hints]
     foreach layer {NSDM PSDM} {
-        set values {}
-        foreach rect [dict get $hints $layer] {
-            lappend values {*}[scaled_box $lambda {*}$rect]
-        }
-        property MASKHINTS_$layer $values
+        property MASKHINTS_$layer [hint_values $lambda [dict get $hints $layer]]
     }
 
     # views
@@ -95,6 +91,19 @@ proc known_layer {layer} {
     if {[lsearch -exact [tech layers *] $layer] < 0} {
         error "unknown layer $layer"
     }
+}
+
+# Magic 8.3.629 keeps only the first mask-hint box of a property in which any
+# coordinate is negative, so such a property may hold one box only.
+proc hint_values {lambda rects} {
+    set values {}
+    foreach rect $rects {
+        lappend values {*}[scaled_box $lambda {*}$rect]
+    }
+    if {[llength $rects] > 1 && [lindex [lsort -integer $values] 0] < 0} {
+        error "mask hints below zero in a list of several boxes: $rects"
+    }
+    return $values
 }
 
 proc scaled_box {unit x1 y1 x2 y2} {

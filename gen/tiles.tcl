@@ -28,6 +28,10 @@ proc tiles::check_text {path} {
 
 proc tiles::begin {root holder} {
     variable folder [file join $root tiles]
+
+    # Magic locks every file it opens, and parallel runs that read the same
+    # tile then fail, so locking is off for these read-only tiles.
+    locking disable
     addpath $folder
     cellname create $holder
     load $holder

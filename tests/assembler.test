@@ -49,34 +49,34 @@ test assembler-2.1 {a tile with carriage returns fails the build with a clear me
 
 test assembler-2.2 {a truncated tile fails the build with a clear message} -setup {
     set copy [project_copy]
-    set path [file join $copy tiles spl_unit.mag]
+    set path [file join $copy tiles nfet.mag]
     set text [read_file $path]
     set handle [open $path w]
     puts -nonewline $handle [string range $text 0 [expr {[string length $text] / 2}]]
     close $handle
 } -body {
     lassign [assemble_copy $copy dcvs_spl_1] status output
-    list $status [built $copy dcvs_spl_1] [string match {*spl_unit.mag is truncated*} $output]
+    list $status [built $copy dcvs_spl_1] [string match {*nfet.mag is truncated*} $output]
 } -result {1 0 1}
 
 test assembler-2.3 {a tile of another tech fails the build} -setup {
     set copy [project_copy]
-    set path [file join $copy tiles tap.mag]
+    set path [file join $copy tiles ptap.mag]
     set text [string map {{tech sky130A} {tech nokit}} [read_file $path]]
     set handle [open $path w]
     puts -nonewline $handle $text
     close $handle
 } -body {
     lassign [assemble_copy $copy tap_1] status output
-    list $status [built $copy tap_1] [string match {*tap.mag is not of the sky130A tech (tech nokit)*} $output]
+    list $status [built $copy tap_1] [string match {*ptap.mag is not of the sky130A tech (tech nokit)*} $output]
 } -result {1 0 1}
 
 test assembler-2.4 {a missing tile fails the build} -setup {
     set copy [project_copy]
-    file delete [file join $copy tiles drain_end.mag]
+    file delete [file join $copy tiles ncontact.mag]
 } -body {
     lassign [assemble_copy $copy dcvs_spl_1] status output
-    list $status [built $copy dcvs_spl_1] [string match {*drain_end.mag does not exist*} $output]
+    list $status [built $copy dcvs_spl_1] [string match {*ncontact.mag does not exist*} $output]
 } -result {1 0 1}
 
 test assembler-2.5 {a cell without a schematic fails the build} -setup {

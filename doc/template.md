@@ -1,0 +1,139 @@
+# Row template
+
+Every cell of cecasc is drawn on one row template. Its numbers are written
+once, in `tech/template.tcl`, which the assembler reads. This page explains
+each choice. Where a number came from the layout rather than from the plan,
+the reason is given.
+
+## Row and site
+
+| item | value | reason |
+|---|---|---|
+| row height | 3.33 um | nine met1 tracks of the sky130hs platform at a 0.37 um pitch, from y = 0.185 um |
+| site | `cecasc`, 0.48 um by 3.33 um, `SYMMETRY Y` | one li1 and met2 track of the platform per site |
+| cell width | a whole number of sites | cells abut on the site grid |
+| origin | lower-left corner at (0, 0) | the LEF's `ORIGIN 0 0` |
+
+`lef/cecasc_site.lef` is written from these numbers by `gen/site_lef.tcl`.
+
+## Supplies and wells
+
+The met1 rails `VGND` and `VPWR` are 0.60 um wide per row, and each cell
+draws its 0.30 um half inside its box across the full width. Rail contacts
+keep 0.095 um from the row edge, so that the cuts of the mirrored row stay
+0.19 um away.
+
+The n-well starts at `nwell_bottom` and runs to the top edge. It reaches
+`nwell_overhang_max` past the left and right sides, because a pfet whose
+diffusion starts 0.14 um inside the cell needs 0.18 um of n-well around it
+(diff/tap.8). The overhang is the only geometry outside the box apart from
+the implant bands below.
+
+The sky130A tech has no paintable implant, so the assembler writes nsdm
+below the n-well edge and psdm above it as Magic mask hints. Each band
+reaches `implant_overhang` across the top or bottom edge, where it overlaps
+the same band of the mirrored row, as the kit's own cells do. The bands were
+first drawn inside the box, and the kit's deck then reported nsdm.2 and
+psdm.2 in `tap_1`, whose implant cuts around the taps left 0.19 um bands at
+the row edges. With the cuts reaching the edge instead, the abutment check
+reported nsdm.1 and psdm.1 where taps of two rows met at a corner.
+
+`tap_1` cuts the bands around its taps 0.19 um from the row edge. Magic
+8.3.629 keeps only the first mask-hint box of a property in which any
+coordinate is negative, so the nsdm strip below the p-tap is not written by
+the tap. In a block the nsdm overhang of the row below covers it, and in a
+lone row nothing is needed there. The assembler refuses a list of several
+hint boxes with a negative coordinate.
+
+`FIXED_BBOX` is the cell box and `LEFsymmetry` is `X Y` on every cell. The
+`property` command takes both properties in lambda (0.01 um) and keeps them
+in internal units (0.005 um), so the assembler gives lambda and reads
+`FIXED_BBOX` back. Magic 8.3.629 saves `MASKHINTS` empty and misreads them
+when it loads a `.mag`, so only `build/gds` holds the implant bands. Test
+`views-2.2` shows this and stands in `tests/misses`.
+
+## Devices
+
+Every device is Magic's `scnfet` or `scpfet`, 0.42 um wide and 0.15 um long.
+The 0.42 um floor is the first `nfet_01v8` model bin at this length. The
+specification's floor of 0.36 um would give `special_nfet_01v8`.
+
+Gates stand on the site boundaries at a 0.48 um pitch, so a diffusion contact
+between two gates lies on an li1 pin track. A contact at the end of a
+diffusion stands 0.215 um from its gate, because a contact on the track
+0.24 um from a gate at the first boundary would leave the diffusion 0.115 um
+from the cell edge. The ndiff runs from y = 0.34 to 0.76 um and the pdiff
+from 2.675 to 3.095 um. Between them lie three rows of poly contacts and
+the horizontal poly and li1 that join the gates.
+
+## Contacts
+
+Every contact area in a tile is one cut, 0.17 um square, on the 0.005 um
+grid. Magic's `squares-grid` has one place for such a cut, so the cut lands
+in the same place in every orientation of the cell.
+
+## Pins and labels
+
+Signal pins are vertical li1 strips 0.17 um wide, centred on a track at
+x = 0.24 + 0.48k and crossing at least two met1 tracks. A signal label is a
+line across the full width of the strip at its end. The rail labels
+`VPWR` and `VGND` on met1, `VPB` on nwell and `VNB` on pwell are vertical
+lines across the end of each conductor at the left and right edges.
+
+In `tap_1` each rail and its well are one net, and Magic's `lef write` gives
+one pin per net. The tap cell therefore has the ports `VGND` and `VPWR` only,
+with the well shapes inside their pins, as the kit's `tapvpwrvgnd_1` has.
+Its well labels stay as names. Every other cell has all four supply ports.
+
+## Tiles
+
+Tiles are drawn in `tiles/` as Magic files of the sky130A tech with
+`magscale 1 2`. Each tile's origin is the centre of its gate or contact, at
+the row's y = 0, so that a recipe places it by its column.
+
+| tile | contents |
+|---|---|
+| `site` | rails, n-well and p-well of one site |
+| `nfet`, `pfet` | one finger, its diffusion to the neighbouring contact centres and its poly end cap |
+| `ncontact`, `pcontact` | one diffusion contact with the diffusion 0.04 um around it and its li1 |
+| `vgnd_strap`, `vpwr_strap` | li1 from a diffusion contact to the rail, with the rail contact |
+| `polycontact` | one poly contact with its poly and li1 pads |
+| `via` | one li1 to met1 contact with its met1 pad |
+| `ptap`, `ntap` | the taps of `tap_1` with their straps to the rails |
+
+A recipe in `gen/recipes/` lists the tiles of a cell and the poly, li1 and
+met1 wires between them. The assembler places the tiles, flattens the cell
+and paints the wires.
+
+## The splitter
+
+The splitter's unit holds one finger of every device. Gates stand at 0.48 um
+(A below, X above), 1.92 um (the inverter output below, X_N above) and
+2.40 um (the inverter) from the unit's origin.
+
+| drive | layout | sites |
+|---|---|---|
+| 1 | one unit | 6 |
+| 2 | a unit and its mirror image, sharing the inverter drain | 11 |
+| 4 | two such pairs side by side | 22 |
+
+A met1 strap on track 0.925 joins each inverter output to the gate of the X
+pull-down, because the X column stands between them in li1. In drives 2 and
+4, straps on tracks 1.665 and 2.405 join the X and X_N columns of the units,
+and in drive 4 an li1 strap joins the A strips of the two pairs. The pins are
+A at x = 0.24 um, X_N at 0.72 um and X at 1.68 um of the first unit.
+
+## Areas
+
+The areas are signoff's `CELL.area_um2` figures from `make test` at the
+commit that added this page.
+
+| cell | width (sites) | area (um2) |
+|---|---|---|
+| `dcvs_spl_1` | 6 | 9.5904 |
+| `dcvs_spl_2` | 11 | 17.582 |
+| `dcvs_spl_4` | 22 | 35.165 |
+| `tap_1` | 1 | 1.5984 |
+| `fill_1` | 1 | 1.5984 |
+| `fill_2` | 2 | 3.1968 |
+| `fill_4` | 4 | 6.3936 |
