@@ -23,27 +23,29 @@ test drive-2.1 {every nfet and pfet is the 01v8 device at 0.42 um or wider and 0
             lappend errors "$cell has no extracted netlist"
             continue
         }
-        set text [read_file $path]
-        if {![regexp {\mX} $text]} {
+        if {![regexp {\nX} [read_file $path]]} {
             continue
         }
-        foreach device [netlist::devices $path] {
-            lassign $device name drain gate source body model width
-            if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} {
-                lappend errors "$cell $name is $model"
-            }
-            if {$width < $template::device_width_min - 1e-9} {
-                lappend errors "$cell $name is $width um wide"
-            }
-        }
-        foreach {-> length} [regexp -all -inline {\ml=([0-9.]+)} $text] {
-            if {abs($length - $template::device_length) > 1e-9} {
-                lappend errors "$cell has a device $length um long"
-            }
+        foreach error [netlist::device_errors [netlist::devices $path] \
+                $template::device_width_min $template::device_length] {
+            lappend errors "$cell $error"
         }
     }
     set errors
 } -result {}
+
+set narrow {X1 X VGND A VNB sky130_fd_pr__nfet_01v8 0.415 0.15}
+set wide {X2 X VGND A VNB sky130_fd_pr__nfet_01v8 0.42 0.15}
+
+test drive-2.2 {a device 0.005 um under the floor is refused and one at the floor passes} -body {
+    netlist::device_errors [list $wide $narrow] 0.42 0.15
+} -result {{X1 is 0.415 um wide}}
+
+test drive-2.3 {a special nfet and a device of another length are refused} -body {
+    netlist::device_errors [list \
+        {X3 X VGND A VNB sky130_fd_pr__special_nfet_01v8 0.42 0.15} \
+        {X4 X VGND A VNB sky130_fd_pr__nfet_01v8 0.42 0.155}] 0.42 0.15
+} -result {{X3 is sky130_fd_pr__special_nfet_01v8} {X4 is 0.155 um long}}
 
 # the comparison on made-up roles
 set one {{n gate=A} 0.42 {p gate=X} 0.42}
@@ -65,7 +67,7 @@ test drive-3.4 {a role missing from the stepped netlist fails} -body {
 } -result {{p gate=X is in one netlist only}}
 
 test drive-4.1 {a garbled device line fails} -setup {
-    set path [makeFile "X0 A B VGND sky130_fd_pr__nfet_01v8\n" garbled.spice]
+    set path [makeFile "X0 A B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42\n" garbled.spice]
 } -body {
     netlist::role_widths $path
 } -returnCodes error -match glob -result {unparsed device line*}

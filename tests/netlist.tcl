@@ -1,6 +1,6 @@
 namespace eval netlist {}
 
-# devices of an ext2spice netlist, each {name drain gate source body model width}
+# devices of an ext2spice netlist, each {name drain gate source body model width length}
 proc netlist::devices {path} {
     set handle [open $path r]
     set text [read $handle]
@@ -12,12 +12,13 @@ proc netlist::devices {path} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] < 7 || ![regexp {\mw=([0-9.eE+-]+)} $line -> width]
-                || ![string is double -strict $width]} {
+        if {[llength $words] < 8 || ![regexp {\mw=([0-9.eE+-]+)} $line -> width]
+                || ![regexp {\ml=([0-9.eE+-]+)} $line -> length]
+                || ![string is double -strict $width] || ![string is double -strict $length]} {
             error "unparsed device line in $path: $line"
         }
         lassign $words name drain gate source body model
-        lappend devices [list $name $drain $gate $source $body $model $width]
+        lappend devices [list $name $drain $gate $source $body $model $width $length]
     }
     if {![llength $devices]} {
         error "no device in $path"
@@ -56,6 +57,24 @@ proc netlist::stepping_errors {base stepped factor} {
         set have [dict get $stepped $role]
         if {abs($have - $want) > 1e-6 * $want} {
             lappend errors "$role: [format %.3f $have] um, expected [format %.3f $want] um"
+        }
+    }
+    return $errors
+}
+
+# devices that are not the 01v8 fets at the template's length and at least its width
+proc netlist::device_errors {devices min_width length} {
+    set errors {}
+    foreach device $devices {
+        lassign $device name drain gate source body model width device_length
+        if {$model ni {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}} {
+            lappend errors "$name is $model"
+        }
+        if {$width < $min_width - 1e-9} {
+            lappend errors "$name is $width um wide"
+        }
+        if {abs($device_length - $length) > 1e-9} {
+            lappend errors "$name is $device_length um long"
         }
     }
     return $errors
