@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile sky130A.magicrc gen/assemble.tcl
-# with CELL and CECASC_ROOT in the environment, run in build/run/CELL
-
 proc assemble {root cell} {
     source [file join $root tech template.tcl]
     source [file join $root gen tiles.tcl]
@@ -25,7 +22,7 @@ proc assemble {root cell} {
     foreach placement [dict get $plan tiles] {
         tiles::place {*}$placement
     }
-    set cell_path [tiles::merge $cell]
+    tiles::merge $cell
 
     # n-well overhang at both sides, which diff/tap.8 needs for a pfet near the edge
     set width [template::width $sites]

@@ -1,7 +1,3 @@
-# tclsh gen/magic_run.tcl CELL
-# Magic exits with 0 after many errors, so a run passes only with exit 0
-# and PASS as the last line of its log.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cell [lindex $argv 0]
 if {$cell eq ""} {
@@ -24,6 +20,8 @@ foreach dir {mag gds spice lef} {
 cd $folder
 set env(CELL) $cell
 set env(CECASC_ROOT) $root
+# Magic exits with 0 after many errors, so a run passes only with exit 0
+# and PASS as the last line of its log.
 set log [file join $folder magic.log]
 set status [catch {
     exec magic -dnull -noconsole -rcfile $rcfile [file join $root gen assemble.tcl] \

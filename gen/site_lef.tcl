@@ -1,5 +1,3 @@
-# tclsh gen/site_lef.tcl OUTPUT
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tech template.tcl]
 

@@ -1,7 +1,3 @@
-# tclsh tests/all.tcl ?PATTERN?
-# Each test file runs in its own tclsh. A file that ends without tcltest's
-# summary line counts as failed, so a crash never reads as a pass.
-
 set here [file dirname [file normalize [info script]]]
 set pattern [expr {[llength $argv] ? [lindex $argv 0] : "*.test"}]
 set files [lsort [glob -nocomplain -directory $here $pattern]]
@@ -20,6 +16,8 @@ foreach line [split [read $handle] \n] {
 }
 close $handle
 
+# Each test file runs in its own tclsh. A file that ends without tcltest's
+# summary line counts as failed, so a crash never reads as a pass.
 set passed 0
 set missed 0
 set failed 0

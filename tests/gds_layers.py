@@ -1,6 +1,3 @@
-# $PYTHON_EXE tests/gds_layers.py FILE.gds LAYER/DATATYPE ...
-# prints one line per merged polygon's box, in um: layer x1 y1 x2 y2
-
 import sys
 import klayout.db as db
 
@@ -10,6 +7,8 @@ top = layout.top_cells()
 if len(top) != 1:
     sys.exit(f"{sys.argv[1]} has {len(top)} top cells")
 cell = top[0]
+
+# one line per merged polygon: layer x1 y1 x2 y2 in um
 for name in sys.argv[2:]:
     layer, datatype = (int(part) for part in name.split("/"))
     index = layout.find_layer(layer, datatype)

@@ -1,11 +1,10 @@
-# splitter: input inverter, one nfet on each side, cross-coupled pfet loads
-
 namespace eval recipe {
     variable unit_width 5.28
 
-    # one finger of every device, in the coordinates of a unit at x = 0:
-    # gates at 0.48 (A below, X above), 1.92 (inverter output below, X_N
-    # above) and 2.40 (the inverter, A)
+    # The splitter is an input inverter, one nfet on each side and
+    # cross-coupled pfet loads. A unit holds one finger of every device,
+    # with gates at 0.48 (A below, X above), 1.92 (inverter output below,
+    # X_N above) and 2.40 (the inverter).
     variable unit_tiles {
         {nfet 0.48 0} {pfet 0.48 0}
         {nfet 1.92 0} {pfet 1.92 0}

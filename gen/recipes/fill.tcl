@@ -1,5 +1,3 @@
-# fill: rails, wells and implant bands only
-
 namespace eval recipe {}
 
 proc recipe::plan {drive} {

@@ -1,12 +1,11 @@
-# tap: an n-tap to VPWR under the top rail and a p-tap to VGND under the bottom one
-
 namespace eval recipe {}
 
-# Each tap needs the implant of its own type around it, so the bands are cut
-# there, 0.19 um from the row edge. Magic keeps one mask-hint box only where
-# one lies below zero, so the nsdm strip below the p-tap is left to the
-# overhang of the row below. The psdm strip above the n-tap reaches 0.19 um
-# across the top edge like the band of every cell.
+# An n-tap to VPWR lies under the top rail and a p-tap to VGND under the
+# bottom one. Each tap needs the implant of its own type around it, so the
+# bands are cut there, 0.19 um from the row edge. Magic keeps one mask-hint
+# box only where one lies below zero, so the nsdm strip below the p-tap is
+# left to the overhang of the row below. The psdm strip above the n-tap
+# reaches 0.19 um across the top edge like the band of every cell.
 proc recipe::plan {drive} {
     if {$drive != 1} {
         error "tap has no drive $drive"
