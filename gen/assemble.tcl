@@ -56,9 +56,14 @@ proc assemble {root cell} {
     property LEFsite $template::site_name
     property LEFsymmetry "X Y"
     set hints [dict get $plan hints]
+    set handle [open hints.txt w]
     foreach layer {NSDM PSDM} {
         property MASKHINTS_$layer [hint_values $lambda [dict get $hints $layer]]
+        foreach rect [dict get $hints $layer] {
+            puts $handle "$layer $rect"
+        }
     }
+    close $handle
 
     # views
     set build [file join $root build]
@@ -73,7 +78,10 @@ proc assemble {root cell} {
     ext2spice lvs
     ext2spice cthresh 0
     ext2spice -o [file join $build spice $cell.spice]
-    lef write [file join $build lef $cell.lef]
+    # -nomaster keeps the wells out of the rail pins of the tap cell, because
+    # the sky130hs technology LEF has no well layers and OpenROAD drops a
+    # pin with a shape on an unknown layer
+    lef write [file join $build lef $cell.lef] -nomaster
     lef_header [file join $build lef $cell.lef]
 
     foreach view [list mag/$cell.mag gds/$cell.gds spice/$cell.spice lef/$cell.lef] {

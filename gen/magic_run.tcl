@@ -40,5 +40,15 @@ if {$status != 0 || $last ne "PASS"} {
     puts stderr "$cell: magic failed (last line '$last'), log in $log"
     exit 1
 }
+# Magic drops mask-hint boxes in some lists without a message, so the GDS
+# is read back and every hint box must lie in its implant layer.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set gds [file join $root build gds $cell.gds]
+if {[catch {exec $python [file join $root gen implant_check.py] $gds hints.txt 2>@1} report]} {
+    puts stderr "$cell: $report"
+    file delete -force $gds [file join $root build mag $cell.mag]
+    exit 1
+}
+
 file mtime [file join $root build mag $cell.mag] [clock seconds]
 puts "$cell: PASS"
