@@ -216,3 +216,82 @@ row of ``signoff/pending`` until its step builds it.
        right and CLK to Q is at most 10 % over its settled-data value at
        the same slew and load.
      - Not built yet, pending row ``plan:issue6:C4``.
+
+Review of the first cells
+-------------------------
+
+The first cells changed the plan in five places, which ``doc/template.md``
+describes: implant bands that reach across the top and bottom edges, a tap
+cell with the ports ``VGND`` and ``VPWR`` only, drives made of whole mirrored
+units joined by met1 straps, gates on the site boundaries, and the pin
+positions. One more review of the same kind looked at these changes. Each
+finding was shown with a run of the installed tools on the built cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - breaks
+     - The sky130hs technology LEF defines no well layers. OpenROAD read
+       ``tap_1.lef``, whose rail pins held the n-well and p-well, reported
+       an undefined layer and dropped both rail pins while it exited with
+       0. The router then did not see the tap's met1 rails, and the kit's
+       deck found 4 m1.2 errors at taps in a routed block of 152 splitters.
+     - The assembler writes every LEF with ``lef write -nomaster``, which
+       keeps the wells out of pins that have metal. Without the well
+       shapes the same block routed and passed the deck.
+     - Test ``views-4.1`` of ``tests/views.test``, which reads every pin
+       against the layers of the technology LEF, and the lef check of
+       ``signoff run``.
+   * - S2
+     - breaks
+     - Magic 8.3.629 drops mask-hint boxes without a message, depending on
+       their order and on a negative coordinate in the list. ``tap_1.gds``
+       was written with one of its three psdm boxes, and no test looked at
+       the tap's implants.
+     - ``gen/magic_run.tcl`` reads each GDS back with
+       ``gen/implant_check.py`` and fails the cell unless every hint box
+       lies in its implant layer. The assembler refuses a list of several
+       boxes with a negative coordinate.
+     - Tests ``views-2.1`` (the tap's implants among them) and
+       ``views-3.1`` to ``views-3.6``, which plant uncovered, garbled,
+       empty and missing inputs.
+   * - S3
+     - costs
+     - The splitter's outputs rise through one cross-coupled pfet. In the
+       review's ngspice run on the extracted netlists at tt, with 32 fF on
+       each output, X of ``dcvs_spl_1`` rose in 949 ps
+       against 366 ps for ``sky130_fd_sc_hd__buf_1``, and drive 4 rose
+       about as fast as ``buf_1``. Wider pfet loads were slower still. The
+       areas are 1.28, 2.01 and 2.56 times those of the kit's inverter and
+       buffer of the same drive. Drive 2 and drive 4 do scale by 2.0 and
+       3.96 in delay per fF.
+     - Not fixed. A static output inverter on a minimum DCVS core rose in
+       277 ps at tt in a schematic run. The output stage of the DCVS
+       family is decided with ``dcvs_and2`` at step 5.
+     - Not covered yet, pending row ``plan:study:dcvs_output_stage``.
+   * - S4
+     - costs
+     - A via1 cannot land on the met1 tracks 0.555 um from either rail. Its
+       0.26 um pad ends 0.125 um from the 0.30 um half-rail, where m1.2
+       needs 0.14 um. The first review's statement that a via on track 1
+       keeps 0.14 um from the rail holds for an mcon only.
+     - ``doc/template.md`` states that these two tracks take wires and
+       mcons but no via1. Every pin crosses at least two other tracks.
+     - The routed check of step 3.
+   * - S5
+     - costs
+     - cecasc cells cannot abut the cells of the sky130hs platform. In a
+       mixed array the kit's deck found li.3, nwell.2a, ct.2, psdm.1 and
+       npc.2 errors, from the n-well edge at 1.57 um against 1.66 um, the
+       rail contacts inside the edge and the platform tap's implants.
+     - ``doc/template.md`` states the limit, and the block flow reads no
+       cell LEF of the platform, so no platform cell is placed in a cecasc
+       row.
+     - The routed check of step 3.

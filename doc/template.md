@@ -7,6 +7,10 @@ the reason is given.
 
 ## Row and site
 
+cecasc cells abut each other only. The n-well edge, the rail contacts and the
+tap implants differ from those of the sky130hs platform's cells, and a
+mixed row fails the kit's deck, so the block flow places no platform cell.
+
 | item | value | reason |
 |---|---|---|
 | row height | 3.33 um | nine met1 tracks of the sky130hs platform at a 0.37 um pitch, from y = 0.185 um |
@@ -80,10 +84,16 @@ line across the full width of the strip at its end. The rail labels
 `VPWR` and `VGND` on met1, `VPB` on nwell and `VNB` on pwell are vertical
 lines across the end of each conductor at the left and right edges.
 
+The met1 tracks at 0.555 um and 2.775 um take wires and mcons but no via1,
+whose 0.26 um pad would end 0.125 um from the half-rail where m1.2 needs
+0.14 um. Every pin crosses at least two other tracks.
+
 In `tap_1` each rail and its well are one net, and Magic's `lef write` gives
 one pin per net. The tap cell therefore has the ports `VGND` and `VPWR` only,
-with the well shapes inside their pins, as the kit's `tapvpwrvgnd_1` has.
-Its well labels stay as names. Every other cell has all four supply ports.
+as the kit's `tapvpwrvgnd_1` has. Its well labels stay as names. Every LEF is
+written with `lef write -nomaster`, which keeps the wells out of pins that
+have metal, because the sky130hs technology LEF has no well layers and
+OpenROAD drops a pin with a shape on an unknown layer. Every other cell has all four supply ports.
 
 ## Tiles
 
