@@ -1,7 +1,7 @@
 CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 tap_1 fill_1 fill_2 fill_4
 SOURCES := tech/template.tcl gen/assemble.tcl gen/tiles.tcl gen/magic_run.tcl $(wildcard tiles/*.mag)
 
-.PHONY: all cells lef update-lef test signoff clean
+.PHONY: all cells lef update-lef test clean
 
 all: cells lef
 

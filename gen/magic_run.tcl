@@ -15,11 +15,12 @@ set folder [file join $root build run $cell]
 file delete -force $folder
 file mkdir $folder
 foreach dir {mag gds spice lef} {
-    file delete -force [file join $root build $dir $cell.[expr {$dir eq "mag" ? "mag" : $dir}]]
+    file delete -force [file join $root build $dir $cell.$dir]
 }
 cd $folder
 set env(CELL) $cell
 set env(CECASC_ROOT) $root
+
 # Magic exits with 0 after many errors, so a run passes only with exit 0
 # and PASS as the last line of its log.
 set log [file join $folder magic.log]
@@ -28,7 +29,8 @@ set status [catch {
         < /dev/null > $log 2>@1
 } message]
 
-set lines [split [string trimright [read [set handle [open $log r]]]] \n]
+set handle [open $log r]
+set lines [split [string trimright [read $handle]] \n]
 close $handle
 set last [lindex $lines end]
 if {$status != 0 || $last ne "PASS"} {
@@ -40,6 +42,7 @@ if {$status != 0 || $last ne "PASS"} {
     puts stderr "$cell: magic failed (last line '$last'), log in $log"
     exit 1
 }
+
 # Magic drops mask-hint boxes in some lists without a message, so the GDS
 # is read back and every hint box must lie in its implant layer.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
@@ -50,5 +53,4 @@ if {[catch {exec $python [file join $root gen implant_check.py] $gds hints.txt 2
     exit 1
 }
 
-file mtime [file join $root build mag $cell.mag] [clock seconds]
 puts "$cell: PASS"

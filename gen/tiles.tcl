@@ -37,22 +37,19 @@ proc tiles::begin {root holder} {
     load $holder
 }
 
-proc tiles::place {tile x y {orient ""}} {
+proc tiles::place {tile x y} {
     variable folder
     check_text [file join $folder $tile.mag]
     box ${x}um ${y}um ${x}um ${y}um
-    if {$orient eq ""} {
-        getcell $tile child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $tile $orient child 0 0 parent ${x}um ${y}um
-    }
+    getcell $tile child 0 0 parent ${x}um ${y}um
     if {[lsearch -exact [cellname list allcells] $tile] < 0} {
         error "tile $tile was not loaded"
     }
 }
 
 proc tiles::merge {cell} {
-    # Magic finds its commands by their bare names, so none is called as ::name
+    # Magic's commands work only when called by their bare names, so this
+    # proc is not named flatten
     flatten $cell
     load $cell
     select top cell
