@@ -256,7 +256,7 @@ finding was shown with a run of the installed tools on the built cells.
        was written with one of its three psdm boxes, and no test looked at
        the tap's implants.
      - ``gen/magic_run.tcl`` reads each GDS back with
-       ``gen/implant_check.py`` and fails the cell unless every hint box
+       ``gen/implants.py`` and fails the cell unless every hint box
        lies in its implant layer. The assembler refuses a list of several
        boxes with a negative coordinate.
      - Tests ``views-2.1`` (the tap's implants among them) and

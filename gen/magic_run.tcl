@@ -47,7 +47,7 @@ if {$status != 0 || $last ne "PASS"} {
 # is read back and every hint box must lie in its implant layer.
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set gds [file join $root build gds $cell.gds]
-if {[catch {exec $python [file join $root gen implant_check.py] $gds hints.txt 2>@1} report]} {
+if {[catch {exec $python [file join $root gen implants.py] check $gds hints.txt 2>@1} report]} {
     puts stderr "$cell: $report"
     file delete -force $gds [file join $root build mag $cell.mag]
     exit 1
