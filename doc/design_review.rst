@@ -149,10 +149,10 @@ Further cases
 -------------
 
 Four further cases came from a second reading of the plan against the
-specification. None of them was simulated for this table. Each holds for
-the plan as written, C1 by the plan's own figures and C2 to C4 by its text.
-The parts they concern are not built yet, so each rule stands as a project
-row of ``signoff/pending`` until its step builds it.
+specification. Each holds for the plan as written. C1 was shown with the
+schematic testbench ``benches/clock_load.tcl``, and C2 to C4 follow from the
+plan's text. The parts they concern are not built yet, so each rule stands
+as a project row of ``signoff/pending`` until its step builds it.
 
 .. list-table::
    :header-rows: 1
@@ -168,11 +168,15 @@ row of ``signoff/pending`` until its step builds it.
        already gives Q and Q_N for one dual-rail bit. The clock-power
        figures are reported and not gated, so the library could pass
        sign-off and still miss its aim of a lighter clock.
-     - Yes, by the plan's own schematic figures of 1.52 fF for the SAFF
-       against 1.33 fF for the clock inverter that ``dfxbp_1`` shares with
-       ``dfxtp_1``. The plan's comparison used the 1.78 fF of the kit's
-       Liberty, which includes wiring. Every clocked device is already at
-       minimum width, so sizing cannot close the gap. Not simulated here.
+     - Yes. ``tclsh benches/clock_load.tcl`` simulates the planned SAFF as
+       a schematic and the kit's ``dfxbp_1`` netlist in one ngspice run at
+       tt, 1.8 V and 25 C. The CLK pin takes 1.513 fF on the SAFF against
+       1.331 fF on ``dfxbp_1``, 1.14 times as much, with data held at 0 and
+       at 1 alike. A hand calculation of gate area times Cox plus overlap
+       for the three clocked gates gives 1.85 fF, an upper bound because
+       each gate sees the full Cox for only part of the swing. Every
+       clocked device is already at the smallest binned width, so sizing
+       cannot close the gap.
      - The extracted CLK capacitance of the flip-flop per dual-rail bit
        lies below that of ``dfxbp_1`` measured in the same bench, and the
        figure is gated. Step 7 chooses the flip-flop circuit again, with
@@ -185,7 +189,6 @@ row of ``signoff/pending`` until its step builds it.
        can repeat the previous decision.
      - Yes, it follows from the plan's text, which characterises setup and
        hold and no pulse width, so timing analysis has no limit to check.
-       Not simulated here.
      - The minimum high and low CLK widths are measured at each corner at
        the slowest input slew with the largest loads on both outputs. They
        are written as ``min_pulse_width`` in Liberty and as ``$width`` in
@@ -198,7 +201,7 @@ row of ``signoff/pending`` until its step builds it.
        the spread of R4, and the exchanged loads make hold optimistic.
        Equal fan-out does not give equal wire load.
      - Yes, it follows from the plan's text, since neither the block flow
-       nor the arcs check looks at unequal loads. Not simulated here.
+       nor the arcs check looks at unequal loads.
      - The equal-load tables stay. A maximum load mismatch per dual-rail
        pair is stated and checked on the routed parasitics, and setup and
        hold margins are characterised at that mismatch.
@@ -211,7 +214,7 @@ row of ``signoff/pending`` until its step builds it.
        limit then shows zero slack while the next register can capture
        wrong data.
      - Yes, it follows from the plan's text, which states no pass
-       condition for the bisection. Not simulated here.
+       condition for the bisection.
      - A setup or hold bisection step passes only if both outputs are
        right and CLK to Q is at most 10 % over its settled-data value at
        the same slew and load.

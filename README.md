@@ -39,6 +39,7 @@ taken from the machine. `.ci/run` installs Tcl, make and patch.
 | `tiles/` | hand-drawn Magic tiles |
 | `gen/` | the assembler, its runner and one recipe per cell family |
 | `cdl/` | the schematics, written from the circuit |
+| `benches/` | ngspice testbenches of the studies, each with its runner |
 | `lef/` | committed LEF views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | tcltest suites, planted faults and known misses |
