@@ -8,12 +8,13 @@ the CI run.
 
 | step | command | budget on 2 cores | measured |
 |---|---|---|---|
-| installs | `apt-get install tcl make patch` | 2 min | 5 s |
-| tool check | `command -v` of every tool | | 1 s |
-| assembling all views of 7 cells | `make -j2` | 6 min | 2 s |
-| tests | `tclsh tests/all.tcl` | 2 min | 11 s |
-| sign-off | `signoff run signoff/cecasc.toml` | 17 min | 20 s |
-| whole `.ci/run` | | 60 min | 38 s |
+| installs | `apt-get install tcl make patch` | 2 min | 3 s |
+| tool check | `command -v` of every tool | | 0 s |
+| assembling all views of 7 cells | `make -j2` | 6 min | 3 s |
+| tests, the clock-load testbench among them | `tclsh tests/all.tcl` | 2 min | 45 s |
+| sign-off | `signoff run signoff/cecasc.toml` | 17 min | 14 s |
+| whole `.ci/run` | | 60 min | 70 s |
 
-The figures come from the run of commit 96801b3. The cell checker, the
+The figures come from the run of commit dc24421. The three runs of the
+clock-load testbench take about 30 s of the tests. The cell checker, the
 characteriser, the output check and the block add their rows when they land.
