@@ -135,8 +135,8 @@ A at x = 0.24 um, X_N at 0.72 um and X at 1.68 um of the first unit.
 
 ## Areas
 
-The areas are signoff's `CELL.area_um2` figures from `make test` at the
-commit that added this page.
+The areas are signoff's `CELL.area_um2` figures of `make test` at commit
+96801b3, and the run of commit dc24421 gave the same figures.
 
 | cell | width (sites) | area (um2) |
 |---|---|---|
