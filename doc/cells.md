@@ -18,9 +18,9 @@ one net with its rails.
 | `fill_4` | rails and wells | 4 | 6.3936 | VGND VNB VPB VPWR |
 
 The areas are signoff's `CELL.area_um2` figures of the runs of commits
-96801b3 and dc24421, which agree. The splitter is an input inverter, an nfet from A pulling X_N down,
-an nfet from the inverter output pulling X down and two cross-coupled pfet
-loads, every device 0.42 um wide and 0.15 um long.
+96801b3 and dc24421, which agree. The splitter is an input inverter, an nfet
+from A pulling X_N down, an nfet from the inverter output pulling X down and
+two cross-coupled pfet loads, every device 0.42 um wide and 0.15 um long.
 
 ## Cells not built yet
 
