@@ -49,7 +49,9 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set gds [file join $root build gds $cell.gds]
 if {[catch {exec $python [file join $root gen implants.py] check $gds hints.txt 2>@1} report]} {
     puts stderr "$cell: $report"
-    file delete -force $gds [file join $root build mag $cell.mag]
+    foreach dir {mag gds spice lef} {
+        file delete -force [file join $root build $dir $cell.$dir]
+    }
     exit 1
 }
 

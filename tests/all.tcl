@@ -17,7 +17,8 @@ foreach line [split [read $handle] \n] {
 close $handle
 
 # Each test file runs in its own tclsh. A file that ends without tcltest's
-# summary line counts as failed, so a crash never reads as a pass.
+# summary line counts as failed, so a crash never reads as a pass, and no
+# test of the project is meant to be skipped, so a skipped one fails too.
 set passed 0
 set missed 0
 set failed 0
@@ -50,7 +51,7 @@ foreach file $files {
     }
     incr passed $p
     incr skipped $s
-    incr failed $f
+    incr failed [expr {$f + $s}]
     if {$total == 0} {
         puts "[file tail $file]: ran no test, counted as one failure"
         incr failed

@@ -88,6 +88,7 @@ proc recipe::plan {drive} {
         set x_columns {1.68}
         set xn_columns {0.72}
         set a_columns {0.24}
+        set strap_columns {1.08 2.615}
     } elseif {$drive in {2 4}} {
         set pairs [expr {$drive / 2}]
         set sites [expr {11 * $pairs}]
@@ -96,6 +97,7 @@ proc recipe::plan {drive} {
         set x_columns {}
         set xn_columns {}
         set a_columns {}
+        set strap_columns {}
         for {set pair 0} {$pair < $pairs} {incr pair} {
             set origin [expr {$pair * $unit_width}]
             set mirror [expr {$origin + $unit_width}]
@@ -116,6 +118,7 @@ proc recipe::plan {drive} {
             lappend x_columns [expr {$origin + 1.68}] [expr {$mirror - 1.68}]
             lappend xn_columns [expr {$origin + 0.72}] [expr {$mirror - 0.72}]
             lappend a_columns [expr {$origin + 0.24}] [expr {$mirror - 0.24}]
+            lappend strap_columns [expr {$origin + 1.08}] [expr {$mirror - 1.08}]
         }
     } else {
         error "dcvs_spl has no drive $drive"
@@ -124,13 +127,6 @@ proc recipe::plan {drive} {
 
     # inverter output strap on track 0.925, over the X column that stands
     # between the inverter and the gate it drives
-    set strap_columns {}
-    foreach tile $tiles {
-        lassign $tile name x y
-        if {$name eq "via" && $y == 0.915} {
-            lappend strap_columns $x
-        }
-    }
     set strap_columns [lsort -real $strap_columns]
     lappend wires [list metal1 [expr {[lindex $strap_columns 0] - 0.145}] 0.80 \
         [expr {[lindex $strap_columns end] + 0.145}] 1.03]
