@@ -81,8 +81,12 @@ Findings
      - ``tests/assembler.test``, in which a Tcl error inside Magic, a wire
        on an unknown layer, a missing tile and a tile with carriage
        returns, truncation or another tech each fail the build and leave
-       no cell. The checker's part is not covered yet, step 2 (cell checker), and
-       the output check's part is not covered yet, step 8 (output check).
+       no cell. For the checker, the ``format`` cases of
+       ``tests/checker.test`` (carriage returns, truncation, another tech,
+       an empty file, a missing file, an unknown layer, a triangle and an
+       unread line) each end in ``FAIL`` under ``format``, and test
+       ``checker-2.1`` fails a run without Magic on the path. The output
+       check's part is not covered yet, step 8 (output check).
    * - R6
      - breaks
      - The first budget summed 57 of 60 minutes on 8 cores and left out the
@@ -119,7 +123,13 @@ Findings
        "Horizontal" names the direction of the rail, as in the section
        "Power/Ground Label Checks" of "Magic cell check script notes", and
        the label is a line across the rail's end on each side of the cell.
-     - Not covered yet, step 2 (cell checker).
+     - ``tests/checker.test``. Test ``checker-1.1`` passes every library
+       cell, ``tap_1`` among them, and case ``tap_1/tap_1.mag`` passes a
+       tap cell whose rails join its wells. Case ``ntap_in_logic.mag``, a
+       logic cell whose n-tap joins ``VPB`` to ``VPWR``, fails under
+       ``two_names`` and ``tap_policy``. Cases ``vpwr_one_edge.mag``,
+       ``no_vpb_label.mag`` and ``rail_notched.mag`` fail under
+       ``power_labels``, which reads vertical labels across the rail's ends.
    * - R9
      - blocks
      - OpenROAD 26Q2 on this machine has no GDS writer, so the block flow

@@ -1,5 +1,6 @@
 proc assemble {root cell} {
     source [file join $root tech template.tcl]
+    source [file join $root gen mag_text.tcl]
     source [file join $root gen tiles.tcl]
 
     if {![regexp {^(.+)_([0-9]+)$} $cell -> family drive]} {
@@ -138,12 +139,13 @@ proc supply_labels {width} {
     set top $template::row_height
     set rail $template::rail_height
     set well $template::nwell_bottom
+    set layers $template::supply_layers
     set labels {}
     foreach x [list 0 $width] {
-        lappend labels [list VGND metal1 $x 0 $x $rail]
-        lappend labels [list VPWR metal1 $x [expr {$top - $rail}] $x $top]
-        lappend labels [list VNB pwell $x 0 $x $well]
-        lappend labels [list VPB nwell $x $well $x $top]
+        lappend labels [list VGND [dict get $layers VGND] $x 0 $x $rail]
+        lappend labels [list VPWR [dict get $layers VPWR] $x [expr {$top - $rail}] $x $top]
+        lappend labels [list VNB [dict get $layers VNB] $x 0 $x $well]
+        lappend labels [list VPB [dict get $layers VPB] $x $well $x $top]
     }
     return $labels
 }

@@ -2,30 +2,6 @@ namespace eval tiles {
     variable folder
 }
 
-# Magic loads a tile with carriage returns silently and makes an empty cell
-# from a truncated one, so each tile's text is read and judged first.
-proc tiles::check_text {path} {
-    if {![file exists $path]} {
-        error "tile $path does not exist"
-    }
-    set handle [open $path rb]
-    set text [read $handle]
-    close $handle
-    if {[string first \r $text] >= 0} {
-        error "tile $path holds carriage returns"
-    }
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines 0] ne "magic"} {
-        error "tile $path does not start with the line magic"
-    }
-    if {[lindex $lines 1] ne "tech sky130A"} {
-        error "tile $path is not of the sky130A tech ([lindex $lines 1])"
-    }
-    if {[lindex $lines end] ne "<< end >>"} {
-        error "tile $path is truncated (no << end >> line)"
-    }
-}
-
 proc tiles::begin {root holder} {
     variable folder [file join $root tiles]
 
@@ -39,7 +15,7 @@ proc tiles::begin {root holder} {
 
 proc tiles::place {tile x y} {
     variable folder
-    check_text [file join $folder $tile.mag]
+    mag_text [file join $folder $tile.mag]
     box ${x}um ${y}um ${x}um ${y}um
     getcell $tile child 0 0 parent ${x}um ${y}um
     if {[lsearch -exact [cellname list allcells] $tile] < 0} {

@@ -14,6 +14,12 @@ namespace eval template {
     variable pin_offset 0.24
     variable pin_width 0.17
 
+    # a pin strip crosses at least pin_track_count of the met1 tracks from
+    # pin_track_first to pin_track_last, where a via1 clears the rails
+    variable pin_track_first 2
+    variable pin_track_last 6
+    variable pin_track_count 2
+
     variable rail_height 0.30
     variable rail_contact_margin 0.095
 
@@ -35,6 +41,10 @@ namespace eval template {
 
     variable tap_cell tap_1
     variable supply_ports {VGND VNB VPB VPWR}
+
+    # Magic layers of the labels
+    variable supply_layers {VGND metal1 VNB pwell VPB nwell VPWR metal1}
+    variable signal_layer locali
 }
 
 proc template::width {sites} {

@@ -11,7 +11,8 @@ the GDS, the extracted netlist and the LEF of every cell.
 | command | does |
 |---|---|
 | `make` | builds every view of every cell under `build/` |
-| `make test` | runs the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
+| `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
+| `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make update-lef` | copies the built LEF views over the committed ones in `lef/` |
 
 `make test` is the project's test command, and `.ci/run` runs both commands on
@@ -38,9 +39,10 @@ taken from the machine. `.ci/run` installs Tcl, make and patch.
 | `tech/template.tcl` | every number of the row template, explained in `doc/template.md` |
 | `tiles/` | hand-drawn Magic tiles |
 | `gen/` | the assembler, its runner and one recipe per cell family |
+| `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
 | `benches/` | ngspice testbenches of the studies, each with its runner |
 | `lef/` | committed LEF views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `tests/` | tcltest suites, planted faults and known misses |
-| `doc/` | template, design review and CI times |
+| `tests/` | tcltest suites, planted faults, known misses and the checker's cases in `tests/cases/` |
+| `doc/` | template, cell checker, design review and CI times |

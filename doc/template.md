@@ -82,11 +82,14 @@ Signal pins are vertical li1 strips 0.17 um wide, centred on a track at
 x = 0.24 + 0.48k and crossing at least two met1 tracks. A signal label is a
 line across the full width of the strip at its end. The rail labels
 `VPWR` and `VGND` on met1, `VPB` on nwell and `VNB` on pwell are vertical
-lines across the end of each conductor at the left and right edges.
+lines across the end of each conductor at the left and right edges. The
+template names these layers once, as `signal_layer` and `supply_layers`, for
+the assembler and the cell checker of `doc/checker.md`.
 
 The met1 tracks at 0.555 um and 2.775 um take wires and mcons but no via1,
 whose 0.26 um pad would end 0.125 um from the half-rail where m1.2 needs
-0.14 um. Every pin crosses at least two other tracks.
+0.14 um. Every pin keeps its width across at least two of the tracks between
+them (`pin_track_count` of the tracks `pin_track_first` to `pin_track_last`).
 
 In `tap_1` each rail and its well are one net, and Magic's `lef write` gives
 one pin per net. The tap cell therefore has the ports `VGND` and `VPWR` only,
