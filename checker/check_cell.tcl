@@ -23,7 +23,7 @@ proc check::um {value} {
     return $text
 }
 
-# paint rects by type, labels and uses, in internal units
+# paint rects by type, labels, uses and the fixed box, in internal units
 proc check::parse {lines} {
     set per_lambda [expr {double([lindex [tech lambda] 1]) / [lindex [tech lambda] 0]}]
     set scale $per_lambda
@@ -31,6 +31,7 @@ proc check::parse {lines} {
     set paint {}
     set labels {}
     set uses {}
+    set fixed {}
     set section ""
     set number 2
     foreach line [lrange $lines 2 end] {
@@ -45,8 +46,7 @@ proc check::parse {lines} {
         }
 
         # lines that hold nothing the rules judge
-        if {($key eq "timestamp" && [llength $words] == 2) || ($key eq "string" && $section eq "properties")
-                || ($key eq "array" && $section eq "use")} {
+        if {($key eq "timestamp" && [llength $words] == 2) || ($key eq "array" && $section eq "use")} {
             continue
         }
 
@@ -76,6 +76,10 @@ proc check::parse {lines} {
             set last [lindex $labels end]
             dict set last port 1
             lset labels end $last
+        } elseif {$key eq "string" && $section eq "properties"} {
+            if {[lindex $words 1] eq "FIXED_BBOX" && [llength $words] == 6} {
+                set fixed [scaled $scale [lrange $words 2 5] $number]
+            }
         } elseif {$key eq "use" && [llength $words] >= 3} {
             set section use
             lappend uses [dict create cell [lindex $words 1] transform {1 0 0 0 1 0} box {0 0 0 0}]
@@ -93,7 +97,7 @@ proc check::parse {lines} {
             error "line $number is not read by the checker: $line"
         }
     }
-    return [list $paint $labels $uses]
+    return [list $paint $labels $uses $fixed]
 }
 
 proc check::scaled {scale values number} {
@@ -402,23 +406,84 @@ proc check::labels_rules {box paint residues labels} {
     }
 }
 
-# A signal conductor at the cell's edge would touch the pin of the mirrored
-# row or of the neighbour, so the signal layer keeps off every edge.
+# A shape at the cell's side or at its top or bottom edge would touch the
+# shape of the neighbour or of the mirrored row, so only the wells and the
+# metal1 rails may reach an edge.
 proc check::edge_rule {box paint residues} {
     lassign $box bx1 by1 bx2 by2
-    set layer [tech layers $template::signal_layer]
-    foreach rect [conductor $paint $residues $layer] {
-        lassign $rect x1 y1 x2 y2
-        if {$x1 <= $bx1 || $y1 <= $by1} {
-            flag label_place "$layer reaches the cell's edge" $x1 $y1
-        } elseif {$x2 >= $bx2 || $y2 >= $by2} {
-            flag label_place "$layer reaches the cell's edge" $x2 $y2
+    set rail [expr {round($template::rail_height / $check::unit)}]
+    set rails [conductor $paint $residues [tech layers metal1]]
+    set wells [list [tech layers nwell] [tech layers pwell]]
+    dict for {type rects} $paint {
+        if {$type in $wells} {
+            continue
+        }
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$rect in $rails && ($y2 <= $by1 + $rail || $y1 >= $by2 - $rail)} {
+                continue
+            }
+            if {$x1 <= $bx1 || $y1 <= $by1} {
+                flag edge "$type reaches the cell's edge" $x1 $y1
+            } elseif {$x2 >= $bx2 || $y2 >= $by2} {
+                flag edge "$type reaches the cell's edge" $x2 $y2
+            }
         }
     }
 }
 
-proc check::power_rule {box paint residues labels} {
+# the cell box is one row high and whole sites wide, and the abstract's
+# fixed box is the cell box
+proc check::size_rule {box fixed} {
     lassign $box bx1 by1 bx2 by2
+    set height [expr {round($template::row_height / $check::unit)}]
+    set site [expr {round($template::site_width / $check::unit)}]
+    if {$by2 - $by1 != $height} {
+        flag size "the cell is [um [expr {$by2 - $by1}]] um high, not the row height of [um $height] um"
+    }
+    if {($bx2 - $bx1) % $site != 0} {
+        flag size "the cell is [um [expr {$bx2 - $bx1}]] um wide, not a whole number of [um $site] um sites"
+    }
+    if {$fixed ne $box} {
+        flag size "FIXED_BBOX is [join [lmap value $fixed {um $value}]] um, not the cell box [join [lmap value $box {um $value}]] um"
+    }
+}
+
+# the metal1 rails run across the cell at the template's height, and no
+# cut on them comes nearer the row edge than the mirrored row allows
+proc check::rails_rule {box paint residues} {
+    lassign $box bx1 by1 bx2 by2
+    set rail [expr {round($template::rail_height / $check::unit)}]
+    set height [expr {round($template::row_height / $check::unit)}]
+    set margin [expr {round($template::rail_contact_margin / $check::unit)}]
+    set metal [conductor $paint $residues [tech layers metal1]]
+    foreach name {VGND VPWR} low [list $by1 [expr {$by1 + $height - $rail}]] {
+        if {![covers $metal [list $bx1 $low $bx2 [expr {$low + $rail}]]]} {
+            flag rails "metal1 does not cover the $name rail from y = [um [expr {$low - $by1}]] to [um [expr {$low - $by1 + $rail}]] um across the cell" $bx1 $low
+        }
+    }
+    dict for {type rects} $paint {
+        if {![dict exists $residues $type] || [tech layers metal1] ni [dict get $residues $type]} {
+            continue
+        }
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            if {$y1 < $by1 + $margin || $y2 > $by1 + $height - $margin} {
+                flag rails "a $type cut lies nearer than [um $margin] um to the row edge" $x1 $y1
+            }
+        }
+    }
+}
+
+# Each supply has a vertical label on both sides of the cell over its band
+# of the template, and each is a port but the wells of the tap cell.
+proc check::power_rule {cell box labels} {
+    lassign $box bx1 by1 bx2 by2
+    set rail [expr {round($template::rail_height / $check::unit)}]
+    set height [expr {round($template::row_height / $check::unit)}]
+    set well [expr {round($template::nwell_bottom / $check::unit)}]
+    set bands [dict create VGND [list 0 $rail] VPWR [list [expr {$height - $rail}] $height] \
+        VNB [list 0 $well] VPB [list $well $height]]
     foreach name $template::supply_ports {
         set found {}
         foreach label $labels {
@@ -430,22 +495,21 @@ proc check::power_rule {box paint residues labels} {
             flag power_labels "no $name label"
             continue
         }
+        lassign [dict get $bands $name] low high
         foreach edge [list $bx1 $bx2] side {left right} {
-            set edge_labels {}
+            set want [list $edge [expr {$by1 + $low}] $edge [expr {$by1 + $high}]]
+            set placed 0
             foreach label $found {
-                if {[shape $label] eq "vertical" && [lindex [dict get $label rect] 0] == $edge} {
-                    lappend edge_labels $label
-                }
+                set placed [expr {$placed || [dict get $label rect] eq $want}]
             }
-            if {![llength $edge_labels]} {
-                flag power_labels "$name has no vertical label on the cell's $side edge"
+            if {!$placed} {
+                flag power_labels "$name has no label on the $side edge from y = [um $low] to [um $high] um"
             }
-            foreach label $edge_labels {
-                lassign [dict get $label rect] x1 y1 x2 y2
-                set rects [conductor $paint $residues [dict get $label layer]]
-                if {![covers $rects [list $bx1 $y1 $bx2 $y2]]} {
-                    flag power_labels "the conductor of $name does not run across the cell between y = [um $y1] and [um $y2] um" $x1 $y1
-                }
+        }
+        set wells [expr {$cell eq $template::tap_cell && $name in {VNB VPB}}]
+        foreach label $found {
+            if {![dict get $label port] && !$wells} {
+                flag power_labels "label $name is no port" {*}[lrange [dict get $label rect] 0 1]
             }
         }
     }
@@ -462,6 +526,10 @@ proc check::well_rule {box paint} {
     set overhang [expr {round($template::nwell_overhang_max / $check::unit)}]
     if {![covers $rects [list $bx1 $bottom $bx2 $by2]]} {
         flag well "the n-well does not cover the cell's width from y = [um [expr {$bottom - $by1}]] um to the top edge" $bx1 $bottom
+    }
+    set pwell [tech layers pwell]
+    if {![dict exists $paint $pwell] || ![covers [dict get $paint $pwell] [list $bx1 $by1 $bx2 $bottom]]} {
+        flag well "the p-well does not cover the cell's width from the bottom edge to y = [um [expr {$bottom - $by1}]] um" $bx1 $by1
     }
     set extent [bbox $rects]
     if {[llength $extent]} {
@@ -548,6 +616,7 @@ proc check::name_rules {cell nodes labels} {
     if {$cell eq $template::tap_cell} {
         set allowed {{VPB VPWR} {VGND VNB}}
     }
+    set joined {}
     set count {}
     foreach node $nodes {
         set names {}
@@ -563,6 +632,16 @@ proc check::name_rules {cell nodes labels} {
         if {[llength $names] > 1 && $names ni $allowed} {
             flag two_names "one node carries the names [join $names {, }]" [dict get $node x] [dict get $node y]
         }
+        if {$names in $allowed} {
+            lappend joined $names
+        }
+    }
+
+    # the taps of the tap cell tie each well to its rail
+    foreach pair $allowed {
+        if {$pair ni $joined} {
+            flag tap_policy "the tap cell does not join [join $pair { and }]"
+        }
     }
     dict for {name number} $count {
         if {$number > 1} {
@@ -577,7 +656,7 @@ proc check::run {path} {
     source [file join $check::root gen mag_text.tcl]
 
     if {[catch {
-        lassign [parse [mag_text $path]] paint labels uses
+        parse [mag_text $path]
     } message]} {
         flag format $message
         return
@@ -594,8 +673,8 @@ proc check::run {path} {
     }
     set nodes [extraction $cell]
     save [file join [pwd] loaded]
-    set written_labels [lmap label $labels {dict get $label text}]
-    lassign [parse [mag_text [file join [pwd] loaded.mag]]] paint labels uses
+    set written_labels [lmap label [lindex [parse [mag_text $path]] 1] {dict get $label text}]
+    lassign [parse [mag_text [file join [pwd] loaded.mag]]] paint labels uses fixed
     set loaded_labels [lmap label $labels {dict get $label text}]
     if {[lsort $loaded_labels] ne [lsort $written_labels]} {
         flag format "Magic loads the labels [lsort $loaded_labels] from the labels [lsort $written_labels]"
@@ -627,10 +706,13 @@ proc check::run {path} {
         flag leaf "the cell uses the sub-cell [dict get $use cell]" $c $f
     }
 
+    size_rule $box $fixed
+
     set residues [residues]
     labels_rules $box $paint $residues $labels
     edge_rule $box $paint $residues
-    power_rule $box $paint $residues $labels
+    power_rule $cell $box $labels
+    rails_rule $box $paint $residues
     well_rule $box $paint
     tap_rule $cell $paint
     name_rules $cell $nodes $labels

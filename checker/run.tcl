@@ -4,11 +4,19 @@ if {$path eq "" || [llength $argv] > 2} {
     puts stderr "usage: tclsh checker/run.tcl CELL.mag \[FOLDER\]"
     exit 2
 }
-if {$folder eq ""} {
-    set folder [file join $root build check [file rootname [file tail $path]]]
-}
 set path [file normalize $path]
+if {$folder eq ""} {
+    set name [file rootname [file tail $path]]
+    if {[string first $root/ $path] == 0} {
+        set name [string map {/ _} [file rootname [string range $path [string length $root/] end]]]
+    }
+    set folder [file join $root build check $name]
+}
 set folder [file normalize $folder]
+if {[file dirname $path] eq $folder} {
+    puts stderr "the run folder $folder holds the cell itself"
+    exit 2
+}
 
 proc verdict {path report last status} {
     foreach line $report {
@@ -31,10 +39,13 @@ if {[auto_execok magic] eq ""} {
     verdict $path [list "ERROR: magic is not on the path"] "" 1
 }
 
-# one run folder a check, since Magic extracts into it
-file delete -force $folder
+# Magic extracts into the run folder, so each check has its own. Only the
+# checker's own files are removed from a folder that exists already.
 file mkdir $folder
 cd $folder
+foreach file [list check.log loaded.mag [file rootname [file tail $path]].ext] {
+    file delete -- $file
+}
 set env(CHECK_FILE) $path
 
 # Magic exits with 0 after many errors, so a run passes only with exit 0

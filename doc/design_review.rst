@@ -123,9 +123,9 @@ Findings
        "Horizontal" names the direction of the rail, as in the section
        "Power/Ground Label Checks" of "Magic cell check script notes", and
        the label is a line across the rail's end on each side of the cell.
-     - ``tests/checker.test``. Test ``checker-1.1`` passes every library
-       cell, ``tap_1`` among them, and case ``tap_1/tap_1.mag`` passes a
-       tap cell whose rails join its wells. Case ``ntap_in_logic.mag``, a
+     - ``make check``, which passes every library cell, ``tap_1`` among
+       them, and ``tests/checker.test``, in which case ``tap_1/tap_1.mag``
+       passes a tap cell whose rails join its wells. Case ``ntap_in_logic.mag``, a
        logic cell whose n-tap joins ``VPB`` to ``VPWR``, fails under
        ``two_names`` and ``tap_policy``. Cases ``vpwr_one_edge.mag``,
        ``no_vpb_label.mag`` and ``rail_notched.mag`` fail under
@@ -308,3 +308,86 @@ finding was shown with a run of the installed tools on the built cells.
        cell LEF of the platform, so no platform cell is placed in a cecasc
        row.
      - The routed check of step 3.
+
+Review of the cell checker
+--------------------------
+
+The cell checker of step 2 goes beyond the plan's table. It asks internal
+labels to be point labels, signal strips to keep their width across two pin
+tracks and shapes to keep off the cell's edges. One more review of the same
+kind looked at the checker, its runner, its cases and the template
+additions. Each finding was shown with a run of the checker on a case made
+for it, or with arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - breaks
+     - The runner deleted the run folder that it was given with all it
+       held, so ``build/mag`` as a folder removed every built cell. Its
+       default folder was named after the file alone, and two checks of
+       different ``tap_1.mag`` files run together read each other's log.
+     - The runner removes only its own files from a folder that exists,
+       refuses a folder that holds the cell, and names its default folder
+       after the file's path in the repository.
+     - Tests ``checker-2.3`` and ``checker-2.4`` of
+       ``tests/checker.test``.
+   * - K2
+     - breaks
+     - A tap cell whose n-tap had no mcon to ``VPWR`` passed, because
+       ``two_names`` allowed the tap's joins without asking for them, and
+       the tap's schematic has no device that LVS could miss.
+     - ``tap_policy`` asks that the extraction of the tap cell joins
+       ``VPB`` to ``VPWR`` and ``VNB`` to ``VGND``.
+     - Case ``tap_ntap_unstrapped/tap_1.mag``.
+   * - K3
+     - breaks
+     - The checker read neither the row height, nor the rail height, nor
+       the rail contact margin. Swapped rail labels, 0.20 um rails, a row
+       3.40 um high, a cell 1.46 um wide, an mcon 0.03 um from the top edge
+       and well labels that were no ports all passed. The LEF takes its size
+       from ``FIXED_BBOX``, not from the drawn cell.
+     - The rule ``size`` compares the cell box with the row height, the
+       site width and ``FIXED_BBOX``. ``power_labels`` asks each supply
+       label to span its band of the template and to be a port, and the
+       rule ``rails`` asks for both metal1 rails across the cell and for
+       the contact margin. ``well`` asks for the p-well below the n-well.
+     - Cases ``size_fixed_bbox.mag``, ``size_width.mag``,
+       ``size_tall.mag``, ``rails_swapped.mag``, ``wells_not_ports.mag``,
+       ``rail_notched.mag``, ``rail_thin.mag``, ``rail_contact_margin.mag``
+       and ``pwell_short.mag``.
+   * - K4
+     - breaks
+     - Only li1 was kept off the cell's edges. A met1 bar and a poly
+       line that ran to an edge passed, though a neighbour or the mirrored
+       cell touches them there.
+     - The rule ``edge`` keeps every shape but the wells and the metal1
+       rails off every edge.
+     - Cases ``metal1_edge.mag``, ``poly_edge.mag`` and
+       ``signal_on_edge.mag``.
+   * - K5
+     - costs
+     - A pin whose crossed tracks all carry met1 of other nodes passes,
+       though no router can reach it.
+     - Not fixed. The case stays in as a known miss.
+     - Case ``pin_blocked.mag``, listed in ``tests/misses`` and as pending
+       row ``plan:miss:checker-case-pin_blocked``.
+   * - K6
+     - costs
+     - The checker's time had no row in ``doc/ci-times.md``, and the
+       library cells were checked twice, by ``make check`` and by a test.
+     - The time is measured and written down, and ``make check`` alone
+       checks the library cells.
+     - ``doc/ci-times.md``.
+
+The review also found that the assembler made a port an output only when
+its name began with X or Q, so the Y of ``inv_1`` and the HI and LO of
+``tie_1`` would have been inputs. The template now names the output ports.
+

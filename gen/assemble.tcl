@@ -176,7 +176,7 @@ proc label_ports {labels ports is_tap} {
             port $name class bidirectional
         } else {
             port $name use signal
-            port $name class [expr {[string match {[XQ]*} $name] ? "output" : "input"}]
+            port $name class [expr {$name in $template::output_ports ? "output" : "input"}]
         }
         lappend placed $name
     }

@@ -40,6 +40,7 @@ namespace eval template {
     variable pfet_model sky130_fd_pr__pfet_01v8
 
     variable tap_cell tap_1
+    variable output_ports {HI LO Q Q_N X X_N Y}
     variable supply_ports {VGND VNB VPB VPWR}
 
     # Magic layers of the labels

@@ -45,17 +45,6 @@ proc case_files {folder} {
     return [lsort $files]
 }
 
-test checker-1.1 {every library cell passes the checker} -body {
-    set errors {}
-    foreach cell [library_cells] {
-        lassign [check_file [file join $root build mag $cell.mag] [makeDirectory cell_$cell]] verdict rules lines
-        if {$verdict ne "PASS" || [llength $lines]} {
-            lappend errors "$cell: $verdict $rules $lines"
-        }
-    }
-    set errors
-} -result {}
-
 test checker-1.2 {every .mag file in tests/cases has a row in the case table, and every row but the missing file has a file} -body {
     set rows [dict keys [case_table]]
     set files [case_files $cases]
@@ -116,6 +105,20 @@ test checker-2.1 {the checker fails when Magic is not on the path, and says so} 
 test checker-2.2 {the runner without a file exits with 2} -body {
     list [catch {exec tclsh [file join $root checker run.tcl]} output] [lindex $::errorCode 2] $output
 } -result {1 2 {usage: tclsh checker/run.tcl CELL.mag [FOLDER]}}
+
+test checker-2.3 {the runner keeps what else its run folder holds} -body {
+    set folder [makeDirectory kept]
+    makeFile note note.txt $folder
+    lassign [check_file [file join $cases base.mag] $folder] verdict
+    list $verdict [file exists [file join $folder note.txt]]
+} -result {PASS 1}
+
+test checker-2.4 {the runner refuses a run folder that holds the cell} -body {
+    set folder [makeDirectory holds_cell]
+    file copy -force [file join $cases base.mag] $folder
+    list [catch {exec tclsh [file join $root checker run.tcl] [file join $folder base.mag] $folder} output] \
+        [lindex $::errorCode 2] [file exists [file join $folder base.mag]]
+} -result {1 2 1}
 
 test checker-3.1 {a splitter whose A label lies past its strip's end is built and then rejected} -setup {
     set copy [project_copy]

@@ -28,4 +28,5 @@ rect 129 619 159 645
 << labels >>
 rlabel locali 31 422 65 422 0 A
 port 1 nsew signal input
-rlabel metal1
+rlabel metal1 0 0 0 60 0 VGND
+port 2

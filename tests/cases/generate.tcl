@@ -58,7 +58,7 @@ set ntap_strap {locali {{223 529 257 613}} viali {{223 613 257 647}}}
 
 # A label is {text layer x1 y1 x2 y2 use}, where use is the port's use,
 # input for a signal, or {} for a label that is no port.
-proc mag_text {paint labels {uses {}}} {
+proc mag_text {paint labels {uses {}} {fixed {0 0 288 666}}} {
     set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1797800000\n"
     dict for {layer rects} $paint {
         append text "<< $layer >>\n"
@@ -85,7 +85,7 @@ proc mag_text {paint labels {uses {}}} {
         set kind [expr {$use in {power ground} ? $use : "signal"}]
         append text "port [dict get $ports $name] nsew $kind $class\n"
     }
-    append text "<< end >>\n"
+    append text "<< properties >>\nstring FIXED_BBOX [join $fixed]\n<< end >>\n"
     return $text
 }
 
@@ -114,7 +114,8 @@ proc merged {paint extra} {
 
 set base [mag_text $base_paint $base_labels]
 write_case base $base
-write_case tap_1/tap_1 [mag_text $tap_paint $tap_labels]
+set tap_box {0 0 96 666}
+write_case tap_1/tap_1 [mag_text $tap_paint $tap_labels {} $tap_box]
 
 # format
 write_case format_crlf [string map [list \n \r\n] $base]
@@ -137,11 +138,11 @@ set shifted_labels [lmap label $base_labels {
     lassign $label name layer x1 y1 x2 y2 use
     list $name $layer [expr {$x1 + 1}] $y1 [expr {$x2 + 1}] $y2 $use
 }]
-write_case origin_shifted [mag_text $shifted_paint $shifted_labels]
+write_case origin_shifted [mag_text $shifted_paint $shifted_labels {} {1 0 289 666}]
 
 # leaf
 write_case leaf_subcell [mag_text $base_paint $base_labels {{leaf_child 200 300 {0 0 34 34}}}]
-write_case leaf_child [mag_text {locali {{0 0 34 34}}} {}]
+write_case leaf_child [mag_text {locali {{0 0 34 34}}} {} {} {0 0 34 34}]
 
 # label_shape
 write_case label_point [mag_text $base_paint [with_label $base_labels 0 {A locali 48 422 48 422 input}]]
@@ -157,6 +158,8 @@ write_case label_inside [mag_text $base_paint [with_label $base_labels 0 {A loca
 write_case label_vertical_signal [mag_text $base_paint [with_label $base_labels 0 {A locali 31 100 31 422 input}]]
 write_case label_off_track [mag_text [dict replace $base_paint locali {{32 100 66 422}}] \
     [with_label $base_labels 0 {A locali 32 422 66 422 input}]]
+write_case metal1_edge [mag_text [merged $base_paint {metal1 {{0 160 100 206}}}] $base_labels]
+write_case poly_edge [mag_text [merged $base_paint {poly {{200 300 288 330}}}] $base_labels]
 write_case signal_on_edge [mag_text [dict replace $base_paint locali {{31 200 65 666}}] \
     [with_label $base_labels 0 {A locali 31 666 65 666 input}]]
 write_case rail_label_inside [mag_text $base_paint [concat $base_labels {{VGND metal1 144 0 144 60 ground}}]]
@@ -187,11 +190,46 @@ write_case two_names [mag_text $base_paint \
     [concat [with_label $base_labels 0 {Out locali 31 422 65 422 input}] {{out locali 31 100 65 100 input}}]]
 write_case ntap_in_logic [mag_text [merged [merged $base_paint $ntap] $ntap_strap] $base_labels]
 
+# size
+write_case size_fixed_bbox [mag_text $base_paint $base_labels {} {0 0 288 660}]
+set wide_paint [dict replace $base_paint nwell {{-38 314 330 666}} pwell {{0 0 292 314}} \
+    metal1 {{0 0 292 60} {0 606 292 666}}]
+set wide_labels [lmap label $base_labels {
+    lassign $label name layer x1 y1 x2 y2 use
+    list $name $layer [expr {$x1 == 288 ? 292 : $x1}] $y1 [expr {$x2 == 288 ? 292 : $x2}] $y2 $use
+}]
+write_case size_width [mag_text $wide_paint $wide_labels {} {0 0 292 666}]
+set tall_paint [dict replace $base_paint nwell {{-38 314 326 680}} metal1 {{0 0 288 60} {0 620 288 680}}]
+set tall_labels [lmap label $base_labels {
+    lassign $label name layer x1 y1 x2 y2 use
+    list $name $layer $x1 [expr {$name eq "VPWR" ? 620 : $y1}] $x2 [expr {$name in {VPWR VPB} ? 680 : $y2}] $use
+}]
+write_case size_tall [mag_text $tall_paint $tall_labels {} {0 0 288 680}]
+
 # power_labels
 write_case no_vpb_label [mag_text $base_paint [without $base_labels VPB]]
+write_case rails_swapped [mag_text $base_paint [lmap label $base_labels {
+    lset label 0 [string map {VGND VPWR VPWR VGND} [lindex $label 0]]
+}]]
+write_case wells_not_ports [mag_text $base_paint [lmap label $base_labels {
+    expr {[lindex $label 0] in {VNB VPB} ? [lreplace $label 6 6 {}] : $label}
+}]]
+
+# rails
+write_case rail_thin [mag_text [dict replace $base_paint metal1 {{0 0 288 40} {0 626 288 666}}] \
+    [lmap label $base_labels {
+        lassign $label name layer x1 y1 x2 y2 use
+        list $name $layer $x1 [expr {$name eq "VPWR" ? 626 : $y1}] $x2 [expr {$name eq "VGND" ? 40 : $y2}] $use
+    }]]
+write_case rail_contact_margin [mag_text [merged $base_paint {viali {{127 626 161 660}}}] $base_labels]
 write_case rail_notched [mag_text [dict replace $base_paint metal1 {{0 0 96 60} {96 0 192 40} {192 0 288 60} {0 606 288 666}}] \
     $base_labels]
 write_case vpwr_one_edge [mag_text $base_paint [lsearch -all -inline -not $base_labels {VPWR metal1 288 606 288 666 power}]]
+write_case pwell_short [mag_text [dict replace $base_paint pwell {{0 0 288 300}}] \
+    [lmap label $base_labels {
+        lassign $label name layer x1 y1 x2 y2 use
+        list $name $layer $x1 $y1 $x2 [expr {$name eq "VNB" ? 300 : $y2}] $use
+    }]]
 
 # well
 set high_labels [lmap label $base_labels {
@@ -208,7 +246,13 @@ write_case pfet_outside_well [mag_text [dict replace $base_paint \
 write_case pfet_drawn_overlap [mag_text [dict replace $base_paint \
     scpmos {} pdiff {{96 180 192 264}} poly {{129 42 159 68} {129 152 159 290}}] $base_labels]
 
+# a pin whose tracks are taken by met1 of other nodes, which the checker does not judge yet
+write_case pin_blocked [mag_text [merged $base_paint {metal1 {{10 160 100 206} {10 234 100 280} {10 308 100 354} {10 382 100 428}}}] \
+    $base_labels]
+
 # tap_policy
 write_case ntap_unstrapped [mag_text [merged $base_paint $ntap] $base_labels]
 write_case tap_without_ptap/tap_1 [mag_text [dict remove $tap_paint psubdiff psubdiffcont] \
-    $tap_labels]
+    $tap_labels {} $tap_box]
+write_case tap_ntap_unstrapped/tap_1 [mag_text [dict replace $tap_paint viali {{31 19 65 53}} \
+    locali {{31 53 65 137} {31 529 65 600}}] $tap_labels {} $tap_box]

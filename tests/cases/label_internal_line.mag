@@ -45,4 +45,6 @@ port 4 nsew ground bidirectional
 rlabel nwell 288 314 288 666 0 VPB
 port 5 nsew power bidirectional
 rlabel poly 129 300 159 300 0 gate
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

@@ -5,4 +5,6 @@ timestamp 1797800000
 << locali >>
 rect 0 0 34 34
 << labels >>
+<< properties >>
+string FIXED_BBOX 0 0 34 34
 << end >>

@@ -48,4 +48,6 @@ rlabel pwell 288 0 288 314 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 288 314 288 666 0 VPB
 port 5 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

@@ -40,4 +40,6 @@ rlabel metal1 288 606 288 666 0 VPWR
 port 3 nsew power bidirectional
 rlabel pwell 288 0 288 314 0 VNB
 port 4 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

@@ -44,4 +44,6 @@ rlabel pwell 289 0 289 314 0 VNB
 port 4 nsew ground bidirectional
 rlabel nwell 289 314 289 666 0 VPB
 port 5 nsew power bidirectional
+<< properties >>
+string FIXED_BBOX 1 0 289 666
 << end >>

@@ -46,4 +46,6 @@ rlabel nwell 288 314 288 666 0 VPB
 port 5 nsew power bidirectional
 rlabel metal1 144 0 144 60 0 VGND
 port 2 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

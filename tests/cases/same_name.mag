@@ -47,4 +47,6 @@ rlabel nwell 288 314 288 666 0 VPB
 port 5 nsew power bidirectional
 rlabel locali 223 422 257 422 0 A
 port 1 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

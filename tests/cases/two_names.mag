@@ -46,4 +46,6 @@ rlabel nwell 288 314 288 666 0 VPB
 port 5 nsew power bidirectional
 rlabel locali 31 100 65 100 0 out
 port 6 nsew signal input
+<< properties >>
+string FIXED_BBOX 0 0 288 666
 << end >>

@@ -32,4 +32,6 @@ rlabel metal1 96 606 96 666 0 VPWR
 port 2 nsew power bidirectional
 rlabel pwell 96 0 96 314 0 VNB
 rlabel nwell 96 314 96 666 0 VPB
+<< properties >>
+string FIXED_BBOX 0 0 96 666
 << end >>

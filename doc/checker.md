@@ -63,17 +63,20 @@ labels of this kind although they are no ports.
 |---|---|---|
 | `format` | the file exists, is not empty, holds no carriage return, starts with `magic` and the loaded tech's line, ends with `<< end >>`, names only layers of the tech and holds only lines of Magic's format, and Magic loads the same labels | introduction |
 | `origin` | the lower-left corner of the cell box is at (0, 0) | introduction |
+| `size` | the cell box is `row_height` high and a whole number of `site_width` wide, and the property `FIXED_BBOX`, from which the LEF takes its size, is the cell box | introduction |
 | `leaf` | the cell uses no sub-cell | introduction |
 | `label_shape` | every I/O label is a line label, and every other label is a point label | I/O labels must be correct shape |
-| `label_place` | an I/O label lies wholly on its layer, on one side of it only, so that it marks the conductor's end. A signal label is horizontal, across the end of a vertical strip whose centre lies on a pin track at x = `pin_offset` + k `site_width`. A supply label is vertical, on the cell's left or right edge. No shape of `signal_layer` touches an edge of the cell box | Label in wrong place, I/O not aligned |
+| `label_place` | an I/O label lies wholly on its layer, on one side of it only, so that it marks the conductor's end. A signal label is horizontal, across the end of a vertical strip whose centre lies on a pin track at x = `pin_offset` + k `site_width`. A supply label is vertical, on the cell's left or right edge | Label in wrong place, I/O not aligned |
 | `label_layer` | a signal label lies on `signal_layer` and a supply label on its layer of `supply_layers` | Designs with Two Metal Layers |
 | `label_width` | an I/O label and the end of its conductor are at least the layer's minimum width, and the label covers the whole end | Label for I/O too narrow (less than minimum width) |
 | `signal_width` | the end of a signal's conductor is exactly the layer's minimum width, and the strip keeps that width from its end across at least `pin_track_count` of the met1 tracks from `pin_track_first` to `pin_track_last` | Signal I/O too wide (not minimum width) |
+| `edge` | no shape but the wells and the metal1 rails touches an edge of the cell box | I/O not aligned |
 | `same_name` | no label names two nodes that are not connected | Unconnected Nodes With The Same Name |
 | `two_names` | no node carries two label names, compared case-sensitively, except `VPWR` with `VPB` and `VGND` with `VNB` in the tap cell | Multiple Names For The Same Node |
-| `power_labels` | `VPWR`, `VGND`, `VPB` and `VNB` each have a vertical label on the left and on the right edge, and the labelled conductor covers the whole width of the cell over the label's height | Power/Ground Label Checks |
-| `well` | the n-well covers the whole width from `nwell_bottom` to the top edge, has its lower edge there, ends at the top edge, reaches at most `nwell_overhang_max` past either side, and covers every pfet | Well and Taps |
-| `tap_policy` | a logic cell holds no n-tap or p-tap, and the tap cell `tap_cell` holds both | Well and Taps |
+| `power_labels` | `VGND`, `VPWR`, `VNB` and `VPB` each have a vertical label on the left and on the right edge that spans exactly the supply's band of the template, and each such label is a port, but the well labels of the tap cell | Power/Ground Label Checks |
+| `rails` | metal1 covers the `VGND` band from 0 to `rail_height` and the `VPWR` band below the top edge across the whole width, and no contact cut on metal1 lies nearer than `rail_contact_margin` to the top or bottom edge | Power/Ground Label Checks |
+| `well` | the n-well covers the whole width from `nwell_bottom` to the top edge, has its lower edge there, ends at the top edge, reaches at most `nwell_overhang_max` past either side, and covers every pfet. The p-well covers the width below `nwell_bottom` | Well and Taps |
+| `tap_policy` | a logic cell holds no n-tap or p-tap. The tap cell `tap_cell` holds both, and its extraction joins `VPB` to `VPWR` and `VNB` to `VGND` | Well and Taps |
 
 A rule is judged only where the rules before it leave something to judge. A
 label that is not a line is not placed, and a label that is not on its
@@ -87,12 +90,13 @@ rails and the wells. A signal pin that reached the top or bottom edge would
 touch the pin of the mirrored cell in the next row, and one that reached a
 side would touch its neighbour's pin. A signal label therefore lies on the end
 of its li1 strip, which is the signal's edge, and `label_place` asks for a
-track centre instead of the cell edge and keeps li1 off every edge.
+track centre instead of the cell edge. The rule `edge` keeps every shape but
+the wells and the rails off the cell's edges.
 
 The notes reject any node with two names. In `tap_1` the n-tap joins the
 n-well to `VPWR` and the p-tap joins the p-well to `VGND`, so `two_names`
-accepts exactly these two pairs in the tap cell (design review R8). A logic
-cell that joins them is rejected.
+accepts exactly these two pairs in the tap cell (design review R8), and
+`tap_policy` asks for both. A logic cell that joins them is rejected.
 
 The notes expect an n-well tap and a substrate tap in every cell with
 transistors. cecasc cells hold no tap, and `tap_1` between them ties the
@@ -106,9 +110,10 @@ are vertical lines across the rail's ends.
 
 ## Not checked
 
-The checker does not judge the size of the cell box, which the lef check of
-`signoff run` compares with the site. It reads no non-Manhattan paint, and a
-file with a triangle fails under `format`.
+The checker counts a pin track that met1 of another node covers, so a pin
+whose tracks are all taken passes, though a router cannot reach it. Case
+`pin_blocked.mag` shows this and stands in `tests/misses`. The checker reads no non-Manhattan paint, and a file
+with a triangle fails under `format`.
 
 ## Cases
 
