@@ -18,6 +18,5 @@ the CI run.
 
 The figures come from the run of commit 19405c6. All tests together took
 117 s, of which the checker's 64 tests took 46 s, so the other tests are
-given as the difference. One check of a cell took about 0.8 s.
-The characteriser, the output check and
-the block add their rows when they land.
+given as the difference. One check of a cell took about 0.8 s. The
+characteriser, the output check and the block add their rows when they land.
