@@ -656,7 +656,7 @@ proc check::run {path} {
     source [file join $check::root gen mag_text.tcl]
 
     if {[catch {
-        parse [mag_text $path]
+        set written [parse [mag_text $path]]
     } message]} {
         flag format $message
         return
@@ -673,7 +673,7 @@ proc check::run {path} {
     }
     set nodes [extraction $cell]
     save [file join [pwd] loaded]
-    set written_labels [lmap label [lindex [parse [mag_text $path]] 1] {dict get $label text}]
+    set written_labels [lmap label [lindex $written 1] {dict get $label text}]
     lassign [parse [mag_text [file join [pwd] loaded.mag]]] paint labels uses fixed
     set loaded_labels [lmap label $labels {dict get $label text}]
     if {[lsort $loaded_labels] ne [lsort $written_labels]} {
