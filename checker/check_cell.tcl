@@ -23,7 +23,8 @@ proc check::um {value} {
     return $text
 }
 
-# paint rects by type, labels, uses and the fixed box, in internal units
+# paint rects by type, labels, uses with their placement and the fixed box,
+# in internal units
 proc check::parse {lines} {
     set per_lambda [expr {double([lindex [tech lambda] 1]) / [lindex [tech lambda] 0]}]
     set scale $per_lambda
@@ -46,7 +47,7 @@ proc check::parse {lines} {
         }
 
         # lines that hold nothing the rules judge
-        if {($key eq "timestamp" && [llength $words] == 2) || ($key eq "array" && $section eq "use")} {
+        if {($key eq "timestamp" && [llength $words] == 2) || ($key in {array box} && $section eq "use")} {
             continue
         }
 
@@ -82,17 +83,10 @@ proc check::parse {lines} {
             }
         } elseif {$key eq "use" && [llength $words] >= 3} {
             set section use
-            lappend uses [dict create cell [lindex $words 1] transform {1 0 0 0 1 0} box {0 0 0 0}]
+            lappend uses [list [lindex $words 1] 0 0]
         } elseif {$key eq "transform" && $section eq "use" && [llength $words] == 7} {
-            lassign [lrange $words 1 6] a b c d e f
-            lassign [scaled $scale [list $c $f] $number] c f
-            set last [lindex $uses end]
-            dict set last transform [list $a $b $c $d $e $f]
-            lset uses end $last
-        } elseif {$key eq "box" && $section eq "use" && [llength $words] == 5} {
-            set last [lindex $uses end]
-            dict set last box [scaled $scale [lrange $words 1 4] $number]
-            lset uses end $last
+            lset uses end 1 [scaled $scale [lrange $words 3 3] $number]
+            lset uses end 2 [scaled $scale [lrange $words 6 6] $number]
         } else {
             error "line $number is not read by the checker: $line"
         }
@@ -702,8 +696,8 @@ proc check::run {path} {
     }
 
     foreach use $uses {
-        lassign [dict get $use transform] a b c d e f
-        flag leaf "the cell uses the sub-cell [dict get $use cell]" $c $f
+        lassign $use child x y
+        flag leaf "the cell uses the sub-cell $child" $x $y
     }
 
     size_rule $box $fixed
