@@ -1,9 +1,14 @@
 CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 tap_1 fill_1 fill_2 fill_4
 SOURCES := tech/template.tcl gen/assemble.tcl gen/mag_text.tcl gen/tiles.tcl gen/magic_run.tcl $(wildcard tiles/*.mag)
 
-.PHONY: all cells lef update-lef check test clean
+FLOW_HOME ?= /opt/orfs/flow
+PYTHON_EXE ?= python3
+PLATFORM := $(FLOW_HOME)/platforms/sky130hs
+BLOCK := build/block/eqcmp8
 
-all: cells lef
+.PHONY: all cells lef block picture update-lef check test clean
+
+all: cells lef block
 
 cells: $(CELLS:%=build/mag/%.mag)
 
@@ -18,6 +23,22 @@ build/lef/cecasc_site.lef: gen/site_lef.tcl tech/template.tcl
 	tclsh gen/site_lef.tcl $@
 
 lef: cells build/lef/cecasc_site.lef
+
+# the flow reads the committed LEF, which signoff's rebuilt check holds to the build
+block: $(BLOCK).gds
+
+$(BLOCK).odb $(BLOCK).def &: block/eqcmp8.v $(wildcard block/*.tcl) $(wildcard lef/*.lef)
+	@mkdir -p build/block
+	openroad -exit -no_init -no_splash -threads 1 block/flow.tcl > build/block/flow.log 2>&1 \
+	    || { tail -20 build/block/flow.log; exit 1; }
+
+$(BLOCK).gds: $(BLOCK).def block/merge_gds.py block/sky130.map $(CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) block/merge_gds.py --def $< --top eqcmp8 --map block/sky130.map \
+	    --lef $(PLATFORM)/lef/sky130_fd_sc_hs.tlef $(wildcard lef/*.lef) \
+	    --gds $(CELLS:%=build/gds/%.gds) --out $@
+
+picture: $(BLOCK).gds
+	$(PYTHON_EXE) block/picture.py $< $(PLATFORM)/sky130hs.lyp doc/eqcmp8.png
 
 check: $(CELLS:%=build/check/%.pass)
 

@@ -1,0 +1,1 @@
+tapcell -distance 14 -tapcell_master tap_1

@@ -10,10 +10,12 @@ the GDS, the extracted netlist and the LEF of every cell.
 
 | command | does |
 |---|---|
-| `make` | builds every view of every cell under `build/` |
+| `make` | builds every view of every cell and the routed block under `build/` |
+| `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
 | `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make update-lef` | copies the built LEF views over the committed ones in `lef/` |
+| `make picture` | draws the routed block into `doc/eqcmp8.png` |
 
 `make test` is the project's test command, and `.ci/run` runs both commands on
 a clean clone and prints `signoff/pending`.
@@ -29,8 +31,9 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 ## Tools
 
 Magic 8.3 with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, KLayout
-with the Python module at `$PYTHON_EXE`, ngspice, OpenROAD and `signoff` are
-taken from the machine. `.ci/run` installs Tcl, make and patch.
+with the Python module at `$PYTHON_EXE`, ngspice, OpenROAD with the sky130hs
+platform of `$FLOW_HOME` and `signoff` are taken from the machine. `.ci/run`
+installs Tcl, make and patch.
 
 ## Layout of the repository
 
@@ -41,6 +44,7 @@ taken from the machine. `.ci/run` installs Tcl, make and patch.
 | `gen/` | the assembler, its runner and one recipe per cell family |
 | `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
+| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow and the GDS merge |
 | `benches/` | ngspice testbenches of the studies, each with its runner |
 | `lef/` | committed LEF views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
