@@ -136,7 +136,10 @@ Findings
        could not write the merged GDS that signoff's routed check reads.
      - A KLayout step after the block flow merges the DEF with the cells'
        GDS.
-     - Not covered yet, step 3 (block flow).
+     - ``block/merge_gds.py``, whose output passes signoff's routed check
+       (``doc/block.md``). Tests ``block-2.1`` to ``block-2.6`` merge the
+       case ``tests/cases/block/row_slice.def`` and fail it on a cell with
+       no GDS, a missing or garbled DEF and another design.
    * - R10
      - blocks
      - With splitter drives chosen by fan-out, no input of the block needed
@@ -144,7 +147,8 @@ Findings
        block does not use.
      - The netlist names the drive of every instance, and ``en`` and
        ``force`` use ``dcvs_spl_2``.
-     - Not covered yet, step 3 (block flow).
+     - The ``uses`` items of signoff's routed check, one for each row cell,
+       on ``block/eqcmp8.v`` as routed by ``make block``.
    * - R11
      - breaks
      - The always-on nfet of the SAFF's sense stage was placed between the
@@ -297,7 +301,9 @@ finding was shown with a run of the installed tools on the built cells.
        keeps 0.14 um from the rail holds for an mcon only.
      - ``doc/template.md`` states that these two tracks take wires and
        mcons but no via1. Every pin crosses at least two other tracks.
-     - The routed check of step 3.
+     - signoff's routed check, whose KLayout and Magic DRC find nothing in
+       the routed ``eqcmp8``, which detailed routing left with no
+       violation.
    * - S5
      - costs
      - cecasc cells cannot abut the cells of the sky130hs platform. In a
@@ -307,7 +313,8 @@ finding was shown with a run of the installed tools on the built cells.
      - ``doc/template.md`` states the limit, and the block flow reads no
        cell LEF of the platform, so no platform cell is placed in a cecasc
        row.
-     - The routed check of step 3.
+     - ``block/flow.tcl`` reads the technology LEF of the platform and no
+       cell LEF of it, and signoff's routed check passes the block.
 
 Review of the cell checker
 --------------------------

@@ -1,0 +1,138 @@
+# Block eqcmp8
+
+`eqcmp8` is the routed block of the library, an 8-bit dual-rail equality
+comparator registered by `dcvs_saff_1`, as the plan's section "Block"
+describes. It grows with the library. Today it holds the comparator's input
+stage, the splitters, and brings their dual-rail outputs to ports until the
+next stages exist. Its netlist `block/eqcmp8.v` is structural Verilog written
+by hand. It is neither synthesised nor resized, so the drive of every
+instance is the one that the netlist names (design review R10).
+
+## Ports
+
+| port | direction | width | function |
+|---|---|---|---|
+| `a`, `b` | input | 8 | the two words to compare |
+| `en` | input | 1 | register enable |
+| `force_hit` | input | 1 | forces a hit, the plan's `force`, which is a Verilog keyword |
+| `inv` | input | 1 | inverts `b` before the comparison |
+| `a_out`, `a_out_n` | output | 8 | dual-rail `a` |
+| `b_out`, `b_out_n` | output | 8 | dual-rail `b` |
+| `en_out`, `en_out_n`, `force_hit_out`, `force_hit_out_n`, `inv_out`, `inv_out_n` | output | 1 each | dual-rail `en`, `force_hit` and `inv` |
+
+The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
+
+## Instances
+
+| instance | cell | input |
+|---|---|---|
+| `split_a_0` to `split_a_7` | `dcvs_spl_1` | `a[i]` |
+| `split_b_0` to `split_b_7` | `dcvs_spl_1` | `b[i]` |
+| `split_en`, `split_force_hit` | `dcvs_spl_2` | `en`, `force_hit` |
+| `split_inv` | `dcvs_spl_4` | `inv`, which will fan out to eight gates |
+
+The flow adds `tap_1`, `fill_1`, `fill_2` and `fill_4`, so that the block uses
+every row cell of `signoff/cecasc.toml`, as signoff's routed check requires.
+
+## Flow
+
+`make block` runs `block/flow.tcl` in OpenROAD with one thread and then merges
+the GDS. The flow writes `build/block/eqcmp8.odb`, `eqcmp8.def`, a log and a
+short report `eqcmp8.rpt`. One file holds each step's numbers.
+
+| step | file | what it does |
+|---|---|---|
+| read | `block/flow.tcl` | the sky130hs technology LEF, `lef/cecasc_site.lef` and `lef/*.lef`, then the netlist |
+| floorplan | `block/floorplan.tcl` | die and core on `SITE cecasc`, rows alternately `N` and `FS` |
+| tracks | `$FLOW_HOME/platforms/sky130hs/make_tracks.tcl` | the platform's routing tracks |
+| taps | `block/tapcell.tcl` | `tap_1` in a checkerboard, 14 um apart |
+| power | `block/pdn.tcl` | met1 follow-pins, met4 and met5 straps, `VPB` to `VPWR` and `VNB` to `VGND` |
+| place | `block/flow.tcl` | global placement at a density of 0.5, pins on met2 and met3, detailed placement |
+| route | `block/flow.tcl` | global and detailed routing on met1 to met5, antenna check |
+| fill | `block/flow.tcl` | `filler_placement` with `fill_4`, `fill_2` and `fill_1` |
+| RC | `$FLOW_HOME/platforms/sky130hs/setRC.tcl` | the platform's layer RC |
+| report | `block/report.tcl` | the figures below |
+
+The flow reads no cell LEF of the platform, because the platform's cells
+cannot abut cecasc cells (design review S5). It stops with a message that
+begins with `flow:` on a missing file, on a cell of the netlist or of the
+flow that has no LEF, and on any violation left by detailed routing.
+
+The core starts at (2.88, 3.33) um, a whole number of sites and of met1
+tracks from the die's origin. The platform's tracks then fall on the
+template's pin columns and met1 tracks. The follow-pins are 0.60 um wide,
+the width of two abutting 0.30 um rails. The straps are 1.60 um wide, on
+met4 every 13.44 um and on met5 every 13.32 um, so that a core of this size
+has two of each net.
+
+The sky130hs technology LEF has no well layers, so OpenROAD drops the `VPB`
+and `VNB` pins of the cells (design review S1), and the global connections of
+those pins find nothing. The wells join `VPWR` and `VGND` in the layout
+through `tap_1`, whose ties signoff's routed check judges with each
+transistor's body.
+
+Each point of a row lies within 13.92 um, measured along the row, of a tap in
+its own row or in the row that shares the well. signoff's Magic DRC of the
+block runs the full rule style, which includes the latch-up rules LU.2 and
+LU.3 (15 um from any diffusion to a tap).
+
+## GDS
+
+OpenROAD here has no GDS writer (design review R9). `block/merge_gds.py`
+reads the DEF with KLayout, with the LEF views for the vias and cell
+outlines and the layer map `block/sky130.map`, replaces every cell with the
+one in `build/gds/`, and writes `build/block/eqcmp8.gds`. Each pin is
+written on its metal's drawing and pin layers, with its name as a label on
+the metal's label layer. The step fails
+with a message that begins with `merge_gds:` and names each cell that no GDS
+holds, and fails on a missing or unreadable file and on a DEF of another
+design.
+
+## Results
+
+The figures come from `make block` at commit 6fb3ed0, run with
+`taskset -c 0,1`, and from `signoff run signoff/cecasc.toml` on its output.
+
+| figure | value |
+|---|---|
+| die | 34.56 um by 33.30 um |
+| core | 28.80 um by 26.64 um, 767.2 um² |
+| rows | 8 of 60 sites |
+| cell area, taps included, fill excluded | 239.8 um² |
+| utilisation | 0.312 |
+| routed wire length of signal nets | 513.2 um (met1 96.7, met2 309.9, met3 106.6) |
+| detailed-route violations | 0 |
+| antenna violations (`check_antennas`) | 0 nets |
+| flow and merge time on 2 cores | 12.6 s |
+| signoff's routed check | passed, with DRC clean in KLayout and Magic and 114 devices matched in LVS |
+
+| cell | instances |
+|---|---|
+| `dcvs_spl_1` | 16 |
+| `dcvs_spl_2` | 2 |
+| `dcvs_spl_4` | 1 |
+| `tap_1` | 10 |
+| `fill_1` | 16 |
+| `fill_2` | 11 |
+| `fill_4` | 73 |
+
+The cell area is 3.33 um times the widths 16 × 2.88 + 2 × 5.28 + 10.56 +
+10 × 0.48 = 72 um, which is 239.76 um², and over the core's
+28.80 × 26.64 = 767.23 um² gives 0.3125. Test `block-3.6` repeats this sum
+from the report's counts and the LEF sizes. Test `block-3.5` adds the centre
+lines of the DEF's wires, 519.4 um at that commit, and holds the reported
+length within 2 % of it.
+
+![eqcmp8 routed](eqcmp8.png)
+
+`make picture` draws `doc/eqcmp8.png` from the merged GDS with
+`block/picture.py`, in the platform's layer colours.
+
+## Not done yet
+
+The flow reads no Liberty, so placement and routing are not timing driven,
+and no timing is reported. The characteriser of step 4 writes the typical
+Liberty that the flow will read. The block's timing, density and antennas are
+not judged by signoff's routed check. The antenna figure above is
+OpenROAD's own. The remaining stages of the comparator stand in
+`signoff/pending` as `plan:block:eqcmp8`.
