@@ -5,10 +5,15 @@ FLOW_HOME ?= /opt/orfs/flow
 PYTHON_EXE ?= python3
 PLATFORM := $(FLOW_HOME)/platforms/sky130hs
 BLOCK := build/block/eqcmp8
+LIBRARY := source char/library.tcl; puts
+LOGIC_CELLS := $(shell echo '$(LIBRARY) [library::cell_names]' | tclsh)
+CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
+VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
+CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl
 
-.PHONY: all cells lef block picture update-lef check test clean
+.PHONY: all cells lef block picture lib verilog update-views check test clean
 
-all: cells lef block
+all: cells lef block lib verilog
 
 cells: $(CELLS:%=build/mag/%.mag)
 
@@ -37,6 +42,23 @@ $(BLOCK).gds: $(BLOCK).def block/merge_gds.py block/sky130.map $(CELLS:%=build/g
 	    --lef $(PLATFORM)/lef/sky130_fd_sc_hs.tlef $(wildcard lef/*.lef) \
 	    --gds $(CELLS:%=build/gds/%.gds) --out $@
 
+# the characteriser reads the netlists that signoff's arcs check simulates
+$(LOGIC_CELLS:%=build/extracted/%.spice) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=cdl/%.cdl)
+	signoff extract signoff/cecasc.toml $(LOGIC_CELLS) > /dev/null
+
+build/char/%/measurements.txt: $(LOGIC_CELLS:%=build/extracted/%.spice) $(CHAR) char/run.tcl signoff/cecasc.limits.toml
+	tclsh char/run.tcl $*
+
+$(CORNERS:%=build/lib/cecasc__%.lib) &: $(CORNERS:%=build/char/%/measurements.txt) $(CHAR) char/liberty.tcl char/write.tcl $(LOGIC_CELLS:%=lef/%.lef)
+	tclsh char/write.tcl build/lib
+
+lib: $(CORNERS:%=build/lib/cecasc__%.lib)
+
+$(LOGIC_CELLS:%=build/verilog/%.v) &: build/lib/cecasc__$(VERILOG_CORNER).lib char/library.tcl char/parse.tcl char/verilog.tcl
+	tclsh char/verilog.tcl $< build/verilog
+
+verilog: $(LOGIC_CELLS:%=build/verilog/%.v)
+
 picture: $(BLOCK).gds
 	$(PYTHON_EXE) block/picture.py $< $(PLATFORM)/sky130hs.lyp doc/eqcmp8.png
 
@@ -48,8 +70,10 @@ build/check/%.pass: build/mag/%.mag checker/check_cell.tcl checker/run.tcl gen/m
 
 # committed views are refreshed only on request, so that signoff's rebuilt
 # check compares them with a fresh build
-update-lef: lef
+update-views: lef lib verilog
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 test: all check
 	tclsh tests/all.tcl

@@ -10,11 +10,13 @@ the GDS, the extracted netlist and the LEF of every cell.
 
 | command | does |
 |---|---|
-| `make` | builds every view of every cell and the routed block under `build/` |
+| `make` | builds every view of every cell, the Liberty and Verilog views and the routed block under `build/` |
 | `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
 | `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
-| `make update-lef` | copies the built LEF views over the committed ones in `lef/` |
+| `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
+| `make verilog` | writes the Verilog models from the typical Liberty into `build/verilog/` |
+| `make update-views` | copies the built LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/` |
 | `make picture` | draws the routed block into `doc/eqcmp8.png` |
 
 `make test` is the project's test command, and `.ci/run` runs both commands on
@@ -46,7 +48,8 @@ installs Tcl, make and patch.
 | `cdl/` | the schematics, written from the circuit |
 | `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow and the GDS merge |
 | `benches/` | ngspice testbenches of the studies, each with its runner |
-| `lef/` | committed LEF views, generated |
+| `char/` | the characteriser and the Liberty and Verilog writers |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | tcltest suites, planted faults, known misses and the checker's cases in `tests/cases/` |
 | `doc/` | template, cell checker, design review and CI times |
