@@ -1,0 +1,225 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+foreach part {library arcs deck measure liberty interpolate} {
+    source [file join $root char $part.tcl]
+}
+
+proc fail {message} {
+    puts stderr "midpoints: $message"
+    exit 1
+}
+
+if {[llength $argv] != 1} {
+    fail "usage: tclsh char/midpoints.tcl CORNER"
+}
+set name [lindex $argv 0]
+if {[catch {library::corner $name} corner]} {
+    fail $corner
+}
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+if {[auto_execok ngspice] eq ""} {
+    fail "ngspice is not on PATH"
+}
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+if {![file readable $models]} {
+    fail "cannot read $models"
+}
+set netlists {}
+foreach cell [library::cell_names] {
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        fail "cannot read $netlist, run make lib first"
+    }
+    dict set netlists $cell $netlist
+}
+
+# the tables of the library
+set table_file [file join $root build char $name measurements.txt]
+if {![file readable $table_file]} {
+    fail "cannot read $table_file, run make lib first"
+}
+if {[catch {liberty::read_measurements $table_file} table_measurements]} {
+    fail $table_measurements
+}
+set table_slews $library::slews
+set table_loads $library::loads
+
+# the deck at the midpoints
+if {[catch {
+    set library::slews [midpoints $table_slews]
+    set library::loads [midpoints $table_loads]
+} message]} {
+    fail $message
+}
+if {[catch {deck::write $corner $netlists $models} result]} {
+    fail $result
+}
+lassign $result text measures
+
+set folder [file join $root build char midpoints $name]
+file delete -force $folder
+file mkdir $folder
+set handle [open [file join $folder midpoints.sp] w]
+puts $handle $text
+close $handle
+
+# the session as char/run.tcl runs it
+file link -symbolic [file join $folder models] [file dirname $models]
+file link -symbolic [file join $folder cells] [file join $root build extracted]
+set handle [open [file join $folder .spiceinit] w]
+puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+close $handle
+
+cd $folder
+set log [file join $folder midpoints.log]
+set started [clock milliseconds]
+set status [catch {exec ngspice -b midpoints.sp > $log 2>@1} message]
+set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+set handle [open $log r]
+set output [read $handle]
+close $handle
+if {$status != 0} {
+    fail "ngspice failed, log in $log"
+}
+set errors [regexp -all -inline -line -nocase {^.*\m(error|fatal)\M.*$} $output]
+if {[llength $errors]} {
+    fail "ngspice reported [lindex $errors 0], log in $log"
+}
+if {[catch {measure::read $output [dict keys $measures]} values]} {
+    fail "$values\nlog in $log"
+}
+if {[catch {measure::check_settled $values $measures [dict get $corner vdd]} message]} {
+    fail "$message\nlog in $log"
+}
+set midpoint_measurements {}
+set handle [open [file join $folder measurements.txt] w]
+dict for {measure record} $measures {
+    set value [dict get $values $measure]
+    puts $handle [list $measure $value $record]
+    dict set midpoint_measurements $measure [list $value $record]
+}
+close $handle
+
+# every arc at every midpoint, the table read there against ngspice
+set slew_count [llength $library::slews]
+set load_count [llength $library::loads]
+set comparisons {}
+foreach cell [library::cell_names] {
+    set description [library::cell $cell]
+    set drive [dict get $description drive]
+    set cell_table_loads [lmap load $table_loads {expr {$load * $drive}}]
+    set arcs {}
+    foreach test [arcs::tests $description] {
+        foreach {output sense} [dict get $test outputs] {
+            dict set arcs [list [dict get $test input] $output] 1
+        }
+    }
+    foreach arc [dict keys $arcs] {
+        lassign $arc input output
+        foreach kind {delay transition} {
+            foreach edge {rise fall} {
+                set match [dict create cell $cell input $input output $output kind $kind edge $edge]
+                set table [liberty::collect $table_measurements $match]
+                set simulated [liberty::collect $midpoint_measurements $match]
+                for {set i 0} {$i < $slew_count} {incr i} {
+                    for {set j 0} {$j < $load_count} {incr j} {
+                        set where "$cell $input to $output $kind $edge at midpoint slew $i, load $j"
+                        if {![dict exists $simulated [list $i $j]]} {
+                            fail "no simulated $where"
+                        }
+                        set value [dict get $simulated [list $i $j]]
+                        if {$value == 0} {
+                            fail "simulated $where is zero"
+                        }
+                        set slew [lindex $library::slews $i]
+                        set load [expr {[lindex $library::loads $j] * $drive}]
+                        if {[catch {bilinear $table $table_slews $cell_table_loads $slew $load} interpolated]} {
+                            fail "$where: $interpolated in $table_file"
+                        }
+                        lappend comparisons [dict create cell $cell input $input output $output \
+                            kind $kind edge $edge slew $i load $j simulated $value interpolated $interpolated]
+                    }
+                }
+            }
+        }
+    }
+}
+if {![llength $comparisons]} {
+    fail "no arc to compare"
+}
+
+# largest errors of each kind, and where
+set summary {}
+set grid {}
+foreach comparison $comparisons {
+    set interpolated [dict get $comparison interpolated]
+    set simulated [dict get $comparison simulated]
+    set error [expr {abs($interpolated - $simulated) * 1e12}]
+    set relative [expr {abs($interpolated / $simulated - 1) * 100}]
+    set kind [dict get $comparison kind]
+    set point [list [dict get $comparison slew] [dict get $comparison load]]
+    if {![dict exists $summary $kind]} {
+        dict set summary $kind [dict create points 0 beyond 0 error -1 relative -1]
+    }
+    set figures [dict get $summary $kind]
+    dict incr figures points
+    if {$relative > 5 && $error > 2} {
+        dict incr figures beyond
+    }
+    if {$error > [dict get $figures error]} {
+        dict set figures error $error
+        dict set figures error_at $comparison
+    }
+    if {$relative > [dict get $figures relative]} {
+        dict set figures relative $relative
+        dict set figures relative_at $comparison
+    }
+    dict set summary $kind $figures
+    if {![dict exists $grid $kind $point] || $relative > [dict get $grid $kind $point]} {
+        dict set grid $kind $point $relative
+    }
+}
+
+# an arc at a midpoint, for the report
+proc place {comparison} {
+    set cell [dict get $comparison cell]
+    set drive [dict get [library::cell $cell] drive]
+    return [format "%s %s to %s %s at %.4f ns and %.5f pF, table %.2f ps, ngspice %.2f ps" \
+        $cell [dict get $comparison input] [dict get $comparison output] [dict get $comparison edge] \
+        [lindex $library::slews [dict get $comparison slew]] \
+        [expr {[lindex $library::loads [dict get $comparison load]] * $drive}] \
+        [expr {[dict get $comparison interpolated] * 1e12}] [expr {[dict get $comparison simulated] * 1e12}]]
+}
+
+set lines [list "midpoints of $name, the $slew_count by $load_count geometric means between the table points" \
+    [format "ngspice session of %d measurements in %.1f s" [dict size $measures] $seconds] "" \
+    [format "%-11s %7s %16s %18s %22s" kind points "largest error" "largest relative" "beyond 5 % and 2 ps"]]
+dict for {kind figures} $summary {
+    lappend lines [format "%-11s %7d %13.2f ps %16.2f %% %22d" $kind \
+        [dict get $figures points] [dict get $figures error] [dict get $figures relative] [dict get $figures beyond]]
+}
+dict for {kind figures} $summary {
+    lappend lines "" "largest $kind error, [place [dict get $figures error_at]]" \
+        "largest relative $kind error, [place [dict get $figures relative_at]]"
+}
+dict for {kind points} $grid {
+    set header [format "%-9s" "slew ns"]
+    foreach load $library::loads {
+        append header [format " %8.5f" $load]
+    }
+    lappend lines "" "largest relative $kind error in %, by slew and load in pF at drive 1" $header
+    for {set i 0} {$i < $slew_count} {incr i} {
+        set row [format "%-9.4f" [lindex $library::slews $i]]
+        for {set j 0} {$j < $load_count} {incr j} {
+            append row [format " %8.2f" [dict get $points [list $i $j]]]
+        }
+        lappend lines $row
+    }
+}
+
+set report [join $lines \n]
+puts $report
+set handle [open [file join $folder report.txt] w]
+puts $handle $report
+close $handle

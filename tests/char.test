@@ -1,0 +1,288 @@
+source [file join [file dirname [info script]] common.tcl]
+foreach part {library arcs deck measure liberty interpolate} {
+    source [file join $root char $part.tcl]
+}
+
+set cases [file join $root tests cases char]
+
+# a table of the library's size, every value v + i + j / 10
+proc full_table {{base 1.0}} {
+    set table {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            dict set table [list $i $j] [expr {$base + $i + $j / 10.0}]
+        }
+    }
+    return $table
+}
+
+# transitions at the slowest slew, one value for each load
+proc slowest_row {values} {
+    set table [full_table]
+    set j 0
+    foreach value $values {
+        dict set table [list 6 $j] $value
+        incr j
+    }
+    return $table
+}
+
+# runs a deck of tests/cases/char at ss on the extracted netlist: its output
+proc run_case {deck substitutions} {
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set netlist [file join $::root build extracted dcvs_spl_1.spice]
+    set folder [makeDirectory case_[clock clicks]]
+    set text [string map [concat [list MODELS $models NETLIST $netlist] $substitutions] [read_file [file join $::cases $deck]]]
+    set handle [open [file join $folder $deck] w]
+    puts $handle $text
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck: [string range $output end-400 end]"
+    }
+    return $output
+}
+
+# the values of a Liberty table group of a timing arc, as a list of 49
+proc arc_table {text cell output related table} {
+    set start [string first "cell (\"$cell\")" $text]
+    set end [string first "    cell (" $text [expr {$start + 1}]]
+    set cell_text [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set pin_start [string first "pin (\"$output\")" $cell_text]
+    set pin_text [string range $cell_text $pin_start end]
+    regsub {\n        pin \(.*$} [string range $pin_text 1 end] {} pin_text
+    foreach timing [lrange [split [string map [list "timing ()" \x01] $pin_text] \x01] 1 end] {
+        if {[regexp "related_pin : \"$related\";" $timing]
+                && [regexp [format {%s \("delay_7x7"\) \{.*?values\(([^;]*)\);} $table] $timing -> values]} {
+            return [regexp -all -inline {[0-9]+\.[0-9]+} $values]
+        }
+    }
+    error "no $table of $cell $output from $related"
+}
+
+test char-1.1 {the reader takes measure and print lines and leaves other lines alone} -body {
+    measure::read "Circuit: * deck\nm1_x_drise_0_0      =  8.891179e-11 targ=  5.9e-10 trig=  5.0e-10\nl1_current = 1.808465e-11\nNo. of Data Rows : 3520" \
+        {m1_x_drise_0_0 l1_current}
+} -result {m1_x_drise_0_0 8.891179e-11 l1_current 1.808465e-11}
+
+test char-1.2 {a value that is no number fails} -body {
+    measure::read "m1 = 1.2.3e-9 targ= 1e-9" {m1}
+} -returnCodes error -result {measurement m1 has no number: m1 = 1.2.3e-9 targ= 1e-9}
+
+test char-1.3 {a missing measurement fails} -body {
+    measure::read "m1 = 1e-9\n" {m1 m2}
+} -returnCodes error -result {measurement m2 is missing}
+
+test char-1.4 {a failed measurement fails once, as failed} -body {
+    measure::read " meas tran m2 trig v(a) val=0.9 rise=3 targ v(x) val=0.9 rise=1 failed!\nm1 = 1e-9" {m1 m2}
+} -returnCodes error -result {measurement m2 failed}
+
+test char-1.5 {a nan fails in the value and on the rest of the line} -body {
+    list [catch {measure::read "m1 = nan" {m1}} first] $first \
+        [catch {measure::read "m1 = 0.000000e+00 from= nan to= 1e-9" {m1}} second] $second
+} -result {1 {measurement m1 has no number: m1 = nan} 1 {measurement m1 has no number: m1 = 0.000000e+00 from= nan to= 1e-9}}
+
+test char-1.6 {a measurement printed twice fails} -body {
+    measure::read "m1 = 1e-9\nm1 = 2e-9" {m1}
+} -returnCodes error -result {measurement m1 appears twice}
+
+test char-1.7 {an empty output fails} -body {
+    measure::read "" {m1}
+} -returnCodes error -result {measurement m1 is missing}
+
+test char-2.1 {an output just over 2 % of the supply short of its rail fails, one just under passes} -body {
+    set measures [dict create \
+        a [dict create cell c output X kind settled edge rise] \
+        b [dict create cell c output X_N kind settled edge fall]]
+    list [catch {measure::check_settled {a 1.7645 b 0.0355} $measures 1.8}] \
+        [catch {measure::check_settled {a 1.7635 b 0.0355} $measures 1.8} first] $first \
+        [catch {measure::check_settled {a 1.7645 b 0.0365} $measures 1.8} second] $second
+} -result {0 1 {c X is at 1.7635 V, not 1.8 V, at the end of a} 1 {c X_N is at 0.0365 V, not 0.0 V, at the end of b}}
+
+test char-3.1 {of two side states the larger value is kept, in both orders} -body {
+    set first [dict create a {2e-10 {kind delay state {B 0} slew 3 load 3}} b {3e-10 {kind delay state {B 1} slew 3 load 3}}]
+    set second [dict create b {3e-10 {kind delay state {B 1} slew 3 load 3}} a {2e-10 {kind delay state {B 0} slew 3 load 3}}]
+    list [liberty::collect $first {kind delay}] [liberty::collect $second {kind delay}]
+} -result {{{3 3} 3e-10} {{3 3} 3e-10}}
+
+test char-3.2 {the larger of two tables is taken point by point, in both orders} -body {
+    set first {{0 0} 1.0 {0 1} 5.0}
+    set second {{0 0} 2.0 {0 1} 4.0}
+    list [liberty::larger $first $second] [liberty::larger $second $first] [liberty::larger {} $second]
+} -result {{{0 0} 2.0 {0 1} 5.0} {{0 0} 2.0 {0 1} 5.0} {{0 0} 2.0 {0 1} 4.0}}
+
+test char-3.3 {max_capacitance follows the slower edge, whether rise or fall} -body {
+    set loads {1 2 3 4 5 6 7}
+    set slow [slowest_row {0.2 0.4 0.6 0.8 1.0 1.2 1.4}]
+    set fast [slowest_row {0.1 0.2 0.3 0.4 0.5 0.6 0.7}]
+    list [liberty::max_capacitance $slow $fast $loads 0.9] [liberty::max_capacitance $fast $slow $loads 0.9]
+} -result {4.5 4.5}
+
+test char-3.4 {max_capacitance at a load, just past it, beyond the table and before it} -body {
+    set loads {1 2 3 4 5 6 7}
+    set rise [slowest_row {0.2 0.4 0.6 0.8 1.0 1.2 1.4}]
+    list [liberty::max_capacitance $rise $rise $loads 0.8] \
+        [liberty::max_capacitance $rise $rise $loads 0.81] \
+        [liberty::max_capacitance $rise $rise $loads 1.41] \
+        [catch {liberty::max_capacitance $rise $rise $loads 0.2} message] $message
+} -result {4.0 4.05 7 1 {the output slew exceeds 0.2 s at the smallest load}}
+
+test char-4.1 {a full table gives seven rows of seven scaled values} -body {
+    set rows [liberty::rows [full_table] 2]
+    list [llength $rows] [llength [lindex $rows 6]] [lindex $rows 0 0] [lindex $rows 6 6]
+} -result {7 7 2.000000 15.200000}
+
+test char-4.2 {a table with a missing point is refused} -body {
+    liberty::rows [dict remove [full_table] {4 2}] 1
+} -returnCodes error -result {table has no point at slew 4, load 2}
+
+test char-4.3 {a point just past the largest index is refused, for slew and for load} -body {
+    list [catch {liberty::rows [dict merge [full_table] {{7 0} 1.0}] 1} first] $first \
+        [catch {liberty::rows [dict merge [full_table] {{0 7} 1.0}] 1} second] $second
+} -result {1 {table point at slew 7, load 0 lies outside the index} 1 {table point at slew 0, load 7 lies outside the index}}
+
+test char-5.1 {a corner that the limits do not name fails} -body {
+    library::corner nokit_025C_1v80
+} -returnCodes error -match glob -result {unknown corner nokit_025C_1v80, */signoff/cecasc.limits.toml names tt_025C_1v80, ss_100C_1v60}
+
+test char-5.2 {the characteriser stops on a wrong corner before it simulates} -body {
+    set status [catch {exec tclsh [file join $root char run.tcl] nokit_025C_1v80 2>@1} output]
+    list $status [string map [list $root ROOT] [lindex [split $output \n] 0]]
+} -result {1 {char: unknown corner nokit_025C_1v80, ROOT/signoff/cecasc.limits.toml names tt_025C_1v80, ss_100C_1v60}}
+
+test char-5.3 {the corners of the locked limits} -body {
+    list [library::corner tt_025C_1v80] [library::corner ss_100C_1v60]
+} -result {{name tt_025C_1v80 process tt vdd 1.8 temp 25} {name ss_100C_1v60 process ss vdd 1.6 temp 100}}
+
+test char-6.1 {a garbled line of the measurements fails} -body {
+    set path [makeFile "m1 1e-9 {kind delay}\nm2 oops {kind delay}" garbled.txt]
+    string map [list $path PATH] [list [catch {liberty::read_measurements $path} message] $message]
+} -result {1 {unread line of PATH: m2 oops {kind delay}}}
+
+test char-6.2 {empty and missing measurement files fail} -body {
+    set path [makeFile "" empty.txt]
+    list [catch {liberty::read_measurements $path}] [catch {liberty::read_measurements [file join $cases nofile.txt]}]
+} -result {1 1}
+
+test char-7.1 {the splitter has one switching test with both outputs} -body {
+    arcs::tests [library::cell dcvs_spl_1]
+} -result {{input A state {} outputs {X positive_unate X_N negative_unate}}}
+
+test char-7.2 {a dual-rail and2 is tested with the other pair at its enabling value} -body {
+    arcs::tests {drive 1 inputs {A B} complements {A A_N B B_N} outputs {X A&B X_N !(A&B)}}
+} -result {{input A state {B 1} outputs {X positive_unate X_N negative_unate}} {input B state {A 1} outputs {X positive_unate X_N negative_unate}}}
+
+test char-7.3 {an xor2 is tested in both states of the other input, with both senses} -body {
+    lmap test [arcs::tests {drive 1 inputs {A B} complements {} outputs {X A^B}}] {dict get $test outputs}
+} -result {{X positive_unate} {X negative_unate} {X positive_unate} {X negative_unate}}
+
+test char-7.4 {a partner takes the complement of its input} -body {
+    arcs::pins {complements {A A_N}} {A 1 B 0}
+} -result {A 1 B 0 A_N 0}
+
+test char-8.1 {every Verilog delay is entry [3][3] of its arc's table in the typical Liberty, and no other entry} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set errors {}
+    set count 0
+    foreach path [lsort [glob [file join $root verilog *.v]]] {
+        set text [read_file $path]
+        set cell [file rootname [file tail $path]]
+        if {![regexp {^// delays from cecasc__tt_025C_1v80\.lib at .* table entry \[3\]\[3\]\n} $text]} {
+            lappend errors "$cell: the first line does not state entry \[3\]\[3\] of the typical Liberty"
+        }
+        foreach {-> related output rise fall} [regexp -all -inline {\((\w+) [-+]=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
+            foreach table {cell_rise cell_fall} value [list $rise $fall] {
+                set values [arc_table $library $cell $output $related $table]
+                set entries [lsearch -all -exact $values $value]
+                if {$entries ne {24}} {
+                    lappend errors "$cell $related to $output $table: $value is entry $entries of 49"
+                }
+                incr count
+            }
+        }
+    }
+    list $count $errors
+} -result {12 {}}
+
+test char-8.2 {the table reader of test char-8.1 finds a planted change} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set values [arc_table $library dcvs_spl_2 X A cell_fall]
+    set entry [lindex $values 24]
+    set planted [string map [list $entry 9.999999] $library]
+    lindex [arc_table $planted dcvs_spl_2 X A cell_fall] 24
+} -result 9.999999
+
+test char-9.1 {the partner-load study agrees with a separate ngspice run within 5 %} -body {
+    set output [run_case partner_load.sp {}]
+    set study {}
+    foreach line [split [read_file [file join $root build char ss_100C_1v60 measurements.txt]] \n] {
+        if {[llength $line] == 3 && [dict get [lindex $line 2] kind] eq "partner_delay"} {
+            set record [lindex $line 2]
+            dict set study [dict get $record factor] [dict get $record edge] [lindex $line 1]
+        }
+    }
+    set errors {}
+    foreach {factor name} {0.5 half 1 equal 2 twice} {
+        foreach edge {rise fall} {
+            if {![regexp -line "^${name}_$edge\\s*=\\s*(\\S+)" $output -> separate]} {
+                lappend errors "no ${name}_$edge in the separate run"
+                continue
+            }
+            set value [dict get $study $factor $edge]
+            if {abs($value / $separate - 1) > 0.05} {
+                lappend errors "$factor $edge: $value against $separate"
+            }
+        }
+    }
+    set errors
+} -result {}
+
+test char-9.2 {at the Liberty's max_capacitance the slower edge of X reaches 1.5 ns within 5 % in a separate run} -body {
+    set library [read_file [file join $root lib cecasc__ss_100C_1v60.lib]]
+    set start [string first {pin ("X")} $library]
+    regexp {max_capacitance : ([0-9.]+);} [string range $library $start end] -> load
+    set output [run_case max_capacitance.sp [list LOAD [format %.4f [expr {$load * 1e3}]]]]
+    regexp -line {^x_rise\s*=\s*(\S+)} $output -> rise
+    regexp -line {^x_fall\s*=\s*(\S+)} $output -> fall
+    set slowest [expr {max($rise, $fall)}]
+    list [expr {$load > 0.0005}] [expr {abs($slowest / 1.5e-9 - 1) <= 0.05}]
+} -result {1 1}
+
+test char-10.1 {a Liberty group cut short is refused by the reader} -body {
+    source [file join $root char parse.tcl]
+    set cut "library (\"x\") \{ cell (\"c\") \{ area : 1.0; \}"
+    set wrong "library (\"x\") \{ area = 1.0; \}"
+    list [catch {parse::liberty $cut} first] $first [catch {parse::liberty $wrong} second] \
+        [string match "unread Liberty text: area = 1.0;*" $second]
+} -result {1 {group library ("x") is not closed} 1 1}
+
+test char-10.2 {the Verilog writer fails on a missing Liberty} -body {
+    set status [catch {exec tclsh [file join $root char verilog.tcl] [file join $cases nokit.lib] [configure -tmpdir] 2>@1} output]
+    list $status [string map [list $root ROOT] [lindex [split $output \n] 0]]
+} -result {1 {verilog: cannot read ROOT/tests/cases/char/nokit.lib}}
+
+test char-10.3 {the Liberty writer fails when a corner has no measurements} -body {
+    set copy [makeDirectory char_[clock clicks]]
+    foreach item {char signoff lef} {
+        file copy [file join $root $item] $copy
+    }
+    set status [catch {exec tclsh [file join $copy char write.tcl] [file join $copy build lib] 2>@1} output]
+    list $status [string map [list $copy COPY] [lindex [split $output \n] 0]]
+} -result {1 {char: cannot read COPY/build/char/tt_025C_1v80/measurements.txt}}
+
+test char-11.1 {bilinear interpolation of a plane is exact between and beyond the points} -body {
+    set table {{0 0} 1.0 {1 0} 3.0 {0 1} 11.0 {1 1} 13.0}
+    list [bilinear $table {0.0 1.0} {0.0 10.0} 0.5 5.0] [bilinear $table {0.0 1.0} {0.0 10.0} 2.0 0.0]
+} -result {7.0 5.0}
+
+test char-11.2 {the midpoints of an index are the geometric means, and a falling index is refused} -body {
+    list [midpoints {1.0 4.0 16.0}] [catch {midpoints {1.0 0.5}} message] $message
+} -result {{2.0 8.0} 1 {index 1.0 0.5 is not positive and rising}}
+
+cleanupTests
