@@ -66,7 +66,12 @@ Findings
        The Liberty header and the datasheets state this, and the block
        keeps the two rails of a pair on equal loads. Case C3 adds a limit
        on the mismatch.
-     - Not covered yet, step 4 (characteriser).
+     - ``char/deck.tcl`` loads both outputs alike at every table point, and
+       signoff's arcs check passes the splitters at tt and ss. The
+       partner-load study of ``doc/characterisation.md`` gives the delay
+       at half and twice the partner's load, and test ``char-9.1`` repeats
+       it in a separate ngspice run. The limit of case C3 waits for the
+       block's check of step 6.
    * - R5
      - breaks
      - Magic exits with 0 after a script error, after ``getcell`` of a

@@ -35,7 +35,8 @@ builds it.
 | `dcvs_mux2_1`, `dcvs_ao21_1` | 9 | |
 | `inv_1`, `inv_4`, `buf_2`, `tie_1` | 9 | |
 
-The characteriser of step 4 loads both outputs of a pair alike at every
-table point (finding R4), and a maximum load mismatch per pair is checked on
-the routed block (case C3). The cases are described in
+The characteriser loads both outputs of a pair alike at every table point
+(finding R4), and `doc/characterisation.md` gives how far a splitter's delay
+moves when the partner's load differs. A maximum load mismatch per pair is to
+be checked on the routed block (case C3). The cases are described in
 `doc/design_review.rst`.
