@@ -9,7 +9,7 @@ LIBRARY := source char/library.tcl; puts
 LOGIC_CELLS := $(shell echo '$(LIBRARY) [library::cell_names]' | tclsh)
 CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
-CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl
+CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
 .PHONY: all cells lef block picture lib verilog update-views check test clean
 

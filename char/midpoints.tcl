@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {library arcs deck measure liberty interpolate} {
+foreach part {library arcs deck measure liberty interpolate session} {
     source [file join $root char $part.tcl]
 }
 
@@ -58,40 +58,10 @@ if {[catch {deck::write $corner $netlists $models} result]} {
 lassign $result text measures
 
 set folder [file join $root build char midpoints $name]
-file delete -force $folder
-file mkdir $folder
-set handle [open [file join $folder midpoints.sp] w]
-puts $handle $text
-close $handle
-
-# the session as char/run.tcl runs it
-file link -symbolic [file join $folder models] [file dirname $models]
-file link -symbolic [file join $folder cells] [file join $root build extracted]
-set handle [open [file join $folder .spiceinit] w]
-puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-close $handle
-
-cd $folder
-set log [file join $folder midpoints.log]
-set started [clock milliseconds]
-set status [catch {exec ngspice -b midpoints.sp > $log 2>@1} message]
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-set handle [open $log r]
-set output [read $handle]
-close $handle
-if {$status != 0} {
-    fail "ngspice failed, log in $log"
+if {[catch {session::run $folder midpoints $text $measures $corner $models [file join $root build extracted]} result]} {
+    fail $result
 }
-set errors [regexp -all -inline -line -nocase {^.*\m(error|fatal)\M.*$} $output]
-if {[llength $errors]} {
-    fail "ngspice reported [lindex $errors 0], log in $log"
-}
-if {[catch {measure::read $output [dict keys $measures]} values]} {
-    fail "$values\nlog in $log"
-}
-if {[catch {measure::check_settled $values $measures [dict get $corner vdd]} message]} {
-    fail "$message\nlog in $log"
-}
+lassign $result values seconds
 set midpoint_measurements {}
 set handle [open [file join $folder measurements.txt] w]
 dict for {measure record} $measures {
