@@ -4,7 +4,7 @@ namespace eval deck {
 }
 
 # Time from an input edge to the next, in s, long enough for the slowest
-# output at ss to settle, at a load in pF at drive 1.
+# output at ss to settle, at a load of the index in pF.
 proc deck::window {ramp load} {
     return [expr {0.6e-9 + 2 * $ramp + 0.12e-9 * $load * 1e3}]
 }
@@ -74,7 +74,7 @@ proc deck::write {corner netlists models} {
     foreach cell [library::cell_names] {
         set description [library::cell $cell]
         set ports [ports [dict get $netlists $cell] $cell]
-        set drive [dict get $description drive]
+        set scale [dict get $description load_scale]
         foreach test [arcs::tests $description] {
             set k [incr count]
             set input [dict get $test input]
@@ -98,7 +98,7 @@ proc deck::write {corner netlists models} {
             }
             dict for {output function} [dict get $description outputs] {
                 dict set pins $output out${k}_$output
-                lappend lines "c${k}_$output out${k}_$output 0 {load*$drive}"
+                lappend lines "c${k}_$output out${k}_$output 0 {load*$scale}"
             }
             lappend lines [instance t$k $cell $ports s$k $pins]
             lappend tests $k [dict create cell $cell input $input state $state \

@@ -133,7 +133,7 @@ proc liberty::condition {values} {
 # edge and table: supply energy less leakage over the window and less
 # C V^2 for each output that the event charges
 proc liberty::energy {measurements cell input state outputs vdd leakage} {
-    set drive [dict get [library::cell $cell] drive]
+    set scale [dict get [library::cell $cell] load_scale]
     set energy {}
     foreach edge {rise fall} {
         set match [dict create cell $cell input $input state $state kind supply_charge edge $edge]
@@ -149,7 +149,7 @@ proc liberty::energy {measurements cell input state outputs vdd leakage} {
             foreach {output sense} $outputs {
                 set rises [expr {($sense eq "positive_unate") == ($edge eq "rise")}]
                 if {$rises} {
-                    set joules [expr {$joules - $load * $drive * 1e-12 * $vdd * $vdd}]
+                    set joules [expr {$joules - $load * $scale * 1e-12 * $vdd * $vdd}]
                 }
             }
             dict set table $point $joules

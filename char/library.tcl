@@ -1,16 +1,19 @@
 namespace eval library {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    # Each characterised cell gives its drive, its inputs and its outputs
-    # with their Liberty functions. A dual-rail input names its partner
-    # under complements, and the partner switches with it.
+    # Each characterised cell gives the factor of its table loads, its
+    # inputs and its outputs with their Liberty functions. A dual-rail input
+    # names its partner under complements, and the partner switches with it.
+    # The load factor follows the output's strength, so that the output slew
+    # reaches the largest input slew between the two largest loads.
     variable cells {
-        dcvs_spl_1 {drive 1 inputs {A} complements {} outputs {X A X_N !A} pairs {X X_N}}
-        dcvs_spl_2 {drive 2 inputs {A} complements {} outputs {X A X_N !A} pairs {X X_N}}
-        dcvs_spl_4 {drive 4 inputs {A} complements {} outputs {X A X_N !A} pairs {X X_N}}
+        dcvs_spl_1 {load_scale 2 inputs {A} complements {} outputs {X A X_N !A}}
+        dcvs_spl_2 {load_scale 6 inputs {A} complements {} outputs {X A X_N !A}}
+        dcvs_spl_4 {load_scale 12 inputs {A} complements {} outputs {X A X_N !A}}
     }
 
-    # input slews in ns, and loads in pF at drive 1, which scale with the drive
+    # input slews in ns, and loads in pF, which each cell multiplies by its
+    # load factor
     variable slews {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
     variable loads {0.0005 0.0012 0.003 0.007 0.016 0.036 0.08}
 
@@ -45,8 +48,8 @@ proc library::cell {name} {
 
 proc library::loads {cell} {
     variable loads
-    set drive [dict get [cell $cell] drive]
-    return [lmap load $loads {expr {$load * $drive}}]
+    set scale [dict get [cell $cell] load_scale]
+    return [lmap load $loads {expr {$load * $scale}}]
 }
 
 # process, supply and temperature of a corner of the locked limits

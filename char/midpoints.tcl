@@ -77,8 +77,8 @@ set load_count [llength $library::loads]
 set comparisons {}
 foreach cell [library::cell_names] {
     set description [library::cell $cell]
-    set drive [dict get $description drive]
-    set cell_table_loads [lmap load $table_loads {expr {$load * $drive}}]
+    set scale [dict get $description load_scale]
+    set cell_table_loads [lmap load $table_loads {expr {$load * $scale}}]
     set arcs {}
     foreach test [arcs::tests $description] {
         foreach {output sense} [dict get $test outputs] {
@@ -103,7 +103,7 @@ foreach cell [library::cell_names] {
                             fail "simulated $where is zero"
                         }
                         set slew [lindex $library::slews $i]
-                        set load [expr {[lindex $library::loads $j] * $drive}]
+                        set load [expr {[lindex $library::loads $j] * $scale}]
                         if {[catch {bilinear $table $table_slews $cell_table_loads $slew $load} interpolated]} {
                             fail "$where: $interpolated in $table_file"
                         }
@@ -154,11 +154,11 @@ foreach comparison $comparisons {
 # an arc at a midpoint, for the report
 proc place {comparison} {
     set cell [dict get $comparison cell]
-    set drive [dict get [library::cell $cell] drive]
+    set scale [dict get [library::cell $cell] load_scale]
     return [format "%s %s to %s %s at %.4f ns and %.5f pF, table %.2f ps, ngspice %.2f ps" \
         $cell [dict get $comparison input] [dict get $comparison output] [dict get $comparison edge] \
         [lindex $library::slews [dict get $comparison slew]] \
-        [expr {[lindex $library::loads [dict get $comparison load]] * $drive}] \
+        [expr {[lindex $library::loads [dict get $comparison load]] * $scale}] \
         [expr {[dict get $comparison interpolated] * 1e12}] [expr {[dict get $comparison simulated] * 1e12}]]
 }
 
@@ -178,7 +178,7 @@ dict for {kind points} $grid {
     foreach load $library::loads {
         append header [format " %8.5f" $load]
     }
-    lappend lines "" "largest relative $kind error in %, by slew and load in pF at drive 1" $header
+    lappend lines "" "largest relative $kind error in %, by slew and index load in pF" $header
     for {set i 0} {$i < $slew_count} {incr i} {
         set row [format "%-9.4f" [lindex $library::slews $i]]
         for {set j 0} {$j < $load_count} {incr j} {

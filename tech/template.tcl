@@ -36,6 +36,17 @@ namespace eval template {
     variable device_length 0.15
     variable gate_pitch 0.48
 
+    # diffusion of the narrow fingers and of the wide ones, bottom and top
+    variable ndiff_narrow {0.34 0.76}
+    variable pdiff_narrow {2.675 3.095}
+    variable ndiff_wide {0.34 1.18}
+    variable pdiff_wide {1.835 3.095}
+
+    # the row of poly contacts between the diffusions, and the least distance
+    # of a finger height step from the wide gate's poly (poly.7)
+    variable poly_contact_y 1.505
+    variable height_step_clearance 0.25
+
     variable nfet_model sky130_fd_pr__nfet_01v8
     variable pfet_model sky130_fd_pr__pfet_01v8
 

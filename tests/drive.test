@@ -5,15 +5,46 @@ proc spice {name} {
     return [file join $::root build spice $name.spice]
 }
 
-test drive-1.1 {drive 2 and drive 4 of the splitter have 2 and 4 times the width of each device role} -body {
-    set base [netlist::role_widths [spice dcvs_spl_1]]
-    concat [netlist::stepping_errors $base [netlist::role_widths [spice dcvs_spl_2]] 2] \
-        [netlist::stepping_errors $base [netlist::role_widths [spice dcvs_spl_4]] 4]
+# the fingers that the recipe declares, as netlist::splitter_fingers gives them
+proc declared_fingers {drive} {
+    namespace eval recipe {}
+    source [file join $::root gen recipes dcvs_spl.tcl]
+    set declared {}
+    dict for {role entry} [recipe::fingers $drive] {
+        lassign $entry count height
+        foreach model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} diff {ndiff pdiff} {
+            lassign [set template::${diff}_$height] bottom top
+            dict set declared [list $role $model] [list $count [format %.2f [expr {$top - $bottom}]]]
+        }
+    }
+    return $declared
+}
+
+test drive-1.1 {each drive of the splitter holds the fingers that its recipe declares for each role} -body {
+    set errors {}
+    foreach drive {1 2 4} {
+        foreach error [netlist::finger_errors [declared_fingers $drive] \
+                [netlist::splitter_fingers [spice dcvs_spl_$drive]]] {
+            lappend errors "dcvs_spl_$drive $error"
+        }
+    }
+    set errors
 } -result {}
 
-test drive-1.2 {the splitter has six device roles} -body {
-    dict size [netlist::role_widths [spice dcvs_spl_1]]
-} -result 6
+test drive-1.2 {the splitter's three inverters each have an nfet and a pfet role} -body {
+    lsort [dict keys [netlist::splitter_fingers [spice dcvs_spl_1]]]
+} -result {{input sky130_fd_pr__nfet_01v8} {input sky130_fd_pr__pfet_01v8} {x sky130_fd_pr__nfet_01v8} {x sky130_fd_pr__pfet_01v8} {x_n sky130_fd_pr__nfet_01v8} {x_n sky130_fd_pr__pfet_01v8}}
+
+test drive-1.3 {more fingers built than declared fail, and fewer, in both orders} -body {
+    set two {{x n} {2 0.84}}
+    set four {{x n} {4 0.84}}
+    list [netlist::finger_errors $two $four] [netlist::finger_errors $four $two]
+} -result {{{x n has 4 fingers of 0.84 um, declared 2 of 0.84 um}} {{x n has 2 fingers of 0.84 um, declared 4 of 0.84 um}}}
+
+test drive-1.4 {a finger of another height, and a role on one side only, fail} -body {
+    list [netlist::finger_errors {{x n} {2 0.84}} {{x n} {2 0.42}}] \
+        [netlist::finger_errors {{x n} {2 0.84}} {{x n} {2 0.84} {x p} {2 1.26}}]
+} -result {{{x n has 2 fingers of 0.42 um, declared 2 of 0.84 um}} {{x p is built but not declared}}}
 
 test drive-2.1 {every nfet and pfet is the 01v8 device at 0.42 um or wider and 0.15 um long} -body {
     set errors {}

@@ -45,6 +45,55 @@ proc netlist::role_widths {path} {
     return $widths
 }
 
+# Fingers of each splitter role, as {role model} and {count width}. A role
+# is told by its gate and the output net that its channel drives.
+proc netlist::splitter_fingers {path} {
+    set fingers {}
+    foreach device [devices $path] {
+        lassign $device name drain gate source body model width
+        set channel [list $drain $source]
+        if {$gate eq "A" && "X_N" in $channel} {
+            set role x_n
+        } elseif {$gate eq "A"} {
+            set role input
+        } elseif {"X" in $channel} {
+            set role x
+        } else {
+            error "device $name of $path has no splitter role"
+        }
+        set key [list $role $model]
+        if {[dict exists $fingers $key]} {
+            lassign [dict get $fingers $key] count known
+            if {abs($known - $width) > 1e-9} {
+                error "role $role of $path has fingers of $known and $width um"
+            }
+            dict set fingers $key [list [incr count] $width]
+        } else {
+            dict set fingers $key [list 1 $width]
+        }
+    }
+    return $fingers
+}
+
+# differences between declared and counted fingers, both as from splitter_fingers
+proc netlist::finger_errors {declared counted} {
+    set errors {}
+    foreach key [lsort -unique [concat [dict keys $declared] [dict keys $counted]]] {
+        if {![dict exists $declared $key]} {
+            lappend errors "$key is built but not declared"
+        } elseif {![dict exists $counted $key]} {
+            lappend errors "$key is declared but not built"
+        } else {
+            lassign [dict get $declared $key] want_count want_width
+            lassign [dict get $counted $key] count width
+            if {$count != $want_count || abs($width - $want_width) > 1e-9} {
+                lappend errors "$key has $count fingers of $width um, declared $want_count of $want_width um"
+            }
+        }
+    }
+    return $errors
+}
+
 # roles of stepped whose width is not factor times that of base
 proc netlist::stepping_errors {base stepped factor} {
     set errors {}
