@@ -14,7 +14,7 @@ namespace eval library {
 
     # input slews in ns, and loads in pF, which each cell multiplies by its
     # load factor
-    variable slews {0.01 0.023 0.053 0.122 0.282 0.651 1.5}
+    variable slews {0.01 0.05 0.13 0.28 0.55 0.95 1.5}
     variable loads {0.0005 0.0012 0.003 0.007 0.016 0.036 0.08}
 
     # the table point of the Verilog delays, the pin capacitance and the

@@ -403,3 +403,123 @@ The review also found that the assembler made a port an output only when
 its name began with X or Q, so the Y of ``inv_1`` and the HI and LO of
 ``tie_1`` would have been inputs. The template now names the output ports.
 
+
+Review of the output stage
+--------------------------
+
+The first cells were measured against the kit after they landed, and the
+plan changed to a core with a static inverter on each node, wide finger
+tiles and a splitter of static inverters. One reviewer who had no part in
+the change read the plan and ran short schematic decks and one Magic DRC
+run. The findings below are those of "Design review of the architecture",
+section "Second round: the output stage".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - O1
+     - breaks
+     - An inverter splitter cannot keep X and X_N from both being high,
+       because X_N rises one stage before X falls.
+     - One overlap limit holds for every dual-rail output, measured by the
+       output-stage bench at the smallest and largest table load, every
+       drive and both corners, and set from a chain of three cells.
+     - OVERLAP_COVERAGE
+   * - O2
+     - breaks
+     - A buffered core is both high on every edge, because the falling
+       node lifts its output before the other node has risen.
+     - Overlap costs energy and leaves the final state to the settled
+       inputs. The flip-flop's setup is characterised with D edges that
+       carry the measured overlap of the cell that drives D.
+     - The buffered ``dcvs_and2_1`` of the output-stage bench. The setup
+       rule waits for step 7, pending row ``plan:char:setup_hold``.
+   * - O3
+     - breaks
+     - Output inverters of k times the width of drive 1 make a slow
+       drive 4.
+     - Each recipe declares the fingers of every role for every drive, and
+       a test asserts the declared table.
+     - ``gen/recipes/dcvs_spl.tcl`` and tests ``drive-1.1`` to
+       ``drive-1.4``, which hold each splitter's built netlist to its
+       table and fail more and fewer fingers in both orders.
+   * - O4
+     - blocks
+     - The kit goals are missed by the study's own best cell, and a missed
+       figure in ``signoff/pending`` blocks every release.
+     - The comparisons with the kit are ``[[spec]]`` rows with
+       ``stretch = true``. The overlap and partner-load limits are real
+       rows.
+     - SPEC_COVERAGE
+   * - O5
+     - costs
+     - A 0.84 um finger beside a 0.42 um finger on one diffusion leaves the
+       step 0.165 um from the wide gate's poly, and Magic reports poly.7.
+     - A finger height changes only at a diffusion break or with a step at
+       least 0.25 um from the wide gate's poly, written into the template.
+     - ``doc/template.md`` and ``height_step_clearance`` in
+       ``tech/template.tcl``. The first drawing of ``dcvs_spl_2`` had a
+       single-cut source column beside a wide finger, and signoff's Magic
+       DRC reported poly.7 there until the column took the full height.
+
+Review of the flip-flop
+-----------------------
+
+A schematic study chose a flip-flop with one precharge pfet, whose charge
+the outputs steer, and a tail. One reviewer who had no part in the change
+read the plan and ran schematic decks. The findings below are those of
+"Design review of the architecture", section "Third round: the flip-flop".
+The cell comes at step 7, so none is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - breaks
+     - A real row for the CLK ratio that the drawn cell misses by its
+       wiring would leave the flip-flop unfinished.
+     - The CLK ratio per dual-rail bit stays a real row. A drawn cell that
+       misses it keeps it pending with the measured ratio and its cause.
+     - Not built yet, pending rows ``plan:issue6:C1`` and
+       ``plan:study:clock_power``.
+   * - F2
+     - breaks
+     - The keepers were ``pfet_01v8_hvt``, which the specification does
+       not name.
+     - The keepers are stacked ``pfet_01v8``.
+     - Not built yet, pending row ``plan:cell:dcvs_saff_1``.
+   * - F3
+     - costs
+     - With ``precharge = "!CLK"`` signoff's logic check never moves data
+       in the high phase, where the always-on bridge of R11 matters.
+     - The flip-flop takes no ``precharge`` key, and its bench moves data
+       late in the high phase both ways.
+     - Not built yet, pending row ``plan:cell:dcvs_saff_1``.
+   * - F4
+     - costs
+     - Nothing on the extracted cell ran sf, fs or the clock stopped low
+       at ff 100 C.
+     - The bench runs tt, ss, ss -40 C, sf -40 C, sf 100 C and fs -40 C,
+       and the clock stopped low at ff 100 C.
+     - Not built yet, pending row ``plan:study:clock_power``.
+   * - F5
+     - costs
+     - The plan's energy ratio set estimated parasitics against the kit's
+       extraction.
+     - The plan quotes schematic ratios and leaves the extracted ones to
+       the clock-power bench. Each ``[[fault]]`` names the check that must
+       fail.
+     - Not built yet, pending rows ``plan:study:clock_power`` and
+       ``plan:fault:saff_cut``.

@@ -5,7 +5,7 @@
 .option method=gear
 
 vdd vpwr 0 1.6
-va a 0 pwl(0 0 1n 0 1.203333n 1.6 6n 1.6 6.203333n 0)
+va a 0 pwl(0 0 1n 0 1.466667n 1.6 6n 1.6 6.466667n 0)
 
 xhalf a 0 0 vpwr vpwr x_half xn_half dcvs_spl_1
 c_half x_half 0 14f

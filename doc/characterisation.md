@@ -27,7 +27,7 @@ that the limits do not name stops the characteriser with a message.
 
 ## The cells and their arcs
 
-`char/library.tcl` describes each characterised cell by its drive, its
+`char/library.tcl` describes each characterised cell by its load factor, its
 inputs and its outputs with their Liberty functions. A dual-rail input names
 its partner, which switches with it. The arcs follow from the functions. For
 each input, every state of the other inputs in which an output follows the
@@ -57,7 +57,7 @@ load and the window with `alterparam`.
 | leakage | the supply current of a static instance in each state of the inputs, from an operating point |
 
 The window grows with the ramp and the load, 0.6 ns + 2 s / 0.6 + 0.12 ns
-for each fF at drive 1, so that the slowest output at ss settles. The largest
+for each fF of the index load, so that the slowest output at ss settles. The largest
 time step is a tenth of the fastest output edge expected at the load, from
 1 ps to 50 ps. It depends on the load alone, because a DCVS output switches
 fast at a small load even when its input ramp is slow. The leakage instances
@@ -68,34 +68,43 @@ folder and `build/extracted/` into the run folder as `models` and `cells`.
 
 ## Table index
 
-Every table has 7 input slews by 7 loads. The loads scale with the drive.
+Every table has 7 input slews by 7 loads. Each cell multiplies the load
+index by its load factor, 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, which
+follows the strength of its outputs. With that factor the output slew at
+the largest input slew reaches 1.5 ns between the two largest loads, so that
+`max_capacitance` lies inside the table.
 
 | index | values |
 |---|---|
-| input slew (ns) | 0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5 |
-| load at drive 1 (pF) | 0.0005, 0.0012, 0.003, 0.007, 0.016, 0.036, 0.08 |
+| input slew (ns) | 0.01, 0.05, 0.13, 0.28, 0.55, 0.95, 1.5 |
+| load before the cell's factor (pF) | 0.0005, 0.0012, 0.003, 0.007, 0.016, 0.036, 0.08 |
 
-Both run in steps of about 2.3 times, as the kit's own tables do. The slews
-span the kit's `default_max_transition` of 1.5 ns. The loads reach beyond
-`max_capacitance`, so that the limit lies inside the table.
+The slews span the kit's `default_max_transition` of 1.5 ns. The loads run
+in steps of about 2.3 times, as the kit's own tables do. The slews are
+closer together at the slow end, because a static inverter's delay bends
+most with a slow input and a small load.
 
 A timing tool interpolates linearly in each index between the neighbouring
 points. The midpoint study simulates every arc at the 6 by 6 geometric means
-between the points and compares each with the bilinear value of the tables.
-`tclsh char/midpoints.tcl CORNER` at commit 7f0f1a5 gave these errors over
-the three splitters, both outputs and both edges, 432 points of each kind.
+between the points and compares each with the bilinear value of the tables,
+432 points of each kind over the three splitters, both outputs and both
+edges. These are the figures of `tclsh char/midpoints.tcl CORNER` on the
+redrawn splitters at commit CHAR_COMMIT.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
-| tt_025C_1v80 | delay | 12.35 ps | 2.04 % | 0 |
-| tt_025C_1v80 | slew | 25.49 ps | 3.53 % | 0 |
-| ss_100C_1v60 | delay | 9.48 ps | 2.07 % | 0 |
-| ss_100C_1v60 | slew | 28.41 ps | 3.16 % | 0 |
+| tt_025C_1v80 | delay | 21.59 ps | 6.06 % | 1 |
+| tt_025C_1v80 | slew | 22.23 ps | 9.08 % | 0 |
+| ss_100C_1v60 | delay | 20.44 ps | 3.99 % | 0 |
+| ss_100C_1v60 | slew | 24.96 ps | 5.97 % | 0 |
 
-The error is largest at the two slowest slew intervals and, for the slew,
-along the diagonal where the output slew stops following the input and
-starts following the load. Moving the seven slews within the same span
-moved that diagonal without shrinking it much, so the index stays as it is.
+The same study with the kit's slews, 0.01 to 1.5 ns in steps of about 2.3,
+left 17 delay points beyond the bar at tt, all at the two slowest slew
+intervals. Slews of 0.01, 0.04, 0.1, 0.22, 0.45, 0.85 and 1.5 ns left 2, and
+the index above leaves 1, at input slew 1.19 ns with the second load. The
+relative errors of up to 9 % at the fastest slews are under 2 ps. Seven
+slews cannot remove the last point, which stands in `signoff/pending` as
+`plan:char:index`.
 
 ## Liberty
 
@@ -108,7 +117,7 @@ load and the definitions below.
 | attribute | definition |
 |---|---|
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the slowest switching test at each point, by output edge |
-| `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge over the swing at input slew 0.122 ns and load index 4, the mean of rise and fall for `capacitance` |
+| `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge over the swing at input slew 0.28 ns and load index 4, the mean of rise and fall for `capacitance` |
 | `leakage_power` | supply voltage times leakage current in each state of the inputs, with `cell_leakage_power` their mean |
 | `internal_power` | supply energy of an input edge less leakage over the window and less C V² for each output that the edge charges, shared equally by the outputs that switch |
 | `max_capacitance` | the load at which the output's slower edge reaches the largest input slew of the table, 1.5 ns, at that input slew at ss_100C_1v60, the same in both libraries |
@@ -126,27 +135,27 @@ The area is the LEF's width times its height.
 `verilog/CELL.v` holds one module per cell with both outputs, their
 functions as continuous assignments, and a `specify` block. Each path delay
 is the `cell_rise` and `cell_fall` of its arc in the typical library at
-input slew 0.122 ns and load 0.007 pF times the drive, the table entry
+input slew 0.28 ns and load 0.007 pF times the cell's load factor, the table entry
 \[3\]\[3\] counted from 0. The file's first comment line states that point. Test
 `char-8.1` reads every delay of every `specify` block and asserts that it is
 that entry of its arc's table and no other.
 
 ## Figures
 
-The figures come from `make lib` at commit 00a2775, whose characteriser
-equals that of commit 7f0f1a5, unless a row says otherwise.
+The figures come from `make lib` on the redrawn splitters at commit
+CHAR_COMMIT.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| ngspice session on one core, 2,364 measurements | 45.2 s | 45.6 s |
-| `dcvs_spl_1` pin capacitance of A | 3.105 fF | 3.032 fF |
-| `dcvs_spl_1` cell leakage | 43.9 pW | 300.3 pW |
+| ngspice session on one core, 2,364 measurements | 40.4 s | 40.8 s |
+| `dcvs_spl_1` pin capacitance of A | 4.709 fF | 4.593 fF |
+| `dcvs_spl_1` cell leakage | 73.1 pW | 496.5 pW |
 
 | cell | `max_capacitance` of X | of X_N |
 |---|---|---|
-| `dcvs_spl_1` | 49.86 fF | 49.76 fF |
-| `dcvs_spl_2` | 99.25 fF | 98.84 fF |
-| `dcvs_spl_4` | 197.94 fF | 197.33 fF |
+| `dcvs_spl_1` | 111.05 fF | 107.68 fF |
+| `dcvs_spl_2` | 364.28 fF | 349.32 fF |
+| `dcvs_spl_4` | 727.91 fF | 698.63 fF |
 
 Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within
@@ -156,31 +165,31 @@ of X in a separate ngspice deck at ss and finds the slower edge of X within
 
 At every table point the partner output carries the measured output's load.
 The partner-load study runs `dcvs_spl_1` at the middle table point, input
-slew 0.122 ns with 7 fF on X, with X_N at half, equal and twice that load.
+slew 0.28 ns with 14 fF on X, with X_N at half, equal and twice that load.
 
 | corner | X_N load | X rise delay | change | X fall delay | change |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 3.5 fF | 273.4 ps | −12.7 % | 172.8 ps | +0.4 % |
-| tt_025C_1v80 | 7 fF | 313.3 ps | | 172.0 ps | |
-| tt_025C_1v80 | 14 fF | 392.5 ps | +25.3 % | 171.5 ps | −0.3 % |
-| ss_100C_1v60 | 3.5 fF | 414.5 ps | −15.7 % | 259.6 ps | +1.0 % |
-| ss_100C_1v60 | 7 fF | 491.4 ps | | 257.1 ps | |
-| ss_100C_1v60 | 14 fF | 639.3 ps | +30.1 % | 255.1 ps | −0.8 % |
+| tt_025C_1v80 | 7 fF | 214.6 ps | −0.1 % | 242.9 ps | −0.2 % |
+| tt_025C_1v80 | 14 fF | 214.9 ps | | 243.4 ps | |
+| tt_025C_1v80 | 28 fF | 215.2 ps | +0.1 % | 243.8 ps | +0.2 % |
+| ss_100C_1v60 | 7 fF | 320.1 ps | −0.1 % | 325.0 ps | −0.2 % |
+| ss_100C_1v60 | 14 fF | 320.3 ps | | 325.6 ps | |
+| ss_100C_1v60 | 28 fF | 320.7 ps | +0.1 % | 326.1 ps | +0.2 % |
 
-X rises only after X_N has fallen against the cross-coupled pfet, so X's
-rise follows X_N's load, and its fall does not. A splitter's two outputs must
-therefore carry equal loads for the tables to hold. Test `char-9.1` runs a
-separate deck, `tests/cases/char/partner_load.sp`, at ss and finds each of
-the six delays within 5 %. The output stage of step 5 is meant to remove
-this dependence (finding S3).
+X and X_N come from separate inverters, and X_N's load reaches X only
+through the coupling between the two outputs, so X moves by 0.2 % at most.
+The splitter drawn before the output stage, with outputs on cross-coupled
+pfets, moved its X rise delay by −15.7 % and +30.1 % at ss (commit 00a2775).
+Test `char-9.1` runs a separate deck, `tests/cases/char/partner_load.sp`, at
+ss and finds each of the six delays within 5 %.
 
 ## Time of the whole library
 
 The session's time grows with the number of transistors that it simulates
 at once, because every transient carries every switching test. The
-splitters put 42 transistors in 3 tests. The plan's 19 cells, with two or
+splitters put 38 transistors in 3 tests. The plan's 19 cells, with two or
 four tests for each two-input cell and fingers growing with the drive, come
-to roughly 650 transistors in the switching circuit, about 15 times as many.
+to roughly 650 transistors in the switching circuit, about 17 times as many.
 That gives an estimate of 10 min for each corner's session, with the two
 corners side by side on 2 cores. This meets the budget of 10 min only
 barely, and the flip-flop's setup and hold searches come on top. The time

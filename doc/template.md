@@ -58,17 +58,43 @@ when it loads a `.mag`, so only `build/gds` holds the implant bands. Test
 
 ## Devices
 
-Every device is Magic's `scnfet` or `scpfet`, 0.42 um wide and 0.15 um long.
-The 0.42 um floor is the first `nfet_01v8` model bin at this length. The
-specification's floor of 0.36 um would give `special_nfet_01v8`.
+Every device is Magic's `scnfet` or `scpfet`, 0.15 um long, in one of two
+finger heights. The narrow fingers are 0.42 um wide, the first `nfet_01v8`
+model bin at this length. The specification's floor of 0.36 um would give
+`special_nfet_01v8`. The wide fingers serve output inverters and series
+stacks, so that a device grows in width without more sites.
+
+| finger | ndiff (y, um) | pdiff (y, um) | width n / p (um) |
+|---|---|---|---|
+| narrow | 0.34 to 0.76 | 2.675 to 3.095 | 0.42 / 0.42 |
+| wide | 0.34 to 1.18 | 1.835 to 3.095 | 0.84 / 1.26 |
+
+The wide heights come from three limits. The ndiff keeps 0.34 um from the
+n-well edge at 1.57 um (diff/tap.9), which allows a top of 1.23 um. The pdiff
+keeps 0.18 um inside the n-well (diff/tap.8), which allows a bottom of
+1.75 um. Between them lies one row of poly contacts at `poly_contact_y`,
+1.505 um, whose cut keeps 0.24 um from both diffusions where licon.14 asks
+for 0.19 um. The widths were then set to 0.84 um and 1.26 um, twice and
+three times the narrow finger, so that the pfet is 1.5 times as wide as the
+nfet.
+The li1 pins do not limit the heights. A pin strip crosses the diffusion
+wherever its column's contact cuts lie at the rails' ends, so the input pin
+of the splitter runs over a source column with one cut at each end.
+
+A finger height changes along a diffusion only at a break or with a step at
+least 0.25 um from the wide gate's poly (`height_step_clearance`, poly.7 in
+Magic's rules). A 0.84 um finger beside a 0.42 um one, each running to the
+contact centre, left 0.165 um and failed. A recipe therefore gives every
+finger of one diffusion the same height, and a wide source column with a
+single cut takes its full diffusion height.
 
 Gates stand on the site boundaries at a 0.48 um pitch, so a diffusion contact
 between two gates lies on an li1 pin track. A contact at the end of a
 diffusion stands 0.215 um from its gate, because a contact on the track
 0.24 um from a gate at the first boundary would leave the diffusion 0.115 um
-from the cell edge. The ndiff runs from y = 0.34 to 0.76 um and the pdiff
-from 2.675 to 3.095 um. Between them lie three rows of poly contacts and
-the horizontal poly and li1 that join the gates.
+from the cell edge. Between the diffusions lie the poly contacts, the
+horizontal poly that joins gates of one input and the li1 that joins drains
+of one output.
 
 ## Contacts
 
@@ -107,8 +133,10 @@ the row's y = 0, so that a recipe places it by its column.
 | tile | contents |
 |---|---|
 | `site` | rails, n-well and p-well of one site |
-| `nfet`, `pfet` | one finger, its diffusion to the neighbouring contact centres and its poly end cap |
-| `ncontact`, `pcontact` | one diffusion contact with the diffusion 0.04 um around it and its li1 |
+| `nfet`, `pfet` | one narrow finger, its diffusion to the neighbouring contact centres and its poly end cap |
+| `nfet_wide`, `pfet_wide` | one wide finger, drawn as the narrow one |
+| `ncontact`, `pcontact` | one diffusion contact with the diffusion 0.04 um around it and its li1, at the rail end of the narrow diffusion |
+| `ncontact_wide`, `pcontact_wide` | two and three contacts along the wide diffusion, with one li1 strip |
 | `vgnd_strap`, `vpwr_strap` | li1 from a diffusion contact to the rail, with the rail contact |
 | `polycontact` | one poly contact with its poly and li1 pads |
 | `via` | one li1 to met1 contact with its met1 pad |
