@@ -90,20 +90,21 @@ design.
 
 ## Results
 
-The figures come from `make block` at commit 6fb3ed0, run with
-`taskset -c 0,1`, and from `signoff run signoff/cecasc.toml` on its output.
+The figures come from `make block` on the redrawn splitters at commit
+60012e4, run with `taskset -c 0,1`, and from
+`signoff run signoff/cecasc.toml --only routed` on its output.
 
 | figure | value |
 |---|---|
 | die | 34.56 um by 33.30 um |
 | core | 28.80 um by 26.64 um, 767.2 um² |
 | rows | 8 of 60 sites |
-| cell area, taps included, fill excluded | 239.8 um² |
-| utilisation | 0.312 |
-| routed wire length of signal nets | 513.2 um (met1 96.7, met2 309.9, met3 106.6) |
+| cell area, taps included, fill excluded | 235.0 um² |
+| utilisation | 0.306 |
+| routed wire length of signal nets | 527.0 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
-| flow and merge time on 2 cores | 12.6 s |
+| flow and merge time on 2 cores | 4.1 s |
 | signoff's routed check | passed, with DRC clean in KLayout and Magic and 114 devices matched in LVS |
 
 | cell | instances |
@@ -112,15 +113,15 @@ The figures come from `make block` at commit 6fb3ed0, run with
 | `dcvs_spl_2` | 2 |
 | `dcvs_spl_4` | 1 |
 | `tap_1` | 10 |
-| `fill_1` | 16 |
-| `fill_2` | 11 |
-| `fill_4` | 73 |
+| `fill_1` | 17 |
+| `fill_2` | 16 |
+| `fill_4` | 71 |
 
-The cell area is 3.33 um times the widths 16 × 2.88 + 2 × 5.28 + 10.56 +
-10 × 0.48 = 72 um, which is 239.76 um², and over the core's
-28.80 × 26.64 = 767.23 um² gives 0.3125. Test `block-3.6` repeats this sum
+The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.28 +
+10 × 0.48 = 70.56 um, which is 234.96 um², and over the core's
+28.80 × 26.64 = 767.23 um² gives 0.306. Test `block-3.6` repeats this sum
 from the report's counts and the LEF sizes. Test `block-3.5` adds the centre
-lines of the DEF's wires, 519.4 um at that commit, and holds the reported
+lines of the DEF's wires, 532.8 um at that commit, and holds the reported
 length within 2 % of it.
 
 ![eqcmp8 routed](eqcmp8.png)

@@ -89,7 +89,7 @@ points. The midpoint study simulates every arc at the 6 by 6 geometric means
 between the points and compares each with the bilinear value of the tables,
 432 points of each kind over the three splitters, both outputs and both
 edges. These are the figures of `tclsh char/midpoints.tcl CORNER` on the
-redrawn splitters at commit CHAR_COMMIT.
+redrawn splitters at commit 60012e4.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
@@ -143,7 +143,7 @@ that entry of its arc's table and no other.
 ## Figures
 
 The figures come from `make lib` on the redrawn splitters at commit
-CHAR_COMMIT.
+60012e4.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
