@@ -11,7 +11,7 @@ CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
 CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
-.PHONY: all cells lef block picture lib verilog update-views check test clean
+.PHONY: all cells lef block picture lib verilog benches update-views check test clean
 
 all: cells lef block lib verilog
 
@@ -59,6 +59,21 @@ $(LOGIC_CELLS:%=build/verilog/%.v) &: build/lib/cecasc__$(VERILOG_CORNER).lib ch
 
 verilog: $(LOGIC_CELLS:%=build/verilog/%.v)
 
+KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
+	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
+	sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1
+OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl signoff/cecasc.limits.toml
+
+# The kit's reference cells are extracted as the library's are. signoff
+# empties its log folder first, so this extraction keeps a folder of its own.
+$(KIT_CELLS:%=build/extracted/%.spice) &:
+	signoff extract signoff/cecasc.toml --out build/signoff/kit $(KIT_CELLS) > /dev/null
+
+build/benches/output_stage/%/figures.txt: $(OUTPUT_STAGE) $(LOGIC_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+	tclsh benches/output_stage.tcl $* > /dev/null
+
+benches: $(CORNERS:%=build/benches/output_stage/%/figures.txt)
+
 picture: $(BLOCK).gds
 	$(PYTHON_EXE) block/picture.py $< $(PLATFORM)/sky130hs.lyp doc/eqcmp8.png
 
@@ -75,7 +90,7 @@ update-views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: all check
+test: all check $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh tests/all.tcl
 	signoff run signoff/cecasc.toml
 

@@ -294,10 +294,12 @@ finding was shown with a run of the installed tools on the built cells.
        areas are 1.28, 2.01 and 2.56 times those of the kit's inverter and
        buffer of the same drive. Drive 2 and drive 4 do scale by 2.0 and
        3.96 in delay per fF.
-     - Not fixed. A static output inverter on a minimum DCVS core rose in
-       277 ps at tt in a schematic run. The output stage of the DCVS
-       family is decided with ``dcvs_and2`` at step 5.
-     - Not covered yet, pending row ``plan:study:dcvs_output_stage``.
+     - The splitters are three static inverters on wide finger tiles,
+       and every DCVS cell takes a static inverter on each core node.
+     - The output-stage bench, whose rows hold the splitters against
+       ``buf_d`` with ``inv_d`` (``doc/output_stage.md``). Drives 2 and 4
+       meet the kit's delay and drive 1 misses it by 4 to 7 % on one arc,
+       pending row ``plan:goal:dcvs_spl_1_delay``.
    * - S4
      - costs
      - A via1 cannot land on the met1 tracks 0.555 um from either rail. Its
@@ -430,7 +432,13 @@ section "Second round: the output stage".
      - One overlap limit holds for every dual-rail output, measured by the
        output-stage bench at the smallest and largest table load, every
        drive and both corners, and set from a chain of three cells.
-     - OVERLAP_COVERAGE
+     - The ``rail_overlap`` row of ``signoff/cecasc.toml`` on the
+       output-stage bench, 150 ps, met with 112 ps at ss
+       (``doc/output_stage.md``). The bench's chain grows by 11 to 21 ps a
+       cell, so the limit holds for three cells only, pending row
+       ``plan:study:overlap_chain``. Tests ``output_stage-1.1`` to
+       ``output_stage-1.3`` read a pair just past the limit on both edges
+       and fail an output that never settles.
    * - O2
      - breaks
      - A buffered core is both high on every edge, because the falling
@@ -456,7 +464,10 @@ section "Second round: the output stage".
      - The comparisons with the kit are ``[[spec]]`` rows with
        ``stretch = true``. The overlap and partner-load limits are real
        rows.
-     - SPEC_COVERAGE
+     - The splitter's delay, energy and area rows with ``stretch = true``
+       and the real partner-load rows of ``signoff/cecasc.toml``. The
+       missed delay goal of ``dcvs_spl_1`` stands in pending row
+       ``plan:goal:dcvs_spl_1_delay``.
    * - O5
      - costs
      - A 0.84 um finger beside a 0.42 um finger on one diffusion leaves the

@@ -1,0 +1,67 @@
+output stage of the DCVS cells against the kit
+
+* dcvs_and2_1 with its outputs on the core nodes, schematic
+.subckt and2_unbuffered A A_N B B_N VGND VNB VPB VPWR X X_N
+XN_A X_N A stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B stack B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_A_N X A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B_N X B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_X X X_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP_X_N X_N X VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends
+
+* dcvs_and2_1 with a static inverter on each core node, schematic
+* A and B pull set_n low, and the inverter on set_n gives X.
+.subckt and2_buffered A A_N B B_N VGND VNB VPB VPWR X X_N
+XN_A1 set_n A stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_A2 set_n A stack VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B1 stack B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B2 stack B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_A_N1 reset_n A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_A_N2 reset_n A_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B_N1 reset_n B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_B_N2 reset_n B_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_SET set_n reset_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP_RESET reset_n set_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+
+XN_X1 X set_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_X2 X set_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_X1 X set_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP_X2 X set_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XN_X_N1 X_N reset_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XN_X_N2 X_N reset_n VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP_X_N1 X_N reset_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XP_X_N2 X_N reset_n VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+.ends
+
+* kit pairs with the ports of the DCVS cell that each stands against
+.subckt buf_1_inv_1 A VGND VNB VPB VPWR X X_N
+XBUFFER A VGND VNB VPB VPWR X sky130_fd_sc_hd__buf_1
+XINVERTER A VGND VNB VPB VPWR X_N sky130_fd_sc_hd__inv_1
+.ends
+
+.subckt buf_2_inv_2 A VGND VNB VPB VPWR X X_N
+XBUFFER A VGND VNB VPB VPWR X sky130_fd_sc_hd__buf_2
+XINVERTER A VGND VNB VPB VPWR X_N sky130_fd_sc_hd__inv_2
+.ends
+
+.subckt buf_4_inv_4 A VGND VNB VPB VPWR X X_N
+XBUFFER A VGND VNB VPB VPWR X sky130_fd_sc_hd__buf_4
+XINVERTER A VGND VNB VPB VPWR X_N sky130_fd_sc_hd__inv_4
+.ends
+
+* The single-ended pair reads neither A_N nor B_N.
+.subckt and2_1_nand2_1 A A_N B B_N VGND VNB VPB VPWR X X_N
+XAND A B VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_1
+XNAND A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__nand2_1
+.ends
+
+* splitter, then buffered and2 twice, each loaded by the next stage
+.subckt chain A B B_N VGND VNB VPB VPWR X1 X1_N X2 X2_N X3 X3_N X4 X4_N
+XSPLITTER A VGND VNB VPB VPWR X1 X1_N dcvs_spl_1
+XFIRST X1 X1_N B B_N VGND VNB VPB VPWR X2 X2_N and2_buffered
+XSECOND X2 X2_N B B_N VGND VNB VPB VPWR X3 X3_N and2_buffered
+XLOAD X3 X3_N B B_N VGND VNB VPB VPWR X4 X4_N and2_buffered
+.ends
+
+.end

@@ -1,0 +1,614 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root char library.tcl]
+source [file join $root char measure.tcl]
+
+namespace eval output_stage {
+    variable bench [file join $::root benches output_stage.sp]
+
+    # input ramp from 20 to 80 %, and load per unit of drive on each output
+    variable slew 100e-12
+    variable load 8e-15
+
+    # the partner output's load as a share of the measured output's
+    variable partners {tenth 0.1 tenfold 10}
+
+    # an output must lie within this share of the supply from its rail when the next edge starts
+    variable settle 0.02
+
+    # First input edge, time from one edge to the next and largest time
+    # step, in s. The outputs at the tables' largest loads take up to 5.3 ns
+    # to settle at ss.
+    variable start 0.5e-9
+    variable window 8e-9
+    variable step 10e-12
+
+    # The mean supply current over the last part of a window, once every
+    # output of the nominal load has settled, is taken as the leakage. A
+    # single time point of the transient carries too much of the last
+    # edge's current.
+    variable quiet 2e-9
+
+    # The circuits under test, with their drive, their inputs, the kit pair
+    # that each stands against and their tests. Only drawn cells count
+    # towards the library's overlap figure. A circuit that the characteriser
+    # does not know gives the load factor of its tables, and the buffered
+    # and2 takes that of dcvs_spl_1, whose output inverters are the same.
+    variable subjects {
+        dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large}}
+        and2_unbuffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 tests {nominal tenth tenfold}}
+        and2_buffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 load_scale 2 tests {nominal tenth tenfold small large}}
+        buf_1_inv_1 {drive 1 inputs single against {} drawn 0 tests nominal}
+        buf_2_inv_2 {drive 2 inputs single against {} drawn 0 tests nominal}
+        buf_4_inv_4 {drive 4 inputs single against {} drawn 0 tests nominal}
+        and2_1_nand2_1 {drive 1 inputs dual against {} drawn 0 tests nominal}
+    }
+
+    # the extracted netlists that the deck includes
+    variable cells {
+        dcvs_spl_1 dcvs_spl_2 dcvs_spl_4
+        sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
+        sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
+        sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1
+    }
+
+    # the outputs of the chain's three measured stages and of its load
+    variable stages {1 {X1 X1_N} 2 {X2 X2_N} 3 {X3 X3_N}}
+    variable chain_load {X4 X4_N}
+}
+
+proc output_stage::number {value} {
+    return [format %.6g $value]
+}
+
+proc output_stage::read_text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc output_stage::write_text {path text} {
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+}
+
+# every subcircuit of the texts with its ports
+proc output_stage::subcircuits {texts} {
+    set found {}
+    foreach text $texts {
+        foreach {-> name ports} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text] {
+            dict set found [string tolower $name] [string trim $ports]
+        }
+    }
+    return $found
+}
+
+# an instance with its ports on the given nodes, supplies on the supply node and ground
+proc output_stage::instance {name circuit ports supply pins} {
+    set nodes {}
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB { lappend nodes $supply }
+            VGND - VNB { lappend nodes 0 }
+            default {
+                if {![dict exists $pins $port]} {
+                    error "port $port of $circuit has no node"
+                }
+                lappend nodes [dict get $pins $port]
+            }
+        }
+    }
+    return "x$name [join $nodes] $circuit"
+}
+
+# the loads of a circuit's characterisation tables in pF
+proc output_stage::table_loads {subject} {
+    variable subjects
+    if {$subject in [library::cell_names]} {
+        return [library::loads $subject]
+    }
+    set scale [dict get $subjects $subject load_scale]
+    return [lmap load $library::loads {expr {$load * $scale}}]
+}
+
+# Each test of a subject with its loads on X and X_N in F: the nominal
+# load, the partner at shares of it, and the smallest and largest load of
+# the characterisation tables on both outputs.
+proc output_stage::tests {subject} {
+    variable subjects
+    variable load
+    variable partners
+    set nominal [expr {$load * [dict get $subjects $subject drive]}]
+    set tests {}
+    foreach name [dict get $subjects $subject tests] {
+        switch -- $name {
+            nominal { set loads [list $nominal $nominal] }
+            small - large {
+                set table [lindex [table_loads $subject] [expr {$name eq "small" ? 0 : "end"}]]
+                set loads [list [expr {$table * 1e-12}] [expr {$table * 1e-12}]]
+            }
+            default { set loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] }
+        }
+        dict set tests $name $loads
+    }
+    return $tests
+}
+
+# input edges and the end of the second window: T1, T2 and T3
+proc output_stage::times {} {
+    variable start
+    variable window
+    return [list $start [expr {$start + $window}] [expr {$start + 2 * $window}]]
+}
+
+# The deck of one corner. Returns the deck, its measurements as a dict of
+# name and record, and the pairs of nodes whose overlap is taken from the
+# waveforms.
+proc output_stage::deck {vdd header netlists} {
+    variable bench
+    variable subjects
+    variable slew
+    variable load
+    variable step
+    variable quiet
+    variable stages
+    variable chain_load
+
+    set lines [split [string trimright [read_text $bench]] \n]
+    if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
+        error "$bench does not end with .end"
+    }
+    set body [lrange $lines 1 end-1]
+    set texts [list [join $body \n]]
+    foreach path $netlists {
+        lappend texts [read_text $path]
+    }
+    set ports [subcircuits $texts]
+    foreach circuit [concat [dict keys $subjects] chain] {
+        if {![dict exists $ports $circuit]} {
+            error "no subcircuit $circuit in $bench or [join $netlists {, }]"
+        }
+    }
+
+    set half [number [expr {0.5 * $vdd}]]
+    set low [number [expr {0.2 * $vdd}]]
+    set high [number [expr {0.8 * $vdd}]]
+    set ramp [expr {$slew / 0.6}]
+    lassign [lmap time [times] {number $time}] t1 t2 t3
+    set rising "pwl(0 0 $t1 0 [number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [number [expr {$t2 + $ramp}]] 0)"
+    set falling "pwl(0 $vdd $t1 $vdd [number [expr {$t1 + $ramp}]] 0 $t2 0 [number [expr {$t2 + $ramp}]] $vdd)"
+
+    set deck [list [lindex $lines 0] {*}$header]
+    foreach path $netlists {
+        lappend deck ".include \"$path\""
+    }
+    lappend deck {*}$body "" "* held inputs" "vhigh high 0 $vdd"
+
+    # one instance for each test, with its own supply
+    set measures {}
+    set pairs {}
+    dict for {subject description} $subjects {
+        dict for {test loads} [tests $subject] {
+            lassign $loads x_load x_n_load
+            set name ${subject}_$test
+            set pins [dict create A ${name}_a X ${name}_x X_N ${name}_x_n]
+            lappend deck "" "* $subject, $test load"
+            lappend deck "vdd_$name s_$name 0 $vdd" "va_$name ${name}_a 0 $rising"
+            if {[dict get $description inputs] eq "dual"} {
+                lappend deck "va_n_$name ${name}_a_n 0 $falling"
+                dict set pins A_N ${name}_a_n
+                dict set pins B high
+                dict set pins B_N 0
+            }
+            lappend deck "cx_$name ${name}_x 0 [number $x_load]" "cx_n_$name ${name}_x_n 0 [number $x_n_load]"
+            lappend deck [instance $name $subject [dict get $ports $subject] s_$name $pins]
+
+            set record [dict create subject $subject test $test]
+            if {$test in {small large}} {
+                lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n]]
+                continue
+            }
+
+            # A partner test measures X alone, and its partner may still be moving.
+            set outputs [expr {$test eq "nominal" ? {x rise x_n fall} : {x rise}}]
+            foreach {edge from to} [list rise $t1 $t2 fall $t2 $t3] {
+                set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+                foreach {output sense} $outputs {
+                    set out_edge [expr {$sense eq "rise" ? $edge : $other}]
+                    set node ${name}_$output
+                    set base [dict merge $record [dict create output $output edge $out_edge]]
+                    dict set measures ${name}_${output}_${out_edge}_end [list "find v($node) at=$to" \
+                        [dict create cell $subject output [string toupper $output] kind settled edge $out_edge]]
+                    dict set measures ${name}_${output}_${out_edge}_delay [list \
+                        "trig v(${name}_a) val=$half $edge=1 targ v($node) val=$half td=$from $out_edge=1" \
+                        [dict merge $base {kind delay}]]
+                    if {$out_edge eq "rise"} {
+                        set span "trig v($node) val=$low td=$from rise=1 targ v($node) val=$high td=$from rise=1"
+                    } else {
+                        set span "trig v($node) val=$high td=$from fall=1 targ v($node) val=$low td=$from fall=1"
+                    }
+                    dict set measures ${name}_${output}_${out_edge}_slew [list $span [dict merge $base {kind transition}]]
+                }
+                if {$test eq "nominal"} {
+                    dict set measures ${name}_supply_$edge [list "integ i(vdd_$name) from=$from to=$to" \
+                        [dict merge $record [dict create kind supply_charge edge $edge]]]
+                    dict set measures ${name}_input_$edge [list "integ i(va_$name) from=$from to=$to" \
+                        [dict merge $record [dict create kind input_charge edge $edge]]]
+                }
+            }
+            if {$test eq "nominal"} {
+                foreach to [list $t2 $t3] state {high low} {
+                    dict set measures ${name}_static_$state [list \
+                        "avg i(vdd_$name) from=[number [expr {$to - $quiet}]] to=$to" \
+                        [dict merge $record [dict create kind static_current state $state]]]
+                }
+            }
+        }
+    }
+
+    # the chain, whose last measured stage drives one more cell
+    set pins [dict create A chain_a B high B_N 0]
+    dict for {stage outputs} $stages {
+        lassign $outputs x x_n
+        dict set pins $x chain_x$stage
+        dict set pins $x_n chain_x${stage}_n
+        lappend pairs [dict create subject chain test $stage x chain_x$stage x_n chain_x${stage}_n]
+    }
+    lassign $chain_load x x_n
+    dict set pins $x chain_load
+    dict set pins $x_n chain_load_n
+    foreach {edge to} [list rise $t2 fall $t3] {
+        set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+        foreach {output node sense} [list $x chain_load rise $x_n chain_load_n fall] {
+            set out_edge [expr {$sense eq "rise" ? $edge : $other}]
+            dict set measures ${node}_${out_edge}_end [list "find v($node) at=$to" \
+                [dict create cell chain output $output kind settled edge $out_edge]]
+        }
+    }
+    lappend deck "" "* chain" "vdd_chain s_chain 0 $vdd" "va_chain chain_a 0 $rising" \
+        "cx_chain chain_load 0 [number $load]" "cx_n_chain chain_load_n 0 [number $load]" \
+        [instance chain chain [dict get $ports chain] s_chain $pins]
+
+    lappend deck "" ".control" "tran [number $step] [number [expr {$t3 + 0.1e-9}]] 0 [number $step]"
+    dict for {measure item} $measures {
+        lappend deck "meas tran $measure [lindex $item 0]"
+    }
+    set vectors {}
+    foreach record $pairs {
+        lappend vectors "v([dict get $record x])" "v([dict get $record x_n])"
+    }
+    lappend deck "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"
+    return [list [join $deck \n] [dict map {measure item} $measures {lindex $item 1}] $pairs]
+}
+
+# waveforms that wrdata wrote with one time column: a dict of vector and values
+proc output_stage::waves {path} {
+    set handle [open $path r]
+    gets $handle line
+    set names [string tolower $line]
+    if {[lindex $names 0] ne "time"} {
+        close $handle
+        error "$path has no time column"
+    }
+    set columns [llength $names]
+    set values [lrepeat $columns {}]
+    while {[gets $handle line] >= 0} {
+        if {[llength $line] != $columns} {
+            close $handle
+            error "$path has a row of [llength $line] values, not $columns"
+        }
+        set i 0
+        foreach value $line {
+            lset values $i end+1 $value
+            incr i
+        }
+    }
+    close $handle
+    set waves {}
+    foreach name $names column $values {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+# value of a waveform at a time, by linear interpolation
+proc output_stage::value_at {times values at} {
+    set count [llength $times]
+    if {$count == 0 || $at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "no waveform at [number $at] s"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# part of the step from t0 to t1 in which a straight segment lies above the threshold
+proc output_stage::above {t0 t1 v0 v1 threshold} {
+    if {$v0 > $threshold && $v1 > $threshold} {
+        return [list $t0 $t1]
+    }
+    if {$v0 <= $threshold && $v1 <= $threshold} {
+        return {}
+    }
+    set crossing [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
+    return [expr {$v0 > $threshold ? [list $t0 $crossing] : [list $crossing $t1]}]
+}
+
+# Time in s for which both rails of a pair lie above half the supply
+# between from and to, while the pair switches. Each rail must end within
+# the settling share of the supply from its rail, X high if x_high is set.
+proc output_stage::overlap {times x x_n vdd from to x_high} {
+    variable settle
+    foreach rail {x x_n} target [list [expr {$x_high ? $vdd : 0.0}] [expr {$x_high ? 0.0 : $vdd}]] {
+        set value [value_at $times [set $rail] $to]
+        if {abs($value - $target) > $settle * $vdd} {
+            error "[string toupper $rail] is at [format %.3f $value] V, not $target V, at [number $to] s"
+        }
+    }
+    set threshold [expr {0.5 * $vdd}]
+    set total 0.0
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set first [above $t0 $t1 [lindex $x [expr {$i - 1}]] [lindex $x $i] $threshold]
+        set second [above $t0 $t1 [lindex $x_n [expr {$i - 1}]] [lindex $x_n $i] $threshold]
+        if {[llength $first] && [llength $second]} {
+            set begin [expr {max([lindex $first 0], [lindex $second 0], $from)}]
+            set end [expr {min([lindex $first 1], [lindex $second 1], $to)}]
+            if {$end > $begin} {
+                set total [expr {$total + $end - $begin}]
+            }
+        }
+    }
+    return $total
+}
+
+# the figures of one corner from the measurements and the waveforms
+proc output_stage::figures {vdd values waves pairs} {
+    variable subjects
+    variable partners
+    variable window
+    set figures {}
+
+    dict for {subject description} $subjects {
+        set name ${subject}_nominal
+        foreach output {x x_n} {
+            foreach edge {rise fall} {
+                dict set figures ${subject}_${output}_${edge}_ps \
+                    [expr {[dict get $values ${name}_${output}_${edge}_delay] * 1e12}]
+            }
+        }
+        foreach output {x x_n} {
+            foreach edge {rise fall} {
+                dict set figures ${subject}_${output}_${edge}_slew_ps \
+                    [expr {[dict get $values ${name}_${output}_${edge}_slew] * 1e12}]
+            }
+        }
+
+        # A source that delivers charge shows a negative current. Each
+        # window runs from one state to the other, so the mean leakage of
+        # the two states is taken over it.
+        set leakage [expr {-([dict get $values ${name}_static_high] + [dict get $values ${name}_static_low]) / 2 * $window}]
+        set rise [expr {$vdd * (-[dict get $values ${name}_supply_rise] - $leakage) * 1e15}]
+        set fall [expr {$vdd * (-[dict get $values ${name}_supply_fall] - $leakage) * 1e15}]
+        dict set figures ${subject}_energy_rise_fj $rise
+        dict set figures ${subject}_energy_fall_fj $fall
+        dict set figures ${subject}_energy_fj [expr {($rise + $fall) / 2}]
+        set charge [expr {(-[dict get $values ${name}_input_rise] + [dict get $values ${name}_input_fall]) / 2}]
+        dict set figures ${subject}_a_capacitance_ff [expr {$charge / $vdd * 1e15}]
+
+        set changes {}
+        foreach test [dict keys $partners] {
+            if {$test ni [dict get $description tests]} {
+                continue
+            }
+            foreach edge {rise fall} {
+                set delay [dict get $values ${subject}_${test}_x_${edge}_delay]
+                set equal [dict get $values ${name}_x_${edge}_delay]
+                set change [expr {($delay / $equal - 1) * 100}]
+                dict set figures ${subject}_x_${edge}_${test}_ps [expr {$delay * 1e12}]
+                dict set figures ${subject}_x_${edge}_${test}_pct $change
+                lappend changes [expr {abs($change)}]
+            }
+        }
+        if {[llength $changes]} {
+            dict set figures ${subject}_partner_pct [tcl::mathfunc::max {*}$changes]
+        }
+    }
+
+    # overlap of both rails above half the supply, on each edge
+    set times [dict get $waves time]
+    lassign [times] t1 t2 t3
+    set library {}
+    foreach record $pairs {
+        set x [dict get $waves v([dict get $record x])]
+        set x_n [dict get $waves v([dict get $record x_n])]
+        set subject [dict get $record subject]
+        set test [dict get $record test]
+        foreach {edge from to x_high} [list rise $t1 $t2 1 fall $t2 $t3 0] {
+            if {[catch {overlap $times $x $x_n $vdd $from $to $x_high} result]} {
+                error "$subject, [expr {$subject eq "chain" ? "stage $test" : "$test load"}], $edge edge: $result"
+            }
+            set ps [expr {$result * 1e12}]
+            if {$subject eq "chain"} {
+                dict set figures chain_${test}_overlap_${edge}_ps $ps
+            } else {
+                dict set figures ${subject}_overlap_${edge}_${test}_ps $ps
+                if {[dict get $subjects $subject drawn]} {
+                    lappend library $ps
+                }
+            }
+        }
+    }
+    dict set figures overlap_ps [tcl::mathfunc::max {*}$library]
+
+    # against the kit pair
+    dict for {subject description} $subjects {
+        set kit [dict get $description against]
+        if {$kit eq ""} {
+            continue
+        }
+        set ratios {}
+        foreach output {x x_n} {
+            foreach edge {rise fall} {
+                set ratio [expr {[dict get $figures ${subject}_${output}_${edge}_ps] / [dict get $figures ${kit}_${output}_${edge}_ps]}]
+                dict set figures ${subject}_${output}_${edge}_per_kit $ratio
+                lappend ratios $ratio
+            }
+        }
+        dict set figures ${subject}_delay_per_kit [tcl::mathfunc::max {*}$ratios]
+        dict set figures ${subject}_energy_per_kit [expr {[dict get $figures ${subject}_energy_fj] / [dict get $figures ${kit}_energy_fj]}]
+    }
+    return $figures
+}
+
+# ngspice lines that make a run worthless. A measurement that finds no
+# crossing also prints an error line, and the measurements are read apart.
+proc output_stage::errors {text} {
+    set errors {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\m(error|fatal)\M|timestep too small|simulation\(s\) aborted|no such command|unable to open|too (few|many) parameters|could not find a valid modelname} $line]
+                && ![regexp -nocase {^\s*error: measure\M} $line]} {
+            lappend errors $line
+        }
+    }
+    return $errors
+}
+
+proc output_stage::fail {message} {
+    puts stderr "output_stage: $message"
+    exit 1
+}
+
+proc output_stage::main {argv} {
+    global env
+    variable cells
+
+    # corner and netlists, from signoff or from the command line
+    set under_signoff [info exists env(SIGNOFF_NETLIST)]
+    if {$under_signoff} {
+        if {[llength $argv]} {
+            fail "under signoff the corner comes from SIGNOFF_CORNER, not from arguments"
+        }
+        foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_HEADER SIGNOFF_DIR} {
+            if {![info exists env($name)] || $env($name) eq ""} {
+                fail "$name is not set"
+            }
+        }
+        set corner $env(SIGNOFF_CORNER)
+        set vdd $env(SIGNOFF_VDD)
+        if {![file readable $env(SIGNOFF_HEADER)]} {
+            fail "cannot read $env(SIGNOFF_HEADER)"
+        }
+        set header [list ".include \"$env(SIGNOFF_HEADER)\""]
+        set netlists [list $env(SIGNOFF_NETLIST)]
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        set source [file join $::root build extracted]
+        if {[lindex $argv 0] eq "-netlists" && [llength $argv] >= 2} {
+            set source [file normalize [lindex $argv 1]]
+            set argv [lrange $argv 2 end]
+        }
+        if {[llength $argv] != 1} {
+            fail "usage: tclsh benches/output_stage.tcl ?-netlists FOLDER? CORNER"
+        }
+        set corner [lindex $argv 0]
+        if {[catch {library::corner $corner} description]} {
+            fail $description
+        }
+        set vdd [dict get $description vdd]
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            fail "PDK_ROOT is not set"
+        }
+        set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+        if {![file readable $models]} {
+            fail "cannot read $models"
+        }
+        set header [list ".lib \"$models\" [dict get $description process]" \
+            ".temp [dict get $description temp]" ".param vdd=$vdd"]
+        set netlists [lmap cell $cells {file join $source $cell.spice}]
+        set folder [file join $::root build benches output_stage $corner]
+    }
+    if {[auto_execok ngspice] eq ""} {
+        fail "ngspice is not on PATH"
+    }
+    if {[catch {deck $vdd $header $netlists} result]} {
+        fail $result
+    }
+    lassign $result text measures pairs
+
+    # One ngspice session in a fresh folder. signoff's folder holds the
+    # header and the netlist, so it is kept.
+    if {!$under_signoff} {
+        file delete -force $folder
+    }
+    file mkdir $folder
+    write_text [file join $folder output_stage.sp] $text
+    # ngspice reads .spiceinit from the folder it starts in. The kit's
+    # models need the hsa behaviour, and the session runs on one thread.
+    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    set log [file join $folder output_stage.log]
+    set here [pwd]
+    cd $folder
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b output_stage.sp > $log 2>@1}]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    cd $here
+    set output [read_text $log]
+    set errors [errors $output]
+    if {$status != 0 || [llength $errors]} {
+        fail "ngspice failed[expr {[llength $errors] ? ": [string trim [lindex $errors 0]]" : ""}], log in $log"
+    }
+
+    # measurements, settling and waveforms
+    if {[catch {measure::read $output [dict keys $measures]} values]} {
+        fail "$values\nlog in $log"
+    }
+    if {[catch {measure::check_settled $values $measures $vdd} message]} {
+        fail "$message\nlog in $log"
+    }
+    if {[catch {waves [file join $folder waves.txt]} waves]} {
+        fail "$waves\nlog in $log"
+    }
+    if {[catch {figures $vdd $values $waves $pairs} figures]} {
+        fail "$figures\nlog in $log"
+    }
+
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    write_text [file join $folder figures.txt] [join $lines \n]
+    write_text [file join $folder session.txt] [format "ngspice session at %s of %d measurements in %.1f s" \
+        $corner [dict size $measures] $seconds]
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    output_stage::main $argv
+}

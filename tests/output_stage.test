@@ -1,0 +1,229 @@
+source [file join [file dirname [info script]] common.tcl]
+source [file join $root benches output_stage.tcl]
+
+set cases [file join $root tests cases output_stage]
+set netlists [file join $root build extracted]
+
+# the limit of the rail_overlap row of signoff/cecasc.toml, in s
+proc overlap_limit {} {
+    set text [read_file [file join $::root signoff cecasc.toml]]
+    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
+        if {[regexp -line {^\s*name\s*=\s*"rail_overlap"} $block] && [regexp -line {^\s*max\s*=\s*([0-9.]+)} $block -> ps]} {
+            return [expr {$ps * 1e-12}]
+        }
+    }
+    error "signoff/cecasc.toml has no \[\[spec\]\] row rail_overlap with a max"
+}
+
+# a deck of the cases in a folder of its own, ready to run: the folder
+proc case_folder {deck substitutions} {
+    set folder [makeDirectory case_[clock clicks]]
+    set handle [open [file join $folder $deck] w]
+    puts $handle [string map $substitutions [read_file [file join $::cases $deck]]]
+    close $handle
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $handle
+    return $folder
+}
+
+# runs a deck of the cases and returns its folder
+proc run_case {deck substitutions} {
+    set folder [case_folder $deck $substitutions]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck 2>@1} output]
+    cd $here
+    if {$status} {
+        error "ngspice failed on $deck: [string range $output end-400 end]"
+    }
+    return $folder
+}
+
+# a copy of the runner, whose runs leave build/benches alone
+proc runner_copy {} {
+    set copy [makeDirectory runner_[clock clicks]]
+    file copy [file join $::root benches] [file join $::root char] $copy
+    file mkdir [file join $copy signoff]
+    file copy [file join $::root signoff cecasc.limits.toml] [file join $copy signoff]
+    return $copy
+}
+
+# the bench's netlists, with the splitter of drive 1 taken from a folder of the cases
+proc netlists_with {folder} {
+    set mixed [makeDirectory netlists_$folder]
+    foreach cell $output_stage::cells {
+        set path [file join $::netlists $cell.spice]
+        if {$cell eq "dcvs_spl_1"} {
+            set path [file join $::cases $folder dcvs_spl_1.spice]
+        }
+        file link -symbolic [file join $mixed $cell.spice] $path
+    }
+    return $mixed
+}
+
+# a command started in a folder, with its output read when it is finished
+proc start {folder command} {
+    set here [pwd]
+    cd $folder
+    set pipe [open |[concat $command [list 2>@1]] r]
+    cd $here
+    return $pipe
+}
+
+# {exit-status output} of a started command, read once
+proc finish {name} {
+    upvar #0 $name run
+    if {![info exists run(result)]} {
+        set output [read $run(pipe)]
+        set status [catch {close $run(pipe)}]
+        set run(result) [list $status $output]
+    }
+    return $run(result)
+}
+
+proc figures {output} {
+    set figures {}
+    foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The bench, the separate run and the runs that must fail are one ngspice
+# session each, so they start together here, each runner in a copy of its
+# own, and the tests collect them.
+proc start_runner {name folder} {
+    upvar #0 $name run
+    set run(copy) [runner_copy]
+    set run(pipe) [start $run(copy) [list tclsh [file join $run(copy) benches output_stage.tcl] -netlists $folder tt_025C_1v80]]
+}
+start_runner bench $netlists
+start_runner broken [netlists_with broken]
+set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set folder [case_folder spl_1.sp [list MODELS $models NETLIST [file join $netlists dcvs_spl_1.spice]]]
+set separate(pipe) [start $folder [list ngspice -b spl_1.sp]]
+set runner [file join $bench(copy) benches output_stage.tcl]
+
+test output_stage-1.1 {a pair both high just past the limit reads past it on both edges, and one just within reads within it} -body {
+    set limit [overlap_limit]
+    set folder [run_case overlap.sp [list LIMIT [format %.6g $limit]]]
+    set waves [output_stage::waves [file join $folder waves.txt]]
+    set times [dict get $waves time]
+    set result {}
+    foreach pair {past within} offset {0.5e-12 -0.5e-12} {
+        set x [dict get $waves v(x_$pair)]
+        set x_n [dict get $waves v(x_n_$pair)]
+        foreach {edge from to x_high} {rise 1e-9 5e-9 1 fall 5e-9 9e-9 0} {
+            set overlap [output_stage::overlap $times $x $x_n 1.8 $from $to $x_high]
+            lappend result $pair $edge [expr {$overlap > $limit}] [expr {abs($overlap - $limit - $offset) < 0.05e-12}]
+        }
+    }
+    set result
+} -result {past rise 1 1 past fall 1 1 within rise 0 1 within fall 0 1}
+
+test output_stage-1.2 {a rail that never settles fails the overlap} -body {
+    set folder [run_case unsettled.sp {}]
+    set waves [output_stage::waves [file join $folder waves.txt]]
+    output_stage::overlap [dict get $waves time] [dict get $waves v(x)] [dict get $waves v(x_n)] 1.8 1e-9 5e-9 1
+} -returnCodes error -result {X_N is at 0.900 V, not 0.0 V, at 5e-09 s}
+
+test output_stage-1.3 {both rails low at once is no overlap, both high is, and only inside the window} -body {
+    set times {0.0 1.0 2.0 3.0 4.0}
+    set x {0.0 0.0 1.8 1.8 1.8}
+    set early {1.8 0.0 0.0 0.0 0.0}
+    set late {1.8 1.8 1.8 0.0 0.0}
+    list [output_stage::overlap $times $x $early 1.8 0.0 4.0 1] \
+        [output_stage::overlap $times $x $late 1.8 0.0 4.0 1] \
+        [output_stage::overlap $times $x $late 1.8 2.0 4.0 1]
+} -result {0.0 1.0 0.5}
+
+test output_stage-2.1 {the bench prints its figures as numbers, the library's overlap among them} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set numbers 0
+    foreach value [dict values $figures] {
+        incr numbers [string is double -strict $value]
+    }
+    list $status [expr {$numbers == [dict size $figures] && $numbers > 0}] [dict exists $figures overlap_ps] \
+        [llength [lsearch -all -glob [dict keys $figures] dcvs_spl_?_delay_per_kit]]
+} -result {0 1 1 3}
+
+test output_stage-2.2 {the delay of dcvs_spl_1 from A to X agrees with a separate run within 2 %} -body {
+    lassign [finish bench] status output
+    lassign [finish separate] separate_status separate_output
+    set figures [figures $output]
+    set errors {}
+    foreach edge {rise fall} {
+        if {![regexp -line "^equal_$edge\\s*=\\s*(\\S+)" $separate_output -> seconds]} {
+            lappend errors "no equal_$edge in the separate run"
+            continue
+        }
+        set value [dict get $figures dcvs_spl_1_x_${edge}_ps]
+        if {abs($value / ($seconds * 1e12) - 1) > 0.02} {
+            lappend errors "X $edge: $value ps against [expr {$seconds * 1e12}] ps"
+        }
+    }
+    list $status $separate_status $errors
+} -result {0 0 {}}
+
+test output_stage-2.3 {the partner-load delays of dcvs_spl_1 agree with a separate run within 2 %} -body {
+    lassign [finish bench] status output
+    lassign [finish separate] separate_status separate_output
+    set figures [figures $output]
+    set errors {}
+    foreach share {tenth tenfold} {
+        foreach edge {rise fall} {
+            if {![regexp -line "^${share}_$edge\\s*=\\s*(\\S+)" $separate_output -> seconds]} {
+                lappend errors "no ${share}_$edge in the separate run"
+                continue
+            }
+            set value [dict get $figures dcvs_spl_1_x_${edge}_${share}_ps]
+            if {abs($value / ($seconds * 1e12) - 1) > 0.02} {
+                lappend errors "X $edge with X_N at the $share load: $value ps against [expr {$seconds * 1e12}] ps"
+            }
+        }
+    }
+    list $status $separate_status $errors
+} -result {0 0 {}}
+
+test output_stage-3.1 {a missing netlist fails the runner before it simulates, and prints no figure} -body {
+    set empty [makeDirectory no_netlists]
+    set status [catch {exec tclsh $runner -netlists $empty tt_025C_1v80 2>@1} output]
+    list $status [string map [list $empty EMPTY] [lindex [split $output \n] 0]] [dict size [figures $output]]
+} -result {1 {output_stage: cannot read EMPTY/dcvs_spl_1.spice} 0}
+
+test output_stage-3.2 {an ngspice error fails the runner, and it prints no figure} -body {
+    lassign [finish broken] status output
+    list $status [string match "output_stage: ngspice failed: *nokit_nfet*" $output] [dict size [figures $output]]
+} -result {1 1 0}
+
+test output_stage-3.3 {a failed measurement fails the runner, and it prints no figure} -body {
+    lassign [finish bench] bench_status
+    set log [read_file [file join $bench(copy) build benches output_stage tt_025C_1v80 output_stage.log]]
+    set name dcvs_spl_1_nominal_x_rise_delay
+    set failure "Error: measure  $name  trig(TARG) : out of interval\n meas tran $name failed!"
+    set planted [regsub -line "^$name\\s*=.*\$" $log $failure]
+
+    # A second session of the bench would take too long here, so a script
+    # in place of ngspice prints the bench's log with one measurement
+    # failed, as ngspice reports it.
+    set stub [makeDirectory stub]
+    set handle [open [file join $stub planted.log] w]
+    puts -nonewline $handle $planted
+    close $handle
+    set handle [open [file join $stub ngspice] w]
+    puts $handle "#!/bin/sh\ncat [file join $stub planted.log]"
+    close $handle
+    file attributes [file join $stub ngspice] -permissions 0755
+    set copy [runner_copy]
+    set status [catch {exec env PATH=$stub:$env(PATH) tclsh [file join $copy benches output_stage.tcl] -netlists $netlists tt_025C_1v80 2>@1} output]
+    list $bench_status [expr {$planted ne $log}] $status [lindex [split $output \n] 0] [dict size [figures $output]]
+} -result {0 1 1 {output_stage: measurement dcvs_spl_1_nominal_x_rise_delay failed} 0}
+
+test output_stage-3.4 {a corner that the limits do not name fails the runner} -body {
+    set status [catch {exec tclsh $runner -netlists $netlists nokit_025C_1v80 2>@1} output]
+    list $status [string map [list $bench(copy) COPY] [lindex [split $output \n] 0]]
+} -result {1 {output_stage: unknown corner nokit_025C_1v80, COPY/signoff/cecasc.limits.toml names tt_025C_1v80, ss_100C_1v60}}
+
+cleanupTests

@@ -16,6 +16,7 @@ the GDS, the extracted netlist and the LEF of every cell.
 | `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
 | `make verilog` | writes the Verilog models from the typical Liberty into `build/verilog/` |
+| `make benches` | runs the output-stage testbench at every corner (`doc/output_stage.md`) |
 | `make update-views` | copies the built LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/` |
 | `make picture` | draws the routed block into `doc/eqcmp8.png` |
 
@@ -47,7 +48,7 @@ installs Tcl, make and patch.
 | `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
 | `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow and the GDS merge |
-| `benches/` | ngspice testbenches of the studies, each with its runner |
+| `benches/` | ngspice testbenches of the studies, each with its runner: the clock load and the output stage |
 | `char/` | the characteriser and the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |

@@ -1,0 +1,14 @@
+# Output-stage cases
+
+These inputs are written by hand for `tests/output_stage.test`, which checks
+the output-stage testbench, `benches/output_stage.tcl`. The decks of rail
+pairs need no device models and run in a fraction of a second. The test puts
+the limit of the `rail_overlap` row of `signoff/cecasc.toml` in place of
+`LIMIT`, and the model and netlist paths in place of `MODELS` and `NETLIST`.
+
+| case | what it is | expected result |
+|---|---|---|
+| `overlap.sp` | two pairs of straight ramps at 1.8 V, X rising at 1 ns and X falling at 5 ns, with the other rail 0.5 ps later than the limit in one pair and 0.5 ps earlier in the other | the overlap of each edge is the limit plus or minus 0.5 ps within 0.05 ps, past the limit in the first pair and within it in the second |
+| `unsettled.sp` | a pair whose X_N rings around half the supply from 1 ns to the end | the overlap fails, X_N at 0.9 V at the end of the window |
+| `spl_1.sp` | `dcvs_spl_1` from `build/extracted/` at tt, an input ramp of 100 ps from 20 to 80 %, 8 fF on X and 0.8, 8 and 80 fF on X_N, with a time step of at most 2 ps | the bench's delays from A to X at equal loads and with the partner at a tenth and ten times the load, each within 2 % |
+| `broken/dcvs_spl_1.spice` | a splitter with a device of the model `nokit_nfet`, which the kit lacks | the testbench fails with the ngspice error and prints no figure |
