@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char library.tcl]
 source [file join $root char measure.tcl]
+source [file join $root char deck.tcl]
 
 namespace eval output_stage {
     variable bench [file join $::root benches output_stage.sp]
@@ -58,10 +59,6 @@ namespace eval output_stage {
     variable chain_load {X4 X4_N}
 }
 
-proc output_stage::number {value} {
-    return [format %.6g $value]
-}
-
 proc output_stage::read_text {path} {
     if {![file readable $path]} {
         error "cannot read $path"
@@ -87,24 +84,6 @@ proc output_stage::subcircuits {texts} {
         }
     }
     return $found
-}
-
-# an instance with its ports on the given nodes, supplies on the supply node and ground
-proc output_stage::instance {name circuit ports supply pins} {
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VPWR - VPB { lappend nodes $supply }
-            VGND - VNB { lappend nodes 0 }
-            default {
-                if {![dict exists $pins $port]} {
-                    error "port $port of $circuit has no node"
-                }
-                lappend nodes [dict get $pins $port]
-            }
-        }
-    }
-    return "x$name [join $nodes] $circuit"
 }
 
 # the loads of a circuit's characterisation tables in pF
@@ -176,13 +155,13 @@ proc output_stage::deck {vdd header netlists} {
         }
     }
 
-    set half [number [expr {0.5 * $vdd}]]
-    set low [number [expr {0.2 * $vdd}]]
-    set high [number [expr {0.8 * $vdd}]]
+    set half [deck::number [expr {0.5 * $vdd}]]
+    set low [deck::number [expr {0.2 * $vdd}]]
+    set high [deck::number [expr {0.8 * $vdd}]]
     set ramp [expr {$slew / 0.6}]
-    lassign [lmap time [times] {number $time}] t1 t2 t3
-    set rising "pwl(0 0 $t1 0 [number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [number [expr {$t2 + $ramp}]] 0)"
-    set falling "pwl(0 $vdd $t1 $vdd [number [expr {$t1 + $ramp}]] 0 $t2 0 [number [expr {$t2 + $ramp}]] $vdd)"
+    lassign [lmap time [times] {deck::number $time}] t1 t2 t3
+    set rising "pwl(0 0 $t1 0 [deck::number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [deck::number [expr {$t2 + $ramp}]] 0)"
+    set falling "pwl(0 $vdd $t1 $vdd [deck::number [expr {$t1 + $ramp}]] 0 $t2 0 [deck::number [expr {$t2 + $ramp}]] $vdd)"
 
     set deck [list [lindex $lines 0] {*}$header]
     foreach path $netlists {
@@ -206,8 +185,8 @@ proc output_stage::deck {vdd header netlists} {
                 dict set pins B high
                 dict set pins B_N 0
             }
-            lappend deck "cx_$name ${name}_x 0 [number $x_load]" "cx_n_$name ${name}_x_n 0 [number $x_n_load]"
-            lappend deck [instance $name $subject [dict get $ports $subject] s_$name $pins]
+            lappend deck "cx_$name ${name}_x 0 [deck::number $x_load]" "cx_n_$name ${name}_x_n 0 [deck::number $x_n_load]"
+            lappend deck [deck::instance $name $subject [dict get $ports $subject] s_$name $pins]
 
             set record [dict create subject $subject test $test]
             if {$test in {small large}} {
@@ -245,7 +224,7 @@ proc output_stage::deck {vdd header netlists} {
             if {$test eq "nominal"} {
                 foreach to [list $t2 $t3] state {high low} {
                     dict set measures ${name}_static_$state [list \
-                        "avg i(vdd_$name) from=[number [expr {$to - $quiet}]] to=$to" \
+                        "avg i(vdd_$name) from=[deck::number [expr {$to - $quiet}]] to=$to" \
                         [dict merge $record [dict create kind static_current state $state]]]
                 }
             }
@@ -272,10 +251,10 @@ proc output_stage::deck {vdd header netlists} {
         }
     }
     lappend deck "" "* chain" "vdd_chain s_chain 0 $vdd" "va_chain chain_a 0 $rising" \
-        "cx_chain chain_load 0 [number $load]" "cx_n_chain chain_load_n 0 [number $load]" \
-        [instance chain chain [dict get $ports chain] s_chain $pins]
+        "cx_chain chain_load 0 [deck::number $load]" "cx_n_chain chain_load_n 0 [deck::number $load]" \
+        [deck::instance chain chain [dict get $ports chain] s_chain $pins]
 
-    lappend deck "" ".control" "tran [number $step] [number [expr {$t3 + 0.1e-9}]] 0 [number $step]"
+    lappend deck "" ".control" "tran [deck::number $step] [deck::number [expr {$t3 + 0.1e-9}]] 0 [deck::number $step]"
     dict for {measure item} $measures {
         lappend deck "meas tran $measure [lindex $item 0]"
     }
@@ -321,7 +300,7 @@ proc output_stage::waves {path} {
 proc output_stage::value_at {times values at} {
     set count [llength $times]
     if {$count == 0 || $at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "no waveform at [number $at] s"
+        error "no waveform at [deck::number $at] s"
     }
     set low 0
     set high [expr {$count - 1}]
@@ -363,7 +342,7 @@ proc output_stage::overlap {times x x_n vdd from to x_high} {
     foreach rail {x x_n} target [list [expr {$x_high ? $vdd : 0.0}] [expr {$x_high ? 0.0 : $vdd}]] {
         set value [value_at $times [set $rail] $to]
         if {abs($value - $target) > $settle * $vdd} {
-            error "[string toupper $rail] is at [format %.3f $value] V, not $target V, at [number $to] s"
+            error "[string toupper $rail] is at [format %.3f $value] V, not $target V, at [deck::number $to] s"
         }
     }
     set threshold [expr {0.5 * $vdd}]

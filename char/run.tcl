@@ -15,15 +15,8 @@ set name [lindex $argv 0]
 if {[catch {library::corner $name} corner]} {
     fail $corner
 }
-if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    fail "PDK_ROOT is not set"
-}
-if {[auto_execok ngspice] eq ""} {
-    fail "ngspice is not on PATH"
-}
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-if {![file readable $models]} {
-    fail "cannot read $models"
+if {[catch {session::models} models]} {
+    fail $models
 }
 
 # the netlists that signoff extract writes, which the arcs check simulates

@@ -1,5 +1,20 @@
 namespace eval session {}
 
+# the kit's model library, once ngspice and the kit are found
+proc session::models {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set"
+    }
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $models]} {
+        error "cannot read $models"
+    }
+    return $models
+}
+
 # Runs a deck as one ngspice session in a new run folder and returns the
 # values of its measurements and the session's time in s.
 proc session::run {folder name text measures corner models netlists} {

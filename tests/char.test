@@ -156,6 +156,11 @@ test char-5.2 {the characteriser stops on a wrong corner before it simulates} -b
     list $status [string map [list $root ROOT] [lindex [split $output \n] 0]]
 } -result {1 {char: unknown corner nokit_025C_1v80, ROOT/signoff/cecasc.limits.toml names tt_025C_1v80, ss_100C_1v60}}
 
+test char-5.4 {the characteriser stops without PDK_ROOT} -body {
+    set status [catch {exec env -u PDK_ROOT tclsh [file join $root char run.tcl] tt_025C_1v80 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {char: PDK_ROOT is not set}}
+
 test char-5.3 {the corners of the locked limits} -body {
     list [library::corner tt_025C_1v80] [library::corner ss_100C_1v60]
 } -result {{name tt_025C_1v80 process tt vdd 1.8 temp 25} {name ss_100C_1v60 process ss vdd 1.6 temp 100}}
