@@ -534,3 +534,90 @@ The cell comes at step 7, so none is covered yet.
        fail.
      - Not built yet, pending rows ``plan:study:clock_power`` and
        ``plan:fault:saff_cut``.
+
+Review of the block flow, the characteriser and the output stage
+------------------------------------------------------------------
+
+One more review of the same kind, by a reviewer with no part in the work,
+read the block flow, the characteriser and the output stage against the
+plan, and ran ngspice, Magic, OpenROAD and ``signoff run`` on a copy of
+commit 366d130. Each finding was shown with such a run or with arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - breaks
+     - The ``rail_overlap`` row measures each splitter with a 100 ps edge
+       and equal loads only. At ss ``dcvs_spl_1`` with 1 fF on each output
+       is both high for 288 ps with a 1.5 ns edge, the library's
+       ``max_transition``, and for 508 ps with 100 fF on X and 5 fF on
+       X_N, both inside its Liberty.
+     - The bench measures overlap at the slowest slew and with the partner
+       at a tenth and ten times the load, and the limit of case C3 is drawn
+       from overlap, not from delay.
+     - Not fixed, pending row ``plan:study:overlap_range``.
+   * - V2
+     - breaks
+     - Along a chain of a splitter and eight buffered and2 the overlap grows
+       by 12 to 18 ps a stage and reaches 224 to 249 ps at ss. The D input
+       of ``eqcmp8`` is the eighth stage. Overlap on the inputs raises an
+       and2's energy per cycle by 1.31 to 1.71 times. An output inverter of
+       one 0.42 um pfet and two 0.84 um nfets held the overlap at 75 ps
+       from the third stage, at a stage delay of 178 against 119 ps.
+     - The limit is a row on a chain of at least eight drawn cells, and
+       step 5 chooses the output fingers of ``dcvs_and2`` by it.
+     - Not fixed, pending row ``plan:study:overlap_chain``.
+   * - V3
+     - breaks
+     - The partner rows time X with X_N's load varied. In an SR latch of
+       0.84 um fingers Q moved by 0.1 % with Q_N's load, and Q_N moved by
+       -37 % and +291 % with Q's load.
+     - The partner test runs both ways, with a row for each output.
+     - Not fixed, pending row ``plan:char:partner_both_ways`` (step 7).
+   * - V4
+     - breaks
+     - Leakage comes from an operating point of one held instance per
+       input state. A held SR latch gave both outputs at 0.83 V and 22 uW.
+     - A cell that stores a value takes its stored state among its states,
+       each from the end of a transient that writes it, and a point whose
+       outputs lie off their rails is refused.
+     - Not fixed, pending row ``plan:char:stored_leakage`` (step 7).
+   * - V5
+     - breaks
+     - The floorplan of ``eqcmp8`` is fixed. With 34 more splitters the
+       flow stopped with DPL-0036 at an effective utilisation of 0.78,
+       while the comparator's remaining cells need about 235 more sites.
+     - The core is sized from the cell area on the site and track grid,
+       and a test runs the flow on a netlist twice the present size.
+     - Not fixed, pending row ``plan:block:floorplan`` (step 6).
+   * - V6
+     - costs
+     - The splitter's goals measure delay and energy against the hd pairs
+       and area against the hs pairs. Against hs alone the delay per kit
+       would be about 1.28, 1.06 and 1.11, and against hd alone the area
+       per kit 1.49, 1.28 and 1.28.
+     - One reference library for every row of a cell, named in the row.
+     - ``doc/output_stage.md`` states both figures. The kit comparison of
+       step 10 takes one reference, pending row
+       ``plan:study:kit_comparison``.
+   * - V7
+     - costs
+     - ``doc/template.md`` still described the splitter before the redraw,
+       with 6, 11 and 22 sites and a met1 strap, and the documents gave
+       three areas for ``dcvs_spl_1``.
+     - The section is rewritten from the recipe, and the areas stand in
+       ``doc/cells.md`` only.
+     - ``doc/template.md``, section "The splitter".
+
+The reviewer also found sound the Liberty tables against the bench at
+8 fF, the split of internal energy between the two outputs, the
+characteriser's time step against a run with a 1 ps step, the load factors,
+the wide fingers in every drawn check, the area bound's box, the partner
+rows and the tap spacing of the block.

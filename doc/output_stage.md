@@ -281,6 +281,15 @@ implants. The area bound of N sites is therefore 0.48 N + 0.38 um wide and
 3.71 um high, the box that the pair would have as one cell of the
 template.
 
+The goals take two references, as the work order of step 5 sets them.
+Delay and energy are measured against the hd pairs, and area is bounded by
+the hs pairs. Against one library alone the splitters fare worse. The hs
+`buf` and `inv` in the kit's typical Liberty are 0.70 to 0.83 times as slow
+as the hd ones at 0.1 ns and 8, 16 and 32 fF, which puts the delay per kit
+at about 1.28, 1.06 and 1.11. The hd pairs' LEF areas put the area per kit
+at 1.49, 1.28 and 1.28. Design review V6 records this, and the kit
+comparison of step 10 takes one reference for every row of a cell.
+
 The partner-load rows `dcvs_spl_1_partner`, `_2` and `_4` are real rows.
 Each holds `CELL_partner_pct`, the largest change of the X delay in the
 partner test, to at most 5 %, the bar of the and2 goals of step 5.

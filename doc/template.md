@@ -148,33 +148,25 @@ and paints the wires.
 
 ## The splitter
 
-The splitter's unit holds one finger of every device. Gates stand at 0.48 um
-(A below, X above), 1.92 um (the inverter output below, X_N above) and
-2.40 um (the inverter) from the unit's origin.
+The splitter draws its X_N inverter and its input inverter in one diffusion
+and its X inverter in a second, after a break of 0.27 um. In the first
+diffusion the X_N fingers come first, from gate 0.48 um on, with their
+sources on the even contacts, and the input finger follows on the next
+site. Its drain AN ends the diffusion 0.215 um from its gate. The second
+diffusion starts on the first site whose gate leaves the break, and its X
+fingers share sources in the same way. A joins the gates of the first
+diffusion in poly along the contact row, and its contact stands at
+x = 0.33 um, where its nitride poly cut keeps 0.135 um from the left edge
+(npc.2 with the mirrored neighbour). AN reaches the second diffusion's gates
+in li1 along the contact row, to a contact over that diffusion's first
+source. Drains of one output join in li1 along the same row. No met1 is
+drawn.
 
-| drive | layout | sites |
-|---|---|---|
-| 1 | one unit | 6 |
-| 2 | a unit and its mirror image, sharing the inverter drain | 11 |
-| 4 | two such pairs side by side | 22 |
+| drive | fingers | sites | pins |
+|---|---|---|---|
+| 1 | narrow, 2 + 1 and 2 | 7 | A at x = 0.24 um, X_N at 0.72 um, X at 2.64 um |
+| 2 | wide, 2 + 1 and 2 | 7 | as drive 1 |
+| 4 | wide, 4 + 1 and 4 | 11 | A at 0.24 um, X_N at 0.72 and 1.68 um, X at 3.60 and 4.56 um |
 
-A met1 strap on track 0.925 joins each inverter output to the gate of the X
-pull-down, because the X column stands between them in li1. In drives 2 and
-4, straps on tracks 1.665 and 2.405 join the X and X_N columns of the units,
-and in drive 4 an li1 strap joins the A strips of the two pairs. The pins are
-A at x = 0.24 um, X_N at 0.72 um and X at 1.68 um of the first unit.
-
-## Areas
-
-The areas are signoff's `CELL.area_um2` figures of `make test` at commit
-96801b3, and the run of commit dc24421 gave the same figures.
-
-| cell | width (sites) | area (um2) |
-|---|---|---|
-| `dcvs_spl_1` | 6 | 9.5904 |
-| `dcvs_spl_2` | 11 | 17.582 |
-| `dcvs_spl_4` | 22 | 35.165 |
-| `tap_1` | 1 | 1.5984 |
-| `fill_1` | 1 | 1.5984 |
-| `fill_2` | 2 | 3.1968 |
-| `fill_4` | 4 | 6.3936 |
+The recipe's finger table and the cells' areas are given in
+`doc/cells.md`.
