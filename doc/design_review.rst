@@ -616,7 +616,7 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        ``doc/cells.md`` only.
      - ``doc/template.md``, section "The splitter".
 
-The reviewer also found sound the Liberty tables against the bench at
+The review also found sound the Liberty tables against the bench at
 8 fF, the split of internal energy between the two outputs, the
 characteriser's time step against a run with a 1 ps step, the load factors,
 the wide fingers in every drawn check, the area bound's box, the partner
