@@ -1,4 +1,4 @@
-CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 tap_1 fill_1 fill_2 fill_4
+CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 dcvs_and2_1 dcvs_and2_2 dcvs_and2_4 tap_1 fill_1 fill_2 fill_4
 SOURCES := tech/template.tcl gen/assemble.tcl gen/mag_text.tcl gen/tiles.tcl gen/magic_run.tcl $(wildcard tiles/*.mag)
 
 FLOW_HOME ?= /opt/orfs/flow
@@ -61,7 +61,8 @@ verilog: $(LOGIC_CELLS:%=build/verilog/%.v)
 
 KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
 	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
-	sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1
+	sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4 \
+	sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
 OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl char/deck.tcl signoff/cecasc.limits.toml
 
 # The kit's reference cells are extracted as the library's are. signoff

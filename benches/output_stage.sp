@@ -50,18 +50,48 @@ XBUFFER A VGND VNB VPB VPWR X sky130_fd_sc_hd__buf_4
 XINVERTER A VGND VNB VPB VPWR X_N sky130_fd_sc_hd__inv_4
 .ends
 
-* The single-ended pair reads neither A_N nor B_N.
+* The single-ended pairs read neither A_N nor B_N.
 .subckt and2_1_nand2_1 A A_N B B_N VGND VNB VPB VPWR X X_N
 XAND A B VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_1
 XNAND A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__nand2_1
 .ends
 
-* splitter, then buffered and2 twice, each loaded by the next stage
-.subckt chain A B B_N VGND VNB VPB VPWR X1 X1_N X2 X2_N X3 X3_N X4 X4_N
+.subckt and2_2_nand2_2 A A_N B B_N VGND VNB VPB VPWR X X_N
+XAND A B VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_2
+XNAND A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__nand2_2
+.ends
+
+.subckt and2_4_nand2_4 A A_N B B_N VGND VNB VPB VPWR X X_N
+XAND A B VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_4
+XNAND A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__nand2_4
+.ends
+
+* The kit's and2 alone gives the input capacitance of A that the DCVS and2
+* stands against, since the pair's A feeds the nand2 as well. B is tied high.
+.subckt and2_1 A VGND VNB VPB VPWR X
+XAND A VPWR VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_1
+.ends
+
+.subckt and2_2 A VGND VNB VPB VPWR X
+XAND A VPWR VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_2
+.ends
+
+.subckt and2_4 A VGND VNB VPB VPWR X
+XAND A VPWR VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_4
+.ends
+
+* splitter, then dcvs_and2_1 eight times, each loaded by the next stage
+.subckt chain A B B_N VGND VNB VPB VPWR X1 X1_N X2 X2_N X3 X3_N X4 X4_N X5 X5_N X6 X6_N X7 X7_N X8 X8_N X9 X9_N X10 X10_N
 XSPLITTER A VGND VNB VPB VPWR X1 X1_N dcvs_spl_1
-XFIRST X1 X1_N B B_N VGND VNB VPB VPWR X2 X2_N and2_buffered
-XSECOND X2 X2_N B B_N VGND VNB VPB VPWR X3 X3_N and2_buffered
-XLOAD X3 X3_N B B_N VGND VNB VPB VPWR X4 X4_N and2_buffered
+XSTAGE2 X1 X1_N B B_N VGND VNB VPB VPWR X2 X2_N dcvs_and2_1
+XSTAGE3 X2 X2_N B B_N VGND VNB VPB VPWR X3 X3_N dcvs_and2_1
+XSTAGE4 X3 X3_N B B_N VGND VNB VPB VPWR X4 X4_N dcvs_and2_1
+XSTAGE5 X4 X4_N B B_N VGND VNB VPB VPWR X5 X5_N dcvs_and2_1
+XSTAGE6 X5 X5_N B B_N VGND VNB VPB VPWR X6 X6_N dcvs_and2_1
+XSTAGE7 X6 X6_N B B_N VGND VNB VPB VPWR X7 X7_N dcvs_and2_1
+XSTAGE8 X7 X7_N B B_N VGND VNB VPB VPWR X8 X8_N dcvs_and2_1
+XSTAGE9 X8 X8_N B B_N VGND VNB VPB VPWR X9 X9_N dcvs_and2_1
+XLOAD X9 X9_N B B_N VGND VNB VPB VPWR X10 X10_N dcvs_and2_1
 .ends
 
 .end

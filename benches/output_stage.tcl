@@ -33,30 +33,43 @@ namespace eval output_stage {
     # that each stands against and their tests. Only drawn cells count
     # towards the library's overlap figure. A circuit that the characteriser
     # does not know gives the load factor of its tables, and the buffered
-    # and2 takes that of dcvs_spl_1, whose output inverters are the same.
+    # and2 takes that of dcvs_spl_1, whose output inverters are the same. A
+    # circuit with dual inputs is also measured with B switching at the
+    # nominal load. The kit's and2 alone has no X_N, and the DCVS and2's
+    # input A stands against its A.
     variable subjects {
         dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large}}
         dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large}}
         dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large}}
         and2_unbuffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 tests {nominal tenth tenfold}}
         and2_buffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 load_scale 2 tests {nominal tenth tenfold small large}}
         buf_1_inv_1 {drive 1 inputs single against {} drawn 0 tests nominal}
         buf_2_inv_2 {drive 2 inputs single against {} drawn 0 tests nominal}
         buf_4_inv_4 {drive 4 inputs single against {} drawn 0 tests nominal}
         and2_1_nand2_1 {drive 1 inputs dual against {} drawn 0 tests nominal}
+        and2_2_nand2_2 {drive 2 inputs dual against {} drawn 0 tests nominal}
+        and2_4_nand2_4 {drive 4 inputs dual against {} drawn 0 tests nominal}
+        and2_1 {drive 1 inputs single outputs x against {} drawn 0 tests nominal}
+        and2_2 {drive 2 inputs single outputs x against {} drawn 0 tests nominal}
+        and2_4 {drive 4 inputs single outputs x against {} drawn 0 tests nominal}
     }
 
     # the extracted netlists that the deck includes
     variable cells {
         dcvs_spl_1 dcvs_spl_2 dcvs_spl_4
+        dcvs_and2_1 dcvs_and2_2 dcvs_and2_4
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
-        sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1
+        sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4
+        sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
     }
 
-    # the outputs of the chain's three measured stages and of its load
-    variable stages {1 {X1 X1_N} 2 {X2 X2_N} 3 {X3 X3_N}}
-    variable chain_load {X4 X4_N}
+    # Measured stages of the chain, the splitter first. The stage after
+    # the last is its load.
+    variable stages 9
 }
 
 proc output_stage::read_text {path} {
@@ -115,8 +128,42 @@ proc output_stage::tests {subject} {
             default { set loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] }
         }
         dict set tests $name $loads
+        if {$name eq "nominal" && [dict get $subjects $subject inputs] eq "dual"} {
+            dict set tests nominal_b $loads
+        }
     }
     return $tests
+}
+
+# the outputs of a circuit, x and x_n unless its description names them
+proc output_stage::outputs {description} {
+    if {[dict exists $description outputs]} {
+        return [dict get $description outputs]
+    }
+    return {x x_n}
+}
+
+# the inputs that switch in turn, A alone or A and B
+proc output_stage::switched {description} {
+    return [expr {[dict get $description inputs] eq "dual" ? {a b} : {a}}]
+}
+
+# The test of an input's arcs and the prefix of their figures. A keeps
+# the names that it had before B was measured.
+proc output_stage::arc_test {input} {
+    return [expr {$input eq "a" ? "nominal" : "nominal_$input"}]
+}
+
+proc output_stage::arc_prefix {input} {
+    return [expr {$input eq "a" ? "" : "${input}_"}]
+}
+
+# a figure that must exist
+proc output_stage::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name"
+    }
+    return [dict get $figures $name]
 }
 
 # input edges and the end of the second window: T1, T2 and T3
@@ -137,7 +184,6 @@ proc output_stage::deck {vdd header netlists} {
     variable step
     variable quiet
     variable stages
-    variable chain_load
 
     set lines [split [string trimright [read_text $bench]] \n]
     if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
@@ -173,19 +219,26 @@ proc output_stage::deck {vdd header netlists} {
     set measures {}
     set pairs {}
     dict for {subject description} $subjects {
+        set outputs [outputs $description]
         dict for {test loads} [tests $subject] {
             lassign $loads x_load x_n_load
             set name ${subject}_$test
-            set pins [dict create A ${name}_a X ${name}_x X_N ${name}_x_n]
-            lappend deck "" "* $subject, $test load"
-            lappend deck "vdd_$name s_$name 0 $vdd" "va_$name ${name}_a 0 $rising"
+            set input [expr {$test eq "nominal_b" ? "b" : "a"}]
+            set pins [dict create X ${name}_x X_N ${name}_x_n]
+            lappend deck "" "* $subject, [expr {$test eq "nominal_b" ? "nominal load, B switching" : "$test load"}]"
+            lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $rising"
+            dict set pins [string toupper $input] ${name}_$input
             if {[dict get $description inputs] eq "dual"} {
-                lappend deck "va_n_$name ${name}_a_n 0 $falling"
-                dict set pins A_N ${name}_a_n
-                dict set pins B high
-                dict set pins B_N 0
+                set held [expr {$input eq "a" ? "B" : "A"}]
+                lappend deck "v${input}_n_$name ${name}_${input}_n 0 $falling"
+                dict set pins [string toupper $input]_N ${name}_${input}_n
+                dict set pins $held high
+                dict set pins ${held}_N 0
             }
-            lappend deck "cx_$name ${name}_x 0 [deck::number $x_load]" "cx_n_$name ${name}_x_n 0 [deck::number $x_n_load]"
+            lappend deck "cx_$name ${name}_x 0 [deck::number $x_load]"
+            if {"x_n" in $outputs} {
+                lappend deck "cx_n_$name ${name}_x_n 0 [deck::number $x_n_load]"
+            }
             lappend deck [deck::instance $name $subject [dict get $ports $subject] s_$name $pins]
 
             set record [dict create subject $subject test $test]
@@ -195,17 +248,21 @@ proc output_stage::deck {vdd header netlists} {
             }
 
             # A partner test measures X alone, and its partner may still be moving.
-            set outputs [expr {$test eq "nominal" ? {x rise x_n fall} : {x rise}}]
+            set nominal [expr {$test in {nominal nominal_b}}]
+            set senses [dict filter {x rise x_n fall} key {*}$outputs]
+            if {!$nominal} {
+                set senses {x rise}
+            }
             foreach {edge from to} [list rise $t1 $t2 fall $t2 $t3] {
                 set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-                foreach {output sense} $outputs {
+                foreach {output sense} $senses {
                     set out_edge [expr {$sense eq "rise" ? $edge : $other}]
                     set node ${name}_$output
                     set base [dict merge $record [dict create output $output edge $out_edge]]
                     dict set measures ${name}_${output}_${out_edge}_end [list "find v($node) at=$to" \
                         [dict create cell $subject output [string toupper $output] kind settled edge $out_edge]]
                     dict set measures ${name}_${output}_${out_edge}_delay [list \
-                        "trig v(${name}_a) val=$half $edge=1 targ v($node) val=$half td=$from $out_edge=1" \
+                        "trig v(${name}_$input) val=$half $edge=1 targ v($node) val=$half td=$from $out_edge=1" \
                         [dict merge $base {kind delay}]]
                     if {$out_edge eq "rise"} {
                         set span "trig v($node) val=$low td=$from rise=1 targ v($node) val=$high td=$from rise=1"
@@ -214,14 +271,14 @@ proc output_stage::deck {vdd header netlists} {
                     }
                     dict set measures ${name}_${output}_${out_edge}_slew [list $span [dict merge $base {kind transition}]]
                 }
-                if {$test eq "nominal"} {
+                if {$nominal} {
                     dict set measures ${name}_supply_$edge [list "integ i(vdd_$name) from=$from to=$to" \
                         [dict merge $record [dict create kind supply_charge edge $edge]]]
-                    dict set measures ${name}_input_$edge [list "integ i(va_$name) from=$from to=$to" \
+                    dict set measures ${name}_input_$edge [list "integ i(v${input}_$name) from=$from to=$to" \
                         [dict merge $record [dict create kind input_charge edge $edge]]]
                 }
             }
-            if {$test eq "nominal"} {
+            if {$nominal} {
                 foreach to [list $t2 $t3] state {high low} {
                     dict set measures ${name}_static_$state [list \
                         "avg i(vdd_$name) from=[deck::number [expr {$to - $quiet}]] to=$to" \
@@ -233,13 +290,13 @@ proc output_stage::deck {vdd header netlists} {
 
     # the chain, whose last measured stage drives one more cell
     set pins [dict create A chain_a B high B_N 0]
-    dict for {stage outputs} $stages {
-        lassign $outputs x x_n
-        dict set pins $x chain_x$stage
-        dict set pins $x_n chain_x${stage}_n
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        dict set pins X$stage chain_x$stage
+        dict set pins X${stage}_N chain_x${stage}_n
         lappend pairs [dict create subject chain test $stage x chain_x$stage x_n chain_x${stage}_n]
     }
-    lassign $chain_load x x_n
+    set x X[expr {$stages + 1}]
+    set x_n ${x}_N
     dict set pins $x chain_load
     dict set pins $x_n chain_load_n
     foreach {edge to} [list rise $t2 fall $t3] {
@@ -376,30 +433,34 @@ proc output_stage::figures {vdd values waves pairs} {
 
     dict for {subject description} $subjects {
         set name ${subject}_nominal
-        foreach output {x x_n} {
-            foreach edge {rise fall} {
-                dict set figures ${subject}_${output}_${edge}_ps \
-                    [expr {[dict get $values ${name}_${output}_${edge}_delay] * 1e12}]
+        foreach input [switched $description] {
+            set test ${subject}_[arc_test $input]
+            set prefix ${subject}_[arc_prefix $input]
+            foreach output [outputs $description] {
+                foreach edge {rise fall} {
+                    dict set figures ${prefix}${output}_${edge}_ps \
+                        [expr {[dict get $values ${test}_${output}_${edge}_delay] * 1e12}]
+                }
             }
-        }
-        foreach output {x x_n} {
-            foreach edge {rise fall} {
-                dict set figures ${subject}_${output}_${edge}_slew_ps \
-                    [expr {[dict get $values ${name}_${output}_${edge}_slew] * 1e12}]
+            foreach output [outputs $description] {
+                foreach edge {rise fall} {
+                    dict set figures ${prefix}${output}_${edge}_slew_ps \
+                        [expr {[dict get $values ${test}_${output}_${edge}_slew] * 1e12}]
+                }
             }
-        }
 
-        # A source that delivers charge shows a negative current. Each
-        # window runs from one state to the other, so the mean leakage of
-        # the two states is taken over it.
-        set leakage [expr {-([dict get $values ${name}_static_high] + [dict get $values ${name}_static_low]) / 2 * $window}]
-        set rise [expr {$vdd * (-[dict get $values ${name}_supply_rise] - $leakage) * 1e15}]
-        set fall [expr {$vdd * (-[dict get $values ${name}_supply_fall] - $leakage) * 1e15}]
-        dict set figures ${subject}_energy_rise_fj $rise
-        dict set figures ${subject}_energy_fall_fj $fall
-        dict set figures ${subject}_energy_fj [expr {($rise + $fall) / 2}]
-        set charge [expr {(-[dict get $values ${name}_input_rise] + [dict get $values ${name}_input_fall]) / 2}]
-        dict set figures ${subject}_a_capacitance_ff [expr {$charge / $vdd * 1e15}]
+            # A source that delivers charge shows a negative current. Each
+            # window runs from one state to the other, so the mean leakage of
+            # the two states is taken over it.
+            set leakage [expr {-([dict get $values ${test}_static_high] + [dict get $values ${test}_static_low]) / 2 * $window}]
+            set rise [expr {$vdd * (-[dict get $values ${test}_supply_rise] - $leakage) * 1e15}]
+            set fall [expr {$vdd * (-[dict get $values ${test}_supply_fall] - $leakage) * 1e15}]
+            dict set figures ${prefix}energy_rise_fj $rise
+            dict set figures ${prefix}energy_fall_fj $fall
+            dict set figures ${prefix}energy_fj [expr {($rise + $fall) / 2}]
+            set charge [expr {(-[dict get $values ${test}_input_rise] + [dict get $values ${test}_input_fall]) / 2}]
+            dict set figures ${subject}_${input}_capacitance_ff [expr {$charge / $vdd * 1e15}]
+        }
 
         set changes {}
         foreach test [dict keys $partners] {
@@ -445,23 +506,47 @@ proc output_stage::figures {vdd values waves pairs} {
         }
     }
     dict set figures overlap_ps [tcl::mathfunc::max {*}$library]
+    dict set figures chain_overlap_ps [chain_worst $figures]
+    return [kit_ratios $subjects $figures]
+}
 
-    # against the kit pair
+# the largest overlap of any stage of the chain on either edge
+proc output_stage::chain_worst {figures} {
+    set values [dict values [dict filter $figures key chain_*_overlap_*_ps]]
+    if {![llength $values]} {
+        error "no overlap figure of the chain"
+    }
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# The figures with those of each circuit against its kit pair added. The
+# delay per kit is the largest ratio over every arc of every switched
+# input.
+proc output_stage::kit_ratios {subjects figures} {
     dict for {subject description} $subjects {
         set kit [dict get $description against]
         if {$kit eq ""} {
             continue
         }
         set ratios {}
-        foreach output {x x_n} {
-            foreach edge {rise fall} {
-                set ratio [expr {[dict get $figures ${subject}_${output}_${edge}_ps] / [dict get $figures ${kit}_${output}_${edge}_ps]}]
-                dict set figures ${subject}_${output}_${edge}_per_kit $ratio
-                lappend ratios $ratio
+        foreach input [switched $description] {
+            set prefix [arc_prefix $input]
+            foreach output {x x_n} {
+                foreach edge {rise fall} {
+                    set arc ${prefix}${output}_$edge
+                    set ratio [expr {double([figure $figures ${subject}_${arc}_ps]) / [figure $figures ${kit}_${arc}_ps]}]
+                    dict set figures ${subject}_${arc}_per_kit $ratio
+                    lappend ratios $ratio
+                }
             }
         }
         dict set figures ${subject}_delay_per_kit [tcl::mathfunc::max {*}$ratios]
-        dict set figures ${subject}_energy_per_kit [expr {[dict get $figures ${subject}_energy_fj] / [dict get $figures ${kit}_energy_fj]}]
+        dict set figures ${subject}_energy_per_kit [expr {double([figure $figures ${subject}_energy_fj]) / [figure $figures ${kit}_energy_fj]}]
+        if {[dict exists $description capacitance_against]} {
+            set single [dict get $description capacitance_against]
+            dict set figures ${subject}_a_capacitance_per_kit \
+                [expr {double([figure $figures ${subject}_a_capacitance_ff]) / [figure $figures ${single}_a_capacitance_ff]}]
+        }
     }
     return $figures
 }

@@ -23,11 +23,15 @@ proc arcs::states {names} {
     return $states
 }
 
-# pin values of a state of the driven inputs, with each partner the complement
+# Pin values of a state of the driven inputs, with each partner the
+# complement. A switching input is not in its test's state, and neither is
+# its partner then.
 proc arcs::pins {cell state} {
     set values $state
     dict for {input partner} [dict get $cell complements] {
-        dict set values $partner [expr {![dict get $state $input]}]
+        if {[dict exists $state $input]} {
+            dict set values $partner [expr {![dict get $state $input]}]
+        }
     }
     return $values
 }

@@ -138,7 +138,11 @@ proc liberty::energy {measurements cell input state outputs vdd leakage} {
     foreach edge {rise fall} {
         set match [dict create cell $cell input $input state $state kind supply_charge edge $edge]
         set charge [collect $measurements $match]
-        set final [dict merge $state [dict create $input [expr {$edge eq "rise"}]]]
+        # the final state in the order of the cell's inputs, as the leakage states are
+        set final {}
+        foreach pin [dict get [library::cell $cell] inputs] {
+            dict set final $pin [expr {$pin eq $input ? $edge eq "rise" : [dict get $state $pin]}]
+        }
         set leak [dict get $leakage [condition [arcs::pins [library::cell $cell] $final]]]
         set table {}
         dict for {point value} $charge {

@@ -178,4 +178,41 @@ test block-3.6 {the reported cell area and utilisation agree with the instance c
     list [expr {abs($reported_area - $area) < 0.1}] [expr {abs($utilisation - $area / $core_area) < 0.001}]
 } -result {1 1}
 
+test block-3.7 {the built DEF places every logic cell of the netlist} -body {
+    set text [read_file [file join $root build block eqcmp8.def]]
+    regexp {\nCOMPONENTS \d+ ;(.*)\nEND COMPONENTS} $text -> components
+    set counts [dict create]
+    foreach {-> master} [regexp -all -inline -line {^\s*-\s+\S+\s+(\S+)} $components] {
+        if {![string match tap_* $master] && ![string match fill_* $master]} {
+            dict incr counts $master
+        }
+    }
+    lsort -stride 2 -index 0 $counts
+} -result {dcvs_and2_1 4 dcvs_and2_2 2 dcvs_and2_4 1 dcvs_spl_1 16 dcvs_spl_2 2 dcvs_spl_4 1}
+
+test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails and the upper levels straight} -body {
+    set text [read_file [file join $root build block eqcmp8.def]]
+    regexp {\nNETS \d+ ;(.*)\nEND NETS} $text -> nets
+    set pins [dict create]
+    foreach {-> net connections} [regexp -all -inline -line {^\s*-\s+(\S+)((?:\s+\(\s*\S+\s+\S+\s*\))+)} $nets] {
+        foreach {-> instance pin} [regexp -all -inline {\(\s*(\S+)\s+(\S+)\s*\)} $connections] {
+            if {[string match match_* $instance]} {
+                dict set pins $instance $pin $net
+            }
+        }
+    }
+    set result {}
+    foreach instance [lsort [dict keys $pins]] {
+        lappend result $instance [join [lsort -stride 2 -index 0 [dict get $pins $instance]]]
+    }
+    set result
+} -result [list \
+    match_0 {A a_out_n[0] A_N a_out[0] B b_out_n[0] B_N b_out[0] X level_1[0] X_N level_1_n[0]} \
+    match_01 {A level_1[0] A_N level_1_n[0] B level_1[1] B_N level_1_n[1] X level_2[0] X_N level_2_n[0]} \
+    match_1 {A a_out_n[1] A_N a_out[1] B b_out_n[1] B_N b_out[1] X level_1[1] X_N level_1_n[1]} \
+    match_2 {A a_out_n[2] A_N a_out[2] B b_out_n[2] B_N b_out[2] X level_1[2] X_N level_1_n[2]} \
+    match_23 {A level_1[2] A_N level_1_n[2] B level_1[3] B_N level_1_n[3] X level_2[1] X_N level_2_n[1]} \
+    match_3 {A a_out_n[3] A_N a_out[3] B b_out_n[3] B_N b_out[3] X level_1[3] X_N level_1_n[3]} \
+    match_all {A level_2[0] A_N level_2_n[0] B level_2[1] B_N level_2_n[1] X eq X_N eq_n}]
+
 cleanupTests

@@ -191,6 +191,10 @@ test char-7.4 {a partner takes the complement of its input} -body {
     arcs::pins {complements {A A_N}} {A 1 B 0}
 } -result {A 1 B 0 A_N 0}
 
+test char-7.5 {the switching input's partner is left to its own source} -body {
+    arcs::pins {complements {A A_N B B_N}} {B 1}
+} -result {B 1 B_N 0}
+
 test char-8.1 {every Verilog delay is entry [3][3] of its arc's table in the typical Liberty, and no other entry} -body {
     set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
     set errors {}
@@ -213,7 +217,7 @@ test char-8.1 {every Verilog delay is entry [3][3] of its arc's table in the typ
         }
     }
     list $count $errors
-} -result {12 {}}
+} -result {60 {}}
 
 test char-8.2 {the table reader of test char-8.1 finds a planted change} -body {
     set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]

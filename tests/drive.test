@@ -5,16 +5,41 @@ proc spice {name} {
     return [file join $::root build spice $name.spice]
 }
 
-# the fingers that the recipe declares, as netlist::splitter_fingers gives them
-proc declared_fingers {drive} {
+# width of a finger of a height on one side
+proc finger_width {diffusion height} {
+    lassign [set template::${diffusion}_$height] bottom top
+    return [format %.2f [expr {$top - $bottom}]]
+}
+
+# the fingers that a recipe declares, as the netlist procs give them
+proc declared_fingers {family drive} {
     namespace eval recipe {}
-    source [file join $::root gen recipes dcvs_spl.tcl]
+    source [file join $::root gen recipes $family.tcl]
+    set n sky130_fd_pr__nfet_01v8
+    set p sky130_fd_pr__pfet_01v8
     set declared {}
-    dict for {role entry} [recipe::fingers $drive] {
-        lassign $entry count height
-        foreach model {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8} diff {ndiff pdiff} {
-            lassign [set template::${diff}_$height] bottom top
-            dict set declared [list $role $model] [list $count [format %.2f [expr {$top - $bottom}]]]
+    set roles [recipe::fingers $drive]
+    if {$family eq "dcvs_spl"} {
+        dict for {role entry} $roles {
+            lassign $entry count height
+            dict set declared [list $role $n] [list $count [finger_width ndiff $height]]
+            dict set declared [list $role $p] [list $count [finger_width pdiff $height]]
+        }
+        return $declared
+    }
+    lassign [dict get $roles tree] count height
+    foreach role {a b a_n b_n} {
+        dict set declared [list $role $n] [list $count [finger_width ndiff $height]]
+    }
+    lassign [dict get $roles cross] count height
+    foreach role {set reset} {
+        dict set declared [list $role $p] [list $count [finger_width pdiff $height]]
+    }
+    foreach stage {first output} names {{x_in x_n_in} {x x_n}} {
+        lassign [dict get $roles $stage] count n_height p_height
+        foreach role $names {
+            dict set declared [list $role $n] [list $count [finger_width ndiff $n_height]]
+            dict set declared [list $role $p] [list $count [finger_width pdiff $p_height]]
         }
     }
     return $declared
@@ -23,7 +48,7 @@ proc declared_fingers {drive} {
 test drive-1.1 {each drive of the splitter holds the fingers that its recipe declares for each role} -body {
     set errors {}
     foreach drive {1 2 4} {
-        foreach error [netlist::finger_errors [declared_fingers $drive] \
+        foreach error [netlist::finger_errors [declared_fingers dcvs_spl $drive] \
                 [netlist::splitter_fingers [spice dcvs_spl_$drive]]] {
             lappend errors "dcvs_spl_$drive $error"
         }
@@ -64,6 +89,34 @@ test drive-2.1 {every nfet and pfet is the 01v8 device at 0.42 um or wider and 0
     }
     set errors
 } -result {}
+
+test drive-3.1 {each drive of dcvs_and2 holds the fingers that its recipe declares for each role} -body {
+    set errors {}
+    foreach drive {1 2 4} {
+        foreach error [netlist::finger_errors [declared_fingers dcvs_and2 $drive] \
+                [netlist::and2_fingers [spice dcvs_and2_$drive]]] {
+            lappend errors "dcvs_and2_$drive $error"
+        }
+    }
+    set errors
+} -result {}
+
+test drive-3.2 {dcvs_and2 has four tree roles, two cross-coupled pfets and four inverters} -body {
+    lsort [dict keys [netlist::and2_fingers [spice dcvs_and2_1]]]
+} -result {{a sky130_fd_pr__nfet_01v8} {a_n sky130_fd_pr__nfet_01v8} {b sky130_fd_pr__nfet_01v8} {b_n sky130_fd_pr__nfet_01v8} {reset sky130_fd_pr__pfet_01v8} {set sky130_fd_pr__pfet_01v8} {x sky130_fd_pr__nfet_01v8} {x sky130_fd_pr__pfet_01v8} {x_in sky130_fd_pr__nfet_01v8} {x_in sky130_fd_pr__pfet_01v8} {x_n sky130_fd_pr__nfet_01v8} {x_n sky130_fd_pr__pfet_01v8} {x_n_in sky130_fd_pr__nfet_01v8} {x_n_in sky130_fd_pr__pfet_01v8}}
+
+test drive-3.3 {the drives of dcvs_and2 differ in their declared fingers, so that a swapped netlist fails} -body {
+    list [llength [netlist::finger_errors [declared_fingers dcvs_and2 1] [netlist::and2_fingers [spice dcvs_and2_2]]]] \
+        [llength [netlist::finger_errors [declared_fingers dcvs_and2 2] [netlist::and2_fingers [spice dcvs_and2_1]]]]
+} -result {14 14}
+
+test drive-3.4 {a pfet that pulls no core node up has no and2 role} -body {
+    netlist::and2_fingers [file join $::root tests cases drive and2_stray_pfet.spice]
+} -returnCodes error -match glob -result {device X18 of * has no and2 role}
+
+test drive-3.5 {an and2 netlist without the X_N output stage fails} -body {
+    netlist::and2_fingers [file join $::root tests cases drive and2_no_inverter.spice]
+} -returnCodes error -match glob -result {* has no single inverter driving X_N, *}
 
 set narrow {X1 X VGND A VNB sky130_fd_pr__nfet_01v8 0.415 0.15}
 set wide {X2 X VGND A VNB sky130_fd_pr__nfet_01v8 0.42 0.15}

@@ -45,22 +45,14 @@ proc netlist::role_widths {path} {
     return $widths
 }
 
-# Fingers of each splitter role, as {role model} and {count width}. A role
-# is told by its gate and the output net that its channel drives.
-proc netlist::splitter_fingers {path} {
+# Fingers of each role of a netlist, as {role model} and {count width},
+# with the role of a device given by the command prefix classify, called
+# with the device.
+proc netlist::fingers {path classify} {
     set fingers {}
     foreach device [devices $path] {
         lassign $device name drain gate source body model width
-        set channel [list $drain $source]
-        if {$gate eq "A" && "X_N" in $channel} {
-            set role x_n
-        } elseif {$gate eq "A"} {
-            set role input
-        } elseif {"X" in $channel} {
-            set role x
-        } else {
-            error "device $name of $path has no splitter role"
-        }
+        set role [{*}$classify $device]
         set key [list $role $model]
         if {[dict exists $fingers $key]} {
             lassign [dict get $fingers $key] count known
@@ -73,6 +65,74 @@ proc netlist::splitter_fingers {path} {
         }
     }
     return $fingers
+}
+
+# A splitter role is told by its gate and the output net that its channel drives.
+proc netlist::splitter_role {path device} {
+    lassign $device name drain gate source
+    set channel [list $drain $source]
+    if {$gate eq "A" && "X_N" in $channel} {
+        return x_n
+    } elseif {$gate eq "A"} {
+        return input
+    } elseif {"X" in $channel} {
+        return x
+    }
+    error "device $name of $path has no splitter role"
+}
+
+proc netlist::splitter_fingers {path} {
+    return [fingers $path [list netlist::splitter_role $path]]
+}
+
+# An and2 tree device is told by its input gate, an output stage by the
+# output in its channel, a first stage by the output stage's gate in its
+# channel, and a cross-coupled pfet by the core node that it pulls up.
+# set_n is the gate of X_N's first stage and reset_n that of X's.
+proc netlist::and2_role {path nodes device} {
+    lassign $device name drain gate source body model
+    set channel [list $drain $source]
+    if {$gate in {A B A_N B_N}} {
+        return [string tolower $gate]
+    }
+    foreach role {x x_n x_in x_n_in} node {X X_N x_in x_n_in} {
+        if {[dict exists $nodes $node] && [dict get $nodes $node] in $channel
+                || $node in {X X_N} && $node in $channel} {
+            return $role
+        }
+    }
+    if {[string match *pfet* $model] && [dict get $nodes set_n] in $channel} {
+        return set
+    } elseif {[string match *pfet* $model] && [dict get $nodes reset_n] in $channel} {
+        return reset
+    }
+    error "device $name of $path has no and2 role"
+}
+
+# the gate of the devices whose channel holds a net, which must be one
+proc netlist::driver_gate {devices net path} {
+    set gates {}
+    foreach device $devices {
+        lassign $device name drain gate source
+        if {$net in [list $drain $source] && $gate ni {A B A_N B_N} && [string match *nfet* [lindex $device 5]]} {
+            lappend gates $gate
+        }
+    }
+    set gates [lsort -unique $gates]
+    if {[llength $gates] != 1} {
+        error "$path has no single inverter driving $net, its nfets have gates [list $gates]"
+    }
+    return [lindex $gates 0]
+}
+
+proc netlist::and2_fingers {path} {
+    set devices [devices $path]
+    set nodes {}
+    dict set nodes x_in [driver_gate $devices X $path]
+    dict set nodes x_n_in [driver_gate $devices X_N $path]
+    dict set nodes reset_n [driver_gate $devices [dict get $nodes x_in] $path]
+    dict set nodes set_n [driver_gate $devices [dict get $nodes x_n_in] $path]
+    return [fingers $path [list netlist::and2_role $path $nodes]]
 }
 
 # differences between declared and counted fingers, both as from splitter_fingers

@@ -187,6 +187,36 @@ test output_stage-2.3 {the partner-load delays of dcvs_spl_1 agree with a separa
     list $status $separate_status $errors
 } -result {0 0 {}}
 
+test output_stage-2.4 {the bench prints every arc of the dcvs_and2 cells against the kit, their capacitance ratio and every stage of the chain} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set missing {}
+    foreach drive {1 2 4} {
+        foreach input {{} b_} {
+            foreach arc {x_rise x_fall x_n_rise x_n_fall} {
+                foreach figure [list dcvs_and2_${drive}_${input}${arc}_ps and2_${drive}_nand2_${drive}_${input}${arc}_ps dcvs_and2_${drive}_${input}${arc}_per_kit] {
+                    if {![dict exists $figures $figure]} {
+                        lappend missing $figure
+                    }
+                }
+            }
+        }
+        foreach figure [list dcvs_and2_${drive}_delay_per_kit dcvs_and2_${drive}_energy_per_kit dcvs_and2_${drive}_a_capacitance_per_kit dcvs_and2_${drive}_partner_pct and2_${drive}_a_capacitance_ff] {
+            if {![dict exists $figures $figure]} {
+                lappend missing $figure
+            }
+        }
+    }
+    for {set stage 1} {$stage <= 9} {incr stage} {
+        foreach edge {rise fall} {
+            if {![dict exists $figures chain_${stage}_overlap_${edge}_ps]} {
+                lappend missing chain_${stage}_overlap_${edge}_ps
+            }
+        }
+    }
+    list $status $missing [dict exists $figures chain_10_overlap_rise_ps]
+} -result {0 {} 0}
+
 test output_stage-3.1 {a missing netlist fails the runner before it simulates, and prints no figure} -body {
     set empty [makeDirectory no_netlists]
     set status [catch {exec tclsh $runner -netlists $empty tt_025C_1v80 2>@1} output]
@@ -198,17 +228,14 @@ test output_stage-3.2 {an ngspice error fails the runner, and it prints no figur
     list $status [string match "output_stage: ngspice failed: *nokit_nfet*" $output] [dict size [figures $output]]
 } -result {1 1 0}
 
-test output_stage-3.3 {a failed measurement fails the runner, and it prints no figure} -body {
-    lassign [finish bench] bench_status
-    set log [read_file [file join $bench(copy) build benches output_stage tt_025C_1v80 output_stage.log]]
-    set name dcvs_spl_1_nominal_x_rise_delay
-    set failure "Error: measure  $name  trig(TARG) : out of interval\n meas tran $name failed!"
-    set planted [regsub -line "^$name\\s*=.*\$" $log $failure]
-
-    # A second session of the bench would take too long here, so a script
-    # in place of ngspice prints the bench's log with one measurement
-    # failed, as ngspice reports it.
-    set stub [makeDirectory stub]
+# The bench's log with one measurement's line replaced. The runner reads
+# it from a script in place of ngspice, since a second session of the
+# bench would take too long here. Returns whether the line was found, the
+# runner's exit status and its output.
+proc planted_run {name replacement} {
+    set log [read_file [file join $::bench(copy) build benches output_stage tt_025C_1v80 output_stage.log]]
+    set planted [regsub -line "^$name\\s*=.*\$" $log $replacement]
+    set stub [makeDirectory stub_[clock clicks]]
     set handle [open [file join $stub planted.log] w]
     puts -nonewline $handle $planted
     close $handle
@@ -217,13 +244,69 @@ test output_stage-3.3 {a failed measurement fails the runner, and it prints no f
     close $handle
     file attributes [file join $stub ngspice] -permissions 0755
     set copy [runner_copy]
-    set status [catch {exec env PATH=$stub:$env(PATH) tclsh [file join $copy benches output_stage.tcl] -netlists $netlists tt_025C_1v80 2>@1} output]
-    list $bench_status [expr {$planted ne $log}] $status [lindex [split $output \n] 0] [dict size [figures $output]]
+    set status [catch {exec env PATH=$stub:$::env(PATH) tclsh [file join $copy benches output_stage.tcl] -netlists $::netlists tt_025C_1v80 2>@1} output]
+    return [list [expr {$planted ne $log}] $status $output]
+}
+
+test output_stage-3.3 {a failed measurement fails the runner, and it prints no figure} -body {
+    lassign [finish bench] bench_status
+    set name dcvs_spl_1_nominal_x_rise_delay
+    lassign [planted_run $name "Error: measure  $name  trig(TARG) : out of interval\n meas tran $name failed!"] found status output
+    list $bench_status $found $status [lindex [split $output \n] 0] [dict size [figures $output]]
 } -result {0 1 1 {output_stage: measurement dcvs_spl_1_nominal_x_rise_delay failed} 0}
 
 test output_stage-3.4 {a corner that the limits do not name fails the runner} -body {
     set status [catch {exec tclsh $runner -netlists $netlists nokit_025C_1v80 2>@1} output]
     list $status [string map [list $bench(copy) COPY] [lindex [split $output \n] 0]]
 } -result {1 {output_stage: unknown corner nokit_025C_1v80, COPY/signoff/cecasc.limits.toml names tt_025C_1v80, ss_100C_1v60}}
+
+test output_stage-3.5 {a missing measurement of B switching fails the runner, and it prints no figure} -body {
+    lassign [finish bench] bench_status
+    lassign [planted_run dcvs_and2_1_nominal_b_x_n_fall_delay ""] found status output
+    list $bench_status $found $status [lindex [split $output \n] 0] [dict size [figures $output]]
+} -result {0 1 1 {output_stage: measurement dcvs_and2_1_nominal_b_x_n_fall_delay is missing} 0}
+
+# circuits of the figures in per_kit.txt, two cells against one kit pair and one single-ended cell
+set per_kit_subjects {
+    a_slowest {inputs dual against pair capacitance_against single}
+    b_slowest {inputs dual against pair capacitance_against single}
+    pair {inputs dual against {}}
+    single {inputs single outputs x against {}}
+}
+
+test output_stage-4.1 {the A capacitance per kit is the cell's A over that of the single-ended cell} -body {
+    set figures [output_stage::kit_ratios $per_kit_subjects [figures [read_file [file join $cases per_kit.txt]]]]
+    lmap cell {a_slowest b_slowest} {format %.3f [dict get $figures ${cell}_a_capacitance_per_kit]}
+} -result {1.250 0.750}
+
+test output_stage-4.2 {the delay per kit is the largest ratio over the arcs of A and B, not the ratio of the longest delay} -body {
+    set figures [output_stage::kit_ratios $per_kit_subjects [figures [read_file [file join $cases per_kit.txt]]]]
+    set result {}
+    foreach cell {a_slowest b_slowest} {
+        set worst {}
+        foreach name [dict keys $figures ${cell}_*_per_kit] {
+            if {[regexp {_(rise|fall)_per_kit$} $name] && [dict get $figures $name] == [dict get $figures ${cell}_delay_per_kit]} {
+                lappend worst $name
+            }
+        }
+        lappend result [format %.3f [dict get $figures ${cell}_delay_per_kit]] $worst
+    }
+    set result
+} -result {1.300 a_slowest_x_n_fall_per_kit 1.400 b_slowest_b_x_n_fall_per_kit}
+
+test output_stage-4.3 {a cell with dual inputs and no delay of B fails the kit ratios} -body {
+    set figures [figures [read_file [file join $cases per_kit.txt]]]
+    dict unset figures b_slowest_b_x_n_fall_ps
+    output_stage::kit_ratios $per_kit_subjects $figures
+} -returnCodes error -result {no figure b_slowest_b_x_n_fall_ps}
+
+test output_stage-4.4 {the chain's overlap is its largest stage, whichever stage and edge holds it} -body {
+    list [output_stage::chain_worst {chain_1_overlap_rise_ps 0 chain_1_overlap_fall_ps 100.5 chain_2_overlap_rise_ps 150.5 chain_2_overlap_fall_ps 0}] \
+        [output_stage::chain_worst {chain_1_overlap_rise_ps 150.5 chain_1_overlap_fall_ps 0 chain_2_overlap_rise_ps 0 chain_2_overlap_fall_ps 100.5}]
+} -result {150.5 150.5}
+
+test output_stage-4.5 {figures without a chain stage fail the chain's overlap} -body {
+    output_stage::chain_worst {overlap_ps 10}
+} -returnCodes error -result {no overlap figure of the chain}
 
 cleanupTests

@@ -12,7 +12,7 @@ module dcvs_spl_1 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.214887, 0.243405);
+        (A +=> X) = (0.214886, 0.243403);
         (A -=> X_N) = (0.225899, 0.125730);
     endspecify
 endmodule

@@ -12,7 +12,7 @@ module dcvs_spl_2 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.203735, 0.214520);
+        (A +=> X) = (0.203733, 0.214513);
         (A -=> X_N) = (0.213081, 0.150209);
     endspecify
 endmodule

@@ -12,7 +12,7 @@ module dcvs_spl_4 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.241381, 0.265057);
+        (A +=> X) = (0.241389, 0.265052);
         (A -=> X_N) = (0.213083, 0.150212);
     endspecify
 endmodule

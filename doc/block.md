@@ -3,8 +3,9 @@
 `eqcmp8` is the routed block of the library, an 8-bit dual-rail equality
 comparator registered by `dcvs_saff_1`, as the plan's section "Block"
 describes. It grows with the library. Today it holds the comparator's input
-stage, the splitters, and brings their dual-rail outputs to ports until the
-next stages exist. Its netlist `block/eqcmp8.v` is structural Verilog written
+stage, the splitters, and its and2 tree. The splitters bring their dual-rail
+outputs to ports until the next stages exist, and the tree drives `eq` and
+`eq_n`. Its netlist `block/eqcmp8.v` is structural Verilog written
 by hand. It is neither synthesised nor resized, so the drive of every
 instance is the one that the netlist names (design review R10).
 
@@ -19,17 +20,31 @@ instance is the one that the netlist names (design review R10).
 | `a_out`, `a_out_n` | output | 8 | dual-rail `a` |
 | `b_out`, `b_out_n` | output | 8 | dual-rail `b` |
 | `en_out`, `en_out_n`, `force_hit_out`, `force_hit_out_n`, `inv_out`, `inv_out_n` | output | 1 each | dual-rail `en`, `force_hit` and `inv` |
+| `eq`, `eq_n` | output | 1 each | dual-rail output of the and2 tree |
 
 The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
 
 ## Instances
 
-| instance | cell | input |
-|---|---|---|
-| `split_a_0` to `split_a_7` | `dcvs_spl_1` | `a[i]` |
-| `split_b_0` to `split_b_7` | `dcvs_spl_1` | `b[i]` |
-| `split_en`, `split_force_hit` | `dcvs_spl_2` | `en`, `force_hit` |
-| `split_inv` | `dcvs_spl_4` | `inv`, which will fan out to eight gates |
+| stage | instance | cell | input |
+|---|---|---|---|
+| inputs to dual rail | `split_a_0` to `split_a_7` | `dcvs_spl_1` | `a[i]` |
+| inputs to dual rail | `split_b_0` to `split_b_7` | `dcvs_spl_1` | `b[i]` |
+| inputs to dual rail | `split_en`, `split_force_hit` | `dcvs_spl_2` | `en`, `force_hit` |
+| inputs to dual rail | `split_inv` | `dcvs_spl_4` | `inv`, which will fan out to eight gates |
+| and2 tree, level 1 | `match_0` to `match_3` | `dcvs_and2_1` | the outputs of `split_a_k` and `split_b_k`, with swapped rails |
+| and2 tree, level 2 | `match_01`, `match_23` | `dcvs_and2_2` | `level_1[0]` and `level_1[1]`, `level_1[2]` and `level_1[3]` |
+| and2 tree, level 3 | `match_all` | `dcvs_and2_4` | `level_2[0]` and `level_2[1]` |
+
+The plan feeds the tree from the xor2 stage with swapped rails. Until that
+stage exists, gate `match_k` takes its `A` pair from `split_a_k` and its `B`
+pair from `split_b_k`, for k from 0 to 3, with `A` on the splitter's `X_N` and
+`A_N` on its `X`, and likewise for `B`. So `eq` is asserted when `a[3:0]` and
+`b[3:0]` are all low. Levels 2 and 3 take their pairs with straight rails.
+Level 1 drives `level_1[3:0]` and `level_1_n[3:0]`, level 2 drives
+`level_2[1:0]` and `level_2_n[1:0]`, and level 3 drives `eq` and `eq_n`.
+Every dual-rail pin is connected as a pair. The splitters of bits 4 to 7
+drive only their ports.
 
 The flow adds `tap_1`, `fill_1`, `fill_2` and `fill_4`, so that the block uses
 every row cell of `signoff/cecasc.toml`, as signoff's routed check requires.
@@ -90,39 +105,45 @@ design.
 
 ## Results
 
-The figures come from `make block` on the redrawn splitters at commit
-60012e4, run with `taskset -c 0,1`, and from
-`signoff run signoff/cecasc.toml --only routed` on its output.
+The figures come from `build/block/eqcmp8.rpt`, written by the flow run of
+this netlist on the cells of the commit that adds `dcvs_and2`, with
+`taskset -c 4,5`, and from `signoff run signoff/cecasc.toml` on its output.
 
 | figure | value |
 |---|---|
 | die | 34.56 um by 33.30 um |
 | core | 28.80 um by 26.64 um, 767.2 um² |
 | rows | 8 of 60 sites |
-| cell area, taps included, fill excluded | 235.0 um² |
-| utilisation | 0.306 |
-| routed wire length of signal nets | 527.0 um |
+| cell area, taps included, fill excluded | 460.3 um² |
+| utilisation | 0.600 |
+| routed wire length of signal nets | 754.4 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
-| flow and merge time on 2 cores | 4.1 s |
-| signoff's routed check | passed, with DRC clean in KLayout and Magic and 114 devices matched in LVS |
+| flow and merge time on 2 cores | 5.8 s |
+| signoff's routed check | passed, with DRC clean in KLayout and Magic and 218 devices matched in LVS |
 
 | cell | instances |
 |---|---|
 | `dcvs_spl_1` | 16 |
 | `dcvs_spl_2` | 2 |
 | `dcvs_spl_4` | 1 |
+| `dcvs_and2_1` | 4 |
+| `dcvs_and2_2` | 2 |
+| `dcvs_and2_4` | 1 |
 | `tap_1` | 10 |
-| `fill_1` | 17 |
+| `fill_1` | 24 |
 | `fill_2` | 16 |
-| `fill_4` | 71 |
+| `fill_4` | 34 |
 
 The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.28 +
-10 × 0.48 = 70.56 um, which is 234.96 um², and over the core's
-28.80 × 26.64 = 767.23 um² gives 0.306. Test `block-3.6` repeats this sum
-from the report's counts and the LEF sizes. Test `block-3.5` adds the centre
-lines of the DEF's wires, 532.8 um at that commit, and holds the reported
-length within 2 % of it.
+4 × 8.16 + 2 × 11.04 + 12.96 + 10 × 0.48 = 138.24 um, which is 460.34 um²,
+and over the core's 28.80 × 26.64 = 767.23 um² gives 0.600. Test
+`block-3.6` repeats this sum from the report's counts and the LEF sizes.
+Test `block-3.5` adds the centre lines of the DEF's wires, 760.9 um for this
+netlist, and holds the reported length within 2 % of it. Test `block-3.7`
+counts the logic cells of the DEF against the table above, and test
+`block-3.8` holds every pin of the and2 tree to the net that the netlist
+gives it.
 
 ![eqcmp8 routed](eqcmp8.png)
 
@@ -135,5 +156,6 @@ The flow reads no Liberty, so placement and routing are not timing driven,
 and no timing is reported. The characteriser of step 4 writes the typical
 Liberty that the flow will read. The block's timing, density and antennas are
 not judged by signoff's routed check. The antenna figure above is
-OpenROAD's own. The remaining stages of the comparator stand in
-`signoff/pending` as `plan:block:eqcmp8`.
+OpenROAD's own. The core keeps its size until the xor2 stage, when
+`plan:block:floorplan` sizes it from the cell area. The remaining stages of
+the comparator stand in `signoff/pending` as `plan:block:eqcmp8`.

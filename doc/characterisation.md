@@ -69,8 +69,10 @@ folder and `build/extracted/` into the run folder as `models` and `cells`.
 ## Table index
 
 Every table has 7 input slews by 7 loads. Each cell multiplies the load
-index by its load factor, 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, which
-follows the strength of its outputs. With that factor the output slew at
+index by its load factor, which follows the strength of its output
+inverters. It is 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, and the same
+for `dcvs_and2_1`, `_2` and `_4`, whose inverters have the splitters'
+fingers. With that factor the output slew at
 the largest input slew reaches 1.5 ns between the two largest loads, so that
 `max_capacitance` lies inside the table.
 
@@ -87,16 +89,18 @@ most with a slow input and a small load.
 A timing tool interpolates linearly in each index between the neighbouring
 points. The midpoint study simulates every arc at the 6 by 6 geometric means
 between the points and compares each with the bilinear value of the tables,
-432 points of each kind over the three splitters, both outputs and both
-edges. These are the figures of `tclsh char/midpoints.tcl CORNER` on the
-redrawn splitters at commit 60012e4.
+1296 points of each kind over the three splitters and the three and2 cells,
+every arc and both edges. These are the figures of
+`tclsh char/midpoints.tcl CORNER` on the cells of the commit that adds
+`dcvs_and2`. The and2 cells add no point beyond the bar, and the largest
+errors are still the splitters'.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
-| tt_025C_1v80 | delay | 21.59 ps | 6.06 % | 1 |
-| tt_025C_1v80 | slew | 22.23 ps | 9.08 % | 0 |
-| ss_100C_1v60 | delay | 20.44 ps | 3.99 % | 0 |
-| ss_100C_1v60 | slew | 24.96 ps | 5.97 % | 0 |
+| tt_025C_1v80 | delay | 21.52 ps | 6.05 % | 1 |
+| tt_025C_1v80 | slew | 22.12 ps | 9.08 % | 0 |
+| ss_100C_1v60 | delay | 20.48 ps | 3.99 % | 0 |
+| ss_100C_1v60 | slew | 24.94 ps | 5.96 % | 0 |
 
 The same study with the kit's slews, 0.01 to 1.5 ns in steps of about 2.3,
 left 17 delay points beyond the bar at tt, all at the two slowest slew
@@ -142,20 +146,30 @@ that entry of its arc's table and no other.
 
 ## Figures
 
-The figures come from `make lib` on the redrawn splitters at commit
-60012e4.
+The figures come from `make lib` on the cells of the commit that adds
+`dcvs_and2`.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| ngspice session on one core, 2,364 measurements | 40.4 s | 40.8 s |
+| ngspice session on one core, 7,668 measurements | 163.8 s | 157.7 s |
 | `dcvs_spl_1` pin capacitance of A | 4.709 fF | 4.593 fF |
 | `dcvs_spl_1` cell leakage | 73.1 pW | 496.5 pW |
+| `dcvs_and2_1` pin capacitance of A | 1.791 fF | 1.744 fF |
+| `dcvs_and2_1` pin capacitance of A_N | 1.743 fF | 1.700 fF |
+| `dcvs_and2_1` cell leakage | 119.4 pW | 804.5 pW |
 
 | cell | `max_capacitance` of X | of X_N |
 |---|---|---|
 | `dcvs_spl_1` | 111.05 fF | 107.68 fF |
-| `dcvs_spl_2` | 364.28 fF | 349.32 fF |
-| `dcvs_spl_4` | 727.91 fF | 698.63 fF |
+| `dcvs_spl_2` | 364.28 fF | 349.31 fF |
+| `dcvs_spl_4` | 727.90 fF | 698.60 fF |
+| `dcvs_and2_1` | 111.04 fF | 111.04 fF |
+| `dcvs_and2_2` | 364.43 fF | 364.47 fF |
+| `dcvs_and2_4` | 728.14 fF | 728.19 fF |
+
+The and2's `max_capacitance` lies within 0.1 % of the splitter's X of the
+same drive, because at 1.5 ns the output slew is set by the output
+inverter, which has the same fingers in both families.
 
 Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within
@@ -187,10 +201,12 @@ ss and finds each of the six delays within 5 %.
 
 The session's time grows with the number of transistors that it simulates
 at once, because every transient carries every switching test. The
-splitters put 38 transistors in 3 tests. The plan's 19 cells, with two or
-four tests for each two-input cell and fingers growing with the drive, come
-to roughly 650 transistors in the switching circuit, about 17 times as many.
-That gives an estimate of 10 min for each corner's session, with the two
-corners side by side on 2 cores. This meets the budget of 10 min only
-barely, and the flip-flop's setup and hold searches come on top. The time
-step and the window are the ways to bring it down.
+splitters and the and2 cells put 186 transistors in 9 tests, and the
+session took 164 s at tt, against 40 s for the splitters' 38 transistors in
+3 tests. The plan's 19 cells, with two or four tests for each two-input cell
+and fingers growing with the drive, come to roughly 650 transistors in the
+switching circuit, 3.5 times as many. At the time per transistor of the
+present session that gives about 10 min for each corner's session, with the
+two corners side by side on 2 cores. This is the budget of 10 min, and
+the flip-flop's setup and hold searches come on top. The time step and the
+window are the ways to bring it down.

@@ -5,7 +5,8 @@ compares with the kit's single-ended cells of the same function, and how
 long both rails of a dual-rail output stay high together while the pair
 switches. Its deck is `benches/output_stage.sp` and its runner
 `benches/output_stage.tcl`. The rail overlap limit of the library and the
-splitter's goals are `[[spec]]` rows on its figures.
+goals of the splitters and of `dcvs_and2` are `[[spec]]` rows on its
+figures.
 
 ## Design
 
@@ -19,33 +20,44 @@ largest loads settle at ss_100C_1v60, which takes up to 5.3 ns.
 | circuit | netlist | compared with |
 |---|---|---|
 | `dcvs_spl_1`, `dcvs_spl_2`, `dcvs_spl_4` | extracted, from `signoff extract` | `buf_1_inv_1`, `buf_2_inv_2`, `buf_4_inv_4` |
+| `dcvs_and2_1`, `dcvs_and2_2`, `dcvs_and2_4` | extracted, from `signoff extract` | `and2_1_nand2_1`, `and2_2_nand2_2`, `and2_4_nand2_4`, and on the capacitance of A `and2_1`, `and2_2`, `and2_4` |
 | `buf_d_inv_d` | `sky130_fd_sc_hd__buf_d` on X and `sky130_fd_sc_hd__inv_d` on X_N, both extracted, for d = 1, 2, 4 | |
+| `and2_d_nand2_d` | `sky130_fd_sc_hd__and2_d` on X and `sky130_fd_sc_hd__nand2_d` on X_N, both extracted, for d = 1, 2, 4 | |
+| `and2_d` | `sky130_fd_sc_hd__and2_d` alone on X with B tied high, extracted, for d = 1, 2, 4 | |
 | `and2_unbuffered` | schematic in the deck. The X_N side tree is A in series with B, the X side tree is A_N in parallel with B_N, the pfets are cross-coupled, the outputs are the core nodes and every device is 0.42/0.15 | `and2_1_nand2_1` |
 | `and2_buffered` | schematic in the deck. The same core with two fingers in each tree device and one in each cross-coupled pfet, and a static inverter of two 0.42 um fingers on each core node giving X and X_N | `and2_1_nand2_1` |
-| `and2_1_nand2_1` | `sky130_fd_sc_hd__and2_1` on X and `sky130_fd_sc_hd__nand2_1` on X_N, both extracted | |
-| `chain` | `dcvs_spl_1`, then two `and2_buffered`, each loaded by the next stage, and a third `and2_buffered` as the last stage's load with 8 fF on each output | |
+| `chain` | `dcvs_spl_1`, then eight `dcvs_and2_1`, each loaded by the next stage, and a ninth `dcvs_and2_1` as the last stage's load with 8 fF on each output | |
 
-Every input is a straight ramp of 100 ps from 20 to 80 % of the supply. A
-and A_N switch together, and the and2 circuits hold B at 1 and B_N at 0, so
-that A drives both outputs. The nominal and partner loads scale with the
-drive d.
+The two schematic and2 circuits are the study that chose the output stage
+of the library's cells. The kit pair feeds A of both its cells, so the
+capacitance of A of `dcvs_and2` is compared with that of the kit's `and2_d`
+alone.
 
-| test | load on X | load on X_N | circuits |
-|---|---|---|---|
-| nominal | 8 fF times d | 8 fF times d | all |
-| tenth | 8 fF times d | 0.8 fF times d | DCVS |
-| tenfold | 8 fF times d | 80 fF times d | DCVS |
-| small | the smallest load of the table | the same | splitters, `and2_buffered` |
-| large | the largest load of the table | the same | splitters, `and2_buffered` |
+Every input is a straight ramp of 100 ps from 20 to 80 % of the supply, and
+A and A_N switch together as complementary ramps. The circuits with dual
+inputs hold B at 1 and B_N at 0, so that A drives both outputs. At the
+nominal load they are measured once more with B and B_N switching and A
+held at 1 and A_N at 0. The single-ended pairs read neither A_N nor B_N.
+The nominal and partner loads scale with the drive d.
+
+| test | switching input | load on X | load on X_N | circuits |
+|---|---|---|---|---|
+| nominal | A | 8 fF times d | 8 fF times d | all, `and2_d` on X alone |
+| nominal, B switching | B | 8 fF times d | 8 fF times d | the circuits with dual inputs |
+| tenth | A | 8 fF times d | 0.8 fF times d | DCVS |
+| tenfold | A | 8 fF times d | 80 fF times d | DCVS |
+| small | A | the smallest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
+| large | A | the largest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
 
 The tables are those of the characteriser in `char/library.tcl`, whose
 load index of 0.5 to 80 fF each cell multiplies by a load factor that
 follows the strength of its outputs. With the factors 2, 6 and 12 the small
-and large loads are 1 and 160 fF for `dcvs_spl_1`, 3 and 480 fF for
-`dcvs_spl_2` and 6 and 960 fF for `dcvs_spl_4`. The buffered and2 takes the
-factor of `dcvs_spl_1`, whose output inverters are the same two 0.42 um
-fingers. The kit pairs are measured at the nominal load only, and the
-unbuffered and2 at the nominal and partner loads only.
+and large loads are 1 and 160 fF at drive 1, 3 and 480 fF at drive 2 and 6
+and 960 fF at drive 4, for the splitters and for `dcvs_and2` alike. The
+buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
+the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
+measured at the nominal load only, and the unbuffered and2 at the nominal
+and partner loads only.
 
 ## Figures
 
@@ -55,18 +67,23 @@ CELL is a circuit of the table above.
 | figure | unit | definition |
 |---|---|---|
 | `CELL_x_rise_ps`, `_x_fall_ps`, `_x_n_rise_ps`, `_x_n_fall_ps` | ps | from A at 50 % to the output at 50 %, named by the output's edge, at the nominal load |
+| `CELL_b_x_rise_ps`, `_b_x_fall_ps`, `_b_x_n_rise_ps`, `_b_x_n_fall_ps` | ps | the same from B, with B switching |
 | `CELL_x_rise_slew_ps` and the other three | ps | the output between 20 and 80 % at the nominal load |
+| `CELL_b_x_rise_slew_ps` and the other three | ps | the same with B switching |
 | `CELL_energy_rise_fj`, `_energy_fall_fj` | fJ | supply energy over the window of a rising or falling A, less the leakage over that window, at the nominal load |
 | `CELL_energy_fj` | fJ | the mean of the two, the energy per transition |
-| `CELL_a_capacitance_ff` | fF | charge drawn from the source of A over the swing, the mean of both edges |
+| `CELL_b_energy_rise_fj`, `_b_energy_fall_fj`, `_b_energy_fj` | fJ | the same with B switching |
+| `CELL_a_capacitance_ff`, `CELL_b_capacitance_ff` | fF | charge drawn from the source of A or B over the swing, the mean of both edges |
 | `CELL_x_rise_tenth_ps`, `_tenfold_ps` and the fall edge | ps | the delay from A to X with X_N at the partner test's load |
 | `CELL_x_rise_tenth_pct`, `_tenfold_pct` and the fall edge | % | that delay's change from the nominal delay |
 | `CELL_overlap_rise_small_ps`, `_fall_small_ps`, `_rise_large_ps`, `_fall_large_ps` | ps | time for which X and X_N both lie above half the supply while the pair switches, on the edge of A that the name gives |
-| `chain_N_overlap_rise_ps`, `_fall_ps` | ps | the same at the outputs of stage N of the chain |
+| `chain_N_overlap_rise_ps`, `_fall_ps` | ps | the same at the outputs of stage N of the chain, where stage 1 is the splitter and stages 2 to 9 are the measured `dcvs_and2_1` |
 | `overlap_ps` | ps | the largest overlap of the drawn cells at the small and large loads, which the `rail_overlap` row limits |
 | `CELL_x_rise_per_kit` and the other three | | the delay over the kit pair's delay of the same arc |
-| `CELL_delay_per_kit` | | the largest of those four ratios |
-| `CELL_energy_per_kit` | | the energy per transition over the kit pair's |
+| `CELL_b_x_rise_per_kit` and the other three | | the same for the arcs of B |
+| `CELL_delay_per_kit` | | the largest ratio over every arc, four for the splitters and eight for the circuits with dual inputs |
+| `CELL_energy_per_kit` | | the energy per transition with A switching over the kit pair's |
+| `CELL_a_capacitance_per_kit` | | the capacitance of A over that of the kit's `and2_d` alone, for `dcvs_and2` |
 
 Both rails low at once leaves both trees of the next cell off, so it is
 harmless and not counted. The overlap is taken from the waveforms, which
@@ -95,15 +112,17 @@ signoff extracted them. It writes its files into `$SIGNOFF_DIR`.
 
 A run folder holds the deck `output_stage.sp`, the log, `waves.txt` with
 the waveforms of every overlap pair, `figures.txt` and `session.txt` with
-the session's time. One session took 29.9 s at tt_025C_1v80 and 28.4 s at
-ss_100C_1v60 on one core, of which loading the models is about 8 s.
+the session's time. One session of 532 measurements took 79.9 s at
+tt_025C_1v80 and 66.3 s at ss_100C_1v60 on one core, of which loading the
+models is about 8 s.
 
 The runner exits with 1 and prints no figure when a netlist or subcircuit
 is missing, when ngspice reports an error, when a measurement fails or when
 an output lies more than 2 % of the supply from its rail at the end of a
-window. Against a run with a largest time step of 1 ps, every delay,
-energy and capacitance agreed within 0.3 %, every slew within 1.1 ps and
-every overlap within 1.9 ps.
+window. Against a run with a largest time step of 1 ps, at both corners and
+on the netlists of `dcvs_and2` among them, every delay, energy and
+capacitance agreed within 0.31 %, every slew within 1.1 ps and every
+overlap within 1.9 ps.
 
 ## Results
 
@@ -111,7 +130,10 @@ These figures come from `tclsh benches/output_stage.tcl CORNER` on the
 netlists that `signoff extract` wrote from the layouts of commit 95caf30.
 Its splitters are three static inverters on wide finger tiles. A drives the
 X_N inverter directly and drives the X inverter through an internal
-inverter.
+inverter. The splitters' netlists of the commit that adds `dcvs_and2` are
+the same, and `make benches` on them gives the same figures. The figures of
+`dcvs_and2` and of the chain come from `make benches` on the layouts of
+that commit, and the figures of `dcvs_and2` stand in its own section below.
 
 ### Delay and output slew at the nominal load (ps)
 
@@ -205,22 +227,32 @@ static inverter drives each output, the partner's load moves X by under
 | `dcvs_spl_2` | ss_100C_1v60 | 0 | 70 | 0 | 0 |
 | `dcvs_spl_4` | tt_025C_1v80 | 0 | 84 | 0 | 0 |
 | `dcvs_spl_4` | ss_100C_1v60 | 0 | 112 | 0 | 0 |
+| `dcvs_and2_1`, `_2`, `_4` | both | 0 | 0 | 0 | 0 |
 | `and2_buffered` | tt_025C_1v80 | 67 | 55 | 0 | 0 |
 | `and2_buffered` | ss_100C_1v60 | 111 | 89 | 0 | 0 |
 
 The splitter's X_N rises one stage before X falls, so its rails are both
-high when A falls and both low when A rises. The buffered and2's falling
-core node lifts its output before the other node has risen. At the largest
-loads the rising output is so much slower than the falling one that the
-falling output crosses half the supply first. The largest overlap of the
-drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80 and 112 ps at
-ss_100C_1v60, both from `dcvs_spl_4` at 6 fF.
+high when A falls and both low when A rises. In the schematic
+`and2_buffered` the falling core node lifts its output before the other
+node has risen. `dcvs_and2` takes each output from the core node that
+rises with it, through two inverters, so its falling output crosses half
+the supply first on every edge and its rails are never both high. The
+largest overlap of the drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80
+and 112 ps at ss_100C_1v60, both from `dcvs_spl_4` at 6 fF with A falling.
 
 | chain stage | cell | tt, A rising (ps) | tt, A falling (ps) | ss, A rising (ps) | ss, A falling (ps) |
 |---|---|---|---|---|---|
-| 1 | `dcvs_spl_1` | 0 | 68 | 0 | 101 |
-| 2 | `and2_buffered` | 73 | 79 | 122 | 117 |
-| 3 | `and2_buffered` | 91 | 96 | 142 | 138 |
+| 1 | `dcvs_spl_1` | 0 | 66 | 0 | 100 |
+| 2 to 9 | `dcvs_and2_1` | 0 | 0 | 0 | 0 |
+
+The first `dcvs_and2_1` takes the splitter's overlap on its inputs and
+gives none, so the chain's overlap, `chain_overlap_ps`, is the splitter's.
+Before `dcvs_and2` was drawn, the chain held two schematic `and2_buffered`
+after the splitter, with a third as their load. Its stages 2 and 3 gave
+73 and 91 ps at tt_025C_1v80 with A rising, 79 and 96 ps with A falling,
+122 and 142 ps at ss_100C_1v60 with A rising and 117 and 138 ps with A
+falling. The first layout of `dcvs_and2`, with one inverter on each core
+node, grew the overlap along the chain (design review W1).
 
 ### Splitters before the redraw
 
@@ -237,12 +269,14 @@ drive, the ends of the tables of that commit.
 
 ## Decision
 
-Every DCVS cell takes a static inverter on each core node. On the bench's
-and2 this moved the X rise delay by under 1 % when X_N's load went to ten
-times X's, where the unbuffered core moved it by over 300 %, and it brought
-three of the four arcs under the kit pair's delay. Its A to X_N fall, through
-a series tree of two 0.42 um fingers, is still about twice the kit's, and
-the fingers of `dcvs_and2` are chosen at step 5. The splitter became three
+Every DCVS cell buffers its core nodes. On the bench's and2 one static
+inverter on each core node moved the X rise delay by under 1 % when X_N's
+load went to ten times X's, where the unbuffered core moved it by over
+300 %, and it brought three of the four arcs under the kit pair's delay.
+Drawn as `dcvs_and2`, that stage kept both rails high past the overlap
+limit and grew the overlap along a chain (design review W1), so each core
+node of `dcvs_and2` drives two inverters and each output comes from the
+node that rises with it, as `doc/cells.md` describes. The splitter became three
 static inverters, with the fingers of `doc/cells.md`, which meets the kit's
 delay at drives 2 and 4 and its energy within 7 % at every drive.
 
@@ -250,19 +284,14 @@ delay at drives 2 and 4 and its energy within 7 % at every drive.
 
 Every dual-rail output of the library, at the smallest and the largest load
 of its table, at every drive and corner, keeps its rails both high for at
-most 150 ps. The `rail_overlap` row holds this limit on `overlap_ps`.
+most 150 ps. The `rail_overlap` row holds this limit on `overlap_ps`, and
+the `chain_overlap` row holds it on `chain_overlap_ps`, the largest overlap
+of any stage of the chain on either edge.
 
-The limit is the largest overlap of the chain at ss_100C_1v60, 142 ps at
-its third cell, rounded up to the next 10 ps. Every cell of the chain, the
-load of the last stage among them, settles to the right value with the
-overlap of the stage before on its inputs, so an output within the limit
-drives cells that the chain has shown to work. The chain does not settle
-to a fixed overlap within three cells. Each buffered and2 adds 11 to 21 ps
-to the overlap on its inputs, because its core resolves only once that
-overlap has ended, and the first and2 shows its own overlap on the edge
-where the splitter gives none. A path of more than three cells can
-therefore carry more than the limit, and the flip-flop's setup has to be
-characterised with the overlap of the path that drives D.
+The limit is the largest overlap of the earlier chain of `and2_buffered` at
+ss_100C_1v60, 142 ps at its third cell, rounded up to the next 10 ps. Every
+cell of the chain, the load of the last stage among them, settles to the
+right value with the overlap of the stage before on its inputs.
 
 ## Goals
 
@@ -275,11 +304,11 @@ every run and gating nothing.
 | `CELL_energy_per_kit` | at most 1.5 | met, 1.02 to 1.07 |
 | `CELL.area_um2` | at most the hs pair `buf_d` with `inv_d`, 7, 8 and 12 sites, as a box of the template | met with 7, 7 and 11 sites, drive 1 exactly at the bound |
 
-signoff gives `CELL.area_um2` as the bounding box of the layout, which
-reaches 0.19 um past every edge of the cell with the n-well and the
-implants. The area bound of N sites is therefore 0.48 N + 0.38 um wide and
-3.71 um high, the box that the pair would have as one cell of the
-template.
+The `[[spec]]` rows judge `CELL.area_um2` as the bounding box of the
+layout, which reaches 0.19 um past every edge of the cell with the n-well
+and the implants, as the notes of `signoff run` give it. The area bound of
+N sites is therefore 0.48 N + 0.38 um wide and 3.71 um high, the box that
+the pair would have as one cell of the template.
 
 The goals take two references, as the work order of step 5 sets them.
 Delay and energy are measured against the hd pairs, and area is bounded by
@@ -298,3 +327,85 @@ The one missed arc is A to X fall of `dcvs_spl_1`. A falling A raises the
 internal node through the input inverter's single 0.42 um pfet, and that
 node drives both fingers of each device of the X inverter. The other
 drives have a wide input inverter.
+
+## dcvs_and2 against the kit
+
+`dcvs_and2_1`, `dcvs_and2_2` and `dcvs_and2_4` stand against the kit pairs
+`and2_d_nand2_d`, and the capacitance of their A against that of the kit's
+`and2_d` alone. These figures come from `make benches` on the netlists that
+`signoff extract` wrote from the layouts of the commit that adds
+`dcvs_and2`.
+
+### Delay at the nominal load (ps)
+
+At tt_025C_1v80:
+
+| circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
+|---|---|---|---|---|---|---|---|---|
+| `dcvs_and2_1` | 339 | 186 | 295 | 213 | 336 | 186 | 322 | 210 |
+| `and2_1_nand2_1` | 173 | 188 | 126 | 94 | 174 | 206 | 135 | 94 |
+| `dcvs_and2_2` | 275 | 148 | 239 | 170 | 272 | 148 | 266 | 167 |
+| `and2_2_nand2_2` | 199 | 238 | 124 | 93 | 200 | 255 | 135 | 95 |
+| `dcvs_and2_4` | 307 | 186 | 270 | 209 | 304 | 186 | 298 | 207 |
+| `and2_4_nand2_4` | 212 | 207 | 123 | 92 | 213 | 218 | 134 | 94 |
+
+At ss_100C_1v60:
+
+| circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
+|---|---|---|---|---|---|---|---|---|
+| `dcvs_and2_1` | 522 | 279 | 442 | 330 | 522 | 278 | 478 | 331 |
+| `and2_1_nand2_1` | 262 | 283 | 162 | 137 | 270 | 312 | 174 | 142 |
+| `dcvs_and2_2` | 407 | 208 | 345 | 246 | 407 | 207 | 382 | 248 |
+| `and2_2_nand2_2` | 309 | 366 | 159 | 135 | 318 | 393 | 174 | 143 |
+| `dcvs_and2_4` | 455 | 259 | 390 | 302 | 455 | 259 | 428 | 304 |
+| `and2_4_nand2_4` | 318 | 287 | 158 | 134 | 324 | 302 | 173 | 142 |
+
+### Energy and input capacitance
+
+| circuit | energy tt (fJ) | energy ss (fJ) | A tt (fF) | A ss (fF) |
+|---|---|---|---|---|
+| `dcvs_and2_1` | 79.5 | 63.9 | 1.79 | 1.75 |
+| `and2_1_nand2_1` | 39.4 | 31.7 | 4.11 | 4.01 |
+| `and2_1` | 22.7 | 18.3 | 1.62 | 1.58 |
+| `dcvs_and2_2` | 144.6 | 115.8 | 3.31 | 3.22 |
+| `and2_2_nand2_2` | 73.5 | 58.7 | 6.47 | 6.32 |
+| `and2_2` | 41.0 | 32.6 | 1.65 | 1.60 |
+| `dcvs_and2_4` | 229.3 | 183.0 | 3.31 | 3.22 |
+| `and2_4_nand2_4` | 145.2 | 116.0 | 11.88 | 11.63 |
+| `and2_4` | 80.6 | 64.1 | 2.48 | 2.43 |
+
+### Measured goals
+
+| cell | corner | worst arc against the kit | its delay per kit | slowest arc over the kit's slowest | energy per kit | A capacitance per kit | partner change | overlap |
+|---|---|---|---|---|---|---|---|---|
+| `dcvs_and2_1` | tt_025C_1v80 | B to X_N rise | 2.39 | 1.65 | 2.02 | 1.10 | 0.08 % | 0 |
+| `dcvs_and2_1` | ss_100C_1v60 | B to X_N rise | 2.75 | 1.67 | 2.02 | 1.11 | 0.08 % | 0 |
+| `dcvs_and2_2` | tt_025C_1v80 | B to X_N rise | 1.97 | 1.08 | 1.97 | 2.01 | 0.06 % | 0 |
+| `dcvs_and2_2` | ss_100C_1v60 | B to X_N rise | 2.20 | 1.04 | 1.97 | 2.01 | 0.05 % | 0 |
+| `dcvs_and2_4` | tt_025C_1v80 | A to X_N fall | 2.27 | 1.40 | 1.58 | 1.33 | 0.11 % | 0 |
+| `dcvs_and2_4` | ss_100C_1v60 | B to X_N rise | 2.48 | 1.40 | 1.58 | 1.33 | 0.12 % | 0 |
+
+The overlap column covers both edges at the small and the large load. The
+delay, energy, capacitance and area goals are `[[spec]]` rows with
+`stretch = true`. The partner-load rows, the `rail_overlap` row and the
+`chain_overlap` row are real rows.
+
+| goal | row | result |
+|---|---|---|
+| `CELL_delay_per_kit`, at most 1 | `dcvs_and2_d_delay` | missed at every drive, with 1.97 to 2.75 |
+| `CELL_energy_per_kit`, at most 1.5 | `dcvs_and2_d_energy` | missed at every drive, with 1.58 to 2.02 |
+| `CELL_a_capacitance_per_kit`, at most 1 | `dcvs_and2_d_capacitance` | missed at every drive, with 1.10 to 2.01 |
+| `CELL.area_um2`, at most the hs pair | `dcvs_and2_d_area` | missed with 17, 23 and 27 sites against 8, 10 and 18 |
+| `CELL_partner_pct`, at most 5 % | `dcvs_and2_d_partner` | met at every drive, at most 0.12 % |
+| the overlap limit | `rail_overlap`, `chain_overlap` | met, no overlap at any drive, load or stage |
+
+The rising outputs are the slow arcs. A rising X waits for set_n to fall
+through its tree, for reset_n to rise through the narrow cross-coupled
+pfets and for two inverters, where the kit's nand2 pulls X_N low from its
+inputs directly. The per-arc ratio is therefore largest on X_N, against a
+one-stage nand2, and the slowest arc of each cell against the kit pair's
+slowest arc is the fairer measure of the cell as a whole. It is met within
+8 % at drive 2 and missed by 40 % at drive 4 and by 65 to 67 % at drive 1,
+whose single cross-coupled finger raises reset_n slowly against the wiring
+of the two core nets across the cell. The energy counts both buffers and
+the core, and A of drives 2 and 4 is two 0.84 um nfets.
