@@ -47,6 +47,12 @@ foreach cell [parse::groups [lindex $tree 0 3] cell] {
     set outputs {}
     set assigns {}
     set paths {}
+
+    # A dual-rail cell's outputs are unknown while a pair is not
+    # complementary, as the transistors then give neither value.
+    set legal [join [lmap {input partner} [dict get [library::cell $name] complements] {
+        string cat "($input ^ $partner)"
+    }] " & "]
     if {[catch {
         foreach pin [parse::groups [lindex $cell 3] pin] {
             set body [lindex $pin 3]
@@ -56,7 +62,12 @@ foreach cell [parse::groups [lindex $tree 0 3] cell] {
                 continue
             }
             lappend outputs $pin_name
-            lappend assigns "    assign $pin_name = [expression [parse::attribute $body function]];"
+            set function [expression [parse::attribute $body function]]
+            if {$legal eq ""} {
+                lappend assigns "    assign $pin_name = $function;"
+            } else {
+                lappend assigns "    assign $pin_name = $legal ? $function : 1'bx;"
+            }
             foreach timing [parse::groups $body timing] {
                 set timing_body [lindex $timing 3]
                 set related [parse::attribute $timing_body related_pin]

@@ -446,17 +446,20 @@ section "Second round: the output stage".
      - Overlap costs energy and leaves the final state to the settled
        inputs. The flip-flop's setup is characterised with D edges that
        carry the measured overlap of the cell that drives D.
-     - The buffered ``dcvs_and2_1`` of the output-stage bench. The setup
-       rule waits for step 7, pending row ``plan:char:setup_hold``.
+     - ``dcvs_and2`` takes each output from the core node that rises with
+       it, through two inverters, so its rails are low together instead
+       (W1). The setup rule waits for step 7, pending row
+       ``plan:char:setup_hold``.
    * - O3
      - breaks
      - Output inverters of k times the width of drive 1 make a slow
        drive 4.
      - Each recipe declares the fingers of every role for every drive, and
        a test asserts the declared table.
-     - ``gen/recipes/dcvs_spl.tcl`` and tests ``drive-1.1`` to
-       ``drive-1.4``, which hold each splitter's built netlist to its
-       table and fail more and fewer fingers in both orders.
+     - ``gen/recipes/dcvs_spl.tcl`` and ``gen/recipes/dcvs_and2.tcl``, and
+       tests ``drive-1.1`` to ``drive-1.4`` and ``drive-3.1`` to
+       ``drive-3.5``, which hold each built netlist to its table and fail
+       more and fewer fingers in both orders.
    * - O4
      - blocks
      - The kit goals are missed by the study's own best cell, and a missed
@@ -573,7 +576,12 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        from the third stage, at a stage delay of 178 against 119 ps.
      - The limit is a row on a chain of at least eight drawn cells, and
        step 5 chooses the output fingers of ``dcvs_and2`` by it.
-     - Not fixed, pending row ``plan:study:overlap_chain``.
+     - The chain of the output-stage testbench holds a splitter and eight
+       drawn ``dcvs_and2_1``, and the ``chain_overlap`` row holds its
+       largest overlap to 150 ps. It is 100 ps at ss, the splitter's, and
+       no and2 stage is both high (W1). Tests ``output_stage-4.4`` and
+       ``output_stage-4.5`` pick the largest stage in both orders and fail
+       a chain without figures.
    * - V3
      - breaks
      - The partner rows time X with X_N's load varied. In an SR latch of
@@ -621,3 +629,107 @@ The review also found sound the Liberty tables against the bench at
 characteriser's time step against a run with a 1 ps step, the load factors,
 the wide fingers in every drawn check, the area bound's box, the partner
 rows and the tap spacing of the block.
+
+Review of dcvs_and2
+-------------------
+
+The first layout of ``dcvs_and2`` had one inverter on each core node. The
+output-stage testbench on its extracted netlists found W1, and the output
+stage changed to a buffer of two inverters on each core node, with each
+output taken from the node that rises with it (``doc/cells.md``). One more
+review of the same kind, by a reviewer with no part in the work, read the
+cells, their characterisation and the block against the plan and ran
+ngspice, Icarus Verilog and OpenROAD on the built cells of the changed
+stage. Each of W2 to W7 was shown with such a run or with arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - breaks
+     - With one inverter on each core node and X from set_n, the rising
+       output follows the fast fall of its node and the falling output the
+       slow rise of the other. At ss at the smallest table load the rails
+       were both high for 179, 185 and 272 ps at drives 1, 2 and 4, past
+       the 150 ps limit, and along a chain each cell added 29 to 52 ps, to
+       514 ps at the ninth stage.
+     - Each core node drives two inverters, and X comes from reset_n and
+       X_N from set_n, so the falling output crosses half the supply
+       first. A real row holds the chain's overlap.
+     - The ``rail_overlap`` and ``chain_overlap`` rows, met with no
+       overlap at any drive, load or stage of ``dcvs_and2``
+       (``doc/output_stage.md``).
+   * - W2
+     - breaks
+     - The Verilog models ignored A_N and B_N. Over all 65,536 values of
+       ``a[3:0]`` and ``b[3:0]`` a copy of ``eqcmp8`` with A_N of
+       ``match_0`` on ``a_out[1]`` gave the same ``eq`` and ``eq_n`` as
+       the block, where in ngspice A = A_N = 1 with B = 1 put both outputs
+       of ``dcvs_and2_1`` at 0 V.
+     - An output of a dual-rail cell is unknown while a pair is not
+       complementary, and a gate-level run of the block must fail with one
+       rail miswired.
+     - ``char/verilog.tcl`` and tests ``block-4.1`` and ``block-4.2``, the
+       second with the planted patch ``block_rail_miswired.patch``.
+   * - W3
+     - breaks
+     - ``max_capacitance`` comes from ss at 100 C only. At ss -40 C and
+       1.6 V, a corner that the PDK ships, X and X_N at that load rise in
+       1.85 to 1.86 ns with 1.5 ns input edges at every drive.
+     - ``max_capacitance`` is set from the slower of ss at 100 C and at
+       -40 C, about 0.8 times the present value.
+     - Not fixed, pending row ``plan:char:cold_max_capacitance``.
+   * - W4
+     - costs
+     - The two-inverter buffer costs 4 sites at drive 1 and 5 at drives 2
+       and 4, and at ss with 8 fF and 100 ps edges the slowest arc of
+       drive 1 went from 395 to 522 ps. Two cross-coupled fingers on the
+       one-inverter stage kept the overlap at 79 to 104 ps over four cells
+       at 397 ps, but took 1235 ps against 1073 ps with 1.5 ns edges.
+     - The second-finger stage is studied beside the buffer at both edge
+       rates, and the stage is chosen by delay and area under the limit.
+     - Not fixed, pending row ``plan:study:and2_output_stage``.
+   * - W5
+     - costs
+     - ``dcvs_and2_4`` is no faster than ``dcvs_and2_2`` up to 32 fF, 433
+       against 411 ps at 16 fF and 458 against 455 ps at 32 fF at ss, and
+       wins only from 64 fF. Its one wide first inverter feeds four output
+       fingers.
+     - The first inverter scales with the output stage, or the documents
+       state that drive 4 serves loads above drive 2's, and a test holds
+       each drive no slower than the one below at its own table loads.
+     - Not fixed, pending row ``plan:study:and2_drive_4``.
+   * - W6
+     - costs
+     - The B pin of ``dcvs_and2_2`` and ``_4`` crossed tracks 3 and 4, but
+       an mcon centred on either track broke li.3, and OpenROAD reached all
+       three such pins of ``eqcmp8`` off the track grid.
+     - B's pin reaches 1.75 um, so that an mcon centred on track 4 fits,
+       and A's li1 bar keeps 0.17 um above it.
+     - ``gen/recipes/dcvs_and2.tcl``. The cell checker still counts a
+       track that no centred mcon can use (K5).
+   * - W7
+     - costs
+     - The characterisation of the plan's 19 cells is estimated at 9 to
+       10 min a corner against a budget of 10 min, with no room for the
+       flip-flop's 36 setup
+       and hold searches, about 360 transients, which would take 12.4 min
+       in the switching circuit at 2.07 s a transient.
+     - The searches run in a circuit of their own, as the leakage states
+       do, and the window or time step is cut before step 6 adds cells.
+     - Not fixed, pending row ``plan:char:search_circuit`` (step 7).
+
+The review also found sound the function of all three drives for every
+input change at tt, ss, sf and fs at -40 C and 100 C and at ff -40 C, with
+1.5 ns edges and both the largest and a 1 fF load, a chain of a splitter
+and eight ``dcvs_and2_1`` and the block's path through drives 1, 2 and 4,
+whose rails were both low for 137 to 178 ps an edge at ss without growing
+along the chain, the partner load, which moved X by under 0.1 %, the A_N
+and B_N arcs of the Liberty, the rails' wire loads in the routed block and
+the pin access of every other pin.

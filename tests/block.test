@@ -215,4 +215,31 @@ test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails 
     match_3 {A a_out_n[3] A_N a_out[3] B b_out_n[3] B_N b_out[3] X level_1[3] X_N level_1_n[3]} \
     match_all {A level_2[0] A_N level_2_n[0] B level_2[1] B_N level_2_n[1] X eq X_N eq_n}]
 
+# Runs the gate-level testbench on a netlist with the committed Verilog
+# models: {exit-status last-line}. A missing simulator is an error.
+proc gate_level {netlist} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not on PATH"
+        }
+    }
+    set folder [makeDirectory gate_level_[clock clicks]]
+    set models [lsort [glob [file join $::root verilog *.v]]]
+    exec iverilog -g2005 -o [file join $folder sim] [file join $::cases eqcmp8_tb.v] $netlist {*}$models
+    set status [catch {exec vvp -n [file join $folder sim]} output]
+    set lines [split [string trim $output] \n]
+    set verdict [lindex [lsearch -all -inline -regexp $lines {^(PASS|FAIL)$}] end]
+    return [list $status $verdict]
+}
+
+test block-4.1 {eqcmp8 gives the splitters' rails and eq of the and2 tree for every value of a and b} -body {
+    gate_level [file join $root block eqcmp8.v]
+} -result {0 PASS}
+
+test block-4.2 {the gate-level run fails when one rail of a pair in the tree is miswired} -body {
+    set copy [block_copy]
+    apply_patch $copy block_rail_miswired.patch
+    gate_level [file join $copy block eqcmp8.v]
+} -result {0 FAIL}
+
 cleanupTests

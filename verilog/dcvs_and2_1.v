@@ -11,8 +11,8 @@ module dcvs_and2_1 (A, A_N, B, B_N, X, X_N);
     output X;
     output X_N;
 
-    assign X = A&B;
-    assign X_N = ~(A&B);
+    assign X = (A ^ A_N) & (B ^ B_N) ? A&B : 1'bx;
+    assign X_N = (A ^ A_N) & (B ^ B_N) ? ~(A&B) : 1'bx;
 
     specify
         (A +=> X) = (0.443359, 0.258517);

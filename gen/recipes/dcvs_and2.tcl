@@ -187,14 +187,18 @@ proc recipe::series_tree {first count height} {
         ncontact $ground $height 1
 
         # B's contact joins both B gates over the ground column, and the
-        # two A contacts are joined in li1 above B's pin
+        # two A contacts are joined in li1 above B's pin. B's pin reaches
+        # an mcon centred on the fourth met1 track, and A's bar keeps
+        # 0.17 um above it.
         tile polycontact $ground $low_contact_y
         poly_bar [expr {$b1 - 0.075}] [expr {$b2 + 0.075}] $low_contact_y
-        pin B $ground $pin_bottom 1.745 bottom
+        set pin_top [expr {[template::track_y 4] + 0.085}]
+        pin B $ground $pin_bottom $pin_top bottom
+        set bar [expr {$pin_top + 0.17 + 0.085}]
         tile polycontact [expr {$a1 + 0.125}] $high_contact_y
         tile polycontact [expr {$a2 - 0.125}] $high_contact_y
-        li_bar [expr {$a1 + 0.04}] [expr {$a2 - 0.04}] $high_contact_y
-        pin A [expr {$a1 + 0.24}] 0.885 [expr {$high_contact_y + 0.085}] bottom
+        li_bar [expr {$a1 + 0.04}] [expr {$a2 - 0.04}] $bar
+        pin A [expr {$a1 + 0.24}] 0.885 [expr {$bar + 0.085}] bottom
         return [list $columns $a2]
     }
     error "dcvs_and2 takes one or two series fingers, not $count"

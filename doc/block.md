@@ -116,7 +116,7 @@ this netlist on the cells of the commit that adds `dcvs_and2`, with
 | rows | 8 of 60 sites |
 | cell area, taps included, fill excluded | 460.3 um² |
 | utilisation | 0.600 |
-| routed wire length of signal nets | 754.4 um |
+| routed wire length of signal nets | 818.3 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
 | flow and merge time on 2 cores | 5.8 s |
@@ -139,7 +139,7 @@ The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.28 +
 4 × 8.16 + 2 × 11.04 + 12.96 + 10 × 0.48 = 138.24 um, which is 460.34 um²,
 and over the core's 28.80 × 26.64 = 767.23 um² gives 0.600. Test
 `block-3.6` repeats this sum from the report's counts and the LEF sizes.
-Test `block-3.5` adds the centre lines of the DEF's wires, 760.9 um for this
+Test `block-3.5` adds the centre lines of the DEF's wires, 824.7 um for this
 netlist, and holds the reported length within 2 % of it. Test `block-3.7`
 counts the logic cells of the DEF against the table above, and test
 `block-3.8` holds every pin of the and2 tree to the net that the netlist

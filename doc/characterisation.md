@@ -151,7 +151,7 @@ The figures come from `make lib` on the cells of the commit that adds
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| ngspice session on one core, 7,668 measurements | 163.8 s | 157.7 s |
+| ngspice session on one core, 7,668 measurements | 155.3 s | 152.7 s |
 | `dcvs_spl_1` pin capacitance of A | 4.709 fF | 4.593 fF |
 | `dcvs_spl_1` cell leakage | 73.1 pW | 496.5 pW |
 | `dcvs_and2_1` pin capacitance of A | 1.791 fF | 1.744 fF |
@@ -202,11 +202,11 @@ ss and finds each of the six delays within 5 %.
 The session's time grows with the number of transistors that it simulates
 at once, because every transient carries every switching test. The
 splitters and the and2 cells put 186 transistors in 9 tests, and the
-session took 164 s at tt, against 40 s for the splitters' 38 transistors in
+session took 155 s at tt, against 40 s for the splitters' 38 transistors in
 3 tests. The plan's 19 cells, with two or four tests for each two-input cell
 and fingers growing with the drive, come to roughly 650 transistors in the
 switching circuit, 3.5 times as many. At the time per transistor of the
-present session that gives about 10 min for each corner's session, with the
-two corners side by side on 2 cores. This is the budget of 10 min, and
-the flip-flop's setup and hold searches come on top. The time step and the
+present session that gives about 9 min for each corner's session, with the
+two corners side by side on 2 cores. This meets the budget of 10 min only
+barely, and the flip-flop's setup and hold searches come on top. The time step and the
 window are the ways to bring it down.
