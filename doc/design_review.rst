@@ -663,8 +663,8 @@ stage. Each of W2 to W7 was shown with such a run or with arithmetic.
        X_N from set_n, so the falling output crosses half the supply
        first. A real row holds the chain's overlap.
      - The ``rail_overlap`` and ``chain_overlap`` rows, met with no
-       overlap at any drive, load or stage of ``dcvs_and2``
-       (``doc/output_stage.md``).
+       overlap at any drive, equal load or stage of ``dcvs_and2``
+       (``doc/output_stage.md``). Mismatched loads are X1.
    * - W2
      - breaks
      - The Verilog models ignored A_N and B_N. Over all 65,536 values of
@@ -733,3 +733,93 @@ whose rails were both low for 137 to 178 ps an edge at ss without growing
 along the chain, the partner load, which moved X by under 0.1 %, the A_N
 and B_N arcs of the Liberty, the rails' wire loads in the routed block and
 the pin access of every other pin.
+
+Review of the two-inverter output stage
+---------------------------------------
+
+The output stage of ``dcvs_and2`` changed from the plan's one inverter on
+each core node to two (W1). One more review of the same kind, by a second
+reviewer with no part in the work, read the changed stage against the plan
+and ran ngspice on the extracted netlists of the cells, at tt, ss, sf, fs
+and ff. Each finding was shown with such a run or with arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - breaks
+     - With 111 fF on X, the ``max_capacitance`` of ``dcvs_and2_1``, and
+       1 fF on X_N, both rails were high for 216 ps at tt and 360 ps at ss
+       when A fell, and drives 2 and 4 at their own extremes for up to
+       538 and 558 ps at ss. Both-high starts once one output carries
+       about 5 to 15 times the other's load, and at ten times 8 fF it
+       lasted 158 ps at ss. The overlap rows load both rails alike.
+     - The bench measures overlap also at the partner tests and at each
+       output's ``max_capacitance`` against the smallest load, and a
+       largest load ratio per pair is stated in the Liberty header and
+       ``doc/cells.md`` and checked on the routed parasitics (case C3).
+       The routed ``eqcmp8`` is at 1.51.
+     - Not fixed, pending rows ``plan:study:overlap_range`` and
+       ``plan:issue6:C3``. ``doc/cells.md`` and ``doc/output_stage.md``
+       state the limit of the ordering.
+   * - X2
+     - breaks
+     - A flip-flop clocked while its D pair is low keeps its old value.
+       With the schematic flip-flop of ``benches/clock_load.sp`` driven by
+       ``dcvs_and2_1`` with 100 fF on X_N and 1 fF on X, a CLK edge 444 ps
+       after D fell kept the old Q at tt with a 0.4 ns high phase, and at
+       ss every edge from 300 to 1300 ps did.
+     - ``dcvs_saff_1`` has setup and hold arcs on D and on D_N, each
+       against that rail's rising edge, and its setup is characterised
+       with D edges that carry the driver's both-low window.
+     - Not fixed, pending row ``plan:char:setup_hold`` (step 7).
+   * - X3
+     - costs
+     - Along a chain of a splitter and eight ``dcvs_and2_1`` the later
+       rail of each stage settled 274 and 232 ps after the stage before at
+       tt and 447 and 365 ps at ss, 1.7 to 2.6 times a chain of the kit's
+       ``and2_1``. The same netlist with the first inverters cut out took
+       128 and 102 ps at tt, with its rails both high for 738 ps at the
+       eighth stage.
+     - Candidate stages are judged by the chain's time per stage to the
+       later rail with no overlap, and the delay rows report that time
+       against chains of the kit's ``and2_d``.
+     - Not fixed, pending row ``plan:study:and2_output_stage``.
+   * - X4
+     - costs
+     - The table of built cells still gave the first layout's 13, 18 and
+       22 sites. The hd pairs ``and2_d`` with ``nand2_d`` come to 10.01,
+       13.76 and 20.02 um², so the cells are 2.71, 2.67 and 2.16 times as
+       large.
+     - The table is written from signoff's area figures of the cells.
+     - ``doc/cells.md``, section "Built cells". The comparison with one
+       reference library waits for step 10, pending row
+       ``plan:study:kit_comparison``.
+   * - X5
+     - costs
+     - The output-stage tests took 83 s against their budget of 1 min,
+       because a test runs a whole bench session with the and2 cells and
+       their kit pairs.
+     - The test reads the figures of ``make benches`` or runs the
+       splitters alone, and ``doc/ci-times.md`` records the time.
+     - ``doc/ci-times.md``, where the budget moved to 2 min with 89 s
+       measured. The test itself is unchanged.
+
+The review also found sound, with 1, 6 and 8 fF on both rails, that no
+drive had both rails high at tt, ss, sf -40 C, fs -40 C or ff 100 C with
+100 ps and 1.5 ns edges, the rails being both low for 60 to 230 ps. Along
+the chain the both-low time stayed at 110 and 92 ps at tt and 172 and
+142 ps at ss without growing. A ``dcvs_and2_1`` fed with rails both high
+for 192 ps never had both outputs high. In none of 32 states of the plan's
+and2, xor2, mux2 and ao21 trees with one pair both low does a tree pull
+against the result. The ``eqcmp8`` tree with its routed wire capacitance
+gave the right ``eq`` and ``eq_n`` on nine input changes at tt and ss with
+no glitch, and charge sharing dipped set_n to 1.707 V at tt and 1.518 V at
+ss with both outputs held. The buffer took 58.6 against 70.2 fJ per chain
+stage at tt for one inverter on the same core.

@@ -35,7 +35,8 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 
 Magic 8.3 with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, KLayout
 with the Python module at `$PYTHON_EXE`, ngspice, OpenROAD with the sky130hs
-platform of `$FLOW_HOME` and `signoff` are taken from the machine. `.ci/run`
+platform of `$FLOW_HOME`, Icarus Verilog for the gate-level run of the block
+and `signoff` are taken from the machine. `.ci/run`
 installs Tcl, make and patch.
 
 ## Layout of the repository

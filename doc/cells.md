@@ -13,10 +13,19 @@ pfets. A core node falls through its tree and rises later, through its pfet,
 once the other node has fallen. Each output is therefore taken from the node
 that rises when the output rises. X comes from reset_n and X_N from set_n,
 each through two inverters. A rising output then follows the slow rise of
-its core node, and a falling output the fast fall of the other node, so the
-falling output always crosses half the supply first. Both outputs are low
-for a moment while the pair switches, which leaves both trees of the next
-cell off, and the next cell holds its state until the rising input arrives.
+its core node, and a falling output the fast fall of the other node, so
+with loads of the same order on both outputs the falling output crosses
+half the supply first. Both outputs are then low for a moment while the
+pair switches, which leaves both trees of the next cell off, and a
+combinational cell holds its state until the rising input arrives. With
+one output loaded many times more than the other, the heavy falling output
+can still be high when the light one rises. Both outputs are high together
+once one carries about 5 to 15 times the other's load, and for longer than
+the overlap limit at ten times 8 fF at ss and at the extremes of the
+Liberty's loads (design review X1), so the loads of the two outputs of a
+pair are to stay matched (case C3). A flip-flop clocked
+while its D pair is low keeps its old value (design review X2), so its
+setup follows the later rail of the pair.
 The fight between a tree and a pfet stays inside the core, where the load is
 one small inverter, and the output stage grows with the drive without
 loading the core.
@@ -64,9 +73,9 @@ loading the core.
 | `dcvs_spl_1` | X = A, X_N = !A from a single-ended A | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_spl_2` | as `dcvs_spl_1`, on wide fingers | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_spl_4` | as `dcvs_spl_2`, with four fingers in each output inverter | 11 | 17.582 | A VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 13 | 20.779 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, two cross-coupled fingers and wide inverters | 18 | 28.771 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_4` | as `dcvs_and2_2`, with four fingers in each output inverter | 22 | 35.165 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 17 | 27.173 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, two cross-coupled fingers and wide inverters | 23 | 36.763 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_4` | as `dcvs_and2_2`, with four fingers in each output inverter | 27 | 43.157 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `tap_1` | n-tap to VPWR and p-tap to VGND | 1 | 1.5984 | VGND VPWR |
 | `fill_1` | rails and wells | 1 | 1.5984 | VGND VNB VPB VPWR |
 | `fill_2` | rails and wells | 2 | 3.1968 | VGND VNB VPB VPWR |

@@ -86,7 +86,8 @@ CELL is a circuit of the table above.
 | `CELL_a_capacitance_per_kit` | | the capacitance of A over that of the kit's `and2_d` alone, for `dcvs_and2` |
 
 Both rails low at once leaves both trees of the next cell off, so it is
-harmless and not counted. The overlap is taken from the waveforms, which
+not counted. A combinational cell then holds its state, and a flip-flop's
+setup has to follow the later rail (design review X2). The overlap is taken from the waveforms, which
 are straight between time points. The leakage of a state is the mean supply
 current over the last 2 ns before the next edge, and the energy of an edge
 subtracts the mean leakage of its two states over the 8 ns window. The
@@ -112,17 +113,17 @@ signoff extracted them. It writes its files into `$SIGNOFF_DIR`.
 
 A run folder holds the deck `output_stage.sp`, the log, `waves.txt` with
 the waveforms of every overlap pair, `figures.txt` and `session.txt` with
-the session's time. One session of 532 measurements took 79.9 s at
-tt_025C_1v80 and 66.3 s at ss_100C_1v60 on one core, of which loading the
+the session's time. One session of 532 measurements took 81.7 s at
+tt_025C_1v80 and 72.3 s at ss_100C_1v60 on one core, of which loading the
 models is about 8 s.
 
 The runner exits with 1 and prints no figure when a netlist or subcircuit
 is missing, when ngspice reports an error, when a measurement fails or when
 an output lies more than 2 % of the supply from its rail at the end of a
-window. Against a run with a largest time step of 1 ps, at both corners and
-on the netlists of `dcvs_and2` among them, every delay, energy and
-capacitance agreed within 0.31 %, every slew within 1.1 ps and every
-overlap within 1.9 ps.
+window. Against a run with a largest time step of 1 ps, at both corners on
+the netlists of the commit that adds `dcvs_and2`, every delay agreed within
+0.26 %, every energy and capacitance within 0.31 %, every slew within
+1.1 ps and every overlap within 0.4 ps.
 
 ## Results
 
@@ -235,8 +236,11 @@ The splitter's X_N rises one stage before X falls, so its rails are both
 high when A falls and both low when A rises. In the schematic
 `and2_buffered` the falling core node lifts its output before the other
 node has risen. `dcvs_and2` takes each output from the core node that
-rises with it, through two inverters, so its falling output crosses half
-the supply first on every edge and its rails are never both high. The
+rises with it, through two inverters, so with both outputs at the table's
+smallest or largest load its falling output crosses half the supply first
+on every edge and its rails are never both high. With one output at the
+largest load and the other at the smallest they are (design review X1), a
+case that the bench does not run yet. The
 largest overlap of the drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80
 and 112 ps at ss_100C_1v60, both from `dcvs_spl_4` at 6 fF with A falling.
 
