@@ -90,10 +90,6 @@ proc recipe::ncontact_top {height} {
     return [expr {$height eq "wide" ? 1.085 : 0.715}]
 }
 
-proc recipe::pcontact_bottom {height} {
-    return [expr {$height eq "wide" ? 1.985 : 2.72}]
-}
-
 # an nfet finger with its poly from the diffusion up to y
 proc recipe::ngate {x height y} {
     tile nfet[suffix $height] $x
@@ -382,7 +378,7 @@ proc recipe::plan {drive} {
         li_bar [expr {[lindex $x_columns 0] - 0.085}] [expr {[lindex $x_columns end] + 0.085}] $y
     }
 
-    # first inverter of X and P_SET, gated by reset_n on the upper row
+    # first inverter of X and P_SET, gated by reset_n
     set gate [expr {$gate + 2 * $pitch}]
     set reset_buffer [expr {$gate - 0.215}]
     ncontact $reset_buffer $first_n
@@ -424,9 +420,9 @@ proc recipe::plan {drive} {
     tile polycontact $riser $high_contact_y
     poly_bar [expr {$last_gate - 0.075}] [expr {$riser + 0.165}] $high_contact_y
 
-    # set_n joins its tree columns, the first inverter of X_N and P_SET's
-    # drains on met1 track 1, and its last tree column reaches the gate
-    # contact in li1 along the contact row
+    # set_n joins its tree columns and P_SET's drains on met1 track 1, and
+    # its last tree column reaches the gate contact of P_RESET and the first
+    # inverter of X_N in li1 along the contact row
     set low [template::track_y $set_track]
     foreach x $set_columns {
         via $x $set_track
