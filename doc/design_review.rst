@@ -712,8 +712,11 @@ stage. Each of W2 to W7 was shown with such a run or with arithmetic.
        three such pins of ``eqcmp8`` off the track grid.
      - B's pin reaches 1.75 um, so that an mcon centred on track 4 fits,
        and A's li1 bar keeps 0.17 um above it.
-     - ``gen/recipes/dcvs_and2.tcl``. The cell checker still counts a
-       track that no centred mcon can use (K5).
+     - ``gen/recipes/dcvs_and2.tcl`` and tests ``views-5.1`` to
+       ``views-5.3``, which ask every signal pin of the committed LEFs for
+       an mcon centred on a pin track and refuse a strip 0.005 um short of
+       it. The cell checker still counts a track that no centred mcon can
+       use (K5).
    * - W7
      - costs
      - The characterisation of the plan's 19 cells is estimated at 9 to

@@ -262,20 +262,17 @@ proc recipe::parallel_tree {first count height} {
     error "dcvs_and2 takes one or two parallel fingers, not $count"
 }
 
-# An output stage of count fingers from a source column at first, its
-# gates joined by a poly bar with its contact over that column. Returns
-# the drain columns and the last gate.
-proc recipe::output_stage {first count n_height p_height} {
+# Fingers of an output stage from the gate at first, each with the column
+# to its right, sources on odd fingers and the drains joined in li1 along
+# the contact row. The last column stands last_offset from its gate.
+# Returns the drain columns, the last column and the last gate.
+proc recipe::output_fingers {first count n_height p_height last_offset} {
     set pitch $template::gate_pitch
-    set y $template::poly_contact_y
-    ncontact $first $n_height 1
-    pcontact $first $p_height 1
-    tile polycontact $first $y
     set drains {}
     for {set k 0} {$k < $count} {incr k} {
-        set gate [expr {$first + 0.215 + $k * $pitch}]
+        set gate [expr {$first + $k * $pitch}]
         gate $gate $n_height $p_height
-        set column [expr {$gate + 0.24}]
+        set column [expr {$gate + ($k == $count - 1 ? $last_offset : 0.24)}]
         set source [expr {$k % 2}]
         ncontact $column $n_height $source
         pcontact $column $p_height $source
@@ -284,11 +281,10 @@ proc recipe::output_stage {first count n_height p_height} {
             lappend drains $column
         }
     }
-    poly_bar [expr {$first - 0.165}] [expr {$gate + 0.075}] $y
     if {[llength $drains] > 1} {
-        li_bar [expr {[lindex $drains 0] - 0.085}] [expr {[lindex $drains end] + 0.085}] $y
+        li_bar [expr {[lindex $drains 0] - 0.085}] [expr {[lindex $drains end] + 0.085}] $template::poly_contact_y
     }
-    return [list $drains $gate]
+    return [list $drains $column $gate]
 }
 
 proc recipe::plan {drive} {
@@ -353,30 +349,20 @@ proc recipe::plan {drive} {
     tile polycontact $set_pad $y
     poly_bar [expr {$set_pad - 0.165}] [expr {$gate + 0.075}] $y
 
-    # output stages of X_N and of X, which share a source column
+    # Output stages of X_N and of X, which share a source column. Each
+    # gate bar has its contact over the stage's outer source column.
     set first [expr {$gate + 2 * $pitch - 0.215}]
-    lassign [output_stage $first $output_count $output_n $output_p] x_n_columns last_gate
+    ncontact $first $output_n 1
+    pcontact $first $output_p 1
+    tile polycontact $first $y
     li_bar [expr {$set_buffer - 0.085}] $first $y
-    set shared [expr {$last_gate + 0.24}]
-    set x_columns {}
-    for {set k 0} {$k < $output_count} {incr k} {
-        set gate [expr {$shared + 0.24 + $k * $pitch}]
-        gate $gate $output_n $output_p
-        set column [expr {$gate + ($k == $output_count - 1 ? 0.215 : 0.24)}]
-        set source [expr {$k % 2}]
-        ncontact $column $output_n $source
-        pcontact $column $output_p $source
-        if {!$source} {
-            li_column $column 0.385 3.05
-            lappend x_columns $column
-        }
-    }
-    set reset_pad $column
+    lassign [output_fingers [expr {$first + 0.215}] $output_count $output_n $output_p 0.24] \
+        x_n_columns shared last_gate
+    poly_bar [expr {$first - 0.165}] [expr {$last_gate + 0.075}] $y
+    lassign [output_fingers [expr {$shared + 0.24}] $output_count $output_n $output_p 0.215] \
+        x_columns reset_pad gate
     tile polycontact $reset_pad $y
     poly_bar [expr {$shared + 0.24 - 0.075}] [expr {$reset_pad + 0.165}] $y
-    if {[llength $x_columns] > 1} {
-        li_bar [expr {[lindex $x_columns 0] - 0.085}] [expr {[lindex $x_columns end] + 0.085}] $y
-    }
 
     # first inverter of X and P_SET, gated by reset_n
     set gate [expr {$gate + 2 * $pitch}]
