@@ -61,3 +61,30 @@ proc arcs::tests {cell} {
     }
     return $tests
 }
+
+# Each hidden test toggles one driven input in a state of the others in
+# which no output follows it, for the input pin's own internal power.
+proc arcs::hidden {cell} {
+    set driven [dict get $cell inputs]
+    set tests {}
+    foreach input $driven {
+        set others [lsearch -all -inline -exact -not $driven $input]
+        foreach state [states $others] {
+            set low [pins $cell [dict merge $state [dict create $input 0]]]
+            set high [pins $cell [dict merge $state [dict create $input 1]]]
+            set levels {}
+            dict for {output function} [dict get $cell outputs] {
+                set before [evaluate $function $low]
+                if {$before != [evaluate $function $high]} {
+                    set levels {}
+                    break
+                }
+                lappend levels $output $before
+            }
+            if {[llength $levels]} {
+                lappend tests [dict create input $input state $state levels $levels]
+            }
+        }
+    }
+    return $tests
+}

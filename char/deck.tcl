@@ -1,6 +1,11 @@
 namespace eval deck {
     # the first input edge starts here, in s
     variable start 0.5e-9
+
+    # The time step alone left the slews of the smallest loads 1 to 5 %
+    # slow, because a measurement interpolates between time points, so the
+    # truncation error control is tightened as well.
+    variable accuracy ".options reltol=1e-5 trtol=1"
 }
 
 # Time from an input edge to the next, in s, long enough for the slowest
@@ -9,10 +14,19 @@ proc deck::window {ramp load} {
     return [expr {0.6e-9 + 2 * $ramp + 0.12e-9 * $load * 1e3}]
 }
 
-# Largest time step, a tenth of the fastest output edge at the load. A
-# DCVS output switches fast at a small load even when its input is slow.
+# Largest time step, half the fastest output edge expected at the smallest
+# load in pF that the transient simulates. A DCVS output switches fast at a
+# small load even when its input is slow. The edge, 4.5 ps and 3.4 ps per
+# fF, fits the fastest 20 % to 80 % slews of dcvs_spl_1 at tt.
 proc deck::step {load} {
-    return [expr {max(1e-12, min(50e-12, (30e-12 + 20e-12 * $load * 1e3) / 10))}]
+    set edge [expr {4.5e-12 + 3.4e-12 * $load * 1e3}]
+    return [expr {min(50e-12, $edge / 2)}]
+}
+
+# the smallest load of a table point over every cell, in pF
+proc deck::smallest {j} {
+    set least [tcl::mathfunc::min {*}[lmap cell [library::cell_names] {dict get [library::cell $cell] load_scale}]]
+    return [expr {[lindex $library::loads $j] * $least}]
 }
 
 # the port list of a subcircuit in a netlist
@@ -56,6 +70,7 @@ proc deck::number {value} {
 # and its measurements as a dict of name and record.
 proc deck::write {corner netlists models} {
     variable start
+    variable accuracy
     set vdd [dict get $corner vdd]
     set low [number [expr {0.2 * $vdd}]]
     set half [number [expr {0.5 * $vdd}]]
@@ -66,7 +81,7 @@ proc deck::write {corner netlists models} {
     foreach cell [library::cell_names] {
         lappend lines ".include \"[dict get $netlists $cell]\""
     }
-    lappend lines ".param ramp=1e-11 load=1e-15 window=1e-9 start=$start" ".temp [dict get $corner temp]"
+    lappend lines ".param ramp=1e-11 load=1e-15 window=1e-9 start=$start" ".temp [dict get $corner temp]" $accuracy
 
     # switching tests, each with its own supply
     set tests {}
@@ -156,7 +171,7 @@ proc deck::write {corner netlists models} {
                 T3 [number [expr {$start + 2 * $window}]]]
             lappend lines "alterparam ramp=[number $ramp]" "alterparam load=[number [expr {$load * 1e-12}]]" \
                 "alterparam window=[number $window]" "reset" \
-                "tran [number [step $load]] [number [expr {$start + 2 * $window + 0.1e-9}]] 0 [number [step $load]]"
+                "tran [number [step [smallest $j]]] [number [expr {$start + 2 * $window + 0.1e-9}]] 0 [number [step [smallest $j]]]"
             foreach {name text record} $points {
                 set name [string tolower ${name}_${i}_$j]
                 lappend lines "meas tran $name [string map $times $text]"
@@ -170,6 +185,10 @@ proc deck::write {corner netlists models} {
     # transients nothing. circbyline takes its lines in lower case, so the
     # runner links the models into the run folder.
     set circuit [list "* leakage" ".lib \"models/sky130.lib.spice\" [dict get $corner process]"]
+
+    # Leakage is far below the current of ngspice's default gmin of 1e-12 S
+    # across every junction, so this circuit sets it to 1e-15 S.
+    lappend circuit ".options gmin=1e-15"
     foreach cell [library::cell_names] {
         lappend circuit ".include \"cells/$cell.spice\""
     }
@@ -237,7 +256,106 @@ proc deck::write {corner netlists models} {
         lappend lines "let l${k}_current = -i(vleak$k)" "print l${k}_current"
         dict set measures l${k}_current $record
     }
-    lappend lines "tran [number [step [lindex $library::loads $j]]] [number [expr {$start + 2 * $window}]]" {*}$study_lines
+    lappend lines "tran [number [step [expr {$load * 1e12}]]] [number [expr {$start + 2 * $window}]]" {*}$study_lines
+
+    lassign [hidden $corner $netlists] circuit hidden_lines hidden_measures
+    if {[llength $hidden_lines]} {
+        foreach line $circuit {
+            lappend lines "circbyline $line"
+        }
+        lappend lines {*}$hidden_lines
+        set measures [dict merge $measures $hidden_measures]
+    }
     lappend lines ".endc" ".end"
     return [list [join $lines \n] $measures]
+}
+
+# A third circuit for the input edges that leave the outputs unchanged, one
+# instance for each hidden test at the stated load. Its input steps through
+# every table slew in one transient, rising and falling at each. Returns the
+# circuit, the control lines and the measurements.
+proc deck::hidden {corner netlists} {
+    variable start
+    variable accuracy
+    set vdd [dict get $corner vdd]
+    set j [lindex $library::point 1]
+
+    set circuit [list "* hidden power" ".lib \"models/sky130.lib.spice\" [dict get $corner process]"]
+    foreach cell [library::cell_names] {
+        lappend circuit ".include \"cells/$cell.spice\""
+    }
+    lappend circuit ".temp [dict get $corner temp]" $accuracy
+
+    # Edge times of every slew, each edge with a window of its own. A first
+    # pair of edges is not measured, because the operating point leaves
+    # inner nodes of a tree where no earlier edge would have left them.
+    set edges {}
+    set time $start
+    set i -2
+    foreach slew [linsert $library::slews 0 [lindex $library::slews 0]] {
+        incr i
+        set ramp [expr {$slew * 1e-9 / 0.6}]
+        set window [window $ramp [lindex $library::loads $j]]
+        lappend edges [list $i $ramp $time [expr {$time + $window}] [expr {$time + 2 * $window}]]
+        set time [expr {$time + 2 * $window}]
+    }
+
+    set measures {}
+    set control {}
+    set count 0
+    foreach cell [library::cell_names] {
+        set description [library::cell $cell]
+        set ports [ports [dict get $netlists $cell] $cell]
+        set load [expr {[lindex [library::loads $cell] $j] * 1e-12}]
+        foreach test [arcs::hidden $description] {
+            set k [incr count]
+            set input [dict get $test input]
+            set state [dict get $test state]
+            set record [dict create cell $cell input $input state $state load $j]
+            lappend circuit "vh$k h$k 0 $vdd"
+            set rising {0 0}
+            set falling [list 0 $vdd]
+            foreach edge $edges {
+                lassign $edge i ramp up down end
+                lappend rising [number $up] 0 [number [expr {$up + $ramp}]] $vdd [number $down] $vdd [number [expr {$down + $ramp}]] 0
+                lappend falling [number $up] $vdd [number [expr {$up + $ramp}]] 0 [number $down] 0 [number [expr {$down + $ramp}]] $vdd
+            }
+            set pins [dict create $input h${k}_$input]
+            lappend circuit "vh${k}_$input h${k}_$input 0 pwl($rising)"
+            if {[dict exists $description complements $input]} {
+                set partner [dict get $description complements $input]
+                dict set pins $partner h${k}_$partner
+                lappend circuit "vh${k}_$partner h${k}_$partner 0 pwl($falling)"
+            }
+            dict for {pin value} [arcs::pins $description $state] {
+                dict set pins $pin h${k}_$pin
+                lappend circuit "vh${k}_$pin h${k}_$pin 0 [expr {$value ? $vdd : 0}]"
+            }
+            dict for {output level} [dict get $test levels] {
+                dict set pins $output h${k}_$output
+                lappend circuit "ch${k}_$output h${k}_$output 0 [number $load]"
+            }
+            lappend circuit [instance h$k $cell $ports h$k $pins]
+
+            foreach edge [lrange $edges 1 end] {
+                lassign $edge i ramp up down end
+                foreach {pin_edge from to} [list rise $up $down fall $down $end] {
+                    set name h${k}_e${pin_edge}_$i
+                    lappend control "meas tran $name integ i(vh$k) from=[number $from] to=[number $to]"
+                    dict set measures $name [dict merge $record [dict create kind hidden_charge edge $pin_edge slew $i window [number [expr {$to - $from}]]]]
+                    dict for {output level} [dict get $test levels] {
+                        set name h${k}_[string tolower $output]_v${pin_edge}_$i
+                        lappend control "meas tran $name find v(h${k}_[string tolower $output]) at=[number $to]"
+                        dict set measures $name [dict merge $record [dict create kind settled output $output edge [expr {$level ? "rise" : "fall"}] slew $i]]
+                    }
+                }
+            }
+        }
+    }
+    if {!$count} {
+        return [list {} {} {}]
+    }
+    lappend circuit ".end"
+    set control [linsert $control 0 "tran [number [step [smallest $j]]] [number [expr {$time + 0.1e-9}]]"]
+    return [list $circuit $control $measures]
 }

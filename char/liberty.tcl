@@ -163,6 +163,31 @@ proc liberty::energy {measurements cell input state outputs vdd leakage} {
     return $energy
 }
 
+# Internal energy of each hidden test of an input, in J, as a list of
+# state, edge and a dict of slew index and energy: supply energy less
+# leakage over the window, since no output charges.
+proc liberty::hidden_energy {measurements cell input vdd leakage} {
+    set description [library::cell $cell]
+    set found {}
+    dict for {name entry} $measurements {
+        lassign $entry value record
+        if {[dict get $record kind] ne "hidden_charge" || [dict get $record cell] ne $cell
+                || [dict get $record input] ne $input} {
+            continue
+        }
+        set state [dict get $record state]
+        set edge [dict get $record edge]
+        set final {}
+        foreach pin [dict get $description inputs] {
+            dict set final $pin [expr {$pin eq $input ? $edge eq "rise" : [dict get $state $pin]}]
+        }
+        set leak [dict get $leakage [condition [arcs::pins $description $final]]]
+        dict set found $state $edge [dict get $record slew] \
+            [expr {-$value * $vdd - $leak * [dict get $record window]}]
+    }
+    return $found
+}
+
 # the larger value at each point of two tables
 proc liberty::larger {first second} {
     if {![dict size $first]} {
@@ -194,7 +219,12 @@ proc liberty::text {corner measurements limits} {
         "   charge drawn over the swing at input slew [format %.3f [lindex $slews $point_slew]] ns and" \
         "   load index [expr {$point_load + 1}]. Internal energy is the supply energy less leakage" \
         "   and less C V^2 for each output that the edge charges, shared equally by the" \
-        "   outputs that switch. */" \
+        "   outputs that switch. An input edge that leaves the outputs unchanged carries" \
+        "   its energy on the driven pin of its pair, under the state of the other inputs," \
+        "   at load index [expr {$point_load + 1}]. Leakage is taken from an operating point with gmin at" \
+        "   1e-15 S. Every figure comes from ngspice with the kit's combined models," \
+        "   libs.tech/combined/sky130.lib.spice section [dict get $corner process], with which signoff simulates" \
+        "   again. */" \
         "library (\"cecasc__$name\") \{" \
         "    technology (\"cmos\");" \
         "    delay_model : \"table_lookup\";" \
@@ -247,6 +277,10 @@ proc liberty::text {corner measurements limits} {
         "        variable_2 : \"total_output_net_capacitance\";" \
         "        index_1(\"1, 2, 3, 4, 5, 6, 7\");" \
         "        index_2(\"1, 2, 3, 4, 5, 6, 7\");" \
+        "    \}" \
+        "    power_lut_template (\"energy_inputs_7\") \{" \
+        "        variable_1 : \"input_transition_time\";" \
+        "        index_1(\"1, 2, 3, 4, 5, 6, 7\");" \
         "    \}"]
 
     foreach cell [library::cell_names] {
@@ -307,7 +341,36 @@ proc liberty::text {corner measurements limits} {
             lappend lines "        pin (\"$pin\") \{" \
                 "            capacitance : [format %.6f [expr {($rise + $fall) / 2}]];" \
                 "            direction : \"input\";" \
-                "            fall_capacitance : [format %.6f $fall];" \
+                "            fall_capacitance : [format %.6f $fall];"
+            set hidden [hidden_energy $measurements $cell $pin $vdd $leakage]
+            foreach test [arcs::hidden $description] {
+                if {[dict get $test input] ne $pin} {
+                    continue
+                }
+                set when [condition [arcs::pins $description [dict get $test state]]]
+                if {![dict exists $hidden [dict get $test state]]} {
+                    error "$cell $pin has no hidden energy at $when"
+                }
+                set edges [dict get $hidden [dict get $test state]]
+                set tables {}
+                foreach edge {fall rise} {
+                    set values {}
+                    for {set i 0} {$i < [llength $slews]} {incr i} {
+                        if {![dict exists $edges $edge $i]} {
+                            error "$cell $pin has no hidden $edge energy at $when and slew $i"
+                        }
+                        lappend values [format %.6f [expr {[dict get $edges $edge $i] * 1e12}]]
+                    }
+                    lappend tables "                ${edge}_power (\"energy_inputs_7\") \{" \
+                        "                    index_1([index $slews]);" \
+                        "                    values(\"[join $values {, }]\");" \
+                        "                \}"
+                }
+                lappend lines "            internal_power () \{" {*}$tables \
+                    "                when : \"$when\";" \
+                    "            \}"
+            }
+            lappend lines \
                 "            max_transition : [format %.6f $slowest];" \
                 "            related_ground_pin : \"VGND\";" \
                 "            related_power_pin : \"VPWR\";" \

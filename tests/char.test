@@ -27,10 +27,10 @@ proc slowest_row {values} {
     return $table
 }
 
-# runs a deck of tests/cases/char at ss on the extracted netlist: its output
-proc run_case {deck substitutions} {
+# runs a deck of tests/cases/char on the extracted netlist of a cell: its output
+proc run_case {deck substitutions {cell dcvs_spl_1}} {
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set netlist [file join $::root build extracted dcvs_spl_1.spice]
+    set netlist [file join $::root build extracted $cell.spice]
     set folder [makeDirectory case_[clock clicks]]
     set text [string map [concat [list MODELS $models NETLIST $netlist] $substitutions] [read_file [file join $::cases $deck]]]
     set handle [open [file join $folder $deck] w]
@@ -293,5 +293,114 @@ test char-11.1 {bilinear interpolation of a plane is exact between and beyond th
 test char-11.2 {the midpoints of an index are the geometric means, and a falling index is refused} -body {
     list [midpoints {1.0 4.0 16.0}] [catch {midpoints {1.0 0.5}} message] $message
 } -result {{2.0 8.0} 1 {index 1.0 0.5 is not positive and rising}}
+
+# a value printed by a deck of tests/cases/char, or an error
+proc printed {output name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        error "the deck printed no $name"
+    }
+    return $value
+}
+
+# the values of an input pin's hidden power table under a condition
+proc hidden_table {text cell pin when edge} {
+    set start [string first "cell (\"$cell\")" $text]
+    set end [string first "    cell (" $text [expr {$start + 1}]]
+    set cell_text [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set pin_start [string first "pin (\"$pin\")" $cell_text]
+    set pin_end [string first "        pin (" $cell_text [expr {$pin_start + 1}]]
+    set pin_text [string range $cell_text $pin_start $pin_end]
+    foreach group [lrange [split [string map [list "internal_power ()" \x01] $pin_text] \x01] 1 end] {
+        if {[regexp "when : \"[string map {& \\&} $when]\";" $group]
+                && [regexp [format {%s_power \("energy_inputs_7"\) \{.*?values\(([^;]*)\);} $edge] $group -> values]} {
+            return [regexp -all -inline -- {-?[0-9]+\.[0-9]+} $values]
+        }
+    }
+    error "no hidden $edge power of $cell $pin when $when"
+}
+
+# measurements of the typical corner with some lines left out, and limits
+# for every output, for the Liberty writer
+proc measurements_without {pattern} {
+    set measurements [liberty::read_measurements [file join $::root build char tt_025C_1v80 measurements.txt]]
+    foreach name [dict keys $measurements $pattern] {
+        dict unset measurements $name
+    }
+    set limits [dict create corner ss_100C_1v60]
+    foreach cell [library::cell_names] {
+        foreach output [dict keys [dict get [library::cell $cell] outputs]] {
+            dict set limits $cell $output 0.1
+        }
+    }
+    return [list $measurements $limits]
+}
+
+test char-12.1 {the leakage of dcvs_spl_1 with A low lies within 5 % of an operating point at a far lower gmin} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set start [string first {cell ("dcvs_spl_1")} $library]
+    regexp {leakage_power \(\) \{\s*value : ([0-9.]+);\s*when : "!A";} [string range $library $start end] -> power
+    set current [printed [run_case leakage.sp {}] current]
+    set separate [expr {$current * 1.8 * 1e9}]
+    list [expr {$power > 0}] [expr {abs($power / $separate - 1) <= 0.05}] [format %.3f [expr {$power * 1e3}]]
+} -result {1 1 45.624}
+
+test char-12.2 {the hidden power of A of dcvs_and2_1 with B low lies within 5 % of a separate run, on both edges} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set output [run_case hidden_power.sp {} dcvs_and2_1]
+    set errors {}
+    foreach edge {rise fall} {
+        set value [lindex [hidden_table $library dcvs_and2_1 A !B&B_N $edge] 3]
+        set separate [expr {[printed $output ${edge}_energy] * 1e12}]
+        if {abs($value / $separate - 1) > 0.05} {
+            lappend errors "$edge: $value pJ against $separate pJ"
+        }
+    }
+    foreach name {x_end xn_end} level {0 1.8} {
+        if {abs([printed $output $name] - $level) > 0.036} {
+            lappend errors "$name is not at $level V"
+        }
+    }
+    set errors
+} -result {}
+
+test char-12.3 {the smallest table point of dcvs_spl_1 lies within 1 % of a run at a 0.05 ps step} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set output [run_case small_load.sp {}]
+    set errors {}
+    foreach {output_pin name} {X x X_N xn} {
+        foreach {table measure} {cell_rise delay_rise cell_fall delay_fall rise_transition slew_rise fall_transition slew_fall} {
+            set value [lindex [arc_table $library dcvs_spl_1 $output_pin A $table] 0]
+            set separate [expr {[printed $output ${name}_$measure] * 1e9}]
+            if {abs($value / $separate - 1) > 0.01} {
+                lappend errors "$output_pin $table: $value ns against $separate ns"
+            }
+        }
+    }
+    set errors
+} -result {}
+
+test char-12.4 {the reader of test char-12.2 finds a planted swap of the two edges} -body {
+    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set planted [string map {"rise_power (" "fall_power (" "fall_power (" "rise_power ("} $library]
+    list [expr {[lindex [hidden_table $library dcvs_and2_1 A !B&B_N rise] 3] < 0}] \
+        [expr {[lindex [hidden_table $planted dcvs_and2_1 A !B&B_N rise] 3] > 0}]
+} -result {1 1}
+
+test char-13.1 {a dual-rail and2 has a hidden test of each input with the other input low, the splitter none} -body {
+    list [arcs::hidden {inputs {A B} complements {A A_N B B_N} outputs {X A&B X_N !(A&B)}}] \
+        [arcs::hidden [library::cell dcvs_spl_1]]
+} -result {{{input A state {B 0} levels {X 0 X_N 1}} {input B state {A 0} levels {X 0 X_N 1}}} {}}
+
+test char-13.2 {the Liberty writer fails when one slew of a hidden test, or the whole test, is missing} -body {
+    set corner [library::corner tt_025C_1v80]
+    lassign [measurements_without h1_erise_3] measurements limits
+    set first [list [catch {liberty::text $corner $measurements $limits} message] $message]
+    lassign [measurements_without h1_*] measurements limits
+    list {*}$first [catch {liberty::text $corner $measurements $limits} message] $message
+} -result {1 {dcvs_and2_1 A has no hidden rise energy at !B&B_N and slew 3} 1 {dcvs_and2_1 A has no hidden energy at !B&B_N}}
+
+test char-13.3 {every table point steps at half the edge expected at the load of the cell with the least load factor} -body {
+    list [format %.4f [deck::smallest 0]] [format %.3g [deck::step [deck::smallest 0]]] [format %.3g [deck::step [deck::smallest 6]]]
+} -result {0.0010 3.95e-12 5e-11}
 
 cleanupTests

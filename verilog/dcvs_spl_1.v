@@ -12,8 +12,8 @@ module dcvs_spl_1 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.214886, 0.243403);
-        (A -=> X_N) = (0.225899, 0.125730);
+        (A +=> X) = (0.214571, 0.243272);
+        (A -=> X_N) = (0.225919, 0.125948);
     endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module dcvs_spl_2 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.203733, 0.214513);
-        (A -=> X_N) = (0.213081, 0.150209);
+        (A +=> X) = (0.203308, 0.214282);
+        (A -=> X_N) = (0.213134, 0.150292);
     endspecify
 endmodule
 `endcelldefine

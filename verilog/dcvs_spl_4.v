@@ -12,8 +12,8 @@ module dcvs_spl_4 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.241389, 0.265052);
-        (A -=> X_N) = (0.213083, 0.150212);
+        (A +=> X) = (0.241127, 0.264941);
+        (A -=> X_N) = (0.213135, 0.150294);
     endspecify
 endmodule
 `endcelldefine

@@ -47,6 +47,12 @@ pair carry the table's load at every point (design review R4). The deck then
 runs one transient for each of the 49 table points, changing the ramp, the
 load and the window with `alterparam`.
 
+Every figure comes from ngspice with the kit's combined models,
+`libs.tech/combined/sky130.lib.spice`, in the section of the corner's
+process. signoff's arcs check simulates with the same set, and the kit's
+other set, `libs.tech/ngspice`, moves absolute delays by −11 to +18 %
+(design review, fourth round). The Liberty header names the set.
+
 | measurement | definition |
 |---|---|
 | delay | from the input's 50 % crossing to the output's 50 % crossing |
@@ -54,17 +60,42 @@ load and the window with `alterparam`.
 | settling | the output must lie within 2 % of the supply of its rail when the next edge starts, or the characteriser stops |
 | input charge | the integral of the input source's current over the window of the edge |
 | supply energy | the supply voltage times the integral of the supply current over the window |
-| leakage | the supply current of a static instance in each state of the inputs, from an operating point |
+| hidden energy | the supply energy of an input edge that leaves every output unchanged |
+| leakage | the supply current of a static instance in each state of the inputs, from an operating point with gmin at 1e-15 S |
 
 The window grows with the ramp and the load, 0.6 ns + 2 s / 0.6 + 0.12 ns
-for each fF of the index load, so that the slowest output at ss settles. The largest
-time step is a tenth of the fastest output edge expected at the load, from
-1 ps to 50 ps. It depends on the load alone, because a DCVS output switches
-fast at a small load even when its input ramp is slow. The leakage instances
-and the partner-load study form a second circuit, built in the same session
-with `circbyline`, so that they add nothing to the 49 transients. Because
-`circbyline` takes its lines in lower case, the runner links the kit's model
-folder and `build/extracted/` into the run folder as `models` and `cells`.
+for each fF of the index load, so that the slowest output at ss settles.
+The largest time step is half the fastest output edge expected at the
+smallest load that the transient simulates, the index load times the least
+load factor of the library. That edge, 4.5 ps and 3.4 ps for each fF, fits
+the fastest 20 % to 80 % slews of `dcvs_spl_1` at tt, so the step runs from
+about 4 ps at the smallest point to 50 ps. A DCVS output switches fast at a
+small load even when its input ramp is slow, so the step depends on the
+load alone. The step alone did not converge the fastest edges, because a
+measurement interpolates between time points. With the transient's own
+tolerances the smallest loads' slews came out 1 to 5 % slow, so the
+switching circuit also runs with `reltol=1e-5` and `trtol=1`. Test
+`char-12.3` runs the smallest point of `dcvs_spl_1` at tt in a separate deck
+at a step of 0.05 ps and finds all eight delays and slews of the point
+within 1 %.
+
+ngspice adds its gmin of 1e-12 S across every junction by default, which
+is about 2 pA for each reverse-biased junction at 1.8 V and as large as the
+leakage of a small cell. The leakage circuit therefore sets gmin to
+1e-15 S. Test `char-12.1` compares the leakage of `dcvs_spl_1` with A low
+with an operating point at 1e-18 S in a separate deck, within 5 %.
+
+The leakage instances and the partner-load study form a second circuit,
+built in the same session with `circbyline`, so that they add nothing to the
+49 transients. The hidden tests form a third circuit, with one instance for
+each state of the other inputs in which an input edge moves no output, at
+the stated load index. Its input rises and falls once at every table slew
+in one transient. A first pair of edges is not measured, because the
+operating point leaves the inner node of a series stack where no earlier
+edge would have left it. The outputs must still lie at their rails at the
+end of each window. Because `circbyline` takes its lines in lower case, the
+runner links the kit's model folder and `build/extracted/` into the run
+folder as `models` and `cells`.
 
 ## Table index
 
@@ -91,22 +122,23 @@ points. The midpoint study simulates every arc at the 6 by 6 geometric means
 between the points and compares each with the bilinear value of the tables,
 1296 points of each kind over the three splitters and the three and2 cells,
 every arc and both edges. These are the figures of
-`tclsh char/midpoints.tcl CORNER` on the cells of the commit that adds
-`dcvs_and2`. The and2 cells add no point beyond the bar, and the largest
-errors are still the splitters'.
+`tclsh char/midpoints.tcl CORNER` on the commit that takes leakage without
+ngspice's default gmin. The and2 cells add no point beyond the bar, and the
+largest errors are still the splitters'.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
-| tt_025C_1v80 | delay | 21.52 ps | 6.05 % | 1 |
-| tt_025C_1v80 | slew | 22.12 ps | 9.08 % | 0 |
-| ss_100C_1v60 | delay | 20.48 ps | 3.99 % | 0 |
-| ss_100C_1v60 | slew | 24.94 ps | 5.96 % | 0 |
+| tt_025C_1v80 | delay | 21.58 ps | 6.06 % | 1 |
+| tt_025C_1v80 | slew | 22.42 ps | 10.33 % | 0 |
+| ss_100C_1v60 | delay | 20.56 ps | 3.99 % | 0 |
+| ss_100C_1v60 | slew | 24.48 ps | 6.28 % | 0 |
 
-The same study with the kit's slews, 0.01 to 1.5 ns in steps of about 2.3,
-left 17 delay points beyond the bar at tt, all at the two slowest slew
-intervals. Slews of 0.01, 0.04, 0.1, 0.22, 0.45, 0.85 and 1.5 ns left 2, and
-the index above leaves 1, at input slew 1.19 ns with the second load. The
-relative errors of up to 9 % at the fastest slews are under 2 ps. Seven
+With the deck's earlier time step and tolerances, the same study with the
+kit's slews, 0.01 to 1.5 ns in steps of about 2.3, left 17 delay points
+beyond the bar at tt, all at the two slowest slew intervals, and slews of
+0.01, 0.04, 0.1, 0.22, 0.45, 0.85 and 1.5 ns left 2. The index above leaves
+1, at input slew 1.19 ns with the smallest load. The
+relative errors of up to 10 % at the fastest slews are under 2 ps. Seven
 slews cannot remove the last point, which stands in `signoff/pending` as
 `plan:char:index`.
 
@@ -123,7 +155,8 @@ load and the definitions below.
 | `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` | the slowest switching test at each point, by output edge |
 | `capacitance`, `rise_capacitance`, `fall_capacitance` | input charge over the swing at input slew 0.28 ns and load index 4, the mean of rise and fall for `capacitance` |
 | `leakage_power` | supply voltage times leakage current in each state of the inputs, with `cell_leakage_power` their mean |
-| `internal_power` | supply energy of an input edge less leakage over the window and less C V² for each output that the edge charges, shared equally by the outputs that switch |
+| `internal_power` of an output | supply energy of an input edge less leakage over the window and less C V² for each output that the edge charges, shared equally by the outputs that switch |
+| `internal_power` of an input | supply energy of an input edge that leaves the outputs unchanged, less leakage over the window, by input slew at load index 4, with the state of the other inputs as its `when` |
 | `max_capacitance` | the load at which the output's slower edge reaches the largest input slew of the table, 1.5 ns, at that input slew at ss_100C_1v60, the same in both libraries |
 | `max_transition` | 1.5 ns on every pin |
 
@@ -131,6 +164,16 @@ The internal energy of an edge belongs to both outputs of a pair, because
 both switch. Each output's table holds half of it, so a timing tool that adds
 the two outputs' internal power gets the whole. signoff's arcs check compares
 that sum for each input pin.
+
+The two pins of a dual-rail pair switch together, so an edge that leaves the
+outputs unchanged carries its energy on the driven pin, such as A, and none
+on its partner A_N. In `dcvs_and2` an edge of A with B low, or of B with A
+low, moves no output. Its rise is negative and its fall positive, because
+the rising gate couples charge from the core node back into the supply and
+the falling gate draws it again, as the kit's `and2_1` shows for its own
+inputs. Their sum is the energy of a whole cycle. Test `char-12.2` compares
+pin A of `dcvs_and2_1` with B low at input slew 0.28 ns with a separate
+deck, each edge within 5 %, so that a swapped edge fails on its sign.
 
 The area is the LEF's width times its height.
 
@@ -146,26 +189,31 @@ that entry of its arc's table and no other.
 
 ## Figures
 
-The figures come from `make lib` on the cells of the commit that adds
-`dcvs_and2`.
+The figures come from `make lib` on the commit that takes leakage without
+ngspice's default gmin and adds the input pins' internal power, with both
+corners side by side, each on a core of its own.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| ngspice session on one core, 7,668 measurements | 155.3 s | 152.7 s |
-| `dcvs_spl_1` pin capacitance of A | 4.709 fF | 4.593 fF |
-| `dcvs_spl_1` cell leakage | 73.1 pW | 496.5 pW |
-| `dcvs_and2_1` pin capacitance of A | 1.791 fF | 1.744 fF |
-| `dcvs_and2_1` pin capacitance of A_N | 1.743 fF | 1.700 fF |
-| `dcvs_and2_1` cell leakage | 119.4 pW | 804.5 pW |
+| ngspice session, 7,920 measurements | 136.0 s | 139.3 s |
+| `dcvs_spl_1` pin capacitance of A | 4.710 fF | 4.600 fF |
+| `dcvs_spl_1` cell leakage | 57.0 pW | 483.7 pW |
+| `dcvs_and2_1` pin capacitance of A | 1.792 fF | 1.748 fF |
+| `dcvs_and2_1` pin capacitance of A_N | 1.746 fF | 1.701 fF |
+| `dcvs_and2_1` cell leakage | 91.4 pW | 782.4 pW |
+| `dcvs_and2_1` internal power of A with B low, at 0.28 ns, rise and fall | −1.141 and 1.157 fJ | −0.881 and 0.899 fJ |
+
+With ngspice's default gmin the cell leakage was 73.1 pW for `dcvs_spl_1`
+and 119.4 pW for `dcvs_and2_1` at tt, 28 and 31 % above the figures above.
 
 | cell | `max_capacitance` of X | of X_N |
 |---|---|---|
-| `dcvs_spl_1` | 111.05 fF | 107.68 fF |
-| `dcvs_spl_2` | 364.28 fF | 349.31 fF |
-| `dcvs_spl_4` | 727.90 fF | 698.60 fF |
-| `dcvs_and2_1` | 111.04 fF | 111.04 fF |
-| `dcvs_and2_2` | 364.43 fF | 364.47 fF |
-| `dcvs_and2_4` | 728.14 fF | 728.19 fF |
+| `dcvs_spl_1` | 111.07 fF | 107.73 fF |
+| `dcvs_spl_2` | 364.30 fF | 349.45 fF |
+| `dcvs_spl_4` | 727.94 fF | 698.88 fF |
+| `dcvs_and2_1` | 111.06 fF | 111.06 fF |
+| `dcvs_and2_2` | 364.51 fF | 364.50 fF |
+| `dcvs_and2_4` | 728.29 fF | 728.27 fF |
 
 The and2's `max_capacitance` lies within 0.1 % of the splitter's X of the
 same drive, because at 1.5 ns the output slew is set by the output
@@ -183,12 +231,12 @@ slew 0.28 ns with 14 fF on X, with X_N at half, equal and twice that load.
 
 | corner | X_N load | X rise delay | change | X fall delay | change |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | 7 fF | 214.6 ps | −0.1 % | 242.9 ps | −0.2 % |
-| tt_025C_1v80 | 14 fF | 214.9 ps | | 243.4 ps | |
-| tt_025C_1v80 | 28 fF | 215.2 ps | +0.1 % | 243.8 ps | +0.2 % |
-| ss_100C_1v60 | 7 fF | 320.1 ps | −0.1 % | 325.0 ps | −0.2 % |
-| ss_100C_1v60 | 14 fF | 320.3 ps | | 325.6 ps | |
-| ss_100C_1v60 | 28 fF | 320.7 ps | +0.1 % | 326.1 ps | +0.2 % |
+| tt_025C_1v80 | 7 fF | 215.2 ps | −0.1 % | 243.0 ps | −0.2 % |
+| tt_025C_1v80 | 14 fF | 215.5 ps | | 243.5 ps | |
+| tt_025C_1v80 | 28 fF | 215.7 ps | +0.1 % | 243.9 ps | +0.1 % |
+| ss_100C_1v60 | 7 fF | 320.3 ps | −0.1 % | 325.0 ps | −0.2 % |
+| ss_100C_1v60 | 14 fF | 320.6 ps | | 325.6 ps | |
+| ss_100C_1v60 | 28 fF | 320.9 ps | +0.1 % | 326.2 ps | +0.2 % |
 
 X and X_N come from separate inverters, and X_N's load reaches X only
 through the coupling between the two outputs, so X moves by 0.2 % at most.
@@ -201,12 +249,14 @@ ss and finds each of the six delays within 5 %.
 
 The session's time grows with the number of transistors that it simulates
 at once, because every transient carries every switching test. The
-splitters and the and2 cells put 186 transistors in 9 tests, and the
-session took 155 s at tt, against 40 s for the splitters' 38 transistors in
-3 tests. The plan's 19 cells, with two or four tests for each two-input cell
-and fingers growing with the drive, come to roughly 650 transistors in the
-switching circuit, 3.5 times as many. At the time per transistor of the
-present session that gives about 9 min for each corner's session, with the
-two corners side by side on 2 cores. This meets the budget of 10 min only
-barely, and the flip-flop's setup and hold searches come on top. The time step and the
-window are the ways to bring it down.
+splitters and the and2 cells put 186 transistors in 9 tests. On the machine
+of the figures above the session took 101 s at tt with ngspice's default
+tolerances and 136 s with the tighter ones and the hidden tests, of which
+the third circuit takes about 6 s. The plan's 19 cells, with two or four
+tests for each two-input cell and fingers growing with the drive, come to
+roughly 650 transistors in the switching circuit, 3.5 times as many, which
+gives about 8 min for each corner's session at the present time per
+transistor, with the two corners side by side on 2 cores (`doc/ci-times.md`
+gives the measured share). The flip-flop's setup and hold searches come on
+top, so the window, which spends most of a slow ramp's time with the
+outputs settled, is the way to bring it down.
