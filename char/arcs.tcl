@@ -36,27 +36,39 @@ proc arcs::pins {cell state} {
     return $values
 }
 
-# Each switching test toggles one driven input in one state of the others.
-# It lists the outputs that follow the input, with their sense.
-proc arcs::tests {cell} {
+# Every toggle of one driven input in one state of the others, with the
+# outputs that follow it and their sense, and every output's level before.
+proc arcs::toggles {cell} {
     set driven [dict get $cell inputs]
-    set tests {}
+    set toggles {}
     foreach input $driven {
         set others [lsearch -all -inline -exact -not $driven $input]
         foreach state [states $others] {
             set low [pins $cell [dict merge $state [dict create $input 0]]]
             set high [pins $cell [dict merge $state [dict create $input 1]]]
             set outputs {}
+            set levels {}
             dict for {output function} [dict get $cell outputs] {
                 set before [evaluate $function $low]
                 set after [evaluate $function $high]
                 if {$before != $after} {
                     lappend outputs $output [expr {$after ? "positive_unate" : "negative_unate"}]
                 }
+                lappend levels $output $before
             }
-            if {[llength $outputs]} {
-                lappend tests [dict create input $input state $state outputs $outputs]
-            }
+            lappend toggles [dict create input $input state $state outputs $outputs levels $levels]
+        }
+    }
+    return $toggles
+}
+
+# Each switching test toggles one driven input in one state of the others.
+# It lists the outputs that follow the input, with their sense.
+proc arcs::tests {cell} {
+    set tests {}
+    foreach toggle [toggles $cell] {
+        if {[llength [dict get $toggle outputs]]} {
+            lappend tests [dict remove $toggle levels]
         }
     }
     return $tests
@@ -65,25 +77,10 @@ proc arcs::tests {cell} {
 # Each hidden test toggles one driven input in a state of the others in
 # which no output follows it, for the input pin's own internal power.
 proc arcs::hidden {cell} {
-    set driven [dict get $cell inputs]
     set tests {}
-    foreach input $driven {
-        set others [lsearch -all -inline -exact -not $driven $input]
-        foreach state [states $others] {
-            set low [pins $cell [dict merge $state [dict create $input 0]]]
-            set high [pins $cell [dict merge $state [dict create $input 1]]]
-            set levels {}
-            dict for {output function} [dict get $cell outputs] {
-                set before [evaluate $function $low]
-                if {$before != [evaluate $function $high]} {
-                    set levels {}
-                    break
-                }
-                lappend levels $output $before
-            }
-            if {[llength $levels]} {
-                lappend tests [dict create input $input state $state levels $levels]
-            }
+    foreach toggle [toggles $cell] {
+        if {![llength [dict get $toggle outputs]]} {
+            lappend tests [dict remove $toggle outputs]
         }
     }
     return $tests

@@ -61,6 +61,26 @@ proc deck::instance {name cell ports supply pins} {
     return "x$name [join $nodes] $cell"
 }
 
+# Sources of a test's inputs: the switching input, its partner with the
+# opposite edge and the other pins held at the state. Returns the lines,
+# the pins' nodes and each switching pin with its edge.
+proc deck::inputs {source node description input state rising falling vdd} {
+    set lines [list "${source}_$input ${node}_$input 0 $rising"]
+    set pins [dict create $input ${node}_$input]
+    set sources [list $input rise]
+    if {[dict exists $description complements $input]} {
+        set partner [dict get $description complements $input]
+        lappend lines "${source}_$partner ${node}_$partner 0 $falling"
+        dict set pins $partner ${node}_$partner
+        lappend sources $partner fall
+    }
+    dict for {pin value} [arcs::pins $description $state] {
+        lappend lines "${source}_$pin ${node}_$pin 0 [expr {$value ? $vdd : 0}]"
+        dict set pins $pin ${node}_$pin
+    }
+    return [list $lines $pins $sources]
+}
+
 proc deck::number {value} {
     return [format %.6g $value]
 }
@@ -98,19 +118,8 @@ proc deck::write {corner netlists models} {
             lappend lines "vdd$k s$k 0 $vdd"
             set rising "pwl(0 0 {start} 0 {start+ramp} $vdd {start+window} $vdd {start+window+ramp} 0)"
             set falling "pwl(0 $vdd {start} $vdd {start+ramp} 0 {start+window} 0 {start+window+ramp} $vdd)"
-            set pins [dict create $input in${k}_$input]
-            set sources [list $input rise]
-            lappend lines "v${k}_$input in${k}_$input 0 $rising"
-            if {[dict exists $description complements $input]} {
-                set partner [dict get $description complements $input]
-                dict set pins $partner in${k}_$partner
-                lappend sources $partner fall
-                lappend lines "v${k}_$partner in${k}_$partner 0 $falling"
-            }
-            dict for {pin value} [arcs::pins $description $state] {
-                dict set pins $pin in${k}_$pin
-                lappend lines "v${k}_$pin in${k}_$pin 0 [expr {$value ? $vdd : 0}]"
-            }
+            lassign [inputs v$k in$k $description $input $state $rising $falling $vdd] input_lines pins sources
+            lappend lines {*}$input_lines
             dict for {output function} [dict get $description outputs] {
                 dict set pins $output out${k}_$output
                 lappend lines "c${k}_$output out${k}_$output 0 {load*$scale}"
@@ -320,17 +329,8 @@ proc deck::hidden {corner netlists} {
                 lappend rising [number $up] 0 [number [expr {$up + $ramp}]] $vdd [number $down] $vdd [number [expr {$down + $ramp}]] 0
                 lappend falling [number $up] $vdd [number [expr {$up + $ramp}]] 0 [number $down] 0 [number [expr {$down + $ramp}]] $vdd
             }
-            set pins [dict create $input h${k}_$input]
-            lappend circuit "vh${k}_$input h${k}_$input 0 pwl($rising)"
-            if {[dict exists $description complements $input]} {
-                set partner [dict get $description complements $input]
-                dict set pins $partner h${k}_$partner
-                lappend circuit "vh${k}_$partner h${k}_$partner 0 pwl($falling)"
-            }
-            dict for {pin value} [arcs::pins $description $state] {
-                dict set pins $pin h${k}_$pin
-                lappend circuit "vh${k}_$pin h${k}_$pin 0 [expr {$value ? $vdd : 0}]"
-            }
+            lassign [inputs vh$k h$k $description $input $state "pwl($rising)" "pwl($falling)" $vdd] input_lines pins
+            lappend circuit {*}$input_lines
             dict for {output level} [dict get $test levels] {
                 dict set pins $output h${k}_$output
                 lappend circuit "ch${k}_$output h${k}_$output 0 [number $load]"

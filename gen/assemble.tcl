@@ -10,7 +10,9 @@ proc assemble {root cell} {
     if {![file exists $recipe]} {
         error "no recipe for family $family at $recipe"
     }
+    source [file join $root gen draw.tcl]
     source $recipe
+    draw::begin $root
     set plan [recipe::plan $drive]
     set ports [cdl_ports [file join $root cdl $cell.cdl] $cell]
 

@@ -36,6 +36,18 @@ namespace eval template {
     variable device_length 0.15
     variable gate_pitch 0.48
 
+    # a contact at the end of a diffusion stands contact_end_offset from its
+    # gate, diffusions of one cell keep diffusion_spacing apart, and a
+    # diffusion keeps diffusion_edge_clearance from the cell's sides
+    variable contact_end_offset 0.215
+    variable diffusion_spacing 0.27
+    variable diffusion_edge_clearance 0.14
+    variable poly_diffusion_spacing 0.075
+    variable li_spacing 0.17
+
+    # the unit of a tile's coordinates, which are drawn at magscale 1 2
+    variable mag_unit 0.005
+
     # diffusion of the narrow fingers and of the wide ones, bottom and top
     variable ndiff_narrow {0.34 0.76}
     variable pdiff_narrow {2.675 3.095}

@@ -14,6 +14,7 @@ proc finger_width {diffusion height} {
 # the fingers that a recipe declares, as the netlist procs give them
 proc declared_fingers {family drive} {
     namespace eval recipe {}
+    source [file join $::root gen draw.tcl]
     source [file join $::root gen recipes $family.tcl]
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
@@ -35,7 +36,7 @@ proc declared_fingers {family drive} {
     foreach role {set reset} {
         dict set declared [list $role $p] [list $count [finger_width pdiff $height]]
     }
-    foreach stage {first output} names {{x_in x_n_in} {x x_n}} {
+    foreach stage {inverter output} names {{x_in x_n_in} {x x_n}} {
         lassign [dict get $roles $stage] count n_height p_height
         foreach role $names {
             dict set declared [list $role $n] [list $count [finger_width ndiff $n_height]]

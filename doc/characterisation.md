@@ -51,7 +51,7 @@ Every figure comes from ngspice with the kit's combined models,
 `libs.tech/combined/sky130.lib.spice`, in the section of the corner's
 process. signoff's arcs check simulates with the same set, and the kit's
 other set, `libs.tech/ngspice`, moves absolute delays by −11 to +18 %
-(design review, fourth round). The Liberty header names the set.
+("Design review of the architecture", fourth round). The Liberty header names the set.
 
 | measurement | definition |
 |---|---|

@@ -139,12 +139,52 @@ the row's y = 0, so that a recipe places it by its column.
 | `ncontact_wide`, `pcontact_wide` | two and three contacts along the wide diffusion, with one li1 strip |
 | `vgnd_strap`, `vpwr_strap` | li1 from a diffusion contact to the rail, with the rail contact |
 | `polycontact` | one poly contact with its poly and li1 pads |
-| `via` | one li1 to met1 contact with its met1 pad |
+| `mcon` | one li1 to met1 contact with its met1 pad |
 | `ptap`, `ntap` | the taps of `tap_1` with their straps to the rails |
 
 A recipe in `gen/recipes/` lists the tiles of a cell and the poly, li1 and
 met1 wires between them. The assembler places the tiles, flattens the cell
 and paints the wires.
+
+## Drawing procs
+
+Every recipe draws through the procs of `gen/draw.tcl`, which collect the
+tiles, wires and labels of one cell. A recipe gives only the place of each
+device, column, pin and route, by its gate or column x and its met1 track.
+
+| proc | draws |
+|---|---|
+| `ncolumn`, `pcolumn` | a diffusion contact column of a finger height, with the strap to its rail on a source |
+| `step_column` | a source column where the finger height steps from narrow to wide |
+| `diffusion` | the full diffusion of a wide source column that keeps the narrow contact |
+| `nfet`, `pfet` | one finger with its poly up or down to a given y |
+| `gate` | an nfet and a pfet finger on one gate |
+| `poly_contact`, `poly_bar`, `gate_bar` | a poly contact, a horizontal poly bar, and the bar from a contact's outer edge to a gate's far edge |
+| `li_column`, `li_bar`, `li_join`, `drain_column` | vertical and horizontal li1, li1 joining columns along the contact row, and li1 joining an n and a p column |
+| `pin`, `output_pin` | a signal pin strip on a track with its label at one end, and the label of an output on its drain column's lower end |
+| `mcon`, `met1` | an mcon with its pad centred on a met1 track, and met1 along a track between two pads |
+
+The procs take their offsets from the template and from the tiles. The
+half widths of a gate, a poly bar and an li1 strip are half of
+`device_length` and `pin_width`. A contact between two gates stands half a
+`gate_pitch` from each, and a contact at the end of a diffusion stands
+`contact_end_offset` from its gate. The diffusion around a contact, the li1 ends of the contact columns, the
+pad of a poly contact and the met1 pad of an mcon are read from the tiles
+that draw them, in units of `mag_unit`, 0.005 um.
+
+| value | um | reason |
+|---|---|---|
+| `contact_end_offset` | 0.215 | the least distance from a gate to a contact at the end of its diffusion, half the gate, 0.055 um from the contact to poly (licon.11) and half the 0.17 um contact |
+| `diffusion_spacing` | 0.27 | the break between two diffusions of a cell (difftap.3) |
+| `diffusion_edge_clearance` | 0.14 | a diffusion's distance from the cell's side, so that the diffusion of a neighbour, mirrored or not, lies at least `diffusion_spacing` away |
+| `poly_diffusion_spacing` | 0.075 | poly to diffusion (poly.4), which places the end of a stepped wide diffusion |
+| `li_spacing` | 0.17 | li1 to li1 (li.3), which places a pin strip that passes between the contacts of a column |
+
+A pin that passes between the n and p contacts of a narrow column runs from
+0.885 um to 2.55 um, one `li_spacing` above the n contact's li1 and below
+the p contact's li1. The width of a cell is the first whole number of
+sites that holds its last contact column, the diffusion around it and
+`diffusion_edge_clearance`.
 
 ## The splitter
 
