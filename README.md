@@ -54,4 +54,18 @@ installs Tcl, make and patch.
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `tests/` | tcltest suites, planted faults, known misses and the checker's cases in `tests/cases/` |
-| `doc/` | template, cell checker, design review and CI times |
+| `doc/` | the pages below |
+
+## Documents
+
+| page | contents |
+|---|---|
+| `doc/template.md` | the row template, its tiles and the layout of the splitter and the and2 |
+| `doc/cells.md` | the cells, their output stage, fingers and areas, and the cells not built yet |
+| `doc/checker.md` | the cell checker, its rules and its cases |
+| `doc/block.md` | the block `eqcmp8`, its ports, instances, flow, GDS and results |
+| `doc/eqcmp8.png` | the routed block, drawn by `make picture` |
+| `doc/characterisation.md` | the characteriser, its deck and table index, the Liberty and Verilog views and their figures |
+| `doc/output_stage.md` | the output stage, its testbench, the overlap limit, the goals against the kit, their results and the studies of the stage |
+| `doc/design_review.rst` | the findings of the design reviews and the test, run or pending row that covers each |
+| `doc/ci-times.md` | the CI budget on 2 cores and the measured times |
