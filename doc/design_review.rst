@@ -4,8 +4,8 @@ Design review
 The plan of cecasc had one round of review before any design work. Each
 finding below is a case in which the plan as first written fails, and the
 plan was changed as its fix says. The last column names the test or run that
-judges the fix. A finding that nothing judges yet names the step of the
-plan's "Order of work" that brings its coverage.
+judges the fix. A finding that nothing judges yet names the row of
+``signoff/pending`` that holds it.
 
 Findings
 --------
@@ -70,8 +70,8 @@ Findings
        signoff's arcs check passes the splitters at tt and ss. The
        partner-load study of ``doc/characterisation.md`` gives the delay
        at half and twice the partner's load, and test ``char-9.1`` repeats
-       it in a separate ngspice run. The limit of case C3 waits for the
-       block's check of step 6.
+       it in a separate ngspice run. The limit of case C3 waits in
+       pending row ``plan:issue6:C3``.
    * - R5
      - breaks
      - Magic exits with 0 after a script error, after ``getcell`` of a
@@ -91,7 +91,7 @@ Findings
        an empty file, a missing file, an unknown layer, a triangle and an
        unread line) each end in ``FAIL`` under ``format``, and test
        ``checker-2.1`` fails a run without Magic on the path. The output
-       check's part is not covered yet, step 8 (output check).
+       check's part is not covered yet, pending row ``plan:outcheck``.
    * - R6
      - breaks
      - The first budget summed 57 of 60 minutes on 8 cores and left out the
@@ -101,9 +101,10 @@ Findings
      - The budget is set for 2 cores, with a row for every step and 10
        minutes of margin, and is measured with
        ``taskset -c 0,1 bash .ci/run``. Setup and hold tables are 3 by 3.
-     - Not covered yet. Each step adds its measured time to
-       ``doc/ci-times.md``, and the whole budget is measured at step 10
-       (datasheets and kit comparison).
+     - ``doc/ci-times.md``, which gives a budget and a measured time for
+       each step of ``.ci/run`` on 2 cores, for the cells built so far. The
+       budget of the plan's 19 cells is not measured yet, and no row of
+       ``signoff/pending`` holds it.
    * - R7
      - costs
      - At the smallest binned sizes the clocked gates of ``dcvs_saff_1``
@@ -116,7 +117,7 @@ Findings
        dual-rail bit against ``sky130_fd_sc_hd__dfxbp_1`` and two
        ``dfxtp_1``, and the measured ratio replaces the expected one. Case
        C1 turns the figure per dual-rail bit into a gate.
-     - Not covered yet, step 7 (clock-power study).
+     - Not covered yet, pending row ``plan:study:clock_power``.
    * - R8
      - breaks
      - The checker as planned rejected the library's own cells. The tap
@@ -161,8 +162,9 @@ Findings
      - It joins the drains of the two input nfets, which are the sources of
        the cross-coupled nfets, so the sense stage holds its state while
        CLK stays high.
-     - Not covered yet, step 7 (``dcvs_saff_1``). The row applies only if
-       step 7 keeps this circuit, which case C1 puts in question.
+     - Not covered yet, pending row ``plan:cell:dcvs_saff_1``. The row
+       applies only if ``dcvs_saff_1`` keeps this circuit, which case C1
+       puts in question.
 
 Further cases
 -------------
@@ -171,7 +173,7 @@ Four further cases came from a second reading of the plan against the
 specification. Each holds for the plan as written. C1 was shown with the
 schematic testbench ``benches/clock_load.tcl``, and C2 to C4 follow from the
 plan's text. The parts they concern are not built yet, so each rule stands
-as a project row of ``signoff/pending`` until its step builds it.
+as a project row of ``signoff/pending`` until its part is built.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +200,8 @@ as a project row of ``signoff/pending`` until its step builds it.
        cannot close the gap.
      - The extracted CLK capacitance of the flip-flop per dual-rail bit
        lies below that of ``dfxbp_1`` measured in the same bench, and the
-       figure is gated. Step 7 chooses the flip-flop circuit again, with
-       at most two minimum-width clocked gates.
+       figure is gated. The flip-flop's circuit is chosen again, with at
+       most two minimum-width clocked gates.
      - Not built yet, pending row ``plan:issue6:C1``.
    * - C2
      - A CLK high pulse that ends before the output latch has flipped under
@@ -246,8 +248,8 @@ The first cells changed the plan in five places, which ``doc/template.md``
 describes: implant bands that reach across the top and bottom edges, a tap
 cell with the ports ``VGND`` and ``VPWR`` only, drives made of whole mirrored
 units joined by met1 straps, gates on the site boundaries, and the pin
-positions. One more review of the same kind looked at these changes. Each
-finding was shown with a run of the installed tools on the built cells.
+positions. The review that found S1 to S5 looked at these changes, and
+showed each finding with a run of the installed tools on the built cells.
 
 .. list-table::
    :header-rows: 1
@@ -304,8 +306,9 @@ finding was shown with a run of the installed tools on the built cells.
      - costs
      - A via1 cannot land on the met1 tracks 0.555 um from either rail. Its
        0.26 um pad ends 0.125 um from the 0.30 um half-rail, where m1.2
-       needs 0.14 um. The first review's statement that a via on track 1
-       keeps 0.14 um from the rail holds for an mcon only.
+       needs 0.14 um. The statement of "Design review of the
+       architecture", first round, that a via on track 1 keeps 0.14 um
+       from the rail holds for an mcon only.
      - ``doc/template.md`` states that these two tracks take wires and
        mcons but no via1. Every pin crosses at least two other tracks.
      - signoff's routed check, whose KLayout and Magic DRC find nothing in
@@ -326,12 +329,12 @@ finding was shown with a run of the installed tools on the built cells.
 Review of the cell checker
 --------------------------
 
-The cell checker of step 2 goes beyond the plan's table. It asks internal
-labels to be point labels, signal strips to keep their width across two pin
-tracks and shapes to keep off the cell's edges. One more review of the same
-kind looked at the checker, its runner, its cases and the template
-additions. Each finding was shown with a run of the checker on a case made
-for it, or with arithmetic.
+The cell checker goes beyond the plan's table. It asks internal labels to
+be point labels, signal strips to keep their width across two pin tracks
+and shapes to keep off the cell's edges. The review that found K1 to K6
+looked at the checker, its runner, its cases and the template additions,
+and showed each finding with a run of the checker on a case made for it, or
+with arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -411,10 +414,10 @@ Review of the output stage
 
 The first cells were measured against the kit after they landed, and the
 plan changed to a core with a static inverter on each node, wide finger
-tiles and a splitter of static inverters. One reviewer who had no part in
-the change read the plan and ran short schematic decks and one Magic DRC
-run. The findings below are those of "Design review of the architecture",
-section "Second round: the output stage".
+tiles and a splitter of static inverters. The review that found O1 to O5
+read the plan and ran short schematic decks and one Magic DRC run. Its
+findings are those of "Design review of the architecture", section "Second
+round: the output stage".
 
 .. list-table::
    :header-rows: 1
@@ -434,9 +437,10 @@ section "Second round: the output stage".
        drive and both corners, and set from a chain of three cells.
      - The ``rail_overlap`` row of ``signoff/cecasc.toml`` on the
        output-stage bench, 150 ps, met with 112 ps at ss
-       (``doc/output_stage.md``). The bench's chain grows by 11 to 21 ps a
-       cell, so the limit holds for three cells only, pending row
-       ``plan:study:overlap_chain``. Tests ``output_stage-1.1`` to
+       (``doc/output_stage.md``). The chain of three cells that set the
+       limit grew by 11 to 21 ps a cell, and the ``chain_overlap`` row
+       holds the limit on a chain of eight drawn cells (V2). Tests
+       ``output_stage-1.1`` to
        ``output_stage-1.3`` read a pair just past the limit on both edges
        and fail an output that never settles.
    * - O2
@@ -448,7 +452,7 @@ section "Second round: the output stage".
        carry the measured overlap of the cell that drives D.
      - ``dcvs_and2`` takes each output from the core node that rises with
        it, through two inverters, so its rails are low together instead
-       (W1). The setup rule waits for step 7, pending row
+       (W1). The setup rule waits in pending row
        ``plan:char:setup_hold``.
    * - O3
      - breaks
@@ -482,14 +486,73 @@ section "Second round: the output stage".
        single-cut source column beside a wide finger, and signoff's Magic
        DRC reported poly.7 there until the column took the full height.
 
+Before the review the splitters had an input inverter and cross-coupled
+pfets. The output-stage testbench on the layouts of commit 54ea16a gave
+them these figures at the nominal and partner loads. Their rails were never
+both high at 0.5 and 80 fF per drive, the ends of the tables of that
+commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Cell
+     - Delay per kit, tt
+     - Delay per kit, ss
+     - Energy per kit, tt
+     - Energy per kit, ss
+     - X rise with X_N tenfold, tt
+     - The same, ss
+   * - ``dcvs_spl_1``
+     - 3.20
+     - 3.94
+     - 1.65
+     - 1.75
+     - +221.2 %
+     - +247.4 %
+   * - ``dcvs_spl_2``
+     - 3.34
+     - 4.14
+     - 1.80
+     - 1.93
+     - +214.4 %
+     - +239.4 %
+   * - ``dcvs_spl_4``
+     - 3.39
+     - 4.21
+     - 1.87
+     - 2.01
+     - +211.5 %
+     - +236.0 %
+
+After the review every DCVS cell buffers its core nodes. On the bench's
+schematic and2, one static inverter on each core node moved the X rise
+delay by under 1 % when X_N's load went to ten times X's, where the
+unbuffered core moved it by over 300 %, and it brought three of the four
+arcs at tt under the kit pair's delay (``doc/output_stage.md``, section
+"Buffered and unbuffered core"). The splitter became three static
+inverters, with the fingers of ``doc/cells.md``, which on the layouts of
+commit 95caf30 meet the kit's delay at drives 2 and 4 and its energy within
+7 % at every drive.
+
+The limit of O1 was set from the bench's first chain, which held two
+schematic ``and2_buffered`` after the splitter, with a third as their load.
+On the layouts of commit 95caf30 its stages 2 and 3 were both high for 73
+and 91 ps at tt_025C_1v80 with A rising, 79 and 96 ps with A falling, 122
+and 142 ps at ss_100C_1v60 with A rising and 117 and 138 ps with A falling.
+Drawn as ``dcvs_and2``, the stage of one inverter on each core node kept
+both rails high past the limit and grew the overlap along a chain (W1), so
+each core node of ``dcvs_and2`` drives two inverters and each output comes
+from the node that rises with it.
+
 Review of the flip-flop
 -----------------------
 
 A schematic study chose a flip-flop with one precharge pfet, whose charge
-the outputs steer, and a tail. One reviewer who had no part in the change
-read the plan and ran schematic decks. The findings below are those of
-"Design review of the architecture", section "Third round: the flip-flop".
-The cell comes at step 7, so none is covered yet.
+the outputs steer, and a tail. The review that found F1 to F5 read the
+plan and ran schematic decks. Its findings are those of "Design review of
+the architecture", section "Third round: the flip-flop". The cell is not
+built yet, pending row ``plan:cell:dcvs_saff_1``, so none is covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -541,10 +604,10 @@ The cell comes at step 7, so none is covered yet.
 Review of the block flow, the characteriser and the output stage
 ------------------------------------------------------------------
 
-One more review of the same kind, by a reviewer with no part in the work,
-read the block flow, the characteriser and the output stage against the
-plan, and ran ngspice, Magic, OpenROAD and ``signoff run`` on a copy of
-commit 366d130. Each finding was shown with such a run or with arithmetic.
+The review that found V1 to V7 read the block flow, the characteriser and
+the output stage against the plan, and ran ngspice, Magic, OpenROAD and
+``signoff run`` on a copy of commit 366d130. Each finding was shown with
+such a run or with arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -575,7 +638,7 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        one 0.42 um pfet and two 0.84 um nfets held the overlap at 75 ps
        from the third stage, at a stage delay of 178 against 119 ps.
      - The limit is a row on a chain of at least eight drawn cells, and
-       step 5 chooses the output fingers of ``dcvs_and2`` by it.
+       the output fingers of ``dcvs_and2`` are chosen by it.
      - The chain of the output-stage testbench holds a splitter and eight
        drawn ``dcvs_and2_1``, and the ``chain_overlap`` row holds its
        largest overlap to 150 ps. It is 100 ps at ss, the splitter's, and
@@ -588,7 +651,7 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        0.84 um fingers Q moved by 0.1 % with Q_N's load, and Q_N moved by
        -37 % and +291 % with Q's load.
      - The partner test runs both ways, with a row for each output.
-     - Not fixed, pending row ``plan:char:partner_both_ways`` (step 7).
+     - Not fixed, pending row ``plan:char:partner_both_ways``.
    * - V4
      - breaks
      - Leakage comes from an operating point of one held instance per
@@ -596,7 +659,7 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
      - A cell that stores a value takes its stored state among its states,
        each from the end of a transient that writes it, and a point whose
        outputs lie off their rails is refused.
-     - Not fixed, pending row ``plan:char:stored_leakage`` (step 7).
+     - Not fixed, pending row ``plan:char:stored_leakage``.
    * - V5
      - breaks
      - The floorplan of ``eqcmp8`` is fixed. With 34 more splitters the
@@ -604,7 +667,7 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        while the comparator's remaining cells need about 235 more sites.
      - The core is sized from the cell area on the site and track grid,
        and a test runs the flow on a netlist twice the present size.
-     - Not fixed, pending row ``plan:block:floorplan`` (step 6).
+     - Not fixed, pending row ``plan:block:floorplan``.
    * - V6
      - costs
      - The splitter's goals measure delay and energy against the hd pairs
@@ -612,9 +675,8 @@ commit 366d130. Each finding was shown with such a run or with arithmetic.
        would be about 1.28, 1.06 and 1.11, and against hd alone the area
        per kit 1.49, 1.28 and 1.28.
      - One reference library for every row of a cell, named in the row.
-     - ``doc/output_stage.md`` states both figures. The kit comparison of
-       step 10 takes one reference, pending row
-       ``plan:study:kit_comparison``.
+     - ``doc/output_stage.md`` states both figures. The kit comparison
+       takes one reference, pending row ``plan:study:kit_comparison``.
    * - V7
      - costs
      - ``doc/template.md`` still described the splitter before the redraw,
@@ -636,11 +698,11 @@ Review of dcvs_and2
 The first layout of ``dcvs_and2`` had one inverter on each core node. The
 output-stage testbench on its extracted netlists found W1, and the output
 stage changed to a buffer of two inverters on each core node, with each
-output taken from the node that rises with it (``doc/cells.md``). One more
-review of the same kind, by a reviewer with no part in the work, read the
-cells, their characterisation and the block against the plan and ran
-ngspice, Icarus Verilog and OpenROAD on the built cells of the changed
-stage. Each of W2 to W7 was shown with such a run or with arithmetic.
+output taken from the node that rises with it (``doc/cells.md``). The
+review that found W2 to W7 read the cells, their characterisation and the
+block against the plan and ran ngspice, Icarus Verilog and OpenROAD on the
+built cells of the changed stage. Each of W2 to W7 was shown with such a
+run or with arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -725,8 +787,9 @@ stage. Each of W2 to W7 was shown with such a run or with arithmetic.
        and hold searches, about 360 transients, which would take 12.4 min
        in the switching circuit at 2.07 s a transient.
      - The searches run in a circuit of their own, as the leakage states
-       do, and the window or time step is cut before step 6 adds cells.
-     - Not fixed, pending row ``plan:char:search_circuit`` (step 7).
+       do, and the window or time step is cut before ``dcvs_xor2`` adds
+       cells.
+     - Not fixed, pending row ``plan:char:search_circuit``.
 
 The review also found sound the function of all three drives for every
 input change at tt, ss, sf and fs at -40 C and 100 C and at ff -40 C, with
@@ -741,10 +804,10 @@ Review of the two-inverter output stage
 ---------------------------------------
 
 The output stage of ``dcvs_and2`` changed from the plan's one inverter on
-each core node to two (W1). One more review of the same kind, by a second
-reviewer with no part in the work, read the changed stage against the plan
-and ran ngspice on the extracted netlists of the cells, at tt, ss, sf, fs
-and ff. Each finding was shown with such a run or with arithmetic.
+each core node to two (W1). The review that found X1 to X5 read the
+changed stage against the plan and ran ngspice on the extracted netlists of
+the cells, at tt, ss, sf, fs and ff. Each finding was shown with such a run
+or with arithmetic.
 
 .. list-table::
    :header-rows: 1
@@ -781,7 +844,7 @@ and ff. Each finding was shown with such a run or with arithmetic.
      - ``dcvs_saff_1`` has setup and hold arcs on D and on D_N, each
        against that rail's rising edge, and its setup is characterised
        with D edges that carry the driver's both-low window.
-     - Not fixed, pending row ``plan:char:setup_hold`` (step 7).
+     - Not fixed, pending row ``plan:char:setup_hold``.
    * - X3
      - costs
      - Along a chain of a splitter and eight ``dcvs_and2_1`` the later
@@ -802,7 +865,7 @@ and ff. Each finding was shown with such a run or with arithmetic.
        large.
      - The table is written from signoff's area figures of the cells.
      - ``doc/cells.md``, section "Built cells". The comparison with one
-       reference library waits for step 10, pending row
+       reference library waits in pending row
        ``plan:study:kit_comparison``.
    * - X5
      - costs

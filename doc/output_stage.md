@@ -1,14 +1,21 @@
 # Output stage
 
-The output-stage testbench measures how the output stage of a DCVS cell
-compares with the kit's single-ended cells of the same function, and how
-long both rails of a dual-rail output stay high together while the pair
-switches. Its deck is `benches/output_stage.sp` and its runner
-`benches/output_stage.tcl`. The rail overlap limit of the library and the
-goals of the splitters and of `dcvs_and2` are `[[spec]]` rows on its
-figures.
+Every dual-rail output of cecasc is driven by a static inverter. The
+splitter is three static inverters on wide finger tiles. A drives the X_N
+inverter directly and the X inverter through an internal inverter, so X_N
+switches one stage before X. Each core node of `dcvs_and2` drives a buffer
+of two inverters, and each output comes from the core node that rises with
+it, X from reset_n and X_N from set_n. `doc/cells.md` describes both stages
+and gives the fingers of every drive.
 
-## Design
+The output-stage testbench compares these stages with the kit's
+single-ended cells of the same function, and measures how long both rails
+of a dual-rail output stay high together while the pair switches. Its deck
+is `benches/output_stage.sp` and its runner `benches/output_stage.tcl`. The
+rail overlap limit of the library and the goals of the splitters and of
+`dcvs_and2` are `[[spec]]` rows of `signoff/cecasc.toml` on its figures.
+
+## Testbench
 
 The runner writes one deck for each corner and runs it as one ngspice
 session on one thread. Every test is an instance of its own with its own
@@ -28,8 +35,8 @@ largest loads settle at ss_100C_1v60, which takes up to 5.3 ns.
 | `and2_buffered` | schematic in the deck. The same core with two fingers in each tree device and one in each cross-coupled pfet, and a static inverter of two 0.42 um fingers on each core node giving X and X_N | `and2_1_nand2_1` |
 | `chain` | `dcvs_spl_1`, then eight `dcvs_and2_1`, each loaded by the next stage, and a ninth `dcvs_and2_1` as the last stage's load with 8 fF on each output | |
 
-The two schematic and2 circuits are the study that chose the output stage
-of the library's cells. The kit pair feeds A of both its cells, so the
+The two schematic and2 circuits are the study of a buffered core, given
+under Studies below. The kit pair feeds A of both its cells, so the
 capacitance of A of `dcvs_and2` is compared with that of the kit's `and2_d`
 alone.
 
@@ -59,10 +66,51 @@ the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
 measured at the nominal load only, and the unbuffered and2 at the nominal
 and partner loads only.
 
+## Limits and goals
+
+Every dual-rail output of the library, at the smallest and the largest load
+of its table, at every drive and corner, keeps its rails both high for at
+most 150 ps. The `rail_overlap` row holds this limit on `overlap_ps`, and
+the `chain_overlap` row holds it on `chain_overlap_ps`. The limit is the
+largest overlap at ss_100C_1v60 of the chain that the testbench ran on the
+layouts of commit 95caf30, a splitter and two schematic `and2_buffered`
+with a third as their load, 142 ps at its third cell, rounded up to the
+next 10 ps. Every cell of the chain, the load of the last stage among them,
+settles to the right value with the overlap of the stage before on its
+inputs.
+
+The partner-load rows `dcvs_spl_d_partner` and `dcvs_and2_d_partner` are
+real rows as well. Each holds `CELL_partner_pct` to at most 5 %.
+
+The comparisons with the kit are goals. They are `[[spec]]` rows with
+`stretch = true`, printed on every run and gating nothing.
+
+| goal | bound | rows |
+|---|---|---|
+| `CELL_delay_per_kit` | at most 1 | `dcvs_spl_d_delay`, `dcvs_and2_d_delay` |
+| `CELL_energy_per_kit` | at most 1.5 | `dcvs_spl_d_energy`, `dcvs_and2_d_energy` |
+| `CELL_a_capacitance_per_kit` | at most 1 | `dcvs_and2_d_capacitance` |
+| `CELL.area_um2` | at most the hs pair as a box of the template, `buf_d` with `inv_d` for the splitters (7, 8 and 12 sites) and `and2_d` with `nand2_d` for `dcvs_and2` (8, 10 and 18 sites) | `dcvs_spl_d_area`, `dcvs_and2_d_area` |
+
+The `[[spec]]` rows judge `CELL.area_um2` as the bounding box of the
+layout, which reaches 0.19 um past every edge of the cell with the n-well
+and the implants, as the notes of `signoff run` give it. The area bound of
+N sites is therefore 0.48 N + 0.38 um wide and 3.71 um high, the box that
+the pair would have as one cell of the template.
+
+The goals take two references. Delay and energy are measured against the
+hd pairs, and area is bounded by the hs pairs. Against one library alone
+the splitters fare worse. The hs `buf` and `inv` in the kit's typical
+Liberty are 0.70 to 0.83 times as slow as the hd ones at 0.1 ns and 8, 16
+and 32 fF, which puts the delay per kit at about 1.28, 1.06 and 1.11. The
+hd pairs' LEF areas put the area per kit at 1.49, 1.28 and 1.28. Design
+review V6 records this, and the kit comparison of pending row
+`plan:study:kit_comparison` takes one reference for every row of a cell.
+
 ## Figures
 
 Each figure is printed as a line `name = number`, which signoff reads.
-CELL is a circuit of the table above.
+CELL is one of the testbench's circuits.
 
 | figure | unit | definition |
 |---|---|---|
@@ -76,9 +124,11 @@ CELL is a circuit of the table above.
 | `CELL_a_capacitance_ff`, `CELL_b_capacitance_ff` | fF | charge drawn from the source of A or B over the swing, the mean of both edges |
 | `CELL_x_rise_tenth_ps`, `_tenfold_ps` and the fall edge | ps | the delay from A to X with X_N at the partner test's load |
 | `CELL_x_rise_tenth_pct`, `_tenfold_pct` and the fall edge | % | that delay's change from the nominal delay |
+| `CELL_partner_pct` | % | the largest of those four changes in magnitude, which the partner-load rows limit |
 | `CELL_overlap_rise_small_ps`, `_fall_small_ps`, `_rise_large_ps`, `_fall_large_ps` | ps | time for which X and X_N both lie above half the supply while the pair switches, on the edge of A that the name gives |
 | `chain_N_overlap_rise_ps`, `_fall_ps` | ps | the same at the outputs of stage N of the chain, where stage 1 is the splitter and stages 2 to 9 are the measured `dcvs_and2_1` |
 | `overlap_ps` | ps | the largest overlap of the drawn cells at the small and large loads, which the `rail_overlap` row limits |
+| `chain_overlap_ps` | ps | the largest overlap of any stage of the chain on either edge, which the `chain_overlap` row limits |
 | `CELL_x_rise_per_kit` and the other three | | the delay over the kit pair's delay of the same arc |
 | `CELL_b_x_rise_per_kit` and the other three | | the same for the arcs of B |
 | `CELL_delay_per_kit` | | the largest ratio over every arc, four for the splitters and eight for the circuits with dual inputs |
@@ -87,12 +137,12 @@ CELL is a circuit of the table above.
 
 Both rails low at once leaves both trees of the next cell off, so it is
 not counted. A combinational cell then holds its state, and a flip-flop's
-setup has to follow the later rail (design review X2). The overlap is taken from the waveforms, which
-are straight between time points. The leakage of a state is the mean supply
-current over the last 2 ns before the next edge, and the energy of an edge
-subtracts the mean leakage of its two states over the 8 ns window. The
-energy includes the charge of the rising output's load, which the kit pair
-draws as well.
+setup has to follow the later rail (design review X2). The overlap is taken
+from the waveforms, which are straight between time points. The leakage of
+a state is the mean supply current over the last 2 ns before the next
+edge, and the energy of an edge subtracts the mean leakage of its two
+states over the 8 ns window. The energy includes the charge of the rising
+output's load, which the kit pair draws as well.
 
 ## Running it
 
@@ -102,6 +152,7 @@ draws as well.
 | `tclsh benches/output_stage.tcl -netlists FOLDER CORNER` | takes every netlist from another folder |
 | `make benches` | extracts the kit cells and runs both corners side by side |
 | `signoff run signoff/cecasc.toml` | runs the bench at every corner through its `[[bench]]` entry and judges its rows |
+| `tclsh tests/all.tcl output_stage.test` | runs the bench's tests |
 
 A corner is one of `signoff/cecasc.limits.toml`. The kit cells must be
 extracted into `build/extracted/` by `signoff extract signoff/cecasc.toml`
@@ -121,24 +172,36 @@ The runner exits with 1 and prints no figure when a netlist or subcircuit
 is missing, when ngspice reports an error, when a measurement fails or when
 an output lies more than 2 % of the supply from its rail at the end of a
 window. Against a run with a largest time step of 1 ps, at both corners on
-the netlists of the commit that adds `dcvs_and2`, every delay agreed within
-0.26 %, every energy and capacitance within 0.31 %, every slew within
-1.1 ps and every overlap within 0.4 ps.
+the netlists of commit 9d47313, which adds `dcvs_and2`, every delay agreed
+within 0.26 %, every energy and capacitance within 0.31 %, every slew
+within 1.1 ps and every overlap within 0.4 ps.
+
+The tests of `tests/output_stage.test` run the bench at tt_025C_1v80 on
+the netlists of `build/extracted/`, in a copy of the runner, so that their
+runs leave `build/benches/` alone.
+
+| tests | check |
+|---|---|
+| `output_stage-1.1` to `output_stage-1.3` | the overlap measure on a pair just past and a pair just within the limit of the `rail_overlap` row on both edges, on a rail that never settles and on both rails low |
+| `output_stage-2.1` to `output_stage-2.4` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, and that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed |
+| `output_stage-3.1` to `output_stage-3.5` | that a missing netlist, an ngspice error and a failed or missing measurement fail the runner with no figure printed, and that an unknown corner fails it |
+| `output_stage-4.1` to `output_stage-4.5` | the kit ratios and the chain's overlap, computed from fixed figures |
 
 ## Results
 
-These figures come from `tclsh benches/output_stage.tcl CORNER` on the
-netlists that `signoff extract` wrote from the layouts of commit 95caf30.
-Its splitters are three static inverters on wide finger tiles. A drives the
-X_N inverter directly and drives the X inverter through an internal
-inverter. The splitters' netlists of the commit that adds `dcvs_and2` are
-the same, and `make benches` on them gives the same figures. The figures of
-`dcvs_and2` and of the chain come from `make benches` on the layouts of
-that commit, and the figures of `dcvs_and2` stand in its own section below.
+Each family's figures name the run that made them. Those of the splitters
+come from `tclsh benches/output_stage.tcl CORNER` on the netlists that
+`signoff extract` wrote from the layouts of commit 95caf30. The splitters'
+netlists of commit 9d47313, which adds `dcvs_and2`, are the same, and
+`make benches` on them gives the same figures. The figures of `dcvs_and2`
+and of the chain come from `make benches` on the netlists that
+`signoff extract` wrote from the layouts of commit 9d47313. The kit pairs
+stand beside the cells that they are compared with.
 
-### Delay and output slew at the nominal load (ps)
+### Splitters
 
-At tt_025C_1v80:
+These figures come from the run on the layouts of commit 95caf30. Delay
+and output slew at the nominal load (ps), at tt_025C_1v80:
 
 | circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | X rise slew | X fall slew | X_N rise slew | X_N fall slew |
 |---|---|---|---|---|---|---|---|---|
@@ -148,9 +211,6 @@ At tt_025C_1v80:
 | `buf_2_inv_2` | 163 | 187 | 119 | 70 | 97 | 55 | 96 | 49 |
 | `dcvs_spl_4` | 134 | 158 | 85 | 60 | 63 | 46 | 67 | 43 |
 | `buf_4_inv_4` | 169 | 202 | 119 | 70 | 98 | 59 | 96 | 49 |
-| `and2_unbuffered` | 449 | 104 | 293 | 176 | 208 | 106 | 179 | 270 |
-| `and2_buffered` | 146 | 157 | 122 | 187 | 89 | 40 | 85 | 42 |
-| `and2_1_nand2_1` | 173 | 188 | 126 | 94 | 105 | 57 | 103 | 75 |
 
 At ss_100C_1v60:
 
@@ -162,11 +222,8 @@ At ss_100C_1v60:
 | `buf_2_inv_2` | 237 | 263 | 151 | 93 | 136 | 83 | 130 | 63 |
 | `dcvs_spl_4` | 180 | 208 | 99 | 82 | 83 | 65 | 80 | 51 |
 | `buf_4_inv_4` | 238 | 279 | 152 | 93 | 136 | 86 | 130 | 63 |
-| `and2_unbuffered` | 933 | 158 | 460 | 415 | 319 | 198 | 254 | 698 |
-| `and2_buffered` | 220 | 238 | 176 | 293 | 126 | 63 | 119 | 66 |
-| `and2_1_nand2_1` | 262 | 283 | 162 | 137 | 148 | 88 | 142 | 119 |
 
-### Energy, input capacitance and the kit
+Energy, input capacitance and the kit:
 
 | circuit | energy tt (fJ) | energy ss (fJ) | A tt (fF) | A ss (fF) | delay per kit tt | delay per kit ss | energy per kit tt | energy per kit ss |
 |---|---|---|---|---|---|---|---|---|
@@ -176,9 +233,6 @@ At ss_100C_1v60:
 | `buf_2_inv_2` | 71.1 | 56.9 | 6.62 | 6.47 | | | | |
 | `dcvs_spl_4` | 148.7 | 118.9 | 15.10 | 14.84 | 0.87 | 0.88 | 1.06 | 1.06 |
 | `buf_4_inv_4` | 140.6 | 112.3 | 12.17 | 11.92 | | | | |
-| `and2_unbuffered` | 56.7 | 53.9 | 0.63 | 0.60 | 2.59 | 3.56 | 1.44 | 1.70 |
-| `and2_buffered` | 50.6 | 40.4 | 1.26 | 1.21 | 1.99 | 2.14 | 1.28 | 1.28 |
-| `and2_1_nand2_1` | 39.4 | 31.7 | 4.11 | 4.01 | | | | |
 
 The delay of each arc over the kit pair's delay of the same arc:
 
@@ -190,15 +244,9 @@ The delay of each arc over the kit pair's delay of the same arc:
 | `dcvs_spl_2` | ss_100C_1v60 | 0.63 | 0.61 | 0.66 | 0.88 |
 | `dcvs_spl_4` | tt_025C_1v80 | 0.80 | 0.78 | 0.71 | 0.87 |
 | `dcvs_spl_4` | ss_100C_1v60 | 0.76 | 0.74 | 0.65 | 0.88 |
-| `and2_unbuffered` | tt_025C_1v80 | 2.59 | 0.55 | 2.33 | 1.86 |
-| `and2_unbuffered` | ss_100C_1v60 | 3.56 | 0.56 | 2.85 | 3.02 |
-| `and2_buffered` | tt_025C_1v80 | 0.84 | 0.83 | 0.97 | 1.99 |
-| `and2_buffered` | ss_100C_1v60 | 0.84 | 0.84 | 1.09 | 2.14 |
-
-### Partner load
 
 The delay from A to X at the nominal load, and its change with X_N at a
-tenth and at ten times the load of X.
+tenth and at ten times the load of X:
 
 | circuit | corner | X rise (ps) | tenth | tenfold | X fall (ps) | tenth | tenfold |
 |---|---|---|---|---|---|---|---|
@@ -208,19 +256,10 @@ tenth and at ten times the load of X.
 | `dcvs_spl_2` | ss_100C_1v60 | 149 | −0.0 % | +0.1 % | 160 | −0.0 % | +0.1 % |
 | `dcvs_spl_4` | tt_025C_1v80 | 134 | −0.0 % | +0.1 % | 158 | −0.0 % | +0.1 % |
 | `dcvs_spl_4` | ss_100C_1v60 | 180 | −0.0 % | +0.1 % | 208 | −0.0 % | +0.1 % |
-| `and2_unbuffered` | tt_025C_1v80 | 449 | −38.9 % | +303.6 % | 104 | +2.4 % | −0.9 % |
-| `and2_unbuffered` | ss_100C_1v60 | 933 | −47.4 % | +315.2 % | 158 | +6.0 % | −1.8 % |
-| `and2_buffered` | tt_025C_1v80 | 146 | −0.1 % | +0.0 % | 157 | +0.7 % | −0.2 % |
-| `and2_buffered` | ss_100C_1v60 | 220 | −0.1 % | +0.1 % | 238 | +0.7 % | −0.2 % |
 
-An output that rises through a cross-coupled pfet waits for its partner to
-fall, so the unbuffered and2's rise follows the partner's load. Where a
-static inverter drives each output, the partner's load moves X by under
-1 %.
+Rail overlap (ps):
 
-### Rail overlap
-
-| circuit | corner | small load, A rising (ps) | small load, A falling (ps) | large load, A rising (ps) | large load, A falling (ps) |
+| circuit | corner | small load, A rising | small load, A falling | large load, A rising | large load, A falling |
 |---|---|---|---|---|---|
 | `dcvs_spl_1` | tt_025C_1v80 | 0 | 64 | 0 | 0 |
 | `dcvs_spl_1` | ss_100C_1v60 | 0 | 96 | 0 | 0 |
@@ -228,121 +267,30 @@ static inverter drives each output, the partner's load moves X by under
 | `dcvs_spl_2` | ss_100C_1v60 | 0 | 70 | 0 | 0 |
 | `dcvs_spl_4` | tt_025C_1v80 | 0 | 84 | 0 | 0 |
 | `dcvs_spl_4` | ss_100C_1v60 | 0 | 112 | 0 | 0 |
-| `dcvs_and2_1`, `_2`, `_4` | both | 0 | 0 | 0 | 0 |
-| `and2_buffered` | tt_025C_1v80 | 67 | 55 | 0 | 0 |
-| `and2_buffered` | ss_100C_1v60 | 111 | 89 | 0 | 0 |
 
 The splitter's X_N rises one stage before X falls, so its rails are both
-high when A falls and both low when A rises. In the schematic
-`and2_buffered` the falling core node lifts its output before the other
-node has risen. `dcvs_and2` takes each output from the core node that
-rises with it, through two inverters, so with both outputs at the table's
-smallest or largest load its falling output crosses half the supply first
-on every edge and its rails are never both high. With one output at the
-largest load and the other at the smallest they are (design review X1), a
-case that the bench does not run yet. The
-largest overlap of the drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80
-and 112 ps at ss_100C_1v60, both from `dcvs_spl_4` at 6 fF with A falling.
+high when A falls and both low when A rises. The largest overlap of the
+drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80 and 112 ps at
+ss_100C_1v60, both from `dcvs_spl_4` at 6 fF with A falling.
 
-| chain stage | cell | tt, A rising (ps) | tt, A falling (ps) | ss, A rising (ps) | ss, A falling (ps) |
-|---|---|---|---|---|---|
-| 1 | `dcvs_spl_1` | 0 | 66 | 0 | 100 |
-| 2 to 9 | `dcvs_and2_1` | 0 | 0 | 0 | 0 |
-
-The first `dcvs_and2_1` takes the splitter's overlap on its inputs and
-gives none, so the chain's overlap, `chain_overlap_ps`, is the splitter's.
-Before `dcvs_and2` was drawn, the chain held two schematic `and2_buffered`
-after the splitter, with a third as their load. Its stages 2 and 3 gave
-73 and 91 ps at tt_025C_1v80 with A rising, 79 and 96 ps with A falling,
-122 and 142 ps at ss_100C_1v60 with A rising and 117 and 138 ps with A
-falling. The first layout of `dcvs_and2`, with one inverter on each core
-node, grew the overlap along the chain (design review W1).
-
-### Splitters before the redraw
-
-The same bench on the layouts of commit 54ea16a, whose splitters had an
-input inverter and cross-coupled pfets, gave these figures at the nominal
-and partner loads. Their rails were never both high at 0.5 and 80 fF per
-drive, the ends of the tables of that commit.
-
-| cell | delay per kit tt | delay per kit ss | energy per kit tt | energy per kit ss | X rise with X_N tenfold, tt | the same, ss |
-|---|---|---|---|---|---|---|
-| `dcvs_spl_1` | 3.20 | 3.94 | 1.65 | 1.75 | +221.2 % | +247.4 % |
-| `dcvs_spl_2` | 3.34 | 4.14 | 1.80 | 1.93 | +214.4 % | +239.4 % |
-| `dcvs_spl_4` | 3.39 | 4.21 | 1.87 | 2.01 | +211.5 % | +236.0 % |
-
-## Decision
-
-Every DCVS cell buffers its core nodes. On the bench's and2 one static
-inverter on each core node moved the X rise delay by under 1 % when X_N's
-load went to ten times X's, where the unbuffered core moved it by over
-300 %, and it brought three of the four arcs under the kit pair's delay.
-Drawn as `dcvs_and2`, that stage kept both rails high past the overlap
-limit and grew the overlap along a chain (design review W1), so each core
-node of `dcvs_and2` drives two inverters and each output comes from the
-node that rises with it, as `doc/cells.md` describes. The splitter became three
-static inverters, with the fingers of `doc/cells.md`, which meets the kit's
-delay at drives 2 and 4 and its energy within 7 % at every drive.
-
-## Overlap limit
-
-Every dual-rail output of the library, at the smallest and the largest load
-of its table, at every drive and corner, keeps its rails both high for at
-most 150 ps. The `rail_overlap` row holds this limit on `overlap_ps`, and
-the `chain_overlap` row holds it on `chain_overlap_ps`, the largest overlap
-of any stage of the chain on either edge.
-
-The limit is the largest overlap of the earlier chain of `and2_buffered` at
-ss_100C_1v60, 142 ps at its third cell, rounded up to the next 10 ps. Every
-cell of the chain, the load of the last stage among them, settles to the
-right value with the overlap of the stage before on its inputs.
-
-## Goals
-
-The splitter's goals are `[[spec]]` rows with `stretch = true`, printed on
-every run and gating nothing.
-
-| goal | bound | at commit 95caf30 |
+| goal | bound | result at commit 95caf30 |
 |---|---|---|
 | `CELL_delay_per_kit` | at most 1 | missed at drive 1 with 1.04 at tt and 1.07 at ss, met at drives 2 and 4 with 0.87 to 0.88 |
 | `CELL_energy_per_kit` | at most 1.5 | met, 1.02 to 1.07 |
-| `CELL.area_um2` | at most the hs pair `buf_d` with `inv_d`, 7, 8 and 12 sites, as a box of the template | met with 7, 7 and 11 sites, drive 1 exactly at the bound |
+| `CELL.area_um2` | at most the hs pair `buf_d` with `inv_d`, 7, 8 and 12 sites | met with 7, 7 and 11 sites, drive 1 exactly at the bound |
 
-The `[[spec]]` rows judge `CELL.area_um2` as the bounding box of the
-layout, which reaches 0.19 um past every edge of the cell with the n-well
-and the implants, as the notes of `signoff run` give it. The area bound of
-N sites is therefore 0.48 N + 0.38 um wide and 3.71 um high, the box that
-the pair would have as one cell of the template.
+The one missed arc is A to X fall of `dcvs_spl_1`, which pending row
+`plan:goal:dcvs_spl_1_delay` holds. A falling A raises the internal node
+through the input inverter's single 0.42 um pfet, and that node drives both
+fingers of each device of the X inverter. The other drives have a wide
+input inverter.
 
-The goals take two references, as the work order of step 5 sets them.
-Delay and energy are measured against the hd pairs, and area is bounded by
-the hs pairs. Against one library alone the splitters fare worse. The hs
-`buf` and `inv` in the kit's typical Liberty are 0.70 to 0.83 times as slow
-as the hd ones at 0.1 ns and 8, 16 and 32 fF, which puts the delay per kit
-at about 1.28, 1.06 and 1.11. The hd pairs' LEF areas put the area per kit
-at 1.49, 1.28 and 1.28. Design review V6 records this, and the kit
-comparison of step 10 takes one reference for every row of a cell.
+### dcvs_and2
 
-The partner-load rows `dcvs_spl_1_partner`, `_2` and `_4` are real rows.
-Each holds `CELL_partner_pct`, the largest change of the X delay in the
-partner test, to at most 5 %, the bar of the and2 goals of step 5.
-
-The one missed arc is A to X fall of `dcvs_spl_1`. A falling A raises the
-internal node through the input inverter's single 0.42 um pfet, and that
-node drives both fingers of each device of the X inverter. The other
-drives have a wide input inverter.
-
-## dcvs_and2 against the kit
-
+These figures come from `make benches` on the layouts of commit 9d47313.
 `dcvs_and2_1`, `dcvs_and2_2` and `dcvs_and2_4` stand against the kit pairs
 `and2_d_nand2_d`, and the capacitance of their A against that of the kit's
-`and2_d` alone. These figures come from `make benches` on the netlists that
-`signoff extract` wrote from the layouts of the commit that adds
-`dcvs_and2`.
-
-### Delay at the nominal load (ps)
-
-At tt_025C_1v80:
+`and2_d` alone. Delay at the nominal load (ps), at tt_025C_1v80:
 
 | circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|
@@ -364,7 +312,7 @@ At ss_100C_1v60:
 | `dcvs_and2_4` | 455 | 259 | 390 | 302 | 455 | 259 | 428 | 304 |
 | `and2_4_nand2_4` | 318 | 287 | 158 | 134 | 324 | 302 | 173 | 142 |
 
-### Energy and input capacitance
+Energy and input capacitance:
 
 | circuit | energy tt (fJ) | energy ss (fJ) | A tt (fF) | A ss (fF) |
 |---|---|---|---|---|
@@ -378,7 +326,8 @@ At ss_100C_1v60:
 | `and2_4_nand2_4` | 145.2 | 116.0 | 11.88 | 11.63 |
 | `and2_4` | 80.6 | 64.1 | 2.48 | 2.43 |
 
-### Measured goals
+The goals and rows judge these figures. The overlap column covers both
+edges at the small and the large load.
 
 | cell | corner | worst arc against the kit | its delay per kit | slowest arc over the kit's slowest | energy per kit | A capacitance per kit | partner change | overlap |
 |---|---|---|---|---|---|---|---|---|
@@ -389,12 +338,7 @@ At ss_100C_1v60:
 | `dcvs_and2_4` | tt_025C_1v80 | A to X_N fall | 2.27 | 1.40 | 1.58 | 1.33 | 0.11 % | 0 |
 | `dcvs_and2_4` | ss_100C_1v60 | B to X_N rise | 2.48 | 1.40 | 1.58 | 1.33 | 0.12 % | 0 |
 
-The overlap column covers both edges at the small and the large load. The
-delay, energy, capacitance and area goals are `[[spec]]` rows with
-`stretch = true`. The partner-load rows, the `rail_overlap` row and the
-`chain_overlap` row are real rows.
-
-| goal | row | result |
+| goal or limit | row | result |
 |---|---|---|
 | `CELL_delay_per_kit`, at most 1 | `dcvs_and2_d_delay` | missed at every drive, with 1.97 to 2.75 |
 | `CELL_energy_per_kit`, at most 1.5 | `dcvs_and2_d_energy` | missed at every drive, with 1.58 to 2.02 |
@@ -412,4 +356,89 @@ slowest arc is the fairer measure of the cell as a whole. It is met within
 8 % at drive 2 and missed by 40 % at drive 4 and by 65 to 67 % at drive 1,
 whose single cross-coupled finger raises reset_n slowly against the wiring
 of the two core nets across the cell. The energy counts both buffers and
-the core, and A of drives 2 and 4 is two 0.84 um nfets.
+the core, and A of drives 2 and 4 is two 0.84 um nfets. The missed goals
+stand in the pending rows `plan:goal:dcvs_and2_delay`, `_energy`,
+`_capacitance` and `_area`.
+
+`dcvs_and2` takes each output from the core node that rises with it,
+through two inverters. With both outputs at the table's smallest or largest
+load its falling output therefore crosses half the supply first on every
+edge, and its rails are never both high. With one output at the largest
+load and the other at the smallest they are (design review X1), a case that
+the bench does not run yet, pending row `plan:study:overlap_range`.
+
+### Chain
+
+These figures come from `make benches` on the layouts of commit 9d47313.
+Rail overlap at the outputs of each stage (ps):
+
+| chain stage | cell | tt, A rising | tt, A falling | ss, A rising | ss, A falling |
+|---|---|---|---|---|---|
+| 1 | `dcvs_spl_1` | 0 | 66 | 0 | 100 |
+| 2 to 9 | `dcvs_and2_1` | 0 | 0 | 0 | 0 |
+
+The first `dcvs_and2_1` takes the splitter's overlap on its inputs and
+gives none, so the chain's overlap, `chain_overlap_ps`, is the splitter's.
+
+## Studies
+
+### Buffered and unbuffered core
+
+The schematic circuits `and2_unbuffered` and `and2_buffered` compare a core
+whose outputs are its own nodes with a core that drives each output through
+a static inverter. Their figures come from the run on the layouts of commit
+95caf30, beside the kit pair `and2_1_nand2_1` of the same run. Delay and
+output slew at the nominal load (ps):
+
+| circuit | corner | A to X rise | A to X fall | A to X_N rise | A to X_N fall | X rise slew | X fall slew | X_N rise slew | X_N fall slew |
+|---|---|---|---|---|---|---|---|---|---|
+| `and2_unbuffered` | tt_025C_1v80 | 449 | 104 | 293 | 176 | 208 | 106 | 179 | 270 |
+| `and2_buffered` | tt_025C_1v80 | 146 | 157 | 122 | 187 | 89 | 40 | 85 | 42 |
+| `and2_1_nand2_1` | tt_025C_1v80 | 173 | 188 | 126 | 94 | 105 | 57 | 103 | 75 |
+| `and2_unbuffered` | ss_100C_1v60 | 933 | 158 | 460 | 415 | 319 | 198 | 254 | 698 |
+| `and2_buffered` | ss_100C_1v60 | 220 | 238 | 176 | 293 | 126 | 63 | 119 | 66 |
+| `and2_1_nand2_1` | ss_100C_1v60 | 262 | 283 | 162 | 137 | 148 | 88 | 142 | 119 |
+
+Energy, input capacitance and the kit:
+
+| circuit | energy tt (fJ) | energy ss (fJ) | A tt (fF) | A ss (fF) | delay per kit tt | delay per kit ss | energy per kit tt | energy per kit ss |
+|---|---|---|---|---|---|---|---|---|
+| `and2_unbuffered` | 56.7 | 53.9 | 0.63 | 0.60 | 2.59 | 3.56 | 1.44 | 1.70 |
+| `and2_buffered` | 50.6 | 40.4 | 1.26 | 1.21 | 1.99 | 2.14 | 1.28 | 1.28 |
+| `and2_1_nand2_1` | 39.4 | 31.7 | 4.11 | 4.01 | | | | |
+
+The delay of each arc over the kit pair's delay of the same arc:
+
+| circuit | corner | A to X rise | A to X fall | A to X_N rise | A to X_N fall |
+|---|---|---|---|---|---|
+| `and2_unbuffered` | tt_025C_1v80 | 2.59 | 0.55 | 2.33 | 1.86 |
+| `and2_unbuffered` | ss_100C_1v60 | 3.56 | 0.56 | 2.85 | 3.02 |
+| `and2_buffered` | tt_025C_1v80 | 0.84 | 0.83 | 0.97 | 1.99 |
+| `and2_buffered` | ss_100C_1v60 | 0.84 | 0.84 | 1.09 | 2.14 |
+
+The delay from A to X at the nominal load, and its change with X_N at a
+tenth and at ten times the load of X:
+
+| circuit | corner | X rise (ps) | tenth | tenfold | X fall (ps) | tenth | tenfold |
+|---|---|---|---|---|---|---|---|
+| `and2_unbuffered` | tt_025C_1v80 | 449 | −38.9 % | +303.6 % | 104 | +2.4 % | −0.9 % |
+| `and2_unbuffered` | ss_100C_1v60 | 933 | −47.4 % | +315.2 % | 158 | +6.0 % | −1.8 % |
+| `and2_buffered` | tt_025C_1v80 | 146 | −0.1 % | +0.0 % | 157 | +0.7 % | −0.2 % |
+| `and2_buffered` | ss_100C_1v60 | 220 | −0.1 % | +0.1 % | 238 | +0.7 % | −0.2 % |
+
+Rail overlap of `and2_buffered` (ps):
+
+| corner | small load, A rising | small load, A falling | large load, A rising | large load, A falling |
+|---|---|---|---|---|
+| tt_025C_1v80 | 67 | 55 | 0 | 0 |
+| ss_100C_1v60 | 111 | 89 | 0 | 0 |
+
+An output that rises through a cross-coupled pfet waits for its partner to
+fall, so the unbuffered and2's rise follows the partner's load, and it
+grows by over 300 % with X_N at ten times the load of X. Where a static
+inverter drives each output, the partner's load moves X by under 1 %, and
+three of the four arcs at tt_025C_1v80 lie under the kit pair's delay.
+Every DCVS cell therefore buffers its core nodes. In `and2_buffered` the falling core node lifts its output before the
+other node has risen, so its rails are both high at the small load.
+`dcvs_and2` takes each output through two inverters from the node that
+rises with it instead (design review W1).
