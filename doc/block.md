@@ -153,8 +153,8 @@ gives it.
 ## Not done yet
 
 The flow reads no Liberty, so placement and routing are not timing driven,
-and no timing is reported. The characteriser of step 4 writes the typical
-Liberty that the flow will read. The block's timing, density and antennas are
+and no timing is reported, although the characteriser already writes the
+typical Liberty that the flow is to read. The block's timing, density and antennas are
 not judged by signoff's routed check. The antenna figure above is
 OpenROAD's own. The core keeps its size until the xor2 stage, when
 `plan:block:floorplan` sizes it from the cell area. The remaining stages of

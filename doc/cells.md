@@ -92,15 +92,14 @@ ones.
 
 ## Cells not built yet
 
-Each of these has a row in `signoff/pending` with the step of the plan that
-builds it.
+Each of these has a row in `signoff/pending`.
 
-| cell | step | rules it must meet besides the plan's |
+| cell | pending row | rules it must meet besides the plan's |
 |---|---|---|
-| `dcvs_xor2_1`, `_2` | 6 | |
-| `dcvs_saff_1` | 7 | its extracted CLK capacitance per dual-rail bit lies below that of `sky130_fd_sc_hd__dfxbp_1` in the same bench, with at most two minimum-width clocked gates (case C1). Its minimum CLK high and low widths are characterised (case C2). A setup or hold step passes only with both outputs right and CLK to Q at most 10 % over its settled-data value (case C4) |
-| `dcvs_mux2_1`, `dcvs_ao21_1` | 9 | |
-| `inv_1`, `inv_4`, `buf_2`, `tie_1` | 9 | |
+| `dcvs_xor2_1`, `_2` | `plan:cell:dcvs_xor2_1`, `_2` | |
+| `dcvs_saff_1` | `plan:cell:dcvs_saff_1` | its extracted CLK capacitance per dual-rail bit lies below that of `sky130_fd_sc_hd__dfxbp_1` in the same bench, with at most two minimum-width clocked gates (case C1). Its minimum CLK high and low widths are characterised (case C2). A setup or hold step passes only with both outputs right and CLK to Q at most 10 % over its settled-data value (case C4) |
+| `dcvs_mux2_1`, `dcvs_ao21_1` | `plan:cell:dcvs_mux2_1`, `plan:cell:dcvs_ao21_1` | |
+| `inv_1`, `inv_4`, `buf_2`, `tie_1` | `plan:cell:inv_1`, `inv_4`, `buf_2`, `tie_1` | |
 
 The characteriser loads both outputs of a pair alike at every table point
 (finding R4), and `doc/characterisation.md` gives how far a splitter's delay
