@@ -63,7 +63,7 @@ KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_
 	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
 	sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4 \
 	sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
-OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl char/deck.tcl signoff/cecasc.limits.toml
+OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl char/deck.tcl char/session.tcl signoff/cecasc.limits.toml
 
 # The kit's reference cells are extracted as the library's are. signoff
 # empties its log folder first, so this extraction keeps a folder of its own.

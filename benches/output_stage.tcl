@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char library.tcl]
 source [file join $root char measure.tcl]
 source [file join $root char deck.tcl]
+source [file join $root char session.tcl]
 
 namespace eval output_stage {
     variable bench [file join $::root benches output_stage.sp]
@@ -551,19 +552,6 @@ proc output_stage::kit_ratios {subjects figures} {
     return $figures
 }
 
-# ngspice lines that make a run worthless. A measurement that finds no
-# crossing also prints an error line, and the measurements are read apart.
-proc output_stage::errors {text} {
-    set errors {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {\m(error|fatal)\M|timestep too small|simulation\(s\) aborted|no such command|unable to open|too (few|many) parameters|could not find a valid modelname} $line]
-                && ![regexp -nocase {^\s*error: measure\M} $line]} {
-            lappend errors $line
-        }
-    }
-    return $errors
-}
-
 proc output_stage::fail {message} {
     puts stderr "output_stage: $message"
     exit 1
@@ -606,20 +594,13 @@ proc output_stage::main {argv} {
             fail $description
         }
         set vdd [dict get $description vdd]
-        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-            fail "PDK_ROOT is not set"
-        }
-        set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-        if {![file readable $models]} {
-            fail "cannot read $models"
+        if {[catch {session::models} models]} {
+            fail $models
         }
         set header [list ".lib \"$models\" [dict get $description process]" \
             ".temp [dict get $description temp]" ".param vdd=$vdd"]
         set netlists [lmap cell $cells {file join $source $cell.spice}]
         set folder [file join $::root build benches output_stage $corner]
-    }
-    if {[auto_execok ngspice] eq ""} {
-        fail "ngspice is not on PATH"
     }
     if {[catch {deck $vdd $header $netlists} result]} {
         fail $result
@@ -631,28 +612,13 @@ proc output_stage::main {argv} {
     if {!$under_signoff} {
         file delete -force $folder
     }
-    file mkdir $folder
-    write_text [file join $folder output_stage.sp] $text
-    # ngspice reads .spiceinit from the folder it starts in. The kit's
-    # models need the hsa behaviour, and the session runs on one thread.
-    write_text [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    if {[catch {session::simulate $folder output_stage $text [dict keys $measures]} result]} {
+        fail $result
+    }
+    lassign $result values -> seconds
     set log [file join $folder output_stage.log]
-    set here [pwd]
-    cd $folder
-    set started [clock milliseconds]
-    set status [catch {exec ngspice -b output_stage.sp > $log 2>@1}]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    cd $here
-    set output [read_text $log]
-    set errors [errors $output]
-    if {$status != 0 || [llength $errors]} {
-        fail "ngspice failed[expr {[llength $errors] ? ": [string trim [lindex $errors 0]]" : ""}], log in $log"
-    }
 
-    # measurements, settling and waveforms
-    if {[catch {measure::read $output [dict keys $measures]} values]} {
-        fail "$values\nlog in $log"
-    }
+    # settling, waveforms and figures
     if {[catch {measure::check_settled $values $measures $vdd} message]} {
         fail "$message\nlog in $log"
     }

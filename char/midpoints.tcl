@@ -8,24 +8,11 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 1} {
-    fail "usage: tclsh char/midpoints.tcl CORNER"
+if {[catch {session::inputs $argv char/midpoints.tcl} result]} {
+    fail $result
 }
-set name [lindex $argv 0]
-if {[catch {library::corner $name} corner]} {
-    fail $corner
-}
-if {[catch {session::models} models]} {
-    fail $models
-}
-set netlists {}
-foreach cell [library::cell_names] {
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file readable $netlist]} {
-        fail "cannot read $netlist, run make lib first"
-    }
-    dict set netlists $cell $netlist
-}
+lassign $result corner models netlists
+set name [dict get $corner name]
 
 # the tables of the library
 set table_file [file join $root build char $name measurements.txt]

@@ -8,22 +8,12 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 1} {
-    fail "usage: tclsh char/run.tcl CORNER"
+if {[catch {session::inputs $argv char/run.tcl} result]} {
+    fail $result
 }
-set name [lindex $argv 0]
-if {[catch {library::corner $name} corner]} {
-    fail $corner
-}
-if {[catch {session::models} models]} {
-    fail $models
-}
+lassign $result corner models netlists
+set name [dict get $corner name]
 
-# the netlists that signoff extract writes, which the arcs check simulates
-set netlists {}
-foreach cell [library::cell_names] {
-    dict set netlists $cell [file join $root build extracted $cell.spice]
-}
 if {[catch {deck::write $corner $netlists $models} result]} {
     fail $result
 }

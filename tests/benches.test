@@ -27,7 +27,7 @@ test benches-1.2 {the bench fails without the kit} -body {
 
 test benches-1.3 {a measure that ngspice cannot make fails the bench} -setup {
     set copy [makeDirectory bench_copy]
-    file copy [file join $root benches] $copy
+    file copy [file join $root benches] [file join $root char] $copy
     apply_patch $copy clock_load_window.patch
 } -body {
     lassign [run_bench $copy] status output

@@ -1,5 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
-foreach part {library arcs deck measure liberty interpolate} {
+foreach part {library arcs deck measure liberty interpolate session} {
     source [file join $root char $part.tcl]
 }
 
@@ -27,26 +27,13 @@ proc slowest_row {values} {
     return $table
 }
 
-# runs a deck of tests/cases/char on the extracted netlist of a cell: its output
+# runs a deck of tests/cases/char on the extracted netlist of a cell: its log
 proc run_case {deck substitutions {cell dcvs_spl_1}} {
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set models [session::models]
     set netlist [file join $::root build extracted $cell.spice]
-    set folder [makeDirectory case_[clock clicks]]
     set text [string map [concat [list MODELS $models NETLIST $netlist] $substitutions] [read_file [file join $::cases $deck]]]
-    set handle [open [file join $folder $deck] w]
-    puts $handle $text
-    close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $deck: [string range $output end-400 end]"
-    }
-    return $output
+    set folder [makeDirectory case_[clock clicks]]
+    return [lindex [session::simulate $folder [file rootname $deck] $text {}] 1]
 }
 
 # the values of a Liberty table group of a timing arc, as a list of 49

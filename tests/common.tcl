@@ -42,3 +42,14 @@ proc assemble_copy {copy cell} {
     set status [catch {exec tclsh [file join $copy gen magic_run.tcl] $cell 2>@1} output]
     return [list $status $output]
 }
+
+# A folder with a script in place of ngspice, to be put first on PATH. The
+# script prints a log and exits with a status.
+proc fake_ngspice {log status} {
+    set folder [makeDirectory ngspice_[clock clicks]]
+    set handle [open [file join $folder ngspice] w]
+    puts $handle "#!/bin/sh\ncat '$log'\nexit $status"
+    close $handle
+    file attributes [file join $folder ngspice] -permissions 0755
+    return $folder
+}

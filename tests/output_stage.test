@@ -21,22 +21,15 @@ proc case_folder {deck substitutions} {
     set handle [open [file join $folder $deck] w]
     puts $handle [string map $substitutions [read_file [file join $::cases $deck]]]
     close $handle
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    close $handle
+    session::spiceinit $folder
     return $folder
 }
 
 # runs a deck of the cases and returns its folder
 proc run_case {deck substitutions} {
-    set folder [case_folder $deck $substitutions]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck 2>@1} output]
-    cd $here
-    if {$status} {
-        error "ngspice failed on $deck: [string range $output end-400 end]"
-    }
+    set folder [makeDirectory case_[clock clicks]]
+    set text [string map $substitutions [read_file [file join $::cases $deck]]]
+    session::simulate $folder [file rootname $deck] $text {}
     return $folder
 }
 
@@ -100,7 +93,7 @@ proc start_runner {name folder} {
 }
 start_runner bench $netlists
 start_runner broken [netlists_with broken]
-set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+set models [session::models]
 set folder [case_folder spl_1.sp [list MODELS $models NETLIST [file join $netlists dcvs_spl_1.spice]]]
 set separate(pipe) [start $folder [list ngspice -b spl_1.sp]]
 set runner [file join $bench(copy) benches output_stage.tcl]
@@ -153,7 +146,7 @@ test output_stage-2.2 {the delay of dcvs_spl_1 from A to X agrees with a separat
     lassign [finish bench] status output
     lassign [finish separate] separate_status separate_output
     set figures [figures $output]
-    set errors {}
+    set errors [session::errors $separate_output]
     foreach edge {rise fall} {
         if {![regexp -line "^equal_$edge\\s*=\\s*(\\S+)" $separate_output -> seconds]} {
             lappend errors "no equal_$edge in the separate run"
@@ -171,7 +164,7 @@ test output_stage-2.3 {the partner-load delays of dcvs_spl_1 agree with a separa
     lassign [finish bench] status output
     lassign [finish separate] separate_status separate_output
     set figures [figures $output]
-    set errors {}
+    set errors [session::errors $separate_output]
     foreach share {tenth tenfold} {
         foreach edge {rise fall} {
             if {![regexp -line "^${share}_$edge\\s*=\\s*(\\S+)" $separate_output -> seconds]} {
@@ -235,14 +228,7 @@ test output_stage-3.2 {an ngspice error fails the runner, and it prints no figur
 proc planted_run {name replacement} {
     set log [read_file [file join $::bench(copy) build benches output_stage tt_025C_1v80 output_stage.log]]
     set planted [regsub -line "^$name\\s*=.*\$" $log $replacement]
-    set stub [makeDirectory stub_[clock clicks]]
-    set handle [open [file join $stub planted.log] w]
-    puts -nonewline $handle $planted
-    close $handle
-    set handle [open [file join $stub ngspice] w]
-    puts $handle "#!/bin/sh\ncat [file join $stub planted.log]"
-    close $handle
-    file attributes [file join $stub ngspice] -permissions 0755
+    set stub [fake_ngspice [makeFile $planted planted_[clock clicks].log] 0]
     set copy [runner_copy]
     set status [catch {exec env PATH=$stub:$::env(PATH) tclsh [file join $copy benches output_stage.tcl] -netlists $::netlists tt_025C_1v80 2>@1} output]
     return [list [expr {$planted ne $log}] $status $output]

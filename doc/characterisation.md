@@ -97,6 +97,39 @@ end of each window. Because `circbyline` takes its lines in lower case, the
 runner links the kit's model folder and `build/extracted/` into the run
 folder as `models` and `cells`.
 
+## The ngspice session
+
+The characteriser, the interpolation study and both testbenches in
+`benches/` run ngspice through one runner, `session::simulate` in
+`char/session.tcl`. It writes the deck and a `.spiceinit` into the run
+folder, because ngspice reads that file from the folder it starts in. The
+file selects the hsa compatibility mode that the kit's models need and one
+thread for the session. The runner then reads the log and the measurements.
+
+A session fails, and its caller exits with 1, on any of these.
+
+| failure | example of the log line |
+|---|---|
+| ngspice exits with a status other than 0 | |
+| a line with the word error or fatal | `Error: no such vector nonode` |
+| a transient stopped on its time step | `doAnalyses: TRAN:  Timestep too small; ...` |
+| an aborted simulation | `tran simulation(s) aborted` |
+| an unknown command | `foo: no such command available in ngspice` |
+| a file that cannot be opened | `Unable to open file "nokit.spice"` |
+| a subcircuit called with the wrong number of pins | `Too few parameters for subcircuit type "nokit"` |
+| a device without a model | `could not find a valid modelname` |
+| a measurement that failed, is missing, appears twice or holds a nan | `meas tran m1 ... failed!` |
+
+A measurement that finds no crossing prints a line `Error: measure` of its
+own. The runner does not count that line as a failed session. It reads
+every measurement that the deck names, besides those that the caller asks
+for, and fails on the measurement by its name. The message gives the first
+failing line, or the measurement, and the path of the log. The notes and
+warnings of an operating point that converges after gmin or source
+stepping, such as `Warning: Dynamic gmin stepping failed`, fail nothing.
+Test `tests/session.test` plants a log with an error line, one with a time
+step too small and one with an exit status of 1 under every caller.
+
 ## Table index
 
 Every table has 7 input slews by 7 loads. Each cell multiplies the load
