@@ -59,10 +59,11 @@ $(LOGIC_CELLS:%=build/verilog/%.v) &: build/lib/cecasc__$(VERILOG_CORNER).lib ch
 
 verilog: $(LOGIC_CELLS:%=build/verilog/%.v)
 
-KIT_CELLS := sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 \
-	sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4 \
-	sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4 \
-	sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
+# the kit's reference cells of the output-stage bench
+KIT_CELLS := $(shell echo 'source benches/output_stage.tcl; puts $$output_stage::kit_cells' | tclsh)
+ifeq ($(strip $(KIT_CELLS)),)
+$(error benches/output_stage.tcl gives no kit cell)
+endif
 OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl char/deck.tcl char/session.tcl signoff/cecasc.limits.toml
 
 # The kit's reference cells are extracted as the library's are. signoff

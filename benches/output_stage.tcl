@@ -58,15 +58,15 @@ namespace eval output_stage {
         and2_4 {drive 4 inputs single outputs x against {} drawn 0 tests nominal}
     }
 
-    # the extracted netlists that the deck includes
-    variable cells {
-        dcvs_spl_1 dcvs_spl_2 dcvs_spl_4
-        dcvs_and2_1 dcvs_and2_2 dcvs_and2_4
+    # The kit's reference cells. The Makefile extracts them from this list,
+    # and the deck includes their netlists after the library's.
+    variable kit_cells {
         sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
         sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
     }
+    variable cells [concat [library::cell_names] $kit_cells]
 
     # Measured stages of the chain, the splitter first. The stage after
     # the last is its load.

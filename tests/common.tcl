@@ -24,10 +24,11 @@ proc read_file {path} {
     return $text
 }
 
-# copy of the sources that the assembler reads, for planted faults
+# copy of the sources that the assembler reads, for planted faults, with
+# those from which the Makefile reads its lists of cells
 proc project_copy {} {
     set copy [makeDirectory copy_[clock clicks]]
-    foreach item {tech gen tiles cdl Makefile} {
+    foreach item {tech gen tiles cdl Makefile char benches} {
         file copy [file join $::root $item] $copy
     }
     return $copy

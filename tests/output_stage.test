@@ -295,4 +295,13 @@ test output_stage-4.5 {figures without a chain stage fail the chain's overlap} -
     output_stage::chain_worst {overlap_ps 10}
 } -returnCodes error -result {no overlap figure of the chain}
 
+test output_stage-5.1 {the Makefile extracts the bench's kit cells, and signoff's bench entry names every cell of the bench} -body {
+    set kit [exec make -s -C $root --no-print-directory --eval {print-kit: ; @echo $(KIT_CELLS)} print-kit]
+    set toml [read_file [file join $root signoff cecasc.toml]]
+    set start [string first {name = "output_stage"} $toml]
+    regexp {cell\s*=\s*\[([^\]]*)\]} [string range $toml $start end] -> names
+    list [expr {[lrange $kit 0 end] eq [lrange $output_stage::kit_cells 0 end]}] \
+        [expr {[regexp -all -inline {[A-Za-z0-9_]+} $names] eq [lrange $output_stage::cells 0 end]}]
+} -result {1 1}
+
 cleanupTests
