@@ -24,10 +24,11 @@ proc read_file {path} {
     return $text
 }
 
-# copy of the sources that the assembler reads, for planted faults
+# copy of the sources that the assembler reads, for planted faults, with
+# those from which the Makefile reads its lists of cells
 proc project_copy {} {
     set copy [makeDirectory copy_[clock clicks]]
-    foreach item {tech gen tiles cdl Makefile} {
+    foreach item {tech gen tiles cdl Makefile char benches} {
         file copy [file join $::root $item] $copy
     }
     return $copy
@@ -41,4 +42,15 @@ proc apply_patch {copy patch} {
 proc assemble_copy {copy cell} {
     set status [catch {exec tclsh [file join $copy gen magic_run.tcl] $cell 2>@1} output]
     return [list $status $output]
+}
+
+# A folder with a script in place of ngspice, to be put first on PATH. The
+# script prints a log and exits with a status.
+proc fake_ngspice {log status} {
+    set folder [makeDirectory ngspice_[clock clicks]]
+    set handle [open [file join $folder ngspice] w]
+    puts $handle "#!/bin/sh\ncat '$log'\nexit $status"
+    close $handle
+    file attributes [file join $folder ngspice] -permissions 0755
+    return $folder
 }
