@@ -11,7 +11,7 @@ proc measure::read {text names} {
     set values [dict create]
     set faults [dict create]
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*meas\s+\S+\s+(\S+)\s.*failed} $line -> name]} {
+        if {[regexp -nocase {^\s*\.?meas\s+\S+\s+(\S+)\s.*failed} $line -> name]} {
             dict set faults [string tolower $name] "measurement [string tolower $name] failed"
             continue
         }

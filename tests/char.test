@@ -70,6 +70,10 @@ test char-1.4 {a failed measurement fails once, as failed} -body {
     measure::read " meas tran m2 trig v(a) val=0.9 rise=3 targ v(x) val=0.9 rise=1 failed!\nm1 = 1e-9" {m1 m2}
 } -returnCodes error -result {measurement m2 failed}
 
+test char-1.4.1 {a failed measurement of a .meas card fails as failed} -body {
+    measure::read " .meas tran m2 trig v(a) val=0.9 rise=3 targ v(x) val=0.9 rise=1 failed!\nm1 = 1e-9" {m1 m2}
+} -returnCodes error -result {measurement m2 failed}
+
 test char-1.5 {a nan fails in the value and on the rest of the line} -body {
     list [catch {measure::read "m1 = nan" {m1}} first] $first \
         [catch {measure::read "m1 = 0.000000e+00 from= nan to= 1e-9" {m1}} second] $second

@@ -154,9 +154,12 @@ output's load, which the kit pair draws as well.
 | `signoff run signoff/cecasc.toml` | runs the bench at every corner through its `[[bench]]` entry and judges its rows |
 | `tclsh tests/all.tcl output_stage.test` | runs the bench's tests |
 
-A corner is one of `signoff/cecasc.limits.toml`. The kit cells must be
-extracted into `build/extracted/` by `signoff extract signoff/cecasc.toml`
-with the kit cells' names, as the library's cells are. Under signoff the
+A corner is one of `signoff/cecasc.limits.toml`. The kit cells are listed
+once, as `output_stage::kit_cells` in `benches/output_stage.tcl`, which the
+Makefile reads. They must be extracted into `build/extracted/` by
+`signoff extract signoff/cecasc.toml` with their names, as the library's
+cells are. The bench's `cell` key in `signoff/cecasc.toml` repeats the
+list, and test `output_stage-5.1` holds the three lists equal. Under signoff the
 runner takes the corner from `SIGNOFF_CORNER`, the models from
 `$SIGNOFF_HEADER` and every netlist from `$SIGNOFF_NETLIST`, which holds
 the cells listed in the bench's `cell` key, kit cells among them, as
@@ -169,7 +172,8 @@ tt_025C_1v80 and 72.3 s at ss_100C_1v60 on one core, of which loading the
 models is about 8 s.
 
 The runner exits with 1 and prints no figure when a netlist or subcircuit
-is missing, when ngspice reports an error, when a measurement fails or when
+is missing, when the ngspice session fails as "The ngspice session" of
+`doc/characterisation.md` defines it, when a measurement fails or when
 an output lies more than 2 % of the supply from its rail at the end of a
 window. Against a run with a largest time step of 1 ps, at both corners on
 the netlists of commit 9d47313, which adds `dcvs_and2`, every delay agreed
@@ -186,6 +190,7 @@ runs leave `build/benches/` alone.
 | `output_stage-2.1` to `output_stage-2.4` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, and that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed |
 | `output_stage-3.1` to `output_stage-3.5` | that a missing netlist, an ngspice error and a failed or missing measurement fail the runner with no figure printed, and that an unknown corner fails it |
 | `output_stage-4.1` to `output_stage-4.5` | the kit ratios and the chain's overlap, computed from fixed figures |
+| `output_stage-5.1` | that the Makefile and signoff's bench entry name the bench's kit cells |
 
 ## Results
 
