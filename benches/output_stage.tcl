@@ -196,7 +196,7 @@ proc output_stage::deck {vdd header netlists} {
         lappend texts [read_text $path]
     }
     set ports [subcircuits $texts]
-    foreach circuit [concat [dict keys $subjects] chain] {
+    foreach circuit [concat [dict keys $subjects] chain kit_chain] {
         if {![dict exists $ports $circuit]} {
             error "no subcircuit $circuit in $bench or [join $netlists {, }]"
         }
@@ -289,28 +289,35 @@ proc output_stage::deck {vdd header netlists} {
         }
     }
 
-    # the chain, whose last measured stage drives one more cell
-    set pins [dict create A chain_a B high B_N 0]
-    for {set stage 1} {$stage <= $stages} {incr stage} {
-        dict set pins X$stage chain_x$stage
-        dict set pins X${stage}_N chain_x${stage}_n
-        lappend pairs [dict create subject chain test $stage x chain_x$stage x_n chain_x${stage}_n]
-    }
-    set x X[expr {$stages + 1}]
-    set x_n ${x}_N
-    dict set pins $x chain_load
-    dict set pins $x_n chain_load_n
-    foreach {edge to} [list rise $t2 fall $t3] {
-        set other [expr {$edge eq "rise" ? "fall" : "rise"}]
-        foreach {output node sense} [list $x chain_load rise $x_n chain_load_n fall] {
-            set out_edge [expr {$sense eq "rise" ? $edge : $other}]
-            dict set measures ${node}_${out_edge}_end [list "find v($node) at=$to" \
-                [dict create cell chain output $output kind settled edge $out_edge]]
+    # The chains of the library and of the kit, each of whose last measured
+    # stage drives one more stage.
+    foreach chain {chain kit_chain} {
+        set pins [dict create A ${chain}_a]
+        if {$chain eq "chain"} {
+            dict set pins B high
+            dict set pins B_N 0
         }
+        for {set stage 1} {$stage <= $stages} {incr stage} {
+            dict set pins X$stage ${chain}_x$stage
+            dict set pins X${stage}_N ${chain}_x${stage}_n
+            lappend pairs [dict create subject $chain test $stage x ${chain}_x$stage x_n ${chain}_x${stage}_n]
+        }
+        set x X[expr {$stages + 1}]
+        set x_n ${x}_N
+        dict set pins $x ${chain}_load
+        dict set pins $x_n ${chain}_load_n
+        foreach {edge to} [list rise $t2 fall $t3] {
+            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
+            foreach {output node sense} [list $x ${chain}_load rise $x_n ${chain}_load_n fall] {
+                set out_edge [expr {$sense eq "rise" ? $edge : $other}]
+                dict set measures ${node}_${out_edge}_end [list "find v($node) at=$to" \
+                    [dict create cell $chain output $output kind settled edge $out_edge]]
+            }
+        }
+        lappend deck "" "* $chain" "vdd_$chain s_$chain 0 $vdd" "va_$chain ${chain}_a 0 $rising" \
+            "cx_$chain ${chain}_load 0 [deck::number $load]" "cx_n_$chain ${chain}_load_n 0 [deck::number $load]" \
+            [deck::instance $chain $chain [dict get $ports $chain] s_$chain $pins]
     }
-    lappend deck "" "* chain" "vdd_chain s_chain 0 $vdd" "va_chain chain_a 0 $rising" \
-        "cx_chain chain_load 0 [deck::number $load]" "cx_n_chain chain_load_n 0 [deck::number $load]" \
-        [deck::instance chain chain [dict get $ports chain] s_chain $pins]
 
     lappend deck "" ".control" "tran [deck::number $step] [deck::number [expr {$t3 + 0.1e-9}]] 0 [deck::number $step]"
     dict for {measure item} $measures {
@@ -486,11 +493,23 @@ proc output_stage::figures {vdd values waves pairs} {
     set times [dict get $waves time]
     lassign [times] t1 t2 t3
     set library {}
+    set arrivals {}
     foreach record $pairs {
         set x [dict get $waves v([dict get $record x])]
         set x_n [dict get $waves v([dict get $record x_n])]
         set subject [dict get $record subject]
         set test [dict get $record test]
+        if {$subject in {chain kit_chain}} {
+            foreach {edge from to} [list rise $t1 $t2 fall $t2 $t3] {
+                if {[catch {later $times $x $x_n $vdd $from $to} result]} {
+                    error "$subject, stage $test, $edge edge: $result"
+                }
+                dict set arrivals $subject $edge $test $result
+            }
+        }
+        if {$subject eq "kit_chain"} {
+            continue
+        }
         foreach {edge from to x_high} [list rise $t1 $t2 1 fall $t2 $t3 0] {
             if {[catch {overlap $times $x $x_n $vdd $from $to $x_high} result]} {
                 error "$subject, [expr {$subject eq "chain" ? "stage $test" : "$test load"}], $edge edge: $result"
@@ -508,7 +527,60 @@ proc output_stage::figures {vdd values waves pairs} {
     }
     dict set figures overlap_ps [tcl::mathfunc::max {*}$library]
     dict set figures chain_overlap_ps [chain_worst $figures]
+
+    # time per and2 stage to the later rail, against the kit's chain
+    set ratios {}
+    foreach edge {rise fall} {
+        foreach chain {chain kit_chain} {
+            if {![dict exists $arrivals $chain $edge]} {
+                error "no arrival at the $chain's stages on the $edge edge"
+            }
+            dict set figures ${chain}_stage_${edge}_ps [expr {[per_stage [dict get $arrivals $chain $edge]] * 1e12}]
+        }
+        lappend ratios [expr {[dict get $figures chain_stage_${edge}_ps] / [dict get $figures kit_chain_stage_${edge}_ps]}]
+    }
+    dict set figures chain_per_kit [tcl::mathfunc::max {*}$ratios]
     return [kit_ratios $subjects $figures]
+}
+
+# Time in s at which the later of the two rails crosses half the supply
+# between from and to. Each rail must cross once.
+proc output_stage::later {times x x_n vdd from to} {
+    set threshold [expr {0.5 * $vdd}]
+    set later {}
+    foreach rail {x x_n} {
+        set values [set $rail]
+        set crossings {}
+        set count [llength $times]
+        for {set i 1} {$i < $count} {incr i} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            if {$t1 <= $from || $t0 >= $to} {
+                continue
+            }
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {($v0 - $threshold) * ($v1 - $threshold) < 0 || ($v1 == $threshold && $v0 != $threshold)} {
+                lappend crossings [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
+            }
+        }
+        if {[llength $crossings] != 1} {
+            error "[string toupper $rail] crosses half the supply [llength $crossings] times, not once"
+        }
+        lappend later [lindex $crossings 0]
+    }
+    return [tcl::mathfunc::max {*}$later]
+}
+
+# the mean time per stage from the first stage's later rail to the last's
+proc output_stage::per_stage {arrivals} {
+    set stages [lsort -integer [dict keys $arrivals]]
+    if {[llength $stages] < 2} {
+        error "a chain needs two stages, not [llength $stages]"
+    }
+    set first [lindex $stages 0]
+    set last [lindex $stages end]
+    return [expr {([dict get $arrivals $last] - [dict get $arrivals $first]) / ($last - $first)}]
 }
 
 # the largest overlap of any stage of the chain on either edge

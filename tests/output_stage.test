@@ -96,6 +96,8 @@ start_runner broken [netlists_with broken]
 set models [session::models]
 set folder [case_folder spl_1.sp [list MODELS $models NETLIST [file join $netlists dcvs_spl_1.spice]]]
 set separate(pipe) [start $folder [list ngspice -b spl_1.sp]]
+set folder [case_folder chain.sp [list MODELS $models SPLITTER [file join $netlists dcvs_spl_1.spice] AND2 [file join $netlists dcvs_and2_1.spice]]]
+set chain(pipe) [start $folder [list ngspice -b chain.sp]]
 set runner [file join $bench(copy) benches output_stage.tcl]
 
 test output_stage-1.1 {a pair both high just past the limit reads past it on both edges, and one just within reads within it} -body {
@@ -210,6 +212,33 @@ test output_stage-2.4 {the bench prints every arc of the dcvs_and2 cells against
     list $status $missing [dict exists $figures chain_10_overlap_rise_ps]
 } -result {0 {} 0}
 
+test output_stage-2.5 {the time per stage of the chain to the later rail agrees with a separate run within 2 %} -body {
+    lassign [finish bench] status output
+    lassign [finish chain] separate_status separate_output
+    set figures [figures $output]
+    set errors [session::errors $separate_output]
+    set crossings {}
+    foreach name {first_rise first_n_rise last_rise last_n_rise first_fall first_n_fall last_fall last_n_fall} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $separate_output -> seconds] || ![string is double -strict $seconds]} {
+            lappend errors "no $name in the separate run"
+            continue
+        }
+        dict set crossings $name $seconds
+    }
+    if {![llength $errors]} {
+        foreach edge {rise fall} {
+            set first [expr {max([dict get $crossings first_$edge], [dict get $crossings first_n_$edge])}]
+            set last [expr {max([dict get $crossings last_$edge], [dict get $crossings last_n_$edge])}]
+            set expected [expr {($last - $first) / 8 * 1e12}]
+            set value [dict get $figures chain_stage_${edge}_ps]
+            if {abs($value / $expected - 1) > 0.02} {
+                lappend errors "$edge: $value ps against $expected ps"
+            }
+        }
+    }
+    list $status $separate_status $errors
+} -result {0 0 {}}
+
 test output_stage-3.1 {a missing netlist fails the runner before it simulates, and prints no figure} -body {
     set empty [makeDirectory no_netlists]
     set status [catch {exec tclsh $runner -netlists $empty tt_025C_1v80 2>@1} output]
@@ -294,6 +323,24 @@ test output_stage-4.4 {the chain's overlap is its largest stage, whichever stage
 test output_stage-4.5 {figures without a chain stage fail the chain's overlap} -body {
     output_stage::chain_worst {overlap_ps 10}
 } -returnCodes error -result {no overlap figure of the chain}
+
+test output_stage-4.6 {the later rail is taken whichever of the two crosses last} -body {
+    set times {0 1 2 3 4}
+    set early {0 0 2 2 2}
+    set late {2 2 2 0 0}
+    list [output_stage::later $times $early $late 2.0 0 4] [output_stage::later $times $late $early 2.0 0 4]
+} -result {2.5 2.5}
+
+test output_stage-4.7 {a rail that does not cross, or crosses twice, fails the later rail} -body {
+    set times {0 1 2 3 4}
+    list [catch {output_stage::later $times {0 0 0 0 0} {2 2 0 0 0} 2.0 0 4} first] $first \
+        [catch {output_stage::later $times {0 2 0 2 2} {2 2 0 0 0} 2.0 0 4} second] $second
+} -result {1 {X crosses half the supply 0 times, not once} 1 {X crosses half the supply 3 times, not once}}
+
+test output_stage-4.8 {the time per stage runs from the first stage to the last, in any order of the stages} -body {
+    list [format %.4g [output_stage::per_stage {1 1.0e-9 9 9.0e-9 5 4.0e-9}]] [format %.4g [output_stage::per_stage {9 9.0e-9 1 1.0e-9}]] \
+        [catch {output_stage::per_stage {1 1.0e-9}} message] $message
+} -result {1e-09 1e-09 1 {a chain needs two stages, not 1}}
 
 test output_stage-5.1 {the Makefile extracts the bench's kit cells, and signoff's bench entry names every cell of the bench} -body {
     set kit [exec make -s -C $root --no-print-directory --eval {print-kit: ; @echo $(KIT_CELLS)} print-kit]

@@ -6,7 +6,7 @@ namespace eval recipe {
     variable fingers {
         1 {x_n {2 narrow} input {1 narrow} x {2 narrow}}
         2 {x_n {2 wide} input {1 wide} x {2 wide}}
-        4 {x_n {4 wide} input {1 wide} x {4 wide}}
+        4 {x_n {4 wide} input {2 wide} x {4 wide}}
     }
 
     # A's poly contact stands this far from the left edge, so that its
@@ -42,39 +42,46 @@ proc recipe::drain_column {x height} {
     draw::drain_column $x
 }
 
-# The X_N fingers from the first site boundary, then the input finger,
-# with the sources at the even contacts. Returns the X_N drains, the input
-# gate and its drain AN at the diffusion's end.
-proc recipe::first_diffusion {count height} {
+# The X_N fingers from the first site boundary, then the input fingers,
+# with the sources at the even contacts. Returns the X_N drains, the last
+# input gate, the input's drain AN and the diffusion's last column. One
+# input finger ends the diffusion with AN, two share AN between them.
+proc recipe::first_diffusion {count inputs height} {
     set pitch $template::gate_pitch
     set drains {}
-    for {set k 0} {$k <= $count} {incr k} {
-        draw::gate [expr {$pitch * ($k + 1)}] $height $height
+    set last [expr {$count + $inputs}]
+    for {set k 0} {$k <= $last} {incr k} {
+        if {$k < $last} {
+            draw::gate [expr {$pitch * ($k + 1)}] $height $height
+        }
         if {$k == 0} {
             set column [expr {$template::diffusion_edge_clearance + [draw::contact_half]}]
+        } elseif {$k == $last} {
+            set column [expr {$pitch * $k + $template::contact_end_offset}]
         } else {
             set column [expr {$pitch * $k + $pitch / 2}]
         }
         if {$k % 2 == 0} {
             source_column $column $height [expr {$k == 0}]
+        } elseif {$k > $count} {
+            drain_column $column $height
+            set an $column
         } else {
             drain_column $column $height
             lappend drains $column
         }
     }
-    set input_gate [expr {$pitch * ($count + 1)}]
-    set an [expr {$input_gate + $template::contact_end_offset}]
-    drain_column $an $height
-    return [list $drains $input_gate $an]
+    return [list $drains [expr {$pitch * $last}] $an $column]
 }
 
-# The X fingers after a break, from the first site whose gate leaves room
-# for the break and an end contact, with sources at the even contacts.
+# The X fingers after a break from the first diffusion's last column, from
+# the first site whose gate leaves room for the break and an end contact,
+# with sources at the even contacts.
 # Returns the X drains, the first gate and the last column.
-proc recipe::second_diffusion {an count height} {
+proc recipe::second_diffusion {end count height} {
     set pitch $template::gate_pitch
     set offset $template::contact_end_offset
-    set edge [expr {$an + [draw::contact_half] + $template::diffusion_spacing}]
+    set edge [expr {$end + [draw::contact_half] + $template::diffusion_spacing}]
     set first [expr {ceil(($edge + [draw::contact_half] + $offset) / $pitch - 1e-9) * $pitch}]
     set drains {}
     for {set k 0} {$k <= $count} {incr k} {
@@ -107,13 +114,13 @@ proc recipe::plan {drive} {
     if {$input_height ne $x_n_height} {
         error "the input inverter and the X_N inverter share a diffusion, so their fingers are of one height"
     }
-    if {$input_count != 1 || $x_n_count % 2 || $x_count % 2} {
-        error "dcvs_spl takes one input finger and an even number of output fingers"
+    if {$input_count ni {1 2} || $x_n_count % 2 || $x_count % 2} {
+        error "dcvs_spl takes one or two input fingers and an even number of output fingers"
     }
     set pitch $template::gate_pitch
 
-    lassign [first_diffusion $x_n_count $x_n_height] x_n_drains input_gate an
-    lassign [second_diffusion $an $x_count $x_height] x_drains second_gate last_column
+    lassign [first_diffusion $x_n_count $input_count $x_n_height] x_n_drains input_gate an first_end
+    lassign [second_diffusion $first_end $x_count $x_height] x_drains second_gate last_column
 
     # A joins every gate of the first diffusion, and its pin runs between
     # the contacts of the first source column
