@@ -1,0 +1,134 @@
+/* A deliberate test case of tests/ladder.test. The cell_rise of X of
+   dcvs_spl_4 has the slews 10 and 300 ps, and dcvs_spl_2 10 and 280 ps. */
+library ("ladder_other_slews") {
+    default_operating_conditions : "tt_025C_1v80";
+    cell ("dcvs_spl_1") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            max_capacitance : 0.012000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.001000, 0.004000, 0.016000");
+                    values ("0.050000, 0.080000, 0.200000", \
+                        "0.150000, 0.180000, 0.300000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.001000, 0.004000, 0.016000");
+                    values ("0.060000, 0.090000, 0.210000", \
+                        "0.160000, 0.190000, 0.310000");
+                }
+            }
+        }
+        pin ("X_N") {
+            direction : "output";
+            max_capacitance : 0.012000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.001000, 0.004000, 0.016000");
+                    values ("0.050000, 0.080000, 0.200000", \
+                        "0.150000, 0.180000, 0.300000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.001000, 0.004000, 0.016000");
+                    values ("0.060000, 0.090000, 0.210000", \
+                        "0.160000, 0.190000, 0.310000");
+                }
+            }
+        }
+    }
+    cell ("dcvs_spl_2") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            max_capacitance : 0.024000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.002000, 0.008000, 0.032000");
+                    values ("0.045000, 0.075000, 0.195000", \
+                        "0.145000, 0.175000, 0.295000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.002000, 0.008000, 0.032000");
+                    values ("0.055000, 0.085000, 0.205000", \
+                        "0.155000, 0.185000, 0.305000");
+                }
+            }
+        }
+        pin ("X_N") {
+            direction : "output";
+            max_capacitance : 0.024000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.002000, 0.008000, 0.032000");
+                    values ("0.045000, 0.075000, 0.195000", \
+                        "0.145000, 0.175000, 0.295000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.002000, 0.008000, 0.032000");
+                    values ("0.055000, 0.085000, 0.205000", \
+                        "0.155000, 0.185000, 0.305000");
+                }
+            }
+        }
+    }
+    cell ("dcvs_spl_4") {
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+            max_capacitance : 0.048000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.300000");
+                    index_2 ("0.004000, 0.016000, 0.064000");
+                    values ("0.040000, 0.070000, 0.190000", \
+                        "0.140000, 0.170000, 0.290000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.004000, 0.016000, 0.064000");
+                    values ("0.050000, 0.080000, 0.200000", \
+                        "0.150000, 0.180000, 0.300000");
+                }
+            }
+        }
+        pin ("X_N") {
+            direction : "output";
+            max_capacitance : 0.048000;
+            timing () {
+                related_pin : "A";
+                cell_rise ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.004000, 0.016000, 0.064000");
+                    values ("0.040000, 0.070000, 0.190000", \
+                        "0.140000, 0.170000, 0.290000");
+                }
+                cell_fall ("delay") {
+                    index_1 ("0.010000, 0.280000");
+                    index_2 ("0.004000, 0.016000, 0.064000");
+                    values ("0.050000, 0.080000, 0.200000", \
+                        "0.150000, 0.180000, 0.300000");
+                }
+            }
+        }
+    }
+}
