@@ -220,6 +220,56 @@ input slew 0.28 ns and load 0.007 pF times the cell's load factor, the table ent
 `char-8.1` reads every delay of every `specify` block and asserts that it is
 that entry of its arc's table and no other.
 
+## Drive ladder
+
+Each drive of a family must be faster than the next lower drive wherever
+the lower drive may be used. `char/ladder.tcl` reads the Liberty of a corner
+and compares `dcvs_spl_2` with `dcvs_spl_1` and `dcvs_spl_4` with
+`dcvs_spl_2`, and the same pairs of `dcvs_and2`. For every arc from a
+related pin to an output it takes `cell_rise` and `cell_fall` at each input
+slew of the index and at each load of the higher drive's own table that
+does not exceed the lower drive's `max_capacitance` of that output, as
+finding P1 of "Design review of the architecture", fourth round, states the
+ladder. There the higher drive's delay must be strictly less than the lower
+drive's. All cells share the slew index, so the lower drive's delay is read
+in the same row of its table, linearly between its two neighbouring loads,
+as a timing tool interpolates. The check returns every violation with the
+pair, the corner, the arc, the slew, the load and both delays.
+
+| condition | outcome |
+|---|---|
+| higher drive's delay less than the lower drive's | passes |
+| equal delays, or the higher drive slower | a violation |
+| load above the lower drive's `max_capacitance` | not judged |
+| load outside the lower drive's table | the check fails, as it does not extrapolate |
+| no load of the higher drive's table within the lower drive's `max_capacitance` | the check fails |
+| a Liberty that cannot be read or parsed, a missing cell, output, arc, table or `max_capacitance`, tables of different slews, or a row of the wrong length | the check fails |
+
+A load outside the lower drive's table does not occur in a library of the
+characteriser, because `max_capacitance` lies between the two largest loads
+of every table. Test `ladder-1.1` in `tests/ladder.test` runs the check on
+both committed libraries. The other tests of that file run it on the
+hand-made libraries of `tests/cases/ladder/`, with one case for each row
+above and a higher drive 1 fs faster, the smallest step of the tables,
+which passes.
+
+Each pair of the committed libraries has 140 judged points in the
+splitters and 560 in `dcvs_and2` at each corner, 5 of the 7 loads for every
+slew, arc and edge. Drive 2 is faster than drive 1 at all of them. Drive 4
+is slower than drive 2 at the points below, which test `ladder-1.1` prints,
+all at loads of 84 fF or less. The test therefore stands in `tests/misses`
+until the drive-4 cells are redrawn.
+
+| family | corner | violations | judged points | worst point | drive 4 | drive 2 |
+|---|---|---|---|---|---|---|
+| `dcvs_spl` | tt_025C_1v80 | 41 | 140 | A to X `cell_fall` at 1.5 ns and 6 fF | 392.4 ps | 309.4 ps |
+| `dcvs_spl` | ss_100C_1v60 | 41 | 140 | A to X `cell_fall` at 1.5 ns and 6 fF | 480.4 ps | 369.4 ps |
+| `dcvs_and2` | tt_025C_1v80 | 280 | 560 | B to X_N `cell_fall` at 1.5 ns and 6 fF | 463.8 ps | 431.2 ps |
+| `dcvs_and2` | ss_100C_1v60 | 284 | 560 | B to X_N `cell_fall` at 1.5 ns and 6 fF | 695.0 ps | 649.0 ps |
+
+The worst point is the one at which drive 4's delay exceeds drive 2's by
+the most.
+
 ## Figures
 
 The figures come from `make lib` on the commit that takes leakage without
