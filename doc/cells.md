@@ -42,7 +42,7 @@ splitter's are these.
 | role | `dcvs_spl_1` | `dcvs_spl_2` | `dcvs_spl_4` |
 |---|---|---|---|
 | X_N inverter, from A | 2 narrow | 2 wide | 4 wide |
-| input inverter, A to AN | 1 narrow | 1 wide | 1 wide |
+| input inverter, A to AN | 1 narrow | 1 wide | 2 wide |
 | X inverter, from AN | 2 narrow | 2 wide | 4 wide |
 
 The and2's fingers are these. A tree finger of the series tree is one stack
@@ -72,7 +72,7 @@ loading the core.
 |---|---|---|---|---|
 | `dcvs_spl_1` | X = A, X_N = !A from a single-ended A | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_spl_2` | as `dcvs_spl_1`, on wide fingers | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
-| `dcvs_spl_4` | as `dcvs_spl_2`, with four fingers in each output inverter | 11 | 17.582 | A VGND VNB VPB VPWR X X_N |
+| `dcvs_spl_4` | as `dcvs_spl_2`, with two fingers in the input inverter and four in each output inverter | 12 | 19.181 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 17 | 27.173 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, two cross-coupled fingers and wide inverters | 23 | 36.763 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_4` | as `dcvs_and2_2`, with four fingers in each output inverter | 27 | 43.157 | A A_N B B_N VGND VNB VPB VPWR X X_N |

@@ -191,8 +191,10 @@ sites that holds its last contact column, the diffusion around it and
 The splitter draws its X_N inverter and its input inverter in one diffusion
 and its X inverter in a second, after a break of 0.27 um. In the first
 diffusion the X_N fingers come first, from gate 0.48 um on, with their
-sources on the even contacts, and the input finger follows on the next
-site. Its drain AN ends the diffusion 0.215 um from its gate. The second
+sources on the even contacts, and the input fingers follow on the next
+sites. One input finger ends the diffusion with its drain AN 0.215 um from
+its gate, and two share AN between them and end the diffusion with a
+source. The second
 diffusion starts on the first site whose gate leaves the break, and its X
 fingers share sources in the same way. A joins the gates of the first
 diffusion in poly along the contact row, and its contact stands at
@@ -206,7 +208,7 @@ drawn.
 |---|---|---|---|
 | 1 | narrow, 2 + 1 and 2 | 7 | A at x = 0.24 um, X_N at 0.72 um, X at 2.64 um |
 | 2 | wide, 2 + 1 and 2 | 7 | as drive 1 |
-| 4 | wide, 4 + 1 and 4 | 11 | A at 0.24 um, X_N at 0.72 and 1.68 um, X at 3.60 and 4.56 um |
+| 4 | wide, 4 + 2 and 4 | 12 | A at 0.24 um, X_N at 0.72 and 1.68 um, X at 4.08 and 5.04 um |
 
 The recipe's finger table and the cells' areas are given in
 `doc/cells.md`.
