@@ -11,7 +11,7 @@ CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
 CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
-.PHONY: all cells lef block picture lib verilog benches update-views check test clean
+.PHONY: all cells lef block picture lib verilog benches study update-views check test clean
 
 all: cells lef block lib verilog
 
@@ -75,6 +75,14 @@ build/benches/output_stage/%/figures.txt: $(OUTPUT_STAGE) $(LOGIC_CELLS:%=build/
 	tclsh benches/output_stage.tcl $* > /dev/null
 
 benches: $(CORNERS:%=build/benches/output_stage/%/figures.txt)
+
+# the study of the and2's output stage, which signoff does not run
+STAGE_STUDY := benches/stage_study.sp benches/stage_study.tcl char/library.tcl char/measure.tcl char/deck.tcl char/session.tcl signoff/cecasc.limits.toml lib/cecasc__ss_100C_1v60.lib
+
+build/benches/stage_study/%/figures.txt: $(STAGE_STUDY) $(LOGIC_CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+	tclsh benches/stage_study.tcl $* > /dev/null
+
+study: $(CORNERS:%=build/benches/stage_study/%/figures.txt)
 
 picture: $(BLOCK).gds
 	$(PYTHON_EXE) block/picture.py $< $(PLATFORM)/sky130hs.lyp doc/eqcmp8.png
