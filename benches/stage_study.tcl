@@ -41,29 +41,29 @@ namespace eval stage_study {
         single_cross2 {cell single_cross2_1}
         single_three_nfet {cell single_three_nfet_1}
         single_wide_nfet {cell single_wide_nfet_1}
-        kit {cell kit_and2_1 tests chain}
+        kit {cell kit_and2_1 chain_only 1}
     }
 
-    # One stage alone with complementary ramps on A and A_N, its loads on X
-    # and X_N in F: the smallest and largest table load of drive 1 on both,
-    # and the mismatch of design review X1, max_capacitance of dcvs_and2_1
-    # against the smallest load, either way round.
+    # One stage alone with complementary ramps on A and A_N, and its loads
+    # on X and X_N: the smallest and largest load of the table of drive 1 on
+    # both, and the mismatch of design review X1, the max_capacitance of
+    # dcvs_and2_1 against the smallest load, either way round.
     variable tests {
-        small {1e-15 1e-15}
-        large {160e-15 160e-15}
-        mismatch {111e-15 1e-15}
-        reversed {1e-15 111e-15}
+        small {smallest smallest}
+        large {largest largest}
+        mismatch {limit smallest}
+        reversed {smallest limit}
     }
 
-    # Drives of the families, with the Liberty whose max_capacitance limits
-    # the loads at which each drive stands against the drive below.
+    # Drives of the families. The drawn cell of each drive gives the load
+    # factor of its table and, from this Liberty, the max_capacitance up to
+    # which the drive above stands against it.
     variable families {
         drawn {1 dcvs_and2_1 2 dcvs_and2_2 4 dcvs_and2_4}
         single_three_nfet {1 single_three_nfet_1 2 single_three_nfet_2 4 single_three_nfet_4}
         single_wide_nfet {1 single_wide_nfet_1 2 single_wide_nfet_2 4 single_wide_nfet_4}
     }
     variable nominal 8e-15
-    variable load_scales {1 2 2 6 4 12}
     variable liberty [file join $::root lib cecasc__ss_100C_1v60.lib]
 
     variable library_cells {dcvs_spl_1 dcvs_and2_1 dcvs_and2_2 dcvs_and2_4}
@@ -134,6 +134,24 @@ proc stage_study::times {} {
     return [list $start [expr {$start + $window}] [expr {$start + 2 * $window}]]
 }
 
+# the loads in F of the table of a drive, that of its drawn cell
+proc stage_study::table {drive} {
+    variable families
+    set cell [dict get $families drawn $drive]
+    return [lmap load [library::loads $cell] {expr {$load * 1e-12}}]
+}
+
+# the loads in F on X and X_N of a test of one stage alone
+proc stage_study::test_loads {test} {
+    variable tests
+    variable families
+    variable liberty
+    set table [table 1]
+    set loads [dict create smallest [lindex $table 0] largest [lindex $table end] \
+        limit [max_capacitance $liberty [dict get $families drawn 1]]]
+    return [lmap load [dict get $tests $test] {dict get $loads $load}]
+}
+
 # a load in F as a part of a name, 7.2 fF as 7p2ff
 proc stage_study::load_name {load} {
     return [string map {. p} [format %g [expr {round($load * 1e16) / 10.0}]]]ff
@@ -146,14 +164,13 @@ proc stage_study::load_name {load} {
 proc stage_study::drive_loads {family} {
     variable families
     variable nominal
-    variable load_scales
     variable liberty
     set cells [dict get $families $family]
     set drawn [dict get $families drawn]
     set loads {}
     set lower {}
     foreach drive [dict keys $cells] {
-        set table [lmap index $library::loads {expr {$index * 1e-12 * [dict get $load_scales $drive]}}]
+        set table [table $drive]
         dict lappend loads $drive [expr {$nominal * $drive}] [lindex $table 0] [lindex $table end]
         if {$lower ne ""} {
             set limit [max_capacitance $liberty [dict get $drawn $lower]]
@@ -308,11 +325,12 @@ proc stage_study::deck {vdd header netlists} {
 
         # one stage alone at the table loads and the mismatch
         dict for {candidate description} $candidates {
-            if {[dict exists $description tests]} {
+            if {[dict exists $description chain_only]} {
                 continue
             }
             set cell [dict get $description cell]
-            dict for {test loads} $tests {
+            foreach test [dict keys $tests] {
+                set loads [test_loads $test]
                 set name ${candidate}_${test}_$rate
                 lappend deck "" "* $candidate, $test load, $rate edge" "vdd_$name s_$name 0 $vdd"
                 set pins [dict create A a_$rate A_N a_n_$rate B high B_N 0 X ${name}_x X_N ${name}_x_n]
@@ -557,7 +575,6 @@ proc stage_study::mean {values} {
 
 # the figures of one corner from the measurements and the waveforms
 proc stage_study::figures {vdd values waves records} {
-    variable load_scales
     variable rates
     variable candidates
     variable tests
@@ -664,7 +681,7 @@ proc stage_study::figures {vdd values waves records} {
             }
             dict set figures ${prefix}_energy_fj [mean $energies]
 
-            if {![dict exists $description tests]} {
+            if {![dict exists $description chain_only]} {
                 foreach test [dict keys $tests] {
                     foreach side {high low later} {
                         dict set figures ${prefix}_${test}_${side}_ps \
@@ -700,12 +717,11 @@ proc stage_study::figures {vdd values waves records} {
             dict set figures ${family}_${drive}_margin_pct [tcl::mathfunc::min {*}$list]
         }
         dict for {drive cell} $drives {
-            set table [lmap index [list [lindex $library::loads 0] [lindex $library::loads end]] \
-                {expr {$index * 1e-12 * [dict get $load_scales $drive]}}]
+            set table [table $drive]
             foreach side {high low} {
                 set names {}
                 foreach rate [dict keys $rates] {
-                    foreach load $table {
+                    foreach load [list [lindex $table 0] [lindex $table end]] {
                         lappend names ${family}_${drive}_${rate}_[load_name $load]_${side}_ps
                     }
                 }
