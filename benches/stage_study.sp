@@ -2,8 +2,11 @@ output stages of the dcvs and2, schematic candidates against the drawn cell and 
 
 * Every device terminal takes the diffusion of a contact column at the end
 * of a drawn finger, 0.265 um along the device, so that the schematics carry
-* junction capacitance as the extracted cells do. Wiring is a capacitor on
-* each net of the size that the extracted dcvs_and2_1 shows on its net.
+* junction capacitance as the extracted cells do. The wiring estimate is a
+* capacitor on each net of the size that the extracted dcvs_and2_1 shows on
+* the same net, all of it to ground but the 0.40 fF between set_n and
+* reset_n, which switch against each other. A one-inverter stage has no
+* x_in or x_n_in, and its core nets keep the estimate of the drawn cell.
 .subckt nfet d g s b width=0.42 fingers=1
 XFINGER d g s b sky130_fd_pr__nfet_01v8 w={width} l=0.15 m={fingers} ad={0.265*width} as={0.265*width} pd={0.53+2*width} ps={0.53+2*width}
 .ends
@@ -95,6 +98,26 @@ XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=2 cross=4 output_nfet_fin
 
 .subckt single_three_nfet_4 A A_N B B_N VGND VNB VPB VPWR X X_N
 XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=4 cross=8 output_nfet_fingers=12 output_pfet_fingers=8
+.ends
+
+* single_three_nfet_1 with half the wiring estimate on every net
+.subckt single_three_nfet_light_1 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single cross=2 output_nfet_fingers=3 wiring=0.5
+.ends
+
+* The core nets of the drawn dcvs_and2 gain about 0.09 fF a site from
+* drive 1 to 4, which puts the sketched 12, 21 and 41 sites of
+* single_three_nfet at 0.8, 1.2 and 1.9 times the estimate of drive 1.
+.subckt single_three_nfet_wired_1 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single cross=2 output_nfet_fingers=3 wiring=0.8
+.ends
+
+.subckt single_three_nfet_wired_2 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=2 cross=4 output_nfet_fingers=6 output_pfet_fingers=4 wiring=1.2
+.ends
+
+.subckt single_three_nfet_wired_4 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=4 cross=8 output_nfet_fingers=12 output_pfet_fingers=8 wiring=1.9
 .ends
 
 * the output inverters skewed, two wide nfets against two narrow pfets

@@ -40,6 +40,7 @@ namespace eval stage_study {
         single {cell single_1}
         single_cross2 {cell single_cross2_1}
         single_three_nfet {cell single_three_nfet_1}
+        single_three_nfet_light {cell single_three_nfet_light_1}
         single_wide_nfet {cell single_wide_nfet_1}
         kit {cell kit_and2_1 chain_only 1}
     }
@@ -61,6 +62,7 @@ namespace eval stage_study {
     variable families {
         drawn {1 dcvs_and2_1 2 dcvs_and2_2 4 dcvs_and2_4}
         single_three_nfet {1 single_three_nfet_1 2 single_three_nfet_2 4 single_three_nfet_4}
+        single_three_nfet_wired {1 single_three_nfet_wired_1 2 single_three_nfet_wired_2 4 single_three_nfet_wired_4}
         single_wide_nfet {1 single_wide_nfet_1 2 single_wide_nfet_2 4 single_wide_nfet_4}
     }
     variable nominal 8e-15
