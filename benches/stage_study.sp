@@ -136,6 +136,17 @@ XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=4 cross=8 output_nfet_wid
 + output_pfet_width=1.26 output_pfet_fingers=4
 .ends
 
+* the library's drives 2 and 4 of single_wide_nfet, with the wiring of drive 1
+.subckt library_2 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=2 cross=4 output_nfet_width=0.84 output_nfet_fingers=4
++ output_pfet_width=0.42 output_pfet_fingers=4
+.ends
+
+.subckt library_4 A A_N B B_N VGND VNB VPB VPWR X X_N
+XSTAGE A A_N B B_N VGND VNB VPB VPWR X X_N single tree=3 cross=6 output_nfet_width=0.84 output_nfet_fingers=6
++ output_pfet_width=0.42 output_pfet_fingers=6
+.ends
+
 * the kit's stage, with the stage before's X_N loaded by a pair on a supply of its own
 .subckt kit_and2_1 A A_N B B_N VGND VNB VPB VPWR X X_N VDUMMY
 XAND A B VGND VNB VPB VPWR X sky130_fd_sc_hd__and2_1

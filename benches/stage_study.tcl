@@ -64,6 +64,7 @@ namespace eval stage_study {
         single_three_nfet {1 single_three_nfet_1 2 single_three_nfet_2 4 single_three_nfet_4}
         single_three_nfet_wired {1 single_three_nfet_wired_1 2 single_three_nfet_wired_2 4 single_three_nfet_wired_4}
         single_wide_nfet {1 single_wide_nfet_1 2 single_wide_nfet_2 4 single_wide_nfet_4}
+        library {1 single_wide_nfet_1 2 library_2 4 library_4}
     }
     variable nominal 8e-15
     variable liberty [file join $::root lib cecasc__ss_100C_1v60.lib]

@@ -756,7 +756,10 @@ run or with arithmetic.
        at 397 ps, but took 1235 ps against 1073 ps with 1.5 ns edges.
      - The second-finger stage is studied beside the buffer at both edge
        rates, and the stage is chosen by delay and area under the limit.
-     - Not fixed, pending row ``plan:study:and2_output_stage``.
+     - ``make study`` at commit 5a23c95 (``doc/output_stage.md``, "Output
+       stage along a chain"), which chose one inverter on each node with
+       two cross-coupled fingers and two wide nfets against two narrow
+       pfets, now drawn in ``gen/recipes/dcvs_and2.tcl``.
    * - W5
      - costs
      - ``dcvs_and2_4`` is no faster than ``dcvs_and2_2`` up to 32 fF, 433
@@ -766,7 +769,10 @@ run or with arithmetic.
      - The first inverter scales with the output stage, or the documents
        state that drive 4 serves loads above drive 2's, and a test holds
        each drive no slower than the one below at its own table loads.
-     - Not fixed, pending row ``plan:study:and2_drive_4``.
+     - Test ``ladder-1.1`` of ``tests/ladder.test`` on the committed
+       Liberty, with the redrawn ``dcvs_and2``, whose drive 4 has a third
+       stack in its series tree, and the splitter of drive 4 with two
+       input fingers.
    * - W6
      - costs
      - The B pin of ``dcvs_and2_2`` and ``_4`` crossed tracks 3 and 4, but
@@ -831,9 +837,11 @@ or with arithmetic.
        largest load ratio per pair is stated in the Liberty header and
        ``doc/cells.md`` and checked on the routed parasitics (case C3).
        The routed ``eqcmp8`` is at 1.51.
-     - Not fixed, pending rows ``plan:study:overlap_range`` and
-       ``plan:issue6:C3``. ``doc/cells.md`` and ``doc/output_stage.md``
-       state the limit of the ordering.
+     - ``make study`` at commit 5a23c95 measured the mismatch for every
+       candidate stage, each past the limit. Not fixed, pending rows
+       ``plan:study:overlap_range`` and ``plan:issue6:C3``.
+       ``doc/cells.md`` and ``doc/output_stage.md`` state the limit of the
+       ordering.
    * - X2
      - breaks
      - A flip-flop clocked while its D pair is low keeps its old value.
@@ -856,7 +864,10 @@ or with arithmetic.
      - Candidate stages are judged by the chain's time per stage to the
        later rail with no overlap, and the delay rows report that time
        against chains of the kit's ``and2_d``.
-     - Not fixed, pending row ``plan:study:and2_output_stage``.
+     - ``make study`` at commit 5a23c95 for the choice, and the stretch
+       row ``dcvs_and2_chain`` on the bench's ``chain_per_kit``, the
+       chain's time per stage against a chain of ``and2_1`` with
+       ``nand2_1``.
    * - X4
      - costs
      - The table of built cells still gave the first layout's 13, 18 and
@@ -889,3 +900,83 @@ gave the right ``eq`` and ``eq_n`` on nine input changes at tt and ss with
 no glitch, and charge sharing dipped set_n to 1.707 V at tt and 1.518 V at
 ss with both outputs held. The buffer took 58.6 against 70.2 fJ per chain
 stage at tt for one inverter on the same core.
+
+Review of the output stage by chain, the drawing procs and the output check
+----------------------------------------------------------------------------
+
+"Design review of the architecture", fourth round, read the work orders
+of the output stage chosen by a chain, the shared drawing procs and the
+output check before they were built. Its findings P1 to P5 are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - blocks
+     - A drive ladder test from the characterised tables fails on the
+       splitters: ``dcvs_spl_4`` from A to X was slower than
+       ``dcvs_spl_2`` at 41 of the 196 points of its table at tt and ss,
+       because one wide input finger fed four X fingers, and the higher
+       drive's table reaches past the lower drive's
+       ``max_capacitance``.
+     - The splitter's input inverter scales with drive 4, and the ladder
+       is stated at loads up to the lower drive's ``max_capacitance``.
+     - Test ``ladder-1.1`` of ``tests/ladder.test`` and its planted
+       tables, ``dcvs_spl_4`` with two input fingers
+       (``doc/template.md``).
+   * - P2
+     - blocks
+     - No candidate stage can keep 150 ps at every stage with 1.5 ns edges
+       into the chain, because stage 1, the splitter, is both high for
+       286 ps at ss whatever the and2 stage is.
+     - Candidates are judged on the and2 stages 2 to 9, and the
+       splitter's window at slow edges stays in its own pending row.
+     - ``benches/stage_study.tcl``, whose figures and choice are in
+       ``doc/output_stage.md``, and the splitter's window in pending row
+       ``plan:study:overlap_range``.
+   * - P3
+     - breaks
+     - ``flatten`` in Magic 8.3.629 leaves the hierarchical cell current,
+       so a writer that omits ``load`` of the flat cell writes the
+       hierarchy twice, and every assertion of the output check passes
+       while comparing nothing.
+     - The check asserts that the flattened file holds one cell and no
+       references, and a case that feeds the hierarchical file as both
+       inputs must fail.
+     - Not built, pending row ``plan:outcheck``.
+   * - P4
+     - breaks
+     - A cut shifted in one rotated instance needs a second GDS
+       structure, so the planted case fails the count of instances first,
+       for the wrong reason.
+     - The planted patch shifts the cut in the cell's one structure in
+       the hierarchical write only, and the test asserts that the XOR
+       names that cell and layer in every orientation while the count
+       passes.
+     - Not built, pending row ``plan:outcheck``.
+   * - P5
+     - breaks
+     - A stage that is both high while switching can win the chain rule,
+       while the flip-flop's setup is referenced to each rail's rising
+       edge with a both-low window. Behind a both-high driver both input
+       nfets of the sense stage conduct, so a setup measured from D's
+       rise is optimistic by the whole window.
+     - The reference edge changes with the stage, and the flip-flop's
+       characterisation follows it.
+     - ``doc/characterisation.md``, section "Flip-flop reference edge",
+       for the chosen stage, which is both high at small loads and both
+       low at large ones, and pending row ``plan:char:setup_hold``.
+
+The chosen stage takes one inverter on each core node, X from set_n and
+X_N from reset_n, as the first layout of W1 did, with two cross-coupled
+fingers on each node and output inverters of two wide nfets against two
+narrow pfets. The second finger and the skew keep the window inside the
+limit that W1's stage broke. The drawn cells take 13, 25 and 37 sites at
+drives 1, 2 and 4 (``doc/cells.md``).
+

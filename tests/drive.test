@@ -36,12 +36,10 @@ proc declared_fingers {family drive} {
     foreach role {set reset} {
         dict set declared [list $role $p] [list $count [finger_width pdiff $height]]
     }
-    foreach stage {inverter output} names {{x_in x_n_in} {x x_n}} {
-        lassign [dict get $roles $stage] count n_height p_height
-        foreach role $names {
-            dict set declared [list $role $n] [list $count [finger_width ndiff $n_height]]
-            dict set declared [list $role $p] [list $count [finger_width pdiff $p_height]]
-        }
+    lassign [dict get $roles output] count n_height p_height
+    foreach role {x x_n} {
+        dict set declared [list $role $n] [list $count [finger_width ndiff $n_height]]
+        dict set declared [list $role $p] [list $count [finger_width pdiff $p_height]]
     }
     return $declared
 }
@@ -102,18 +100,18 @@ test drive-3.1 {each drive of dcvs_and2 holds the fingers that its recipe declar
     set errors
 } -result {}
 
-test drive-3.2 {dcvs_and2 has four tree roles, two cross-coupled pfets and four inverters} -body {
+test drive-3.2 {dcvs_and2 has four tree roles, two cross-coupled pfets and two output inverters} -body {
     lsort [dict keys [netlist::and2_fingers [spice dcvs_and2_1]]]
-} -result {{a sky130_fd_pr__nfet_01v8} {a_n sky130_fd_pr__nfet_01v8} {b sky130_fd_pr__nfet_01v8} {b_n sky130_fd_pr__nfet_01v8} {reset sky130_fd_pr__pfet_01v8} {set sky130_fd_pr__pfet_01v8} {x sky130_fd_pr__nfet_01v8} {x sky130_fd_pr__pfet_01v8} {x_in sky130_fd_pr__nfet_01v8} {x_in sky130_fd_pr__pfet_01v8} {x_n sky130_fd_pr__nfet_01v8} {x_n sky130_fd_pr__pfet_01v8} {x_n_in sky130_fd_pr__nfet_01v8} {x_n_in sky130_fd_pr__pfet_01v8}}
+} -result {{a sky130_fd_pr__nfet_01v8} {a_n sky130_fd_pr__nfet_01v8} {b sky130_fd_pr__nfet_01v8} {b_n sky130_fd_pr__nfet_01v8} {reset sky130_fd_pr__pfet_01v8} {set sky130_fd_pr__pfet_01v8} {x sky130_fd_pr__nfet_01v8} {x sky130_fd_pr__pfet_01v8} {x_n sky130_fd_pr__nfet_01v8} {x_n sky130_fd_pr__pfet_01v8}}
 
 test drive-3.3 {the drives of dcvs_and2 differ in their declared fingers, so that a swapped netlist fails} -body {
     list [llength [netlist::finger_errors [declared_fingers dcvs_and2 1] [netlist::and2_fingers [spice dcvs_and2_2]]]] \
         [llength [netlist::finger_errors [declared_fingers dcvs_and2 2] [netlist::and2_fingers [spice dcvs_and2_1]]]]
-} -result {14 14}
+} -result {10 10}
 
 test drive-3.4 {a pfet that pulls no core node up has no and2 role} -body {
     netlist::and2_fingers [file join $::root tests cases drive and2_stray_pfet.spice]
-} -returnCodes error -match glob -result {device X18 of * has no and2 role}
+} -returnCodes error -match glob -result {device X16 of * has no and2 role}
 
 test drive-3.5 {an and2 netlist without the X_N output stage fails} -body {
     netlist::and2_fingers [file join $::root tests cases drive and2_no_inverter.spice]
@@ -135,19 +133,19 @@ test drive-2.3 {a special nfet and a device of another length are refused} -body
 # the comparison on made-up roles
 set one {{n gate=A} 0.42 {p gate=X} 0.42}
 
-test drive-3.1 {a role twice as wide passes at factor 2} -body {
+test drive-5.1 {a role twice as wide passes at factor 2} -body {
     netlist::stepping_errors $one {{n gate=A} 0.84 {p gate=X} 0.84} 2
 } -result {}
 
-test drive-3.2 {a stepped role narrower than the factor fails} -body {
+test drive-5.2 {a stepped role narrower than the factor fails} -body {
     llength [netlist::stepping_errors $one {{n gate=A} 0.84 {p gate=X} 0.42} 2]
 } -result 1
 
-test drive-3.3 {the same pair in the other order fails too} -body {
+test drive-5.3 {the same pair in the other order fails too} -body {
     llength [netlist::stepping_errors {{n gate=A} 0.84 {p gate=X} 0.42} $one 2]
 } -result 2
 
-test drive-3.4 {a role missing from the stepped netlist fails} -body {
+test drive-5.4 {a role missing from the stepped netlist fails} -body {
     netlist::stepping_errors $one {{n gate=A} 0.84} 2
 } -result {{p gate=X is in one netlist only}}
 

@@ -85,19 +85,17 @@ proc netlist::splitter_fingers {path} {
     return [fingers $path [list netlist::splitter_role $path]]
 }
 
-# An and2 tree device is told by its input gate, an output stage by the
-# output in its channel, a first stage by the output stage's gate in its
-# channel, and a cross-coupled pfet by the core node that it pulls up.
-# set_n is the gate of X_N's first stage and reset_n that of X's.
+# An and2 tree device is told by its input gate, an output inverter by
+# the output in its channel, and a cross-coupled pfet by the core node that
+# it pulls up. set_n is the gate of X's inverter and reset_n that of X_N's.
 proc netlist::and2_role {path nodes device} {
     lassign $device name drain gate source body model
     set channel [list $drain $source]
     if {$gate in {A B A_N B_N}} {
         return [string tolower $gate]
     }
-    foreach role {x x_n x_in x_n_in} node {X X_N x_in x_n_in} {
-        if {[dict exists $nodes $node] && [dict get $nodes $node] in $channel
-                || $node in {X X_N} && $node in $channel} {
+    foreach role {x x_n} node {X X_N} {
+        if {$node in $channel} {
             return $role
         }
     }
@@ -128,10 +126,8 @@ proc netlist::driver_gate {devices net path} {
 proc netlist::and2_fingers {path} {
     set devices [devices $path]
     set nodes {}
-    dict set nodes x_in [driver_gate $devices X $path]
-    dict set nodes x_n_in [driver_gate $devices X_N $path]
-    dict set nodes reset_n [driver_gate $devices [dict get $nodes x_in] $path]
-    dict set nodes set_n [driver_gate $devices [dict get $nodes x_n_in] $path]
+    dict set nodes set_n [driver_gate $devices X $path]
+    dict set nodes reset_n [driver_gate $devices X_N $path]
     return [fingers $path [list netlist::and2_role $path $nodes]]
 }
 

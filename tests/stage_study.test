@@ -99,7 +99,7 @@ test stage_study-2.2 {each drive runs at its nominal load, its table's extremes 
     list [lmap load [dict get $loads 1] {format %.1f [expr {$load * 1e15}]}] \
         [lmap load [dict get $loads 4] {format %.1f [expr {$load * 1e15}]}] \
         [llength [stage_study::drive_pairs drawn]]
-} -result {{1.0 3.0 7.2 8.0 18.0 42.0 96.0 111.1 160.0} {6.0 14.4 32.0 36.0 84.0 192.0 364.5 960.0} 12}
+} -result {{1.0 2.0 4.8 8.0 12.0 28.0 64.0 110.5 160.0} {3.0 7.2 18.0 32.0 42.0 96.0 216.0 221.0 480.0} 13}
 
 test stage_study-2.3 {a load's name keeps a tenth of a femtofarad} -body {
     lmap load {7.2e-15 111.059e-15 1e-15} {stage_study::load_name $load}

@@ -12,8 +12,8 @@ module dcvs_spl_1 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.214571, 0.243272);
-        (A -=> X_N) = (0.225919, 0.125948);
+        (A +=> X) = (0.214568, 0.243279);
+        (A -=> X_N) = (0.225918, 0.125946);
     endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module dcvs_spl_2 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.203308, 0.214282);
-        (A -=> X_N) = (0.213134, 0.150292);
+        (A +=> X) = (0.203304, 0.214279);
+        (A -=> X_N) = (0.213130, 0.150281);
     endspecify
 endmodule
 `endcelldefine

@@ -1,21 +1,26 @@
 namespace eval recipe {
     # The core's set_n node is pulled low by A in series with B, and its
-    # reset_n node by A_N in parallel with B_N. A cross-coupled pfet pulls
-    # each node high. Each node drives a buffer of two inverters, the first
-    # inverter and the output stage, and X comes from reset_n, X_N from
-    # set_n. Each role gives its fingers and their height for every drive,
-    # an inverter the heights of its nfets and its pfets. A tree finger is
-    # one series stack or one parallel device.
+    # reset_n node by A_N in parallel with B_N. The cross-coupled pfets pull
+    # each node high. Each node drives one output inverter, X from set_n
+    # and X_N from reset_n. Each role gives its fingers and their height for
+    # every drive, an output inverter the heights of its nfets and its
+    # pfets. A tree finger is one series stack or one parallel device.
     variable fingers {
-        1 {tree {1 wide} cross {1 narrow} inverter {1 narrow narrow} output {2 narrow narrow}}
-        2 {tree {2 wide} cross {2 narrow} inverter {1 wide wide} output {2 wide wide}}
-        4 {tree {2 wide} cross {2 narrow} inverter {1 wide wide} output {4 wide wide}}
+        1 {tree {1 wide} cross {2 narrow} output {2 wide narrow}}
+        2 {tree {2 wide} cross {4 narrow} output {4 wide narrow}}
+        4 {tree {3 wide} cross {6 narrow} output {6 wide narrow}}
     }
+
+    # The cell is one row of gates. From the left come the series tree,
+    # P_RESET's pfets, the output inverters of X and of X_N, P_SET's pfets
+    # and the parallel tree. The pfets of each node share its poly bar
+    # with the output inverter that the node drives, and stand over no
+    # nfet, so that the tree's diffusion ends a diffusion break from the
+    # inverters'.
 
     # Gate contacts of the trees, which have no pfets above them, stand in
     # two rows, so that a contact beside a gate of another input clears its
-    # poly. The gates of reset_n's side join on the upper row, which passes
-    # under set_n's column to a contact on the parallel tree's first column.
+    # poly.
     variable lower_row 1.505
     variable upper_row 2.0
 
@@ -24,14 +29,15 @@ namespace eval recipe {
     variable contact_inset 0.1
     variable contact_offset 0.125
 
-    # met1 tracks of the two core nets. set_n and the parallel tree's
-    # columns run on the lower one, reset_n's gate route on the upper one,
-    # and neither takes a via1 of a pin.
+    # met1 tracks of the core nets. set_n runs from the series tree to
+    # P_SET's drains and reset_n joins the parallel tree's columns on the
+    # lower track, and reset_n reaches its gate bar and P_RESET's drains on
+    # the upper one, which passes over the output pins only.
     variable lower_track 1
-    variable upper_track 7
+    variable upper_track 6
 
-    # B's pin in the two-finger series tree reaches this met1 track
-    variable b_pin_track 4
+    # B's pin of two stacks reaches an mcon on this met1 track
+    variable b_track 4
 }
 
 proc recipe::fingers {drive} {
@@ -44,329 +50,300 @@ proc recipe::tree_pin_bottom {height} {
     return [expr {[lindex [draw::ncontact_li $height] 1] + $template::li_spacing}]
 }
 
-# The series tree, nfets only, from the gate at x. One finger runs from
-# VGND through B and A to set_n. Two fingers share their B contact and end
-# in set_n on both sides. Returns the set_n columns and the last gate.
+# The series tree from the gate at x. One stack runs from VGND through B
+# and A to set_n. Two stacks share their B contact and end in set_n on
+# both sides, and a third stands left of them as one stack does. The last
+# column is set_n, which the pfets after the tree share. Returns the set_n
+# columns.
 proc recipe::series_tree {x count height} {
     variable lower_row
     variable upper_row
     variable contact_inset
     variable contact_offset
-    variable b_pin_track
+    variable b_track
     set pitch $template::gate_pitch
     set offset $template::contact_end_offset
     set pin_bottom [tree_pin_bottom $height]
     lassign [draw::between_contacts] low_pin high_pin
-    if {$count == 1} {
+    if {$count ni {1 2 3}} {
+        error "dcvs_and2 takes one to three series fingers, not $count"
+    }
+    set columns {}
+
+    # one stack, with B's contact left of its gate over its pin and A's
+    # left of its own over the uncontacted stack
+    if {$count != 2} {
         set b $x
         set a [expr {$x + $pitch}]
         draw::nfet $b $height $lower_row
         draw::nfet $a $height $upper_row
         draw::ncolumn [expr {$b - $offset}] $height 1
-        set set_n [expr {$a + $offset}]
-        draw::ncolumn $set_n $height
-
-        # B's contact stands left of its gate, A's left of its own, each
-        # over its pin, and the rows keep A's contact clear of B's poly
+        lappend columns [expr {$a + $pitch / 2}]
+        draw::ncolumn [lindex $columns end] $height
         draw::poly_contact [expr {$b - $contact_inset}] $lower_row
-        draw::pin B [expr {$b - $pitch / 2}] $pin_bottom $high_pin top
         draw::poly_contact [expr {$a - $contact_offset}] $upper_row
+        set x [expr {$a + $pitch}]
+        set a_contacts [list [expr {$a - $contact_offset}]]
+        set b_pin [expr {$b - $pitch / 2}]
+    }
+    if {$count == 1} {
+        draw::pin B $b_pin $pin_bottom $high_pin top
         draw::pin A [expr {$a - $pitch / 2}] $low_pin $high_pin bottom
-        return [list [list $set_n] $a]
+        return $columns
+    }
+
+    # Two stacks. B's contact joins both B gates over the ground column,
+    # and the A contacts are joined in li1 above B's pin, which reaches an
+    # mcon centred on its met1 track.
+    lassign [list $x [expr {$x + $pitch}] [expr {$x + 2 * $pitch}] [expr {$x + 3 * $pitch}]] a1 b1 b2 a2
+    foreach gate [list $a1 $a2] {
+        draw::nfet $gate $height $upper_row
+    }
+    foreach gate [list $b1 $b2] {
+        draw::nfet $gate $height $lower_row
     }
     if {$count == 2} {
-        lassign [list $x [expr {$x + $pitch}] [expr {$x + 2 * $pitch}] [expr {$x + 3 * $pitch}]] a1 b1 b2 a2
-        foreach gate [list $a1 $a2] {
-            draw::nfet $gate $height $upper_row
-        }
-        foreach gate [list $b1 $b2] {
-            draw::nfet $gate $height $lower_row
-        }
-        set columns [list [expr {$a1 - $offset}] [expr {$a2 + $offset}]]
-        foreach column $columns {
-            draw::ncolumn $column $height
-        }
-        set ground [expr {$b1 + $pitch / 2}]
-        draw::ncolumn $ground $height 1
-
-        # B's contact joins both B gates over the ground column, and the
-        # two A contacts are joined in li1 above B's pin, which reaches an
-        # mcon centred on its met1 track
-        draw::poly_contact $ground $lower_row
-        draw::poly_bar [expr {$b1 - [draw::gate_half]}] [expr {$b2 + [draw::gate_half]}] $lower_row
-        set pin_top [expr {[template::track_y $b_pin_track] + [draw::li_half]}]
-        draw::pin B $ground $pin_bottom $pin_top bottom
-        set bar [expr {$pin_top + $template::li_spacing + [draw::li_half]}]
-        draw::poly_contact [expr {$a1 + $contact_offset}] $upper_row
-        draw::poly_contact [expr {$a2 - $contact_offset}] $upper_row
-        draw::li_bar [expr {$a1 + $contact_offset - [draw::li_half]}] [expr {$a2 - $contact_offset + [draw::li_half]}] $bar
-        draw::pin A [expr {$a1 + $pitch / 2}] $low_pin [expr {$bar + [draw::li_half]}] bottom
-        return [list $columns $a2]
+        lappend columns [expr {$a1 - $offset}]
+        draw::ncolumn [lindex $columns end] $height
+        set a_contacts {}
     }
-    error "dcvs_and2 takes one or two series fingers, not $count"
+    lappend columns [expr {$a2 + $pitch / 2}]
+    draw::ncolumn [lindex $columns end] $height
+    set ground [expr {$b1 + $pitch / 2}]
+    draw::ncolumn $ground $height 1
+    draw::poly_contact $ground $lower_row
+    draw::poly_bar [expr {$b1 - [draw::gate_half]}] [expr {$b2 + [draw::gate_half]}] $lower_row
+    set pin_top [expr {[template::track_y $b_track] + [draw::li_half]}]
+    draw::pin B $ground $pin_bottom $pin_top bottom
+    set bar [expr {$pin_top + $template::li_spacing + [draw::li_half]}]
+    lappend a_contacts [expr {$a1 + $contact_offset}] [expr {$a2 - $contact_offset}]
+    foreach contact [lrange $a_contacts end-1 end] {
+        draw::poly_contact $contact $upper_row
+    }
+    draw::li_bar [expr {[lindex $a_contacts 0] - [draw::li_half]}] [expr {[lindex $a_contacts end] + [draw::li_half]}] $bar
+    draw::pin A [expr {$a1 + $pitch / 2}] $low_pin [expr {$bar + [draw::li_half]}] bottom
+
+    # the third stack's B joins the pair's on B's met1 track
+    if {$count == 3} {
+        draw::li_column $b_pin $pin_bottom $pin_top
+        draw::mcon $b_pin $b_track
+        draw::mcon $ground $b_track
+        draw::met1 $b_pin $ground $b_track
+    }
+    return $columns
 }
 
-# The parallel tree, nfets only, from a reset_n column at x. One finger
-# of each input ends in a second reset_n column, two fingers of each input
-# end in two more. Returns the reset_n columns, the last column and the
-# riser, the li1 above the first column that holds the contact of
-# reset_n's gates on the upper row. With one finger the riser stands left
-# of the column, one li1 width and space beyond the li1 that ends at clear.
-proc recipe::parallel_tree {x count height clear} {
+# The parallel tree from a reset_n column at x, which the pfets before it
+# share. One finger of each input ends in a second reset_n column. Two or
+# three fingers of each input stand in pairs around ground columns, A_N's
+# before B_N's, with reset_n columns between them, and a third finger of
+# each joins its pair in li1. Returns the reset_n columns.
+proc recipe::parallel_tree {x count height} {
     variable lower_row
     variable upper_row
     variable contact_inset
+    variable contact_offset
     set pitch $template::gate_pitch
     set offset $template::contact_end_offset
     set pin_bottom [tree_pin_bottom $height]
     set high_pin [lindex [draw::between_contacts] 1]
-    draw::ncolumn $x $height
+    if {$count ni {1 2 3}} {
+        error "dcvs_and2 takes one to three parallel fingers, not $count"
+    }
     set columns [list $x]
-    if {$count == 1} {
-        set a_n [expr {$x + $offset}]
-        set b_n [expr {$a_n + $pitch}]
-        set ground [expr {$a_n + $pitch / 2}]
-        set last [expr {$b_n + $offset}]
-        draw::nfet $a_n $height $lower_row
-        draw::nfet $b_n $height $upper_row
-        draw::ncolumn $ground $height 1
-        draw::ncolumn $last $height
-        lappend columns $last
 
-        # A_N's contact stands on its gate, clear of B_N's poly, and the
-        # first column's li1 steps left of it. B_N's contact stands right of
-        # its gate, clear of A_N's pin.
-        draw::poly_contact $a_n $lower_row
-        lassign [draw::extent polycontact locali] pad_x1 pad_bottom pad_x2 pad_top
-        draw::rect locali [expr {$a_n - [draw::li_half]}] [expr {$lower_row + $pad_bottom}] $ground [expr {$lower_row + $pad_top}]
-        draw::pin A_N $ground $pin_bottom $high_pin top
-        draw::poly_contact [expr {$b_n + $contact_inset}] $upper_row
-        draw::pin B_N [expr {$b_n + $pitch / 2}] $pin_bottom $high_pin bottom
-        set riser [expr {$clear + $template::li_spacing + [draw::li_half]}]
-        set top [lindex [draw::ncontact_li $height] 1]
-        draw::rect locali [expr {$riser - [draw::li_half]}] [expr {$top - $template::pin_width}] [expr {$x + [draw::li_half]}] $top
-        return [list $columns $last $riser]
+    # one finger of each, A_N's contact right of its gate over its pin on
+    # the ground column, and B_N's right of its own over its pin beside the
+    # last column, as the series tree's mirror
+    if {$count == 1} {
+        draw::ncolumn $x $height
+        set a_n [expr {$x + $pitch / 2}]
+        set b_n [expr {$a_n + $pitch}]
+        draw::nfet $a_n $height $upper_row
+        draw::nfet $b_n $height $lower_row
+        draw::ncolumn [expr {$a_n + $pitch / 2}] $height 1
+        lappend columns [expr {$b_n + $offset}]
+        draw::ncolumn [lindex $columns end] $height
+        draw::poly_contact [expr {$a_n + $contact_offset}] $upper_row
+        draw::pin A_N [expr {$a_n + $pitch / 2}] $pin_bottom $high_pin bottom
+        draw::poly_contact [expr {$b_n + $contact_inset}] $lower_row
+        draw::pin B_N [expr {$b_n + $pitch / 2}] $pin_bottom $high_pin top
+        return $columns
     }
-    if {$count == 2} {
-        set shift [expr {$offset - $pitch / 2}]
-        set column [expr {$x + $shift}]
-        foreach name {A_N B_N} {
-            set one [expr {$column + $pitch / 2}]
-            set two [expr {$one + $pitch}]
-            set ground [expr {$one + $pitch / 2}]
-            draw::nfet $one $height $lower_row
-            draw::nfet $two $height $lower_row
-            draw::ncolumn $ground $height 1
-            draw::poly_contact $ground $lower_row
-            draw::poly_bar [expr {$one - [draw::gate_half]}] [expr {$two + [draw::gate_half]}] $lower_row
-            draw::pin $name $ground $pin_bottom $high_pin top
-            set column [expr {$two + $pitch / 2}]
-            if {$name eq "A_N"} {
-                draw::ncolumn $column $height
-                lappend columns $column
-            }
+
+    # Two fingers of each input stand around a ground column, A_N's before
+    # B_N's, with a reset_n column between them. A third of each stands
+    # between the pairs, beside a ground column of its own, and joins its
+    # pair's poly bar, so that each input has one contact over its pair's
+    # ground column.
+    set gates [dict create A_N [list [expr {$x + $pitch / 2}] [expr {$x + 3 * $pitch / 2}]]]
+    set grounds [dict create A_N [expr {$x + $pitch}]]
+    lappend columns [expr {$x + 2 * $pitch}]
+    if {$count == 3} {
+        dict lappend gates A_N [expr {$x + 5 * $pitch / 2}]
+        dict set gates B_N [list [expr {$x + 7 * $pitch / 2}]]
+        draw::ncolumn [expr {$x + 3 * $pitch}] $height 1
+        lappend columns [expr {$x + 4 * $pitch}]
+        set x [expr {$x + 2 * $pitch}]
+    }
+    dict lappend gates B_N [expr {$x + 5 * $pitch / 2}] [expr {$x + 7 * $pitch / 2}]
+    dict set grounds B_N [expr {$x + 3 * $pitch}]
+    lappend columns [expr {$x + 7 * $pitch / 2 + $offset}]
+    foreach column $columns {
+        draw::ncolumn $column $height
+    }
+    dict for {name ground} $grounds {
+        set fingers [dict get $gates $name]
+        foreach gate $fingers {
+            draw::nfet $gate $height $lower_row
         }
-        set last [expr {$column + $shift}]
-        draw::ncolumn $last $height
-        lappend columns $last
-        return [list $columns $last $x]
+        draw::ncolumn $ground $height 1
+        draw::poly_contact $ground $lower_row
+        draw::poly_bar [expr {[lindex $fingers 0] - [draw::gate_half]}] [expr {[lindex $fingers end] + [draw::gate_half]}] $lower_row
+        draw::pin $name $ground $pin_bottom $high_pin top
     }
-    error "dcvs_and2 takes one or two parallel fingers, not $count"
+    return $columns
 }
 
-# The cross-coupled pfet of one node and the first inverter of the other
-# node's buffer, gated together by the node. The pfets run from gate x,
-# left of the inverter on set_n's side and right of it on reset_n's, and
-# their columns alternate between the node's drains and VPWR, with the
-# inverter's source on the column next to it. Returns the pfet drains, the
-# inverter's gate and the source column beside it.
-proc recipe::pfets_and_inverter {side x cross inverter} {
-    lassign $cross cross_count cross_height
-    lassign $inverter inverter_count inverter_n inverter_p
+# Cross-coupled pfets from the gate at x, with no nfet below them. Their
+# columns alternate between VPWR and the node that they pull up, VPWR
+# first, and end on VPWR. Returns the drain columns.
+proc recipe::pfets {x cross} {
+    lassign $cross count height
+    if {$count % 2} {
+        error "dcvs_and2 takes an even number of cross-coupled fingers, not $count"
+    }
     set pitch $template::gate_pitch
-    set offset $template::contact_end_offset
     set below [expr {$template::poly_contact_y - [draw::gate_half]}]
     set drains {}
-    set source {}
-    set inverter_gate [expr {$side eq "set" ? $x + $cross_count * $pitch : $x}]
-    for {set k 0} {$k <= $cross_count} {incr k} {
-        if {$side eq "set"} {
-            set column [expr {$k == 0 ? $x - $offset : $x + ($k - 1) * $pitch + $pitch / 2}]
-            set pfet_gate [expr {$x + $k * $pitch}]
-            set drain [expr {($cross_count - $k) % 2}]
-            set beside [expr {$k == $cross_count}]
-        } else {
-            set column [expr {$x + $pitch / 2 + $k * $pitch}]
-            if {$k == $cross_count} {
-                set column [expr {$column + $offset - $pitch / 2}]
-            }
-            set pfet_gate [expr {$x + ($k + 1) * $pitch}]
-            set drain [expr {$k % 2}]
-            set beside [expr {$k == 0}]
-        }
-        if {$k < $cross_count} {
-            draw::pfet $pfet_gate $cross_height $below
-        }
-        if {$drain} {
-            draw::pcolumn $column $cross_height
+    for {set k 0} {$k < $count} {incr k} {
+        draw::pfet [expr {$x + $k * $pitch}] $height $below
+        set column [expr {$x + $k * $pitch + $pitch / 2}]
+        if {$k % 2 == 0} {
+            draw::pcolumn $column $height
             lappend drains $column
-        } elseif {$beside} {
-            draw::ncolumn $column $inverter_n 1
-            if {$inverter_p ne $cross_height} {
-                draw::step_column p $column [expr {$side eq "set" ? "right" : "left"}]
-            } else {
-                draw::pcolumn $column $inverter_p 1
-            }
-        } else {
-            draw::pcolumn $column $cross_height 1
-        }
-        if {!$drain && $source eq ""} {
-            set source $column
+        } elseif {$k < $count - 1} {
+            draw::pcolumn $column $height 1
         }
     }
-    draw::gate $inverter_gate $inverter_n $inverter_p
-    return [list $drains $inverter_gate $source]
+    return $drains
 }
 
-# The inverter's drain column, at its end of the diffusion.
-proc recipe::inverter_drain {x inverter} {
-    lassign $inverter count n_height p_height
-    draw::ncolumn $x $n_height
-    draw::pcolumn $x $p_height
-    draw::drain_column $x
-}
-
-# Fingers of an output stage from the gate at x, each with the column to
-# its right, sources on odd fingers and the drains joined in li1 along the
-# contact row. The last column stands last_offset from its gate. Returns
-# the drain columns, the last column and the last gate.
-proc recipe::output_fingers {x count n_height p_height last_offset} {
+# An output inverter from the gate at x between two source columns, with
+# its drains between its fingers. Returns the drain columns.
+proc recipe::output {x output} {
+    lassign $output count n_height p_height
+    if {$count % 2} {
+        error "dcvs_and2 takes an even number of output fingers, not $count"
+    }
     set pitch $template::gate_pitch
     set drains {}
     for {set k 0} {$k < $count} {incr k} {
         set gate [expr {$x + $k * $pitch}]
         draw::gate $gate $n_height $p_height
-        set column [expr {$gate + ($k == $count - 1 ? $last_offset : $pitch / 2)}]
-        set source [expr {$k % 2}]
-        draw::ncolumn $column $n_height $source
-        draw::pcolumn $column $p_height $source
-        if {!$source} {
+        set column [expr {$gate + $pitch / 2}]
+        if {$k % 2 == 0} {
+            draw::ncolumn $column $n_height
+            draw::pcolumn $column $p_height
             draw::drain_column $column
             lappend drains $column
+        } else {
+            draw::ncolumn $column $n_height 1
+            draw::pcolumn $column $p_height 1
         }
     }
     draw::li_join $drains
-    return [list $drains $column $gate]
-}
-
-# The output stages of X_N and of X after a break, which share a source
-# column. Each gate bar has its contact over the stage's outer source
-# column, and the first inverters' drains reach the bars in li1. Returns
-# the drains of X_N and of X, the contact of X's bar and the last gate.
-proc recipe::output_stages {set_inverter output} {
-    lassign $output count n_height p_height
-    set pitch $template::gate_pitch
-    set offset $template::contact_end_offset
-    set outer [expr {$set_inverter + 2 * $pitch - $offset}]
-    draw::ncolumn $outer $n_height 1
-    draw::pcolumn $outer $p_height 1
-    draw::poly_contact $outer
-    draw::li_bar [expr {$set_inverter + $offset - [draw::li_half]}] $outer
-    lassign [output_fingers [expr {$outer + $offset}] $count $n_height $p_height [expr {$pitch / 2}]] \
-        x_n_drains shared last_gate
-    draw::gate_bar $outer $last_gate
-    set first_gate [expr {$shared + $pitch / 2}]
-    lassign [output_fingers $first_gate $count $n_height $p_height $offset] x_drains reset_pad last_gate
-    draw::poly_contact $reset_pad
-    draw::gate_bar $reset_pad $first_gate
-    return [list $x_n_drains $x_drains $reset_pad $last_gate]
+    return $drains
 }
 
 proc recipe::plan {drive} {
-    variable upper_row
+    variable lower_track
+    variable upper_track
     set pitch $template::gate_pitch
-    set offset $template::contact_end_offset
+    set y $template::poly_contact_y
 
     set roles [fingers $drive]
     lassign [dict get $roles tree] tree_count tree_height
     set cross [dict get $roles cross]
-    set inverter [dict get $roles inverter]
     set output [dict get $roles output]
-    if {[lindex $output 0] % 2 || [lindex $inverter 0] != 1 || [lindex $cross 1] ne "narrow"} {
-        error "dcvs_and2 takes an even number of output fingers, one inverter finger and narrow cross-coupled fingers"
+    lassign $output output_count output_n output_p
+    set cross_count [lindex $cross 0]
+    if {$tree_height ne $output_n || [lindex $cross 1] ne $output_p} {
+        error "dcvs_and2 draws its nfets at one height and its pfets at another"
     }
 
-    lassign [series_tree $pitch $tree_count $tree_height] set_columns last_gate
+    # series tree, then P_RESET from the set_n column, whose pfet side is
+    # VPWR
+    set set_columns [series_tree $pitch $tree_count $tree_height]
+    set set_n [lindex $set_columns end]
+    draw::pcolumn $set_n [lindex $cross 1] 1
+    set first [expr {$set_n + $pitch / 2}]
+    set reset_drains [pfets $first $cross]
 
-    # P_RESET and the first inverter of X_N, gated by set_n
-    lassign [pfets_and_inverter set [expr {$last_gate + 2 * $pitch}] $cross $inverter] \
-        reset_drains set_inverter set_pad
-    inverter_drain [expr {$set_inverter + $offset}] $inverter
-    draw::poly_contact $set_pad
-    draw::gate_bar $set_pad $set_inverter
+    # the output inverters of X and of X_N between three source columns,
+    # each gate bar with its contact over a source column
+    set source [expr {$first + $cross_count * $pitch - $pitch / 2}]
+    draw::ncolumn $source $output_n 1
+    draw::pcolumn $source $output_p 1
+    set x_gate [expr {$source + $pitch / 2}]
+    set x_drains [output $x_gate $output]
+    set middle [expr {$x_gate + $output_count * $pitch - $pitch / 2}]
+    set x_n_gate [expr {$middle + $pitch / 2}]
+    set x_n_drains [output $x_n_gate $output]
+    set outer [expr {$x_n_gate + $output_count * $pitch - $pitch / 2}]
 
-    lassign [output_stages $set_inverter $output] x_n_drains x_drains reset_pad last_gate
+    # P_SET after the last source column, then the parallel tree from the
+    # reset_n column that ends P_SET, whose pfet side is VPWR
+    set p_set [expr {$outer + $pitch / 2}]
+    set set_drains [pfets $p_set $cross]
+    set reset_n [expr {$p_set + $cross_count * $pitch - $pitch / 2}]
+    draw::pcolumn $reset_n [lindex $cross 1] 1
+    set reset_columns [parallel_tree $reset_n $tree_count $tree_height]
+    set last [lindex $reset_columns end]
 
-    # the first inverter of X and P_SET, gated by reset_n
-    set reset_inverter [expr {$last_gate + 2 * $pitch}]
-    set reset_buffer [expr {$reset_inverter - $offset}]
-    inverter_drain $reset_buffer $inverter
-    draw::li_bar $reset_pad [expr {$reset_buffer + [draw::li_half]}]
-    lassign [pfets_and_inverter reset $reset_inverter $cross $inverter] set_drains - -
-    set last_gate [expr {$reset_inverter + [lindex $cross 0] * $pitch}]
-    draw::poly_bar [expr {$reset_inverter - [draw::gate_half]}] [expr {$last_gate + [draw::gate_half]}]
+    # set_n's gate bar spans P_RESET and the X inverter, with its contact
+    # over the first source column, and the set_n column reaches it in li1
+    # along the contact row
+    draw::poly_bar [expr {$first - [draw::gate_half]}] [expr {$middle - $pitch / 2 + [draw::gate_half]}]
+    draw::poly_contact $source
+    draw::li_column $set_n [lindex [draw::ncontact_li $tree_height] 0] [expr {$y + [draw::li_half]}]
+    draw::li_bar [expr {$set_n - [draw::li_half]}] [expr {$source + [draw::li_half]}]
 
-    # Parallel tree after a break. reset_n's gates reach their contact over
-    # the tree's first column on the upper row, from the last P_SET gate
-    # under set_n's column, and clear of the tree's gates on the lower row.
-    set tree_first [expr {$last_gate + 2 * $pitch - $offset}]
-    lassign [parallel_tree $tree_first $tree_count $tree_height [expr {$last_gate + $offset + [draw::li_half]}]] \
-        tree_columns last_column riser
-    draw::poly_contact $riser $upper_row
-    draw::gate_bar $riser $last_gate $upper_row
+    # reset_n's gate bar spans the X_N inverter and P_SET, with its contact
+    # over the last source column
+    draw::poly_bar [expr {$x_n_gate - [draw::gate_half]}] [expr {$reset_n - $pitch / 2 + [draw::gate_half]}]
+    draw::poly_contact $outer
 
-    core_routes $set_columns $set_drains $set_pad $reset_drains $tree_columns $riser $tree_height
-
-    draw::output_pin X_N [lindex $x_n_drains 0]
-    draw::output_pin X [lindex $x_drains 0]
-    return [draw::plan [draw::sites $last_column]]
-}
-
-# set_n joins its tree columns and P_SET's drains on the lower track, and
-# its last tree column reaches the gate contact of P_RESET and the first
-# inverter of X_N in li1 along the contact row. reset_n joins its tree
-# columns on the lower track beyond set_n, and the first tree column,
-# P_RESET's drains and the reset_n gate contact on the upper track.
-proc recipe::core_routes {set_columns set_drains set_pad reset_drains tree_columns riser tree_height} {
-    variable lower_track
-    variable upper_track
-    set y $template::poly_contact_y
-    set cross_bottom [lindex [draw::pcontact_li narrow] 0]
-
+    # set_n joins P_SET's drains on the lower track
     set low [template::track_y $lower_track]
+    set cross_bottom [lindex [draw::pcontact_li [lindex $cross 1]] 0]
     foreach x $set_columns {
         draw::mcon $x $lower_track
     }
-    draw::li_column [lindex $set_columns end] [lindex [draw::ncontact_li narrow] 0] [expr {$y + [draw::li_half]}]
-    draw::li_bar [lindex $set_columns end] [expr {$set_pad + [draw::li_half]}]
     foreach x $set_drains {
         draw::li_column $x [expr {$low - [draw::li_half]}] $cross_bottom
         draw::mcon $x $lower_track
     }
     draw::met1 [lindex $set_columns 0] [lindex $set_drains end] $lower_track
 
-    foreach x $tree_columns {
+    # reset_n joins the parallel tree's columns on the lower track, and its
+    # gate contact and P_RESET's drains on the upper track
+    foreach x $reset_columns {
         draw::mcon $x $lower_track
     }
-    if {[llength $tree_columns] > 1} {
-        draw::met1 [lindex $tree_columns 0] [lindex $tree_columns end] $lower_track
-    }
+    draw::met1 $reset_n $last $lower_track
     set high [template::track_y $upper_track]
-    draw::li_column $riser [expr {[lindex [draw::ncontact_li $tree_height] 1] - $template::pin_width}] [expr {$high + [draw::li_half]}]
-    draw::mcon $riser $upper_track
+    draw::li_column $reset_n [lindex [draw::ncontact_li $tree_height] 1] [expr {$high + [draw::li_half]}]
+    draw::mcon $reset_n $upper_track
+    draw::li_column $outer $y [expr {$high + [draw::li_half]}]
+    draw::mcon $outer $upper_track
     foreach x $reset_drains {
         draw::li_column $x [expr {$high - [draw::li_half]}] $cross_bottom
         draw::mcon $x $upper_track
     }
-    draw::met1 [lindex $reset_drains 0] $riser $upper_track
+    draw::met1 [lindex $reset_drains 0] $reset_n $upper_track
+
+    draw::output_pin X [lindex $x_drains 0]
+    draw::output_pin X_N [lindex $x_n_drains 0]
+    return [draw::plan [draw::sites $last]]
 }

@@ -7,28 +7,28 @@ one net with its rails.
 
 ## Output stage
 
-Every DCVS cell is a core and a buffer of two static inverters on each core
-node. The core holds the complementary nfet trees and the cross-coupled
-pfets. A core node falls through its tree and rises later, through its pfet,
-once the other node has fallen. Each output is therefore taken from the node
-that rises when the output rises. X comes from reset_n and X_N from set_n,
-each through two inverters. A rising output then follows the slow rise of
-its core node, and a falling output the fast fall of the other node, so
-with loads of the same order on both outputs the falling output crosses
-half the supply first. Both outputs are then low for a moment while the
-pair switches, which leaves both trees of the next cell off, and a
-combinational cell holds its state until the rising input arrives. With
-one output loaded many times more than the other, the heavy falling output
-can still be high when the light one rises. Both outputs are high together
-once one carries about 5 to 15 times the other's load, and for longer than
-the overlap limit at ten times 8 fF at ss and at the extremes of the
-Liberty's loads (design review X1), so the loads of the two outputs of a
-pair are to stay matched (case C3). A flip-flop clocked
-while its D pair is low keeps its old value (design review X2), so its
-setup follows the later rail of the pair.
-The fight between a tree and a pfet stays inside the core, where the load is
-one small inverter, and the output stage grows with the drive without
-loading the core.
+Every DCVS cell is a core and one static inverter on each core node. The
+core holds the complementary nfet trees and two cross-coupled pfet fingers
+on each node. A core node falls through its tree and rises later, through
+its pfets, once the other node has fallen. X comes from set_n and X_N from
+reset_n, so the output that rises follows the fast fall of its node and
+the output that falls follows the slow rise of the other. Each output
+inverter has nfets of the wide height against pfets of the narrow one,
+which hastens the falling output and slows the rising one. With loads of
+the same order on both outputs the rails are then both high for a moment
+while the pair switches, within the overlap limit of
+`doc/output_stage.md`, and at large loads, where the rising output becomes
+the later one, both low. Both high leaves both trees of the next cell on
+for that moment, and the later falling rail decides its state. With one
+output loaded many times more than the other the window grows past the
+limit (design review X1), so the loads of the two outputs of a pair are to
+stay matched (case C3). The flip-flop's setup follows the later rail of the
+pair, as `doc/characterisation.md` gives.
+
+The stage was chosen by the time per stage to the later rail along a chain
+of cells, in the study of `doc/output_stage.md`. It takes 0.62 of the time
+per stage of the earlier buffer of two inverters at tt and 0.71 at ss, and
+fewer sites at drive 1.
 
 The splitter's input is single-ended, so it has no core, and its outputs
 come from static inverters. X_N follows A through one inverter and X
@@ -50,21 +50,17 @@ of A over B, and one of the parallel tree is one A_N and one B_N device.
 
 | role | `dcvs_and2_1` | `dcvs_and2_2` | `dcvs_and2_4` |
 |---|---|---|---|
-| series tree, A over B, pulling set_n | 1 wide | 2 wide | 2 wide |
-| parallel tree, A_N and B_N, pulling reset_n | 1 wide | 2 wide | 2 wide |
-| cross-coupled pfets, each | 1 narrow | 2 narrow | 2 narrow |
-| first inverter on set_n and on reset_n, each | 1 narrow | 1 wide | 1 wide |
-| output inverter of X and of X_N, each | 2 narrow | 2 wide | 4 wide |
+| series tree, A over B, pulling set_n | 1 wide | 2 wide | 3 wide |
+| parallel tree, A_N and B_N, pulling reset_n | 1 wide | 2 wide | 3 wide |
+| cross-coupled pfets, each | 2 narrow | 4 narrow | 6 narrow |
+| output inverter of X and of X_N, each, nfets and pfets | 2 wide and 2 narrow | 4 wide and 4 narrow | 6 wide and 6 narrow |
 
-The first layout had one inverter on each core node, with X from set_n.
-Its rising output followed the fast fall of its node and its falling output
-the slow rise of the other, so both outputs stayed high past the overlap
-limit, and the overlap grew along a chain (design review W1). The
-two-inverter buffer and the fingers above were chosen by runs of the
-output-stage testbench on extracted layouts. At drive 1 a second
-cross-coupled finger with two series stacks shortened the slowest arc but
-took the sites of drive 2, and a wide first inverter lengthened it by
-loading the core.
+The window of a higher drive grows as its output inverter grows against
+the same core and falls with more cross-coupled fingers, so the core grows
+with the drive. Drive 4 is faster than drive 2 at small loads only with a
+third stack in its series tree. The earlier layouts, one inverter with one
+cross-coupled finger (design review W1) and then two inverters on each
+node, are described in `doc/design_review.rst`.
 
 ## Built cells
 
@@ -73,9 +69,9 @@ loading the core.
 | `dcvs_spl_1` | X = A, X_N = !A from a single-ended A | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_spl_2` | as `dcvs_spl_1`, on wide fingers | 7 | 11.189 | A VGND VNB VPB VPWR X X_N |
 | `dcvs_spl_4` | as `dcvs_spl_2`, with two fingers in the input inverter and four in each output inverter | 12 | 19.181 | A VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 17 | 27.173 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, two cross-coupled fingers and wide inverters | 23 | 36.763 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_and2_4` | as `dcvs_and2_2`, with four fingers in each output inverter | 27 | 43.157 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 13 | 20.779 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, four cross-coupled fingers and four fingers in each output inverter | 25 | 39.960 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_and2_4` | as `dcvs_and2_2`, with three stacks, six cross-coupled fingers and six fingers in each output inverter | 37 | 59.141 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `tap_1` | n-tap to VPWR and p-tap to VGND | 1 | 1.5984 | VGND VPWR |
 | `fill_1` | rails and wells | 1 | 1.5984 | VGND VNB VPB VPWR |
 | `fill_2` | rails and wells | 2 | 3.1968 | VGND VNB VPB VPWR |

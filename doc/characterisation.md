@@ -134,9 +134,9 @@ step too small and one with an exit status of 1 under every caller.
 
 Every table has 7 input slews by 7 loads. Each cell multiplies the load
 index by its load factor, which follows the strength of its output
-inverters. It is 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, and the same
-for `dcvs_and2_1`, `_2` and `_4`, whose inverters have the splitters'
-fingers. With that factor the output slew at
+inverters. It is 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, whose output
+pfets are 0.84, 2.52 and 5.04 um wide, and 2, 4 and 6 for `dcvs_and2_1`,
+`_2` and `_4`, whose output pfets are 0.84, 1.68 and 2.52 um wide. With that factor the output slew at
 the largest input slew reaches 1.5 ns between the two largest loads, so that
 `max_capacitance` lies inside the table.
 
@@ -210,6 +210,21 @@ deck, each edge within 5 %, so that a swapped edge fails on its sign.
 
 The area is the LEF's width times its height.
 
+## Flip-flop reference edge
+
+The output stage of the DCVS families is one inverter on each core node
+(`doc/output_stage.md`). While a pair switches, its rails are both high at
+small loads, for up to 130 ps at ss in the schematic study, and both low at
+large loads, above about 18 fF at drive 1. Behind a both-high driver both
+input nfets of the sense stage of `dcvs_saff_1` conduct, so its setup and
+hold are arcs on D and on D_N against each rail's falling edge, measured
+with D edges that carry the worst both-high window of the cell that drives
+D at the load ratio that the Liberty header states. Behind a both-low
+driver the sense stage sees neither input, so the arcs against each rail's
+rising edge, with the both-low window, are characterised as well, and each
+arc takes the worse of the two. These arcs wait for the flip-flop, in
+pending row `plan:char:setup_hold`.
+
 ## Verilog
 
 `verilog/CELL.v` holds one module per cell with both outputs, their
@@ -253,22 +268,13 @@ hand-made libraries of `tests/cases/ladder/`, with one case for each row
 above and a higher drive 1 fs faster, the smallest step of the tables,
 which passes.
 
-Each pair of the committed libraries has 140 judged points in the
-splitters and 560 in `dcvs_and2` at each corner, 5 of the 7 loads for every
-slew, arc and edge. Drive 2 is faster than drive 1 at all of them. Drive 4
-is slower than drive 2 at the points below, which test `ladder-1.1` prints,
-all at loads of 84 fF or less. The test therefore stands in `tests/misses`
-until the drive-4 cells are redrawn.
-
-| family | corner | violations | judged points | worst point | drive 4 | drive 2 |
-|---|---|---|---|---|---|---|
-| `dcvs_spl` | tt_025C_1v80 | 41 | 140 | A to X `cell_fall` at 1.5 ns and 6 fF | 392.4 ps | 309.4 ps |
-| `dcvs_spl` | ss_100C_1v60 | 41 | 140 | A to X `cell_fall` at 1.5 ns and 6 fF | 480.4 ps | 369.4 ps |
-| `dcvs_and2` | tt_025C_1v80 | 280 | 560 | B to X_N `cell_fall` at 1.5 ns and 6 fF | 463.8 ps | 431.2 ps |
-| `dcvs_and2` | ss_100C_1v60 | 284 | 560 | B to X_N `cell_fall` at 1.5 ns and 6 fF | 695.0 ps | 649.0 ps |
-
-The worst point is the one at which drive 4's delay exceeds drive 2's by
-the most.
+With the splitter of drive 4 on two input fingers and `dcvs_and2` redrawn
+with a core that grows with the drive, test `ladder-1.1` finds no violation
+in either family at either corner of the committed libraries. Before, drive
+4 was slower than drive 2 at 41 points of the splitters and 280 and 284
+points of `dcvs_and2` at tt and ss, all at loads of 84 fF or less, the
+worst by 83 ps at 1.5 ns and 6 fF in the splitter (`plan:study:and2_drive_4`
+held it until then).
 
 ## Figures
 

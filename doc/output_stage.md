@@ -59,8 +59,9 @@ The nominal and partner loads scale with the drive d.
 The tables are those of the characteriser in `char/library.tcl`, whose
 load index of 0.5 to 80 fF each cell multiplies by a load factor that
 follows the strength of its outputs. With the factors 2, 6 and 12 the small
-and large loads are 1 and 160 fF at drive 1, 3 and 480 fF at drive 2 and 6
-and 960 fF at drive 4, for the splitters and for `dcvs_and2` alike. The
+and large loads of the splitters are 1 and 160 fF at drive 1, 3 and 480 fF
+at drive 2 and 6 and 960 fF at drive 4. The factors of `dcvs_and2` are 2, 4
+and 6, for 1 and 160 fF, 2 and 320 fF, and 3 and 480 fF. The
 buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
 the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
 measured at the nominal load only, and the unbuffered and2 at the nominal
@@ -90,6 +91,7 @@ The comparisons with the kit are goals. They are `[[spec]]` rows with
 | `CELL_delay_per_kit` | at most 1 | `dcvs_spl_d_delay`, `dcvs_and2_d_delay` |
 | `CELL_energy_per_kit` | at most 1.5 | `dcvs_spl_d_energy`, `dcvs_and2_d_energy` |
 | `CELL_a_capacitance_per_kit` | at most 1 | `dcvs_and2_d_capacitance` |
+| `chain_per_kit`, the chain's time per stage to the later rail over the kit chain's, on the slower input edge | at most 1 | `dcvs_and2_chain` |
 | `CELL.area_um2` | at most the hs pair as a box of the template, `buf_d` with `inv_d` for the splitters (7, 8 and 12 sites) and `and2_d` with `nand2_d` for `dcvs_and2` (8, 10 and 18 sites) | `dcvs_spl_d_area`, `dcvs_and2_d_area` |
 
 The `[[spec]]` rows judge `CELL.area_um2` as the bounding box of the
@@ -200,13 +202,16 @@ come from `tclsh benches/output_stage.tcl CORNER` on the netlists that
 netlists of commit 9d47313, which adds `dcvs_and2`, are the same, and
 `make benches` on them gives the same figures. The figures of `dcvs_and2`
 and of the chain come from `make benches` on the netlists that
-`signoff extract` wrote from the layouts of commit 9d47313. The kit pairs
-stand beside the cells that they are compared with.
+`signoff extract` wrote from the layouts of the commit that draws
+`dcvs_and2` with one inverter on each core node. The kit pairs stand
+beside the cells that they are compared with.
 
 ### Splitters
 
-These figures come from the run on the layouts of commit 95caf30. Delay
-and output slew at the nominal load (ps), at tt_025C_1v80:
+These figures come from the run on the layouts of commit 95caf30, and
+those of `dcvs_spl_4`, with its second input finger, from the run of the
+`dcvs_and2` figures below. Delay and output slew at the nominal load (ps),
+at tt_025C_1v80:
 
 | circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | X rise slew | X fall slew | X_N rise slew | X_N fall slew |
 |---|---|---|---|---|---|---|---|---|
@@ -214,7 +219,7 @@ and output slew at the nominal load (ps), at tt_025C_1v80:
 | `buf_1_inv_1` | 155 | 147 | 122 | 71 | 122 | 56 | 100 | 50 |
 | `dcvs_spl_2` | 112 | 123 | 85 | 60 | 61 | 38 | 67 | 43 |
 | `buf_2_inv_2` | 163 | 187 | 119 | 70 | 97 | 55 | 96 | 49 |
-| `dcvs_spl_4` | 134 | 158 | 85 | 60 | 63 | 46 | 67 | 43 |
+| `dcvs_spl_4` | 109 | 119 | 85 | 60 | 61 | 37 | 67 | 43 |
 | `buf_4_inv_4` | 169 | 202 | 119 | 70 | 98 | 59 | 96 | 49 |
 
 At ss_100C_1v60:
@@ -225,7 +230,7 @@ At ss_100C_1v60:
 | `buf_1_inv_1` | 221 | 203 | 156 | 95 | 172 | 87 | 137 | 65 |
 | `dcvs_spl_2` | 149 | 160 | 99 | 82 | 79 | 55 | 80 | 51 |
 | `buf_2_inv_2` | 237 | 263 | 151 | 93 | 136 | 83 | 130 | 63 |
-| `dcvs_spl_4` | 180 | 208 | 99 | 82 | 83 | 65 | 80 | 51 |
+| `dcvs_spl_4` | 146 | 155 | 99 | 82 | 78 | 54 | 80 | 51 |
 | `buf_4_inv_4` | 238 | 279 | 152 | 93 | 136 | 86 | 130 | 63 |
 
 Energy, input capacitance and the kit:
@@ -236,7 +241,7 @@ Energy, input capacitance and the kit:
 | `buf_1_inv_1` | 37.6 | 30.1 | 4.66 | 4.56 | | | | |
 | `dcvs_spl_2` | 76.2 | 61.0 | 9.19 | 9.03 | 0.87 | 0.88 | 1.07 | 1.07 |
 | `buf_2_inv_2` | 71.1 | 56.9 | 6.62 | 6.47 | | | | |
-| `dcvs_spl_4` | 148.7 | 118.9 | 15.10 | 14.84 | 0.87 | 0.88 | 1.06 | 1.06 |
+| `dcvs_spl_4` | 151.0 | 120.6 | 18.08 | 17.74 | 0.87 | 0.88 | 1.07 | 1.07 |
 | `buf_4_inv_4` | 140.6 | 112.3 | 12.17 | 11.92 | | | | |
 
 The delay of each arc over the kit pair's delay of the same arc:
@@ -247,8 +252,8 @@ The delay of each arc over the kit pair's delay of the same arc:
 | `dcvs_spl_1` | ss_100C_1v60 | 0.90 | 1.07 | 0.89 | 0.94 |
 | `dcvs_spl_2` | tt_025C_1v80 | 0.69 | 0.66 | 0.71 | 0.87 |
 | `dcvs_spl_2` | ss_100C_1v60 | 0.63 | 0.61 | 0.66 | 0.88 |
-| `dcvs_spl_4` | tt_025C_1v80 | 0.80 | 0.78 | 0.71 | 0.87 |
-| `dcvs_spl_4` | ss_100C_1v60 | 0.76 | 0.74 | 0.65 | 0.88 |
+| `dcvs_spl_4` | tt_025C_1v80 | 0.65 | 0.59 | 0.71 | 0.87 |
+| `dcvs_spl_4` | ss_100C_1v60 | 0.61 | 0.55 | 0.65 | 0.88 |
 
 The delay from A to X at the nominal load, and its change with X_N at a
 tenth and at ten times the load of X:
@@ -259,8 +264,8 @@ tenth and at ten times the load of X:
 | `dcvs_spl_1` | ss_100C_1v60 | 198 | −0.1 % | +0.3 % | 217 | −0.3 % | +0.6 % |
 | `dcvs_spl_2` | tt_025C_1v80 | 112 | −0.0 % | +0.1 % | 123 | −0.1 % | +0.1 % |
 | `dcvs_spl_2` | ss_100C_1v60 | 149 | −0.0 % | +0.1 % | 160 | −0.0 % | +0.1 % |
-| `dcvs_spl_4` | tt_025C_1v80 | 134 | −0.0 % | +0.1 % | 158 | −0.0 % | +0.1 % |
-| `dcvs_spl_4` | ss_100C_1v60 | 180 | −0.0 % | +0.1 % | 208 | −0.0 % | +0.1 % |
+| `dcvs_spl_4` | tt_025C_1v80 | 109 | −0.0 % | +0.0 % | 119 | −0.0 % | +0.1 % |
+| `dcvs_spl_4` | ss_100C_1v60 | 146 | −0.0 % | +0.0 % | 155 | −0.0 % | +0.1 % |
 
 Rail overlap (ps):
 
@@ -270,19 +275,20 @@ Rail overlap (ps):
 | `dcvs_spl_1` | ss_100C_1v60 | 0 | 96 | 0 | 0 |
 | `dcvs_spl_2` | tt_025C_1v80 | 0 | 54 | 0 | 0 |
 | `dcvs_spl_2` | ss_100C_1v60 | 0 | 70 | 0 | 0 |
-| `dcvs_spl_4` | tt_025C_1v80 | 0 | 84 | 0 | 0 |
-| `dcvs_spl_4` | ss_100C_1v60 | 0 | 112 | 0 | 0 |
+| `dcvs_spl_4` | tt_025C_1v80 | 0 | 51 | 0 | 0 |
+| `dcvs_spl_4` | ss_100C_1v60 | 0 | 66 | 0 | 0 |
 
 The splitter's X_N rises one stage before X falls, so its rails are both
-high when A falls and both low when A rises. The largest overlap of the
-drawn cells, `overlap_ps`, is 84 ps at tt_025C_1v80 and 112 ps at
-ss_100C_1v60, both from `dcvs_spl_4` at 6 fF with A falling.
+high when A falls and both low when A rises. Its largest overlap is 64 ps
+at tt_025C_1v80 and 96 ps at ss_100C_1v60, from `dcvs_spl_1` at 1 fF with
+A falling. The largest of the library, `overlap_ps`, is that of
+`dcvs_and2_1` below.
 
-| goal | bound | result at commit 95caf30 |
+| goal | bound | result |
 |---|---|---|
 | `CELL_delay_per_kit` | at most 1 | missed at drive 1 with 1.04 at tt and 1.07 at ss, met at drives 2 and 4 with 0.87 to 0.88 |
 | `CELL_energy_per_kit` | at most 1.5 | met, 1.02 to 1.07 |
-| `CELL.area_um2` | at most the hs pair `buf_d` with `inv_d`, 7, 8 and 12 sites | met with 7, 7 and 11 sites, drive 1 exactly at the bound |
+| `CELL.area_um2` | at most the hs pair `buf_d` with `inv_d`, 7, 8 and 12 sites | met with 7, 7 and 12 sites, drives 1 and 4 exactly at the bound |
 
 The one missed arc is A to X fall of `dcvs_spl_1`, which pending row
 `plan:goal:dcvs_spl_1_delay` holds. A falling A raises the internal node
@@ -292,98 +298,109 @@ input inverter.
 
 ### dcvs_and2
 
-These figures come from `make benches` on the layouts of commit 9d47313.
-`dcvs_and2_1`, `dcvs_and2_2` and `dcvs_and2_4` stand against the kit pairs
+These figures come from `make benches` on the layouts of the commit that
+draws `dcvs_and2` with one inverter on each core node. `dcvs_and2_1`,
+`dcvs_and2_2` and `dcvs_and2_4` stand against the kit pairs
 `and2_d_nand2_d`, and the capacitance of their A against that of the kit's
-`and2_d` alone. Delay at the nominal load (ps), at tt_025C_1v80:
+`and2_d` alone.
+
 
 | circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|
-| `dcvs_and2_1` | 339 | 186 | 295 | 213 | 336 | 186 | 322 | 210 |
+| `dcvs_and2_1` | 241 | 202 | 177 | 274 | 236 | 214 | 176 | 268 |
 | `and2_1_nand2_1` | 173 | 188 | 126 | 94 | 174 | 206 | 135 | 94 |
-| `dcvs_and2_2` | 275 | 148 | 239 | 170 | 272 | 148 | 266 | 167 |
+| `dcvs_and2_2` | 236 | 196 | 173 | 263 | 233 | 209 | 173 | 259 |
 | `and2_2_nand2_2` | 199 | 238 | 124 | 93 | 200 | 255 | 135 | 95 |
-| `dcvs_and2_4` | 307 | 186 | 270 | 209 | 304 | 186 | 298 | 207 |
+| `dcvs_and2_4` | 252 | 198 | 190 | 262 | 248 | 211 | 190 | 259 |
 | `and2_4_nand2_4` | 212 | 207 | 123 | 92 | 213 | 218 | 134 | 94 |
 
 At ss_100C_1v60:
 
 | circuit | A to X rise | A to X fall | A to X_N rise | A to X_N fall | B to X rise | B to X fall | B to X_N rise | B to X_N fall |
 |---|---|---|---|---|---|---|---|---|
-| `dcvs_and2_1` | 522 | 279 | 442 | 330 | 522 | 278 | 478 | 331 |
+| `dcvs_and2_1` | 412 | 297 | 252 | 469 | 405 | 311 | 249 | 461 |
 | `and2_1_nand2_1` | 262 | 283 | 162 | 137 | 270 | 312 | 174 | 142 |
-| `dcvs_and2_2` | 407 | 208 | 345 | 246 | 407 | 207 | 382 | 248 |
+| `dcvs_and2_2` | 397 | 286 | 245 | 444 | 395 | 303 | 244 | 442 |
 | `and2_2_nand2_2` | 309 | 366 | 159 | 135 | 318 | 393 | 174 | 143 |
-| `dcvs_and2_4` | 455 | 259 | 390 | 302 | 455 | 259 | 428 | 304 |
+| `dcvs_and2_4` | 415 | 288 | 268 | 440 | 414 | 305 | 268 | 439 |
 | `and2_4_nand2_4` | 318 | 287 | 158 | 134 | 324 | 302 | 173 | 142 |
 
 Energy and input capacitance:
 
 | circuit | energy tt (fJ) | energy ss (fJ) | A tt (fF) | A ss (fF) |
 |---|---|---|---|---|
-| `dcvs_and2_1` | 79.5 | 63.9 | 1.79 | 1.75 |
+| `dcvs_and2_1` | 95.6 | 81.1 | 1.82 | 1.77 |
 | `and2_1_nand2_1` | 39.4 | 31.7 | 4.11 | 4.01 |
 | `and2_1` | 22.7 | 18.3 | 1.62 | 1.58 |
-| `dcvs_and2_2` | 144.6 | 115.8 | 3.31 | 3.22 |
+| `dcvs_and2_2` | 184.5 | 155.2 | 3.34 | 3.25 |
 | `and2_2_nand2_2` | 73.5 | 58.7 | 6.47 | 6.32 |
 | `and2_2` | 41.0 | 32.6 | 1.65 | 1.60 |
-| `dcvs_and2_4` | 229.3 | 183.0 | 3.31 | 3.22 |
+| `dcvs_and2_4` | 298.6 | 249.1 | 4.88 | 4.74 |
 | `and2_4_nand2_4` | 145.2 | 116.0 | 11.88 | 11.63 |
 | `and2_4` | 80.6 | 64.1 | 2.48 | 2.43 |
 
-The goals and rows judge these figures. The overlap column covers both
-edges at the small and the large load.
+The goals and rows judge these figures. The overlap column is the worst
+of both edges at the small and the large load.
 
-| cell | corner | worst arc against the kit | its delay per kit | slowest arc over the kit's slowest | energy per kit | A capacitance per kit | partner change | overlap |
+| cell | corner | worst arc against the kit | its delay per kit | slowest arc over the kit's slowest | energy per kit | A capacitance per kit | partner change | overlap (ps) |
 |---|---|---|---|---|---|---|---|---|
-| `dcvs_and2_1` | tt_025C_1v80 | B to X_N rise | 2.39 | 1.65 | 2.02 | 1.10 | 0.08 % | 0 |
-| `dcvs_and2_1` | ss_100C_1v60 | B to X_N rise | 2.75 | 1.67 | 2.02 | 1.11 | 0.08 % | 0 |
-| `dcvs_and2_2` | tt_025C_1v80 | B to X_N rise | 1.97 | 1.08 | 1.97 | 2.01 | 0.06 % | 0 |
-| `dcvs_and2_2` | ss_100C_1v60 | B to X_N rise | 2.20 | 1.04 | 1.97 | 2.01 | 0.05 % | 0 |
-| `dcvs_and2_4` | tt_025C_1v80 | A to X_N fall | 2.27 | 1.40 | 1.58 | 1.33 | 0.11 % | 0 |
-| `dcvs_and2_4` | ss_100C_1v60 | B to X_N rise | 2.48 | 1.40 | 1.58 | 1.33 | 0.12 % | 0 |
+| `dcvs_and2_1` | tt_025C_1v80 | A to X_N fall | 2.91 | 1.33 | 2.43 | 1.12 | 0.58 % | 79 |
+| `dcvs_and2_1` | ss_100C_1v60 | A to X_N fall | 3.42 | 1.51 | 2.56 | 1.12 | 0.76 % | 132 |
+| `dcvs_and2_2` | tt_025C_1v80 | A to X_N fall | 2.83 | 1.03 | 2.51 | 2.03 | 0.63 % | 71 |
+| `dcvs_and2_2` | ss_100C_1v60 | A to X_N fall | 3.30 | 1.13 | 2.64 | 2.03 | 0.78 % | 117 |
+| `dcvs_and2_4` | tt_025C_1v80 | A to X_N fall | 2.84 | 1.20 | 2.06 | 1.97 | 0.61 % | 69 |
+| `dcvs_and2_4` | ss_100C_1v60 | A to X_N fall | 3.28 | 1.36 | 2.15 | 1.95 | 0.77 % | 113 |
 
 | goal or limit | row | result |
 |---|---|---|
-| `CELL_delay_per_kit`, at most 1 | `dcvs_and2_d_delay` | missed at every drive, with 1.97 to 2.75 |
-| `CELL_energy_per_kit`, at most 1.5 | `dcvs_and2_d_energy` | missed at every drive, with 1.58 to 2.02 |
-| `CELL_a_capacitance_per_kit`, at most 1 | `dcvs_and2_d_capacitance` | missed at every drive, with 1.10 to 2.01 |
-| `CELL.area_um2`, at most the hs pair | `dcvs_and2_d_area` | missed with 17, 23 and 27 sites against 8, 10 and 18 |
-| `CELL_partner_pct`, at most 5 % | `dcvs_and2_d_partner` | met at every drive, at most 0.12 % |
-| the overlap limit | `rail_overlap`, `chain_overlap` | met, no overlap at any drive, load or stage |
+| `CELL_delay_per_kit`, at most 1 | `dcvs_and2_d_delay` | missed at every drive, with 2.83 to 3.42 |
+| `CELL_energy_per_kit`, at most 1.5 | `dcvs_and2_d_energy` | missed at every drive, with 2.06 to 2.64 |
+| `CELL_a_capacitance_per_kit`, at most 1 | `dcvs_and2_d_capacitance` | missed at every drive, with 1.12 to 2.03 |
+| `CELL.area_um2`, at most the hs pair | `dcvs_and2_d_area` | missed with 13, 25 and 37 sites against 8, 10 and 18 |
+| `CELL_partner_pct`, at most 5 % | `dcvs_and2_d_partner` | met at every drive, at most 0.78 % |
+| the overlap limit | `rail_overlap`, `chain_overlap` | met, at most 132 ps at drive 1 at ss |
 
-The rising outputs are the slow arcs. A rising X waits for set_n to fall
-through its tree, for reset_n to rise through the narrow cross-coupled
-pfets and for two inverters, where the kit's nand2 pulls X_N low from its
-inputs directly. The per-arc ratio is therefore largest on X_N, against a
-one-stage nand2, and the slowest arc of each cell against the kit pair's
-slowest arc is the fairer measure of the cell as a whole. It is met within
-8 % at drive 2 and missed by 40 % at drive 4 and by 65 to 67 % at drive 1,
-whose single cross-coupled finger raises reset_n slowly against the wiring
-of the two core nets across the cell. The energy counts both buffers and
-the core, and A of drives 2 and 4 is two 0.84 um nfets. The missed goals
-stand in the pending rows `plan:goal:dcvs_and2_delay`, `_energy`,
-`_capacitance` and `_area`.
+The falling outputs are the slow arcs. A falling X_N waits for set_n to
+fall through its tree and for reset_n to rise through the narrow
+cross-coupled pfets before its inverter pulls it down, where the kit's
+nand2 pulls X_N low from its inputs directly. The per-arc ratio is
+therefore largest on X_N falling, and the slowest arc of each cell against
+the kit pair's slowest arc is the fairer measure of the cell as a whole,
+1.03 to 1.51. The energy counts the core, the two cross-coupled fingers on
+each node and the moment with both rails high. A of drives 2 and 4 is two
+and three 0.84 um nfets. The missed goals stand in the pending rows
+`plan:goal:dcvs_and2_delay`, `_energy`, `_capacitance` and `_area`.
 
-`dcvs_and2` takes each output from the core node that rises with it,
-through two inverters. With both outputs at the table's smallest or largest
-load its falling output therefore crosses half the supply first on every
-edge, and its rails are never both high. With one output at the largest
-load and the other at the smallest they are (design review X1), a case that
-the bench does not run yet, pending row `plan:study:overlap_range`.
+With both outputs at the table's smallest load the rails of `dcvs_and2`
+are both high while they switch, for up to 132 ps at ss, and at the largest
+load both low. With one output at the largest load and the other at the
+smallest the window passes the limit (design review X1), a case that the
+bench does not run yet, pending row `plan:study:overlap_range`.
 
 ### Chain
 
-These figures come from `make benches` on the layouts of commit 9d47313.
-Rail overlap at the outputs of each stage (ps):
+These figures come from the same run. Rail overlap at the outputs of each
+stage (ps), and the time per stage to the later rail over stages 2 to 9,
+against the kit's chain of `buf_1_inv_1` and eight `and2_1_nand2_1`:
 
 | chain stage | cell | tt, A rising | tt, A falling | ss, A rising | ss, A falling |
 |---|---|---|---|---|---|
-| 1 | `dcvs_spl_1` | 0 | 66 | 0 | 100 |
-| 2 to 9 | `dcvs_and2_1` | 0 | 0 | 0 | 0 |
+| 1 | `dcvs_spl_1` | 0 | 65 | 0 | 99 |
+| 2 | `dcvs_and2_1` | 81 | 57 | 133 | 90 |
+| 3 to 9 | `dcvs_and2_1` | 74 | 58 | 122 | 91 |
 
-The first `dcvs_and2_1` takes the splitter's overlap on its inputs and
-gives none, so the chain's overlap, `chain_overlap_ps`, is the splitter's.
+| figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| time per stage, A rising (ps) | 171 | 321 |
+| time per stage, A falling (ps) | 105 | 168 |
+| kit chain, A rising (ps) | 131 | 218 |
+| kit chain, A falling (ps) | 142 | 238 |
+| `chain_per_kit`, the larger ratio | 1.30 | 1.47 |
+
+The second stage takes the splitter's window on its inputs, and each later
+stage settles at the same window, so the overlap does not grow along the
+chain. The stretch row `dcvs_and2_chain` judges `chain_per_kit` against 1,
+and pending row `plan:goal:dcvs_and2_chain` holds it.
 
 ## Studies
 
@@ -447,3 +464,71 @@ Every DCVS cell therefore buffers its core nodes. In `and2_buffered` the falling
 other node has risen, so its rails are both high at the small load.
 `dcvs_and2` takes each output through two inverters from the node that
 rises with it instead (design review W1).
+
+### Output stage along a chain
+
+The output stage of the DCVS families is chosen by the time per stage to
+the later rail along a chain of `dcvs_spl_1` and eight and2 stages, each
+loaded by the next, judged on the and2 stages 2 to 9. The testbench is
+`benches/stage_study.sp` with its runner `benches/stage_study.tcl`, run by
+`make study`. It drives each chain with 100 ps and 1.5 ns edges and also
+runs one stage alone at the smallest and largest table load of drive 1
+(1 and 160 fF on both rails) and with the mismatched loads of design review
+X1. The reference is the same chain of the kit's `and2_1` with `nand2_1`,
+extracted, in the same session. The candidates other than the drawn cell
+are schematics whose every net carries the wiring capacitance that the
+extracted `dcvs_and2_1` of the two-inverter buffer shows on it. That
+estimate reproduces the drawn cell within 1.7 % in time per stage and
+energy.
+
+The figures come from `make study` at commit 5a23c95, on the layouts of
+commit c395639, with the kit's combined models. The time per stage is the
+larger of the two input edges, the windows are the worst of stages 2 to 9
+at either edge rate, and the energy is the mean of the and2 stages' own
+supply energy per edge at 100 ps edges.
+
+| stage | netlist | tt per stage (ps) | ss per stage (ps) | both high, ss (ps) | both low, ss (ps) | energy tt (fJ) | sites at drive 1 |
+|---|---|---|---|---|---|---|---|
+| two inverters on each node, the drawn `dcvs_and2_1` | extracted | 275 | 447 | 0 | 224 | 58.5 | 17 drawn |
+| two inverters on each node | schematic | 271 | 440 | 0 | 225 | 57.5 | 12 sketched |
+| two inverters, the first skewed (nfet 0.84 um, pfet 0.42 um) | schematic | 260 | 415 | 0 | 178 | 61.3 | 12 sketched |
+| one inverter on each node, one cross-coupled finger | schematic | 145 | 232 | 561 | 0 | 73.9 | 9 sketched |
+| one inverter, two cross-coupled fingers (review W4) | schematic | 147 | 268 | 156 | 0 | 59.8 | 9 sketched |
+| one inverter, three narrow nfets against two narrow pfets, two cross-coupled fingers | schematic | 160 | 293 | 144 | 0 | 64.9 | 12 sketched |
+| one inverter, two wide nfets against two narrow pfets, two cross-coupled fingers | schematic | 173 | 319 | 130 | 0 | 69.9 | 9 sketched |
+| the kit's `and2_1` with `nand2_1` | extracted | 144 | 240 | 139 | 123 | 26.8 | 8 (hs) |
+
+Stage 1, the splitter, is both high for 66 and 183 ps at tt and for 100 and
+287 ps at ss with 100 ps and 1.5 ns edges, in every chain. With one
+inverter on each node the window of stage 2 is the largest, because the
+splitter's window reaches it. A two-inverter stage is both low on every
+edge. A one-inverter stage is both high along the chain and at small loads
+and both low above about 18 fF at drive 1. With the mismatched loads of
+review X1 every candidate is past the 150 ps limit: the two-inverter buffer
+is both high for 366 ps and the one-inverter stage with two wide nfets for
+364 ps at ss, so the load-ratio limit of case C3 is needed whichever stage
+is chosen.
+
+The stage with the least time per stage that keeps the limit at every and2
+stage, both edge rates and both table loads is the one with three narrow
+nfets. Its window of 144 ps at stage 2 leaves 6 ps, from a schematic, and
+with half the wiring estimate the window grew to 149 ps. Its three nfets
+against two pfets also leave a pfet-free column in each inverter, which
+the row of one diffusion cannot close without a break. The library takes
+the stage with two wide nfets against two narrow pfets, 8 % slower per
+stage at ss, whose window of 130 ps leaves 20 ps, and whose nfets and pfets
+each keep one height across the whole cell. Design review W4, X1 and X3
+name this run.
+
+The higher drives keep the stage. Their fingers follow from single stages
+at ss: the window at the smallest table load grows as the output inverter
+grows against the same core, and falls with more cross-coupled fingers, and
+drive 4 is faster than drive 2 at small loads only with a third stack in
+the series tree. Drive 2 has two stacks, four cross-coupled fingers and
+four fingers in each output inverter, and drive 4 three stacks, six and six.
+The run of `make study` on these drives, `library_*` in its figures, gives
+their windows and the ladder against the drive below.
+
+The drawn cells and their extracted figures are under Results. A stage that
+is both high while it switches moves the flip-flop's reference edge, which
+`doc/characterisation.md` gives.

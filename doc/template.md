@@ -215,42 +215,35 @@ The recipe's finger table and the cells' areas are given in
 
 ## The and2
 
-The and2 draws six groups from left to right. The series tree comes first.
-P_RESET and the first inverter on set_n follow, gated together, and after a
-break the output stage of X_N, which shares its last source column with the
-output stage of X. After a second break come the first inverter on reset_n
-and P_SET, gated together, and after a third the parallel tree. Each gate
-group joins its gates with one poly bar along the contact row, with the
-bar's contact over a source column whose middle is free of li1. A first
-inverter's drain reaches the bar of its output stage in li1 along the
-contact row.
+The and2 is one row of gates with no diffusion break. From the left come
+the series tree, P_RESET's pfets, the output inverters of X and of X_N,
+P_SET's pfets and the parallel tree. The pfets of a core node stand over
+no nfet and share the node's poly bar along the contact row with the
+output inverter that the node drives, so that the trees' diffusions end two
+gates from the inverters' and every nfet keeps the wide height and every
+pfet the narrow one. The tree's last column, set_n at the left and reset_n
+at the right, carries the pfets' VPWR source above its n contact. The
+output inverters share their source columns, and X and X_N are the drain
+columns between their fingers.
 
-The trees have no pfet above them, so their gate contacts stand in two rows,
-at y = 1.505 um and 2.0 um. Where a contact stands beside a gate of another
-input, the two rows keep 0.225 um of poly between them. A contact beside a
-tree's end column stands off its gate, so that its li1 keeps 0.17 um from
-the column.
+The trees have no pfet above them, so their gate contacts stand in two
+rows, at y = 1.505 um and 2.0 um. Where a contact stands beside a gate of
+another input, the two rows keep 0.225 um of poly between them. A pair of
+stacks or of parallel fingers shares a contact over its ground column, and
+a third parallel finger joins its pair's poly bar. The third stack of
+drive 4 reaches its pair's B pin on the met1 track at 1.665 um.
 
-The two core nodes cross each other, because each drives the gate of the
-other's pfet. set_n joins its tree columns and P_SET's drains on the met1
-track at 0.555 um, and reset_n joins P_RESET's drains and the parallel
-tree's first column on the track at 2.775 um. P_RESET's drains need only
-their contact and the via above it, so set_n passes under them in li1 along
-the contact row to the contact of its gates. reset_n's gates leave their bar
-at the last P_SET gate on the upper contact row, pass under set_n's columns
-and end in a contact over the li1 that rises from the parallel tree's first
-column. The other parallel tree columns join that column on the track at
-0.555 um, beyond the end of set_n's wire. Neither track takes a via1 of a
-pin, so the cell leaves the pin tracks free.
-
-Where a wide finger and a narrow one share a source column, the column
-keeps one cut in the narrow part, and the wide diffusion ends 0.09 um from
-the column towards the narrow gate. The step then keeps 0.075 um from the
-narrow gate's poly (poly.4) and the wide gate keeps its 0.25 um of
-overhang (poly.7).
+set_n reaches its gate bar in li1 along the contact row, to a contact over
+the first source column of the inverters, and joins its other tree columns
+and P_SET's drains on the met1 track at 0.555 um, where P_SET's drain
+columns have no nfet below them. reset_n joins its tree columns on the same
+track beyond set_n, and reaches its gate contact over the last source
+column of the inverters and P_RESET's drains on the met1 track at
+2.405 um. That track passes over the X and X_N pins, which keep the pin
+tracks from 0.925 to 2.035 um free.
 
 | drive | sites | pins (x, um) |
 |---|---|---|
-| 1 | 17 | B 0.24, A 0.72, X_N 3.60, X 4.56, A_N 7.44, B_N 7.92 |
-| 2 | 23 | A 0.72, B 1.20, X_N 5.04, X 6.00, A_N 9.36, B_N 10.32 |
-| 4 | 27 | A 0.72, B 1.20, X_N 5.04 and 6.00, X 6.96 and 7.92, A_N 11.28, B_N 12.24 |
+| 1 | 13 | B 0.24, A 0.72, X 2.64, X_N 3.60, A_N 5.52, B_N 6.00 |
+| 2 | 25 | A 0.72, B 1.20, X 4.56 and 5.52, X_N 6.48 and 7.44, A_N 10.32, B_N 11.28 |
+| 4 | 37 | B 2.16, A 1.68, X 6.48, 7.44 and 8.40, X_N 9.36, 10.32 and 11.28, A_N 15.12, B_N 17.04 |
