@@ -94,7 +94,13 @@ proc output_stage::subcircuits {texts} {
     set found {}
     foreach text $texts {
         foreach {-> name ports} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text] {
-            dict set found [string tolower $name] [string trim $ports]
+            set pins {}
+            foreach port $ports {
+                if {[string first = $port] < 0} {
+                    lappend pins $port
+                }
+            }
+            dict set found [string tolower $name] $pins
         }
     }
     return $found
@@ -331,8 +337,12 @@ proc output_stage::deck {vdd header netlists} {
     return [list [join $deck \n] [dict map {measure item} $measures {lindex $item 1}] $pairs]
 }
 
-# waveforms that wrdata wrote with one time column: a dict of vector and values
+# Waveforms that wrdata wrote with one time column: a dict of vector and
+# values. Tcl reads nan and inf as numbers, so a value must look like one.
 proc output_stage::waves {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
     set handle [open $path r]
     gets $handle line
     set names [string tolower $line]
@@ -349,11 +359,18 @@ proc output_stage::waves {path} {
         }
         set i 0
         foreach value $line {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                close $handle
+                error "$path has a value that is no number: $value"
+            }
             lset values $i end+1 $value
             incr i
         }
     }
     close $handle
+    if {![llength [lindex $values 0]]} {
+        error "$path has no time point"
+    }
     set waves {}
     foreach name $names column $values {
         dict set waves $name $column
@@ -399,18 +416,48 @@ proc output_stage::above {t0 t1 v0 v1 threshold} {
     return [expr {$v0 > $threshold ? [list $t0 $crossing] : [list $crossing $t1]}]
 }
 
-# Time in s for which both rails of a pair lie above half the supply
-# between from and to, while the pair switches. Each rail must end within
-# the settling share of the supply from its rail, X high if x_high is set.
-proc output_stage::overlap {times x x_n vdd from to x_high} {
+# Time of the last crossing of half the supply between from and to, after
+# which the waveform stays on the side where it ends. A waveform that does
+# not cross, or that ends off its rail, fails.
+proc output_stage::crossing {times values vdd from to rising} {
     variable settle
-    foreach rail {x x_n} target [list [expr {$x_high ? $vdd : 0.0}] [expr {$x_high ? 0.0 : $vdd}]] {
-        set value [value_at $times [set $rail] $to]
-        if {abs($value - $target) > $settle * $vdd} {
-            error "[string toupper $rail] is at [format %.3f $value] V, not $target V, at [deck::number $to] s"
-        }
+    set target [expr {$rising ? $vdd : 0.0}]
+    set end [value_at $times $values $to]
+    if {abs($end - $target) > $settle * $vdd} {
+        error "it is at [format %.3f $end] V, not $target V, at [deck::number $to] s"
     }
     set threshold [expr {0.5 * $vdd}]
+    set last {}
+    set count [llength $times]
+    for {set i 1} {$i < $count} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        if {$t1 <= $from || $t0 >= $to} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {($v0 - $threshold) * ($v1 - $threshold) < 0 || ($v1 == $threshold && $v0 != $threshold)} {
+            set last [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
+        }
+    }
+    if {$last eq "" || $last < $from} {
+        error "it does not cross [format %.3f $threshold] V between [deck::number $from] and [deck::number $to] s"
+    }
+    return $last
+}
+
+# Time in s for which both rails lie on one side of half the supply
+# between from and to, above it if side is high and below it if low.
+proc output_stage::both {times x x_n vdd from to side} {
+    set threshold [expr {0.5 * $vdd}]
+    if {$side eq "low"} {
+        set x [lmap value $x {expr {-$value}}]
+        set x_n [lmap value $x_n {expr {-$value}}]
+        set threshold [expr {-$threshold}]
+    } elseif {$side ne "high"} {
+        error "side is high or low, not $side"
+    }
     set total 0.0
     set count [llength $times]
     for {set i 1} {$i < $count} {incr i} {
@@ -430,6 +477,20 @@ proc output_stage::overlap {times x x_n vdd from to x_high} {
         }
     }
     return $total
+}
+
+# Time in s for which both rails of a pair lie above half the supply
+# between from and to, while the pair switches. Each rail must end within
+# the settling share of the supply from its rail, X high if x_high is set.
+proc output_stage::overlap {times x x_n vdd from to x_high} {
+    variable settle
+    foreach rail {x x_n} target [list [expr {$x_high ? $vdd : 0.0}] [expr {$x_high ? 0.0 : $vdd}]] {
+        set value [value_at $times [set $rail] $to]
+        if {abs($value - $target) > $settle * $vdd} {
+            error "[string toupper $rail] is at [format %.3f $value] V, not $target V, at [deck::number $to] s"
+        }
+    }
+    return [both $times $x $x_n $vdd $from $to high]
 }
 
 # the figures of one corner from the measurements and the waveforms
@@ -500,8 +561,8 @@ proc output_stage::figures {vdd values waves pairs} {
         set subject [dict get $record subject]
         set test [dict get $record test]
         if {$subject in {chain kit_chain}} {
-            foreach {edge from to} [list rise $t1 $t2 fall $t2 $t3] {
-                if {[catch {later $times $x $x_n $vdd $from $to} result]} {
+            foreach {edge from to x_high} [list rise $t1 $t2 1 fall $t2 $t3 0] {
+                if {[catch {later $times $x $x_n $vdd $from $to $x_high} result]} {
                     error "$subject, stage $test, $edge edge: $result"
                 }
                 dict set arrivals $subject $edge $test $result
@@ -544,30 +605,14 @@ proc output_stage::figures {vdd values waves pairs} {
 }
 
 # Time in s at which the later of the two rails crosses half the supply
-# between from and to. Each rail must cross once.
-proc output_stage::later {times x x_n vdd from to} {
-    set threshold [expr {0.5 * $vdd}]
+# between from and to, X rising if x_high is set.
+proc output_stage::later {times x x_n vdd from to x_high} {
     set later {}
-    foreach rail {x x_n} {
-        set values [set $rail]
-        set crossings {}
-        set count [llength $times]
-        for {set i 1} {$i < $count} {incr i} {
-            set t0 [lindex $times [expr {$i - 1}]]
-            set t1 [lindex $times $i]
-            if {$t1 <= $from || $t0 >= $to} {
-                continue
-            }
-            set v0 [lindex $values [expr {$i - 1}]]
-            set v1 [lindex $values $i]
-            if {($v0 - $threshold) * ($v1 - $threshold) < 0 || ($v1 == $threshold && $v0 != $threshold)} {
-                lappend crossings [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
-            }
+    foreach rail {x x_n} rising [list $x_high [expr {!$x_high}]] {
+        if {[catch {crossing $times [set $rail] $vdd $from $to $rising} result]} {
+            error "[string toupper $rail]: $result"
         }
-        if {[llength $crossings] != 1} {
-            error "[string toupper $rail] crosses half the supply [llength $crossings] times, not once"
-        }
-        lappend later [lindex $crossings 0]
+        lappend later $result
     }
     return [tcl::mathfunc::max {*}$later]
 }
@@ -622,6 +667,18 @@ proc output_stage::kit_ratios {subjects figures} {
         }
     }
     return $figures
+}
+
+# the figures of a run, printed and written with the session's time
+proc output_stage::publish {folder figures corner count seconds} {
+    set lines {}
+    dict for {name value} $figures {
+        lappend lines [format "%s = %.6g" $name $value]
+    }
+    write_text [file join $folder figures.txt] [join $lines \n]
+    write_text [file join $folder session.txt] [format "ngspice session at %s of %d measurements in %.1f s" \
+        $corner $count $seconds]
+    puts [join $lines \n]
 }
 
 proc output_stage::fail {message} {
@@ -701,14 +758,7 @@ proc output_stage::main {argv} {
         fail "$figures\nlog in $log"
     }
 
-    set lines {}
-    dict for {name value} $figures {
-        lappend lines [format "%s = %.6g" $name $value]
-    }
-    write_text [file join $folder figures.txt] [join $lines \n]
-    write_text [file join $folder session.txt] [format "ngspice session at %s of %d measurements in %.1f s" \
-        $corner [dict size $measures] $seconds]
-    puts [join $lines \n]
+    publish $folder $figures $corner [dict size $measures] $seconds
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

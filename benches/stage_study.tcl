@@ -1,7 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root char library.tcl]
-source [file join $root char measure.tcl]
-source [file join $root char deck.tcl]
+source [file join $root benches output_stage.tcl]
 source [file join $root char session.tcl]
 
 namespace eval stage_study {
@@ -19,9 +17,6 @@ namespace eval stage_study {
 
     # the mean supply current over the last part of a window is the leakage
     variable quiet 2e-9
-
-    # a rail must lie within this share of the supply from its rail when the next edge starts
-    variable settle 0.02
 
     # Measured stages of the chain, the splitter first. The stage after the
     # last is its load, with this load on each output in F.
@@ -73,25 +68,11 @@ namespace eval stage_study {
     variable kit_cells {sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__nand2_1}
 }
 
-proc stage_study::read_text {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
-proc stage_study::write_text {path text} {
-    set handle [open $path w]
-    puts $handle $text
-    close $handle
-}
 
 # the limit of the chain_overlap row of signoff/cecasc.toml, in s
 proc stage_study::limit {} {
-    set text [read_text [file join $::root signoff cecasc.toml]]
+    set text [output_stage::read_text [file join $::root signoff cecasc.toml]]
     foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
         if {[regexp -line {^\s*name\s*=\s*"chain_overlap"} $block] && [regexp -line {^\s*max\s*=\s*([0-9.]+)} $block -> ps]} {
             return [expr {$ps * 1e-12}]
@@ -102,7 +83,7 @@ proc stage_study::limit {} {
 
 # max_capacitance of an output of a cell in a Liberty file, in F
 proc stage_study::max_capacitance {liberty cell} {
-    set text [read_text $liberty]
+    set text [output_stage::read_text $liberty]
     set start [string first "cell (\"$cell\")" $text]
     if {$start < 0} {
         error "$liberty has no cell $cell"
@@ -113,22 +94,6 @@ proc stage_study::max_capacitance {liberty cell} {
     return [expr {$value * 1e-12}]
 }
 
-# every subcircuit of the texts with its ports
-proc stage_study::subcircuits {texts} {
-    set found {}
-    foreach text $texts {
-        foreach {-> name ports} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text] {
-            set pins {}
-            foreach port $ports {
-                if {[string first = $port] < 0} {
-                    lappend pins $port
-                }
-            }
-            dict set found [string tolower $name] $pins
-        }
-    }
-    return $found
-}
 
 # input edges and the end of the second window: T1, T2 and T3
 proc stage_study::times {} {
@@ -225,23 +190,6 @@ proc stage_study::ramps {vdd slew} {
     return [list "pwl(0 0 $t1 0 $r1 $vdd $t2 $vdd $r2 0)" "pwl(0 $vdd $t1 $vdd $r1 0 $t2 0 $r2 $vdd)"]
 }
 
-# an instance of a cell with its supply ports on a node
-proc stage_study::instance {name cell ports supply pins} {
-    set nodes {}
-    foreach port $ports {
-        switch -- $port {
-            VPWR - VPB { lappend nodes $supply }
-            VGND - VNB { lappend nodes 0 }
-            default {
-                if {![dict exists $pins $port]} {
-                    error "port $port of $cell has no node"
-                }
-                lappend nodes [dict get $pins $port]
-            }
-        }
-    }
-    return "x$name [join $nodes] $cell"
-}
 
 # The deck of one corner. Returns the deck, its measurements as a dict of
 # name and record, and the records of the waveforms that the figures read.
@@ -256,16 +204,16 @@ proc stage_study::deck {vdd header netlists} {
     variable step
     variable quiet
 
-    set lines [split [string trimright [read_text $bench]] \n]
+    set lines [split [string trimright [output_stage::read_text $bench]] \n]
     if {[string tolower [string trim [lindex $lines end]]] ne ".end"} {
         error "$bench does not end with .end"
     }
     set body [lrange $lines 1 end-1]
     set texts [list [join $body \n]]
     foreach path $netlists {
-        lappend texts [read_text $path]
+        lappend texts [output_stage::read_text $path]
     }
-    set ports [subcircuits $texts]
+    set ports [output_stage::subcircuits $texts]
     set cells [list dcvs_spl_1]
     dict for {candidate description} $candidates {
         lappend cells [dict get $description cell]
@@ -298,7 +246,7 @@ proc stage_study::deck {vdd header netlists} {
             set name ${candidate}_$rate
             lappend deck "" "* $candidate, chain, $rate edge" "vdd_$name s_$name 0 $vdd"
             set pins [dict create A a_$rate X ${name}_x1 X_N ${name}_x1_n]
-            lappend deck [instance ${name}_1 dcvs_spl_1 [dict get $ports dcvs_spl_1] s_$name $pins]
+            lappend deck [deck::instance ${name}_1 dcvs_spl_1 [dict get $ports dcvs_spl_1] s_$name $pins]
             set nodes [list a_$rate]
             for {set stage 2} {$stage <= $stages + 1} {incr stage} {
                 set before [expr {$stage - 1}]
@@ -316,7 +264,7 @@ proc stage_study::deck {vdd header netlists} {
                             [dict create kind static candidate $candidate rate $rate stage $stage edge $edge]]
                     }
                 }
-                lappend deck [instance ${name}_$stage $cell [dict get $ports $cell] $supply $pins]
+                lappend deck [deck::instance ${name}_$stage $cell [dict get $ports $cell] $supply $pins]
             }
             set last [expr {$stages + 1}]
             lappend deck "cx_$name ${name}_x$last 0 [deck::number $chain_load]" "cx_n_$name ${name}_x${last}_n 0 [deck::number $chain_load]"
@@ -337,7 +285,7 @@ proc stage_study::deck {vdd header netlists} {
                 set name ${candidate}_${test}_$rate
                 lappend deck "" "* $candidate, $test load, $rate edge" "vdd_$name s_$name 0 $vdd"
                 set pins [dict create A a_$rate A_N a_n_$rate B high B_N 0 X ${name}_x X_N ${name}_x_n]
-                lappend deck [instance $name $cell [dict get $ports $cell] s_$name $pins]
+                lappend deck [deck::instance $name $cell [dict get $ports $cell] s_$name $pins]
                 lassign $loads x_load x_n_load
                 lappend deck "cx_$name ${name}_x 0 [deck::number $x_load]" "cx_n_$name ${name}_x_n 0 [deck::number $x_n_load]"
                 lappend records [dict create kind test candidate $candidate rate $rate test $test nodes [list a_$rate ${name}_x ${name}_x_n]]
@@ -352,7 +300,7 @@ proc stage_study::deck {vdd header netlists} {
                     set name ${family}_${drive}_[load_name $load]_$rate
                     lappend deck "" "* $cell, [format %g [expr {$load * 1e15}]] fF, $rate edge" "vdd_$name s_$name 0 $vdd"
                     set pins [dict create A a_$rate A_N a_n_$rate B high B_N 0 X ${name}_x X_N ${name}_x_n]
-                    lappend deck [instance $name $cell [dict get $ports $cell] s_$name $pins]
+                    lappend deck [deck::instance $name $cell [dict get $ports $cell] s_$name $pins]
                     lappend deck "cx_$name ${name}_x 0 [deck::number $load]" "cx_n_$name ${name}_x_n 0 [deck::number $load]"
                     lappend records [dict create kind drive family $family drive $drive load $load rate $rate nodes [list a_$rate ${name}_x ${name}_x_n]]
                 }
@@ -376,46 +324,6 @@ proc stage_study::deck {vdd header netlists} {
     return [list [join $deck \n] [dict map {measure item} $measures {lindex $item 1}] $records]
 }
 
-# Waveforms that wrdata wrote with one time column: a dict of vector and
-# values. Tcl reads nan and inf as numbers, so a value must look like one.
-proc stage_study::waves {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    gets $handle line
-    set names [string tolower $line]
-    if {[lindex $names 0] ne "time"} {
-        close $handle
-        error "$path has no time column"
-    }
-    set columns [llength $names]
-    set values [lrepeat $columns {}]
-    while {[gets $handle line] >= 0} {
-        if {[llength $line] != $columns} {
-            close $handle
-            error "$path has a row of [llength $line] values, not $columns"
-        }
-        set i 0
-        foreach value $line {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                close $handle
-                error "$path has a value that is no number: $value"
-            }
-            lset values $i end+1 $value
-            incr i
-        }
-    }
-    close $handle
-    if {![llength [lindex $values 0]]} {
-        error "$path has no time point"
-    }
-    set waves {}
-    foreach name $names column $values {
-        dict set waves $name $column
-    }
-    return $waves
-}
 
 # a waveform of the dict, by node
 proc stage_study::wave {waves node} {
@@ -425,119 +333,22 @@ proc stage_study::wave {waves node} {
     return [dict get $waves v($node)]
 }
 
-# value of a waveform at a time, by linear interpolation
-proc stage_study::value_at {times values at} {
-    set count [llength $times]
-    if {$count == 0 || $at < [lindex $times 0] || $at > [lindex $times end]} {
-        error "no waveform at [deck::number $at] s"
-    }
-    set low 0
-    set high [expr {$count - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $at} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
-}
 
-# Time of the last crossing of half the supply between from and to, after
-# which the waveform stays on the side where it ends. A waveform that does
-# not cross, or that ends off its rail, fails.
-proc stage_study::crossing {times values vdd from to rising} {
-    variable settle
-    set target [expr {$rising ? $vdd : 0.0}]
-    set end [value_at $times $values $to]
-    if {abs($end - $target) > $settle * $vdd} {
-        error "it is at [format %.3f $end] V, not $target V, at [deck::number $to] s"
-    }
-    set threshold [expr {0.5 * $vdd}]
-    set last {}
-    set count [llength $times]
-    for {set i 1} {$i < $count} {incr i} {
-        set t0 [lindex $times [expr {$i - 1}]]
-        set t1 [lindex $times $i]
-        if {$t1 <= $from || $t0 >= $to} {
-            continue
-        }
-        set v0 [lindex $values [expr {$i - 1}]]
-        set v1 [lindex $values $i]
-        if {($v0 - $threshold) * ($v1 - $threshold) < 0 || ($v1 == $threshold && $v0 != $threshold)} {
-            set last [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
-        }
-    }
-    if {$last eq "" || $last < $from} {
-        error "it does not cross [format %.3f $threshold] V between [deck::number $from] and [deck::number $to] s"
-    }
-    return $last
-}
 
-# part of the step from t0 to t1 in which a straight segment lies above the threshold
-proc stage_study::above {t0 t1 v0 v1 threshold} {
-    if {$v0 > $threshold && $v1 > $threshold} {
-        return [list $t0 $t1]
-    }
-    if {$v0 <= $threshold && $v1 <= $threshold} {
-        return {}
-    }
-    set crossing [expr {$t0 + ($t1 - $t0) * ($threshold - $v0) / ($v1 - $v0)}]
-    return [expr {$v0 > $threshold ? [list $t0 $crossing] : [list $crossing $t1]}]
-}
 
-# Time in s for which both rails lie on one side of half the supply
-# between from and to, above it if side is high and below it if low.
-proc stage_study::both {times x x_n vdd from to side} {
-    set threshold [expr {0.5 * $vdd}]
-    if {$side eq "low"} {
-        set x [lmap value $x {expr {-$value}}]
-        set x_n [lmap value $x_n {expr {-$value}}]
-        set threshold [expr {-$threshold}]
-    } elseif {$side ne "high"} {
-        error "side is high or low, not $side"
-    }
-    set total 0.0
-    set count [llength $times]
-    for {set i 1} {$i < $count} {incr i} {
-        set t0 [lindex $times [expr {$i - 1}]]
-        set t1 [lindex $times $i]
-        if {$t1 <= $from || $t0 >= $to} {
-            continue
-        }
-        set first [above $t0 $t1 [lindex $x [expr {$i - 1}]] [lindex $x $i] $threshold]
-        set second [above $t0 $t1 [lindex $x_n [expr {$i - 1}]] [lindex $x_n $i] $threshold]
-        if {[llength $first] && [llength $second]} {
-            set begin [expr {max([lindex $first 0], [lindex $second 0], $from)}]
-            set end [expr {min([lindex $first 1], [lindex $second 1], $to)}]
-            if {$end > $begin} {
-                set total [expr {$total + $end - $begin}]
-            }
-        }
-    }
-    return $total
-}
 
 # The timing of one edge of a pair between from and to, X rising if
 # x_rising is set: the time of the later rail at half the supply and the
 # times both rails are high and both low, in s.
 proc stage_study::pair {times x x_n vdd from to x_rising} {
     foreach rail {x x_n} rising [list $x_rising [expr {!$x_rising}]] {
-        if {[catch {crossing $times [set $rail] $vdd $from $to $rising} result]} {
+        if {[catch {output_stage::crossing $times [set $rail] $vdd $from $to $rising} result]} {
             error "[string toupper $rail] [expr {$rising ? "rising" : "falling"}]: $result"
         }
         set at($rail) $result
     }
     return [dict create later [expr {max($at(x), $at(x_n))}] \
-        high [both $times $x $x_n $vdd $from $to high] low [both $times $x $x_n $vdd $from $to low]]
+        high [output_stage::both $times $x $x_n $vdd $from $to high] low [output_stage::both $times $x $x_n $vdd $from $to low]]
 }
 
 # The time per stage of a chain from the times of its later rails, the
@@ -598,7 +409,7 @@ proc stage_study::figures {vdd values waves records} {
                 set candidate [dict get $record candidate]
                 set prefix ${candidate}_$rate
                 foreach {edge from to x_rising} $edges {
-                    set laters [list [crossing $times $input $vdd $from $to $x_rising]]
+                    set laters [list [output_stage::crossing $times $input $vdd $from $to $x_rising]]
                     for {set stage 1} {$stage <= $stages} {incr stage} {
                         lassign [lrange $nodes [expr {2 * $stage - 1}] [expr {2 * $stage}]] x x_n
                         if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
@@ -619,7 +430,7 @@ proc stage_study::figures {vdd values waves records} {
                 set prefix [dict get $record candidate]_[dict get $record rate]_[dict get $record test]
                 lassign [lrange $nodes 1 2] x x_n
                 foreach {edge from to x_rising} $edges {
-                    set start [crossing $times $input $vdd $from $to $x_rising]
+                    set start [output_stage::crossing $times $input $vdd $from $to $x_rising]
                     if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
                         error "[dict get $record candidate], [dict get $record test] load, $rate edge, $edge edge: $result"
                     }
@@ -632,7 +443,7 @@ proc stage_study::figures {vdd values waves records} {
                 set prefix [dict get $record family]_[dict get $record drive]_${rate}_[load_name [dict get $record load]]
                 lassign [lrange $nodes 1 2] x x_n
                 foreach {edge from to x_rising} $edges {
-                    set start [crossing $times $input $vdd $from $to $x_rising]
+                    set start [output_stage::crossing $times $input $vdd $from $to $x_rising]
                     if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
                         error "[dict get $record family] drive [dict get $record drive], [load_name [dict get $record load]], $rate edge, $edge edge: $result"
                     }
@@ -776,21 +587,14 @@ proc stage_study::main {argv} {
     }
     lassign $result values -> seconds
     set log [file join $folder stage_study.log]
-    if {[catch {waves [file join $folder waves.txt]} waves]} {
+    if {[catch {output_stage::waves [file join $folder waves.txt]} waves]} {
         fail "$waves\nlog in $log"
     }
     if {[catch {figures $vdd $values $waves $records} figures]} {
         fail "$figures\nlog in $log"
     }
 
-    set lines {}
-    dict for {name value} $figures {
-        lappend lines [format "%s = %.6g" $name $value]
-    }
-    write_text [file join $folder figures.txt] [join $lines \n]
-    write_text [file join $folder session.txt] [format "ngspice session at %s of %d measurements in %.1f s" \
-        $corner [dict size $measures] $seconds]
-    puts [join $lines \n]
+    output_stage::publish $folder $figures $corner [dict size $measures] $seconds
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -724,8 +724,10 @@ run or with arithmetic.
      - Each core node drives two inverters, and X comes from reset_n and
        X_N from set_n, so the falling output crosses half the supply
        first. A real row holds the chain's overlap.
-     - The ``rail_overlap`` and ``chain_overlap`` rows, met with no
-       overlap at any drive, equal load or stage of ``dcvs_and2``
+     - The ``rail_overlap`` and ``chain_overlap`` rows. The fourth round
+       below returned to one inverter on each node, with two
+       cross-coupled fingers and wide output nfets, which keep the window
+       at 132 ps at ss at drive 1 and 133 ps along the chain
        (``doc/output_stage.md``). Mismatched loads are X1.
    * - W2
      - breaks

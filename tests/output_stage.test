@@ -326,16 +326,16 @@ test output_stage-4.5 {figures without a chain stage fail the chain's overlap} -
 
 test output_stage-4.6 {the later rail is taken whichever of the two crosses last} -body {
     set times {0 1 2 3 4}
-    set early {0 0 2 2 2}
-    set late {2 2 2 0 0}
-    list [output_stage::later $times $early $late 2.0 0 4] [output_stage::later $times $late $early 2.0 0 4]
+    set rising {0 0 2 2 2}
+    set falling {2 2 2 0 0}
+    list [output_stage::later $times $rising $falling 2.0 0 4 1] [output_stage::later $times {0 0 0 2 2} {2 0 0 0 0} 2.0 0 4 1]
 } -result {2.5 2.5}
 
-test output_stage-4.7 {a rail that does not cross, or crosses twice, fails the later rail} -body {
+test output_stage-4.7 {a rail that does not cross, or ends off its rail, fails the later rail} -body {
     set times {0 1 2 3 4}
-    list [catch {output_stage::later $times {0 0 0 0 0} {2 2 0 0 0} 2.0 0 4} first] $first \
-        [catch {output_stage::later $times {0 2 0 2 2} {2 2 0 0 0} 2.0 0 4} second] $second
-} -result {1 {X crosses half the supply 0 times, not once} 1 {X crosses half the supply 3 times, not once}}
+    list [catch {output_stage::later $times {2 2 2 2 2} {2 2 0 0 0} 2.0 0 4 1} first] $first \
+        [catch {output_stage::later $times {0 2 2 2 1} {2 2 0 0 0} 2.0 0 4 1} second] $second
+} -result {1 {X: it does not cross 1.000 V between 0 and 4 s} 1 {X: it is at 1.000 V, not 2.0 V, at 4 s}}
 
 test output_stage-4.8 {the time per stage runs from the first stage to the last, in any order of the stages} -body {
     list [format %.4g [output_stage::per_stage {1 1.0e-9 9 9.0e-9 5 4.0e-9}]] [format %.4g [output_stage::per_stage {9 9.0e-9 1 1.0e-9}]] \

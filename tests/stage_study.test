@@ -28,7 +28,7 @@ test stage_study-1.1 {the time per stage runs from the later rail of the stage b
     set edges {1e-9 1.2e-9 1.3e-9 1.5e-9 1.45e-9}
     set times [times $edges]
     set input [ramp $times 1e-9 0.0 1.0]
-    set laters [list [stage_study::crossing $times $input 1.0 0.0 4e-9 1]]
+    set laters [list [output_stage::crossing $times $input 1.0 0.0 4e-9 1]]
     foreach {x x_n} {1.2e-9 1.3e-9 1.5e-9 1.45e-9} {
         set pair [stage_study::pair $times [ramp $times $x 0.0 1.0] [ramp $times $x_n 1.0 1.0] 1.0 0.0 4e-9 1]
         lappend laters [dict get $pair later]
@@ -88,7 +88,7 @@ test stage_study-2.1 {waveforms with a short row, a value that is no number or n
     set garbled [makeFile "time v(x) v(x_n)\n0 0 1.8\n1e-9 0 nan" garbled.txt]
     set result {}
     foreach path [list $short $garbled [file join [temporaryDirectory] none.txt]] {
-        catch {stage_study::waves $path} message
+        catch {output_stage::waves $path} message
         lappend result [string map [list [temporaryDirectory]/ {}] $message]
     }
     set result

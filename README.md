@@ -17,6 +17,7 @@ the GDS, the extracted netlist and the LEF of every cell.
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
 | `make verilog` | writes the Verilog models from the typical Liberty into `build/verilog/` |
 | `make benches` | runs the output-stage testbench at every corner (`doc/output_stage.md`) |
+| `make study` | runs the study of output stages along a chain at every corner, about 25 min a corner, which CI does not run (`doc/output_stage.md`) |
 | `make update-views` | copies the built LEF, Liberty and Verilog views over the committed ones in `lef/`, `lib/` and `verilog/` |
 | `make picture` | draws the routed block into `doc/eqcmp8.png` |
 
