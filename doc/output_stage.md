@@ -482,7 +482,8 @@ estimate reproduces the drawn cell within 1.7 % in time per stage and
 energy.
 
 The figures come from `make study` at commit 5a23c95, on the layouts of
-commit c395639, with the kit's combined models. The time per stage is the
+commit c395639, with the kit's combined models, and those of the drawn
+one-inverter cell from `make study` at commit e695966, on its own layouts. The time per stage is the
 larger of the two input edges, the windows are the worst of stages 2 to 9
 at either edge rate, and the energy is the mean of the and2 stages' own
 supply energy per edge at 100 ps edges.
@@ -497,6 +498,7 @@ supply energy per edge at 100 ps edges.
 | one inverter, three narrow nfets against two narrow pfets, two cross-coupled fingers | schematic | 160 | 293 | 144 | 0 | 64.9 | 12 sketched |
 | one inverter, two wide nfets against two narrow pfets, two cross-coupled fingers | schematic | 173 | 319 | 130 | 0 | 69.9 | 9 sketched |
 | the kit's `and2_1` with `nand2_1` | extracted | 144 | 240 | 139 | 123 | 26.8 | 8 (hs) |
+| the same, as drawn in `dcvs_and2_1` | extracted | 172 | 322 | 133 | 0 | 70.4 | 13 drawn |
 
 Stage 1, the splitter, is both high for 66 and 183 ps at tt and for 100 and
 287 ps at ss with 100 ps and 1.5 ns edges, in every chain. With one
@@ -526,8 +528,11 @@ grows against the same core, and falls with more cross-coupled fingers, and
 drive 4 is faster than drive 2 at small loads only with a third stack in
 the series tree. Drive 2 has two stacks, four cross-coupled fingers and
 four fingers in each output inverter, and drive 4 three stacks, six and six.
-The run of `make study` on these drives, `library_*` in its figures, gives
-their windows and the ladder against the drive below.
+In `make study` at commit e695966 these drives, `library_2` and
+`library_4` in its figures, are both high for 97 and 88 ps at ss at the
+smallest loads of their tables, 2 and 3 fF, and drive 4 is faster than
+drive 2 at every load of its own table up to drive 2's `max_capacitance`.
+The drawn cells meet the same limits in the output-stage testbench.
 
 The drawn cells and their extracted figures are under Results. A stage that
 is both high while it switches moves the flip-flop's reference edge, which
