@@ -982,3 +982,92 @@ narrow pfets. The second finger and the skew keep the window inside the
 limit that W1's stage broke. The drawn cells take 13, 25 and 37 sites at
 drives 1, 2 and 4 (``doc/cells.md``).
 
+Review of the one-inverter output stage
+---------------------------------------
+
+The review that found Y1 to Y5 read the chosen stage, the redrawn cells
+and their documents against the plan and ran ngspice on the extracted
+netlists of ``dcvs_and2`` at tt, ss, sf, fs and ff at -40 C and 100 C,
+with chains driven through A and through B. Each finding was shown with
+such a run or with arithmetic on the committed Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Y1
+     - breaks
+     - Through the B pins at sf -40 C the window grows along a chain and
+       does not settle: with 100 ps edges a splitter and 25
+       ``dcvs_and2_1`` went from 115.8 ps at stage 2 to 150.3 ps at
+       stage 9 and 182.0 ps at stage 25, and drives 2 and 4 grew by about
+       7 ps a stage. Through A the same chain settled at 89 ps. The
+       bench's and the study's chains switch A at tt and ss only.
+     - The chain rule and the ``chain_overlap`` row drive B as well as A,
+       at sf -40 C and ss -40 C too, and the fingers are chosen again
+       under that rule. Two stacks in each tree with three cross-coupled
+       fingers settled the B chain at 94 ps at sf -40 C, at about 19
+       sites.
+     - Not fixed, pending row ``plan:study:stage_rule``.
+   * - Y2
+     - breaks
+     - The first and2 behind a splitter with a 1.5 ns edge on A is both
+       high for 150.5 ps at ss 100 C through B, and for 190.5 ps at
+       ss -40 C, where a 0.7 ns edge keeps it at 142.3 ps.
+     - The splitter's A takes a ``max_transition`` that the bench
+       confirms at ss -40 C, about 0.7 ns, or the splitter is drawn
+       again, and the chain row runs the 1.5 ns edge through B at ss and
+       ss -40 C.
+     - Not fixed, pending rows ``plan:study:stage_rule`` and
+       ``plan:study:overlap_range``.
+   * - Y3
+     - costs
+     - Slow input edges are slower than with the two-inverter buffer. At
+       1.5 ns and the smallest load the slowest arc of ``dcvs_and2_1``
+       went from 0.659 to 0.959 ns at tt and from 1.004 to 1.304 ns at
+       ss, and drives 2 and 4 by 1.58 and 1.48 times at tt, read from the
+       committed Liberty of commit 108e3a3 and of this one. The second
+       cross-coupled finger moved the rising switching point from 0.64 to
+       0.74 of the supply at ss. A chain regenerates fast edges, so the
+       chain rule cannot see it.
+     - The stage's choice also weighs the single-stage delay at 1.5 ns,
+       and the documents state the regression.
+     - ``doc/cells.md``, section "Output stage", and pending row
+       ``plan:study:stage_rule``.
+   * - Y4
+     - costs
+     - Drives 2 and 4 grew from 23 and 27 sites to 25 and 37, because 8
+       of the 12 gate columns of drive 1 and 24 of the 36 of drive 4 hold
+       one device only, a tree nfet with no pfet above it or a
+       cross-coupled pfet with no nfet below it. Gates split between a
+       tree nfet and a pfet, with the trees' contacts on the lower row and
+       the pfets' on the upper, would take about 9, 17 and 25 sites.
+     - Split gates are tried in a run of the drawn checks on drive 1.
+     - Not fixed, pending row ``plan:goal:dcvs_and2_area``.
+   * - Y5
+     - costs
+     - The output-stage page still described the two-inverter buffer,
+       the characterisation page gave the earlier ``max_capacitance`` of
+       drives 2 and 4 and tied it to the splitter's, and its flip-flop
+       section quoted the schematic window.
+     - The pages are written from the committed Liberty and the bench's
+       figures.
+     - ``doc/output_stage.md`` and ``doc/characterisation.md``, sections
+       "Figures" and "Flip-flop reference edge".
+
+The review also found sound, at tt, ss, ss -40 C, sf and fs at -40 C and
+100 C and ff 100 C, that every drive switched through A and through B with
+100 ps and 1.5 ns edges at the smallest and largest table loads, 168 cases
+each within 2 % of its rails, with the worst window 132 ps at ss and
+ss -40 C and 48 ps at ff 100 C. The window ends between 12 and 15 fF at tt
+and 15 and 18 fF at ss. With X_N at three times X's load at 1 fF it was
+142.9 ps at ss. Skewed A and B edges from two ``dcvs_and2_1`` up to
+150 ps apart gave a 45 ps pulse at most, which the next stage did not
+show. The drive ladder held in both families at tt and ss, and the
+characterisation of the new cells took 8 % longer on one core.
+

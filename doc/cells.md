@@ -27,8 +27,15 @@ pair, as `doc/characterisation.md` gives.
 
 The stage was chosen by the time per stage to the later rail along a chain
 of cells, in the study of `doc/output_stage.md`. It takes 0.62 of the time
-per stage of the earlier buffer of two inverters at tt and 0.71 at ss, and
-fewer sites at drive 1.
+per stage of the earlier buffer of two inverters at tt and 0.72 at ss, and
+fewer sites at drive 1. Slow input edges cost more than they did, because
+the two cross-coupled fingers raise the input level at which a node
+switches. At an input slew of 1.5 ns and the smallest load the slowest arc
+of `dcvs_and2_1` takes 0.959 ns at tt against 0.659 ns for the buffer, and
+the new stage is the faster one below about 0.28 ns (design review Y3).
+Through the B pins at sf -40 C, and one stage behind a splitter with a slow
+edge, the window passes the limit (design review Y1 and Y2), and pending
+row `plan:study:stage_rule` holds the stage's choice open.
 
 The splitter's input is single-ended, so it has no core, and its outputs
 come from static inverters. X_N follows A through one inverter and X

@@ -214,8 +214,9 @@ The area is the LEF's width times its height.
 
 The output stage of the DCVS families is one inverter on each core node
 (`doc/output_stage.md`). While a pair switches, its rails are both high at
-small loads, for up to 130 ps at ss in the schematic study, and both low at
-large loads, above about 18 fF at drive 1. Behind a both-high driver both
+small loads, for up to 132 ps at ss in the output-stage testbench, and both
+low at large loads, above about 18 fF at drive 1. Design review Y1 and Y2
+give cases with longer windows. Behind a both-high driver both
 input nfets of the sense stage of `dcvs_saff_1` conduct, so its setup and
 hold are arcs on D and on D_N against each rail's falling edge, measured
 with D edges that carry the worst both-high window of the cell that drives
@@ -278,35 +279,35 @@ held it until then).
 
 ## Figures
 
-The figures come from `make lib` on the commit that takes leakage without
-ngspice's default gmin and adds the input pins' internal power, with both
-corners side by side, each on a core of its own.
+The figures come from `make lib` in the CI run of commit 6bcbc5e, on a
+clean clone with both corners side by side on two cores.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
-| ngspice session, 7,920 measurements | 136.0 s | 139.3 s |
-| `dcvs_spl_1` pin capacitance of A | 4.710 fF | 4.600 fF |
+| ngspice session, 7,920 measurements | 154.2 s | 151.0 s |
+| `dcvs_spl_1` pin capacitance of A | 4.711 fF | 4.600 fF |
 | `dcvs_spl_1` cell leakage | 57.0 pW | 483.7 pW |
-| `dcvs_and2_1` pin capacitance of A | 1.792 fF | 1.748 fF |
-| `dcvs_and2_1` pin capacitance of A_N | 1.746 fF | 1.701 fF |
-| `dcvs_and2_1` cell leakage | 91.4 pW | 782.4 pW |
-| `dcvs_and2_1` internal power of A with B low, at 0.28 ns, rise and fall | −1.141 and 1.157 fJ | −0.881 and 0.899 fJ |
+| `dcvs_and2_1` pin capacitance of A | 1.818 fF | 1.773 fF |
+| `dcvs_and2_1` pin capacitance of A_N | 1.875 fF | 1.830 fF |
+| `dcvs_and2_1` cell leakage | 91.8 pW | 787.3 pW |
+| `dcvs_and2_1` internal power of A with B low, at 0.28 ns, rise and fall | −1.028 and 1.044 fJ | −0.791 and 0.810 fJ |
 
 With ngspice's default gmin the cell leakage was 73.1 pW for `dcvs_spl_1`
-and 119.4 pW for `dcvs_and2_1` at tt, 28 and 31 % above the figures above.
+and 119.4 pW for the earlier `dcvs_and2_1` at tt, on the layouts of commit
+a0ca994, 28 and 31 % above their leakage without it.
 
 | cell | `max_capacitance` of X | of X_N |
 |---|---|---|
 | `dcvs_spl_1` | 111.07 fF | 107.73 fF |
-| `dcvs_spl_2` | 364.30 fF | 349.45 fF |
-| `dcvs_spl_4` | 727.94 fF | 698.88 fF |
-| `dcvs_and2_1` | 111.06 fF | 111.06 fF |
-| `dcvs_and2_2` | 364.51 fF | 364.50 fF |
-| `dcvs_and2_4` | 728.29 fF | 728.27 fF |
+| `dcvs_spl_2` | 364.29 fF | 349.49 fF |
+| `dcvs_spl_4` | 728.53 fF | 698.98 fF |
+| `dcvs_and2_1` | 110.51 fF | 110.58 fF |
+| `dcvs_and2_2` | 221.03 fF | 221.21 fF |
+| `dcvs_and2_4` | 331.56 fF | 331.85 fF |
 
-The and2's `max_capacitance` lies within 0.1 % of the splitter's X of the
-same drive, because at 1.5 ns the output slew is set by the output
-inverter, which has the same fingers in both families.
+The and2's `max_capacitance` follows the width of its output pfets, 0.84,
+1.68 and 2.52 um, which set the slew at 1.5 ns. At drive 1 they equal the
+splitter's and the two limits lie within 0.5 %.
 
 Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within

@@ -3,10 +3,10 @@
 Every dual-rail output of cecasc is driven by a static inverter. The
 splitter is three static inverters on wide finger tiles. A drives the X_N
 inverter directly and the X inverter through an internal inverter, so X_N
-switches one stage before X. Each core node of `dcvs_and2` drives a buffer
-of two inverters, and each output comes from the core node that rises with
-it, X from reset_n and X_N from set_n. `doc/cells.md` describes both stages
-and gives the fingers of every drive.
+switches one stage before X. Each core node of `dcvs_and2` drives one
+inverter of wide nfets against narrow pfets, X from set_n and X_N from
+reset_n. `doc/cells.md` describes both stages and gives the fingers of
+every drive.
 
 The output-stage testbench compares these stages with the kit's
 single-ended cells of the same function, and measures how long both rails
@@ -398,8 +398,9 @@ against the kit's chain of `buf_1_inv_1` and eight `and2_1_nand2_1`:
 | `chain_per_kit`, the larger ratio | 1.30 | 1.47 |
 
 The second stage takes the splitter's window on its inputs, and each later
-stage settles at the same window, so the overlap does not grow along the
-chain. The stretch row `dcvs_and2_chain` judges `chain_per_kit` against 1,
+stage settles at the same window, so the overlap does not grow along this
+chain, which switches A at tt and ss. Through B at sf -40 C it does grow,
+design review Y1. The stretch row `dcvs_and2_chain` judges `chain_per_kit` against 1,
 and pending row `plan:goal:dcvs_and2_chain` holds it.
 
 ## Studies
