@@ -669,6 +669,27 @@ proc output_stage::kit_ratios {subjects figures} {
     return $figures
 }
 
+# The corner, supply, model lines, netlists and run folder of a bench run
+# from its arguments, ?-netlists FOLDER? CORNER.
+proc output_stage::arguments {argv bench cells} {
+    set source [file join $::root build extracted]
+    if {[lindex $argv 0] eq "-netlists" && [llength $argv] >= 2} {
+        set source [file normalize [lindex $argv 1]]
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] != 1} {
+        error "usage: tclsh benches/$bench.tcl ?-netlists FOLDER? CORNER"
+    }
+    set corner [lindex $argv 0]
+    set description [library::corner $corner]
+    set vdd [dict get $description vdd]
+    set models [session::models]
+    set header [list ".lib \"$models\" [dict get $description process]" \
+        ".temp [dict get $description temp]" ".param vdd=$vdd"]
+    set netlists [lmap cell $cells {file join $source $cell.spice}]
+    return [list $corner $vdd $header $netlists [file join $::root build benches $bench $corner]]
+}
+
 # the figures of a run, printed and written with the session's time
 proc output_stage::publish {folder figures corner count seconds} {
     set lines {}
@@ -710,26 +731,10 @@ proc output_stage::main {argv} {
         set netlists [list $env(SIGNOFF_NETLIST)]
         set folder $env(SIGNOFF_DIR)
     } else {
-        set source [file join $::root build extracted]
-        if {[lindex $argv 0] eq "-netlists" && [llength $argv] >= 2} {
-            set source [file normalize [lindex $argv 1]]
-            set argv [lrange $argv 2 end]
+        if {[catch {arguments $argv output_stage $cells} result]} {
+            fail $result
         }
-        if {[llength $argv] != 1} {
-            fail "usage: tclsh benches/output_stage.tcl ?-netlists FOLDER? CORNER"
-        }
-        set corner [lindex $argv 0]
-        if {[catch {library::corner $corner} description]} {
-            fail $description
-        }
-        set vdd [dict get $description vdd]
-        if {[catch {session::models} models]} {
-            fail $models
-        }
-        set header [list ".lib \"$models\" [dict get $description process]" \
-            ".temp [dict get $description temp]" ".param vdd=$vdd"]
-        set netlists [lmap cell $cells {file join $source $cell.spice}]
-        set folder [file join $::root build benches output_stage $corner]
+        lassign $result corner vdd header netlists folder
     }
     if {[catch {deck $vdd $header $netlists} result]} {
         fail $result

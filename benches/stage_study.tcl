@@ -351,6 +351,22 @@ proc stage_study::pair {times x x_n vdd from to x_rising} {
         high [output_stage::both $times $x $x_n $vdd $from $to high] low [output_stage::both $times $x $x_n $vdd $from $to low]]
 }
 
+# The figures of one stage alone on each edge: the delay from its input to
+# its later rail and the times both rails are high and both low, in ps.
+proc stage_study::single {times waves input x x_n vdd edges prefix label} {
+    set figures {}
+    foreach {edge from to x_rising} $edges {
+        set start [output_stage::crossing $times $input $vdd $from $to $x_rising]
+        if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
+            error "$label, $edge edge: $result"
+        }
+        dict set figures ${prefix}_later_${edge}_ps [expr {([dict get $result later] - $start) * 1e12}]
+        dict set figures ${prefix}_high_${edge}_ps [expr {[dict get $result high] * 1e12}]
+        dict set figures ${prefix}_low_${edge}_ps [expr {[dict get $result low] * 1e12}]
+    }
+    return $figures
+}
+
 # The time per stage of a chain from the times of its later rails, the
 # input's crossing first: each stage's time after the stage before.
 proc stage_study::stage_times {laters} {
@@ -429,28 +445,14 @@ proc stage_study::figures {vdd values waves records} {
             test {
                 set prefix [dict get $record candidate]_[dict get $record rate]_[dict get $record test]
                 lassign [lrange $nodes 1 2] x x_n
-                foreach {edge from to x_rising} $edges {
-                    set start [output_stage::crossing $times $input $vdd $from $to $x_rising]
-                    if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
-                        error "[dict get $record candidate], [dict get $record test] load, $rate edge, $edge edge: $result"
-                    }
-                    dict set figures ${prefix}_later_${edge}_ps [expr {([dict get $result later] - $start) * 1e12}]
-                    dict set figures ${prefix}_high_${edge}_ps [expr {[dict get $result high] * 1e12}]
-                    dict set figures ${prefix}_low_${edge}_ps [expr {[dict get $result low] * 1e12}]
-                }
+                set figures [dict merge $figures [single $times $waves $input $x $x_n $vdd $edges $prefix \
+                    "[dict get $record candidate], [dict get $record test] load, $rate edge"]]
             }
             drive {
                 set prefix [dict get $record family]_[dict get $record drive]_${rate}_[load_name [dict get $record load]]
                 lassign [lrange $nodes 1 2] x x_n
-                foreach {edge from to x_rising} $edges {
-                    set start [output_stage::crossing $times $input $vdd $from $to $x_rising]
-                    if {[catch {pair $times [wave $waves $x] [wave $waves $x_n] $vdd $from $to $x_rising} result]} {
-                        error "[dict get $record family] drive [dict get $record drive], [load_name [dict get $record load]], $rate edge, $edge edge: $result"
-                    }
-                    dict set figures ${prefix}_later_${edge}_ps [expr {([dict get $result later] - $start) * 1e12}]
-                    dict set figures ${prefix}_high_${edge}_ps [expr {[dict get $result high] * 1e12}]
-                    dict set figures ${prefix}_low_${edge}_ps [expr {[dict get $result low] * 1e12}]
-                }
+                set figures [dict merge $figures [single $times $waves $input $x $x_n $vdd $edges $prefix \
+                    "[dict get $record family] drive [dict get $record drive], [load_name [dict get $record load]], $rate edge"]]
                 foreach side {later high low} {
                     dict set figures ${prefix}_${side}_ps [worst $figures [list ${prefix}_${side}_rise_ps ${prefix}_${side}_fall_ps]]
                 }
@@ -555,26 +557,10 @@ proc stage_study::main {argv} {
     variable library_cells
     variable kit_cells
 
-    set source [file join $::root build extracted]
-    if {[lindex $argv 0] eq "-netlists" && [llength $argv] >= 2} {
-        set source [file normalize [lindex $argv 1]]
-        set argv [lrange $argv 2 end]
+    if {[catch {output_stage::arguments $argv stage_study [concat $library_cells $kit_cells]} result]} {
+        fail $result
     }
-    if {[llength $argv] != 1} {
-        fail "usage: tclsh benches/stage_study.tcl ?-netlists FOLDER? CORNER"
-    }
-    set corner [lindex $argv 0]
-    if {[catch {library::corner $corner} description]} {
-        fail $description
-    }
-    set vdd [dict get $description vdd]
-    if {[catch {session::models} models]} {
-        fail $models
-    }
-    set header [list ".lib \"$models\" [dict get $description process]" \
-        ".temp [dict get $description temp]" ".param vdd=$vdd"]
-    set netlists [lmap cell [concat $library_cells $kit_cells] {file join $source $cell.spice}]
-    set folder [file join $::root build benches stage_study $corner]
+    lassign $result corner vdd header netlists folder
 
     if {[catch {deck $vdd $header $netlists} result]} {
         fail $result
