@@ -1,4 +1,4 @@
-CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 dcvs_and2_1 dcvs_and2_2 dcvs_and2_4 tap_1 fill_1 fill_2 fill_4
+CELLS := dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 dcvs_and2_1 dcvs_and2_2 dcvs_and2_4 dcvs_xor2_1 dcvs_xor2_2 tap_1 fill_1 fill_2 fill_4
 SOURCES := tech/template.tcl gen/assemble.tcl gen/draw.tcl gen/mag_text.tcl gen/tiles.tcl gen/magic_run.tcl $(wildcard tiles/*.mag)
 
 FLOW_HOME ?= /opt/orfs/flow

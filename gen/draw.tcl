@@ -259,3 +259,59 @@ proc draw::sites {x} {
     set edge [expr {$x + [contact_half] + $template::diffusion_edge_clearance}]
     return [expr {int(ceil($edge / $template::gate_pitch - 1e-9))}]
 }
+
+# Cross-coupled pfets from the gate at x, with no nfet below them. Their
+# columns alternate between VPWR and the node that they pull up, VPWR
+# first, and end on VPWR. Returns the drain columns.
+proc draw::cross_pfets {x cross} {
+    lassign $cross count height
+    if {$count % 2} {
+        error "cross-coupled pfets take an even number of fingers, not $count"
+    }
+    set pitch $template::gate_pitch
+    set below [expr {$template::poly_contact_y - [gate_half]}]
+    set drains {}
+    for {set k 0} {$k < $count} {incr k} {
+        pfet [expr {$x + $k * $pitch}] $height $below
+        set column [expr {$x + $k * $pitch + $pitch / 2}]
+        if {$k % 2 == 0} {
+            pcolumn $column $height
+            lappend drains $column
+        } elseif {$k < $count - 1} {
+            pcolumn $column $height 1
+        }
+    }
+    return $drains
+}
+
+# An output inverter from the gate at x between two source columns, with
+# its drains between its fingers. The last source column stands half a
+# pitch past the last gate, or end past it where that is given. Returns
+# the drain columns.
+proc draw::inverter {x output {end ""}} {
+    lassign $output count n_height p_height
+    if {$count % 2} {
+        error "an output inverter takes an even number of fingers, not $count"
+    }
+    set pitch $template::gate_pitch
+    if {$end eq ""} {
+        set end [expr {$pitch / 2}]
+    }
+    set drains {}
+    for {set k 0} {$k < $count} {incr k} {
+        set gate [expr {$x + $k * $pitch}]
+        gate $gate $n_height $p_height
+        set column [expr {$gate + ($k == $count - 1 ? $end : $pitch / 2)}]
+        if {$k % 2 == 0} {
+            ncolumn $column $n_height
+            pcolumn $column $p_height
+            drain_column $column
+            lappend drains $column
+        } else {
+            ncolumn $column $n_height 1
+            pcolumn $column $p_height 1
+        }
+    }
+    li_join $drains
+    return $drains
+}

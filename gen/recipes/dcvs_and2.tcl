@@ -205,57 +205,6 @@ proc recipe::parallel_tree {x count height} {
     return $columns
 }
 
-# Cross-coupled pfets from the gate at x, with no nfet below them. Their
-# columns alternate between VPWR and the node that they pull up, VPWR
-# first, and end on VPWR. Returns the drain columns.
-proc recipe::pfets {x cross} {
-    lassign $cross count height
-    if {$count % 2} {
-        error "dcvs_and2 takes an even number of cross-coupled fingers, not $count"
-    }
-    set pitch $template::gate_pitch
-    set below [expr {$template::poly_contact_y - [draw::gate_half]}]
-    set drains {}
-    for {set k 0} {$k < $count} {incr k} {
-        draw::pfet [expr {$x + $k * $pitch}] $height $below
-        set column [expr {$x + $k * $pitch + $pitch / 2}]
-        if {$k % 2 == 0} {
-            draw::pcolumn $column $height
-            lappend drains $column
-        } elseif {$k < $count - 1} {
-            draw::pcolumn $column $height 1
-        }
-    }
-    return $drains
-}
-
-# An output inverter from the gate at x between two source columns, with
-# its drains between its fingers. Returns the drain columns.
-proc recipe::output {x output} {
-    lassign $output count n_height p_height
-    if {$count % 2} {
-        error "dcvs_and2 takes an even number of output fingers, not $count"
-    }
-    set pitch $template::gate_pitch
-    set drains {}
-    for {set k 0} {$k < $count} {incr k} {
-        set gate [expr {$x + $k * $pitch}]
-        draw::gate $gate $n_height $p_height
-        set column [expr {$gate + $pitch / 2}]
-        if {$k % 2 == 0} {
-            draw::ncolumn $column $n_height
-            draw::pcolumn $column $p_height
-            draw::drain_column $column
-            lappend drains $column
-        } else {
-            draw::ncolumn $column $n_height 1
-            draw::pcolumn $column $p_height 1
-        }
-    }
-    draw::li_join $drains
-    return $drains
-}
-
 proc recipe::plan {drive} {
     variable lower_track
     variable upper_track
@@ -278,7 +227,7 @@ proc recipe::plan {drive} {
     set set_n [lindex $set_columns end]
     draw::pcolumn $set_n [lindex $cross 1] 1
     set first [expr {$set_n + $pitch / 2}]
-    set reset_drains [pfets $first $cross]
+    set reset_drains [draw::cross_pfets $first $cross]
 
     # the output inverters of X and of X_N between three source columns,
     # each gate bar with its contact over a source column
@@ -286,16 +235,16 @@ proc recipe::plan {drive} {
     draw::ncolumn $source $output_n 1
     draw::pcolumn $source $output_p 1
     set x_gate [expr {$source + $pitch / 2}]
-    set x_drains [output $x_gate $output]
+    set x_drains [draw::inverter $x_gate $output]
     set middle [expr {$x_gate + $output_count * $pitch - $pitch / 2}]
     set x_n_gate [expr {$middle + $pitch / 2}]
-    set x_n_drains [output $x_n_gate $output]
+    set x_n_drains [draw::inverter $x_n_gate $output]
     set outer [expr {$x_n_gate + $output_count * $pitch - $pitch / 2}]
 
     # P_SET after the last source column, then the parallel tree from the
     # reset_n column that ends P_SET, whose pfet side is VPWR
     set p_set [expr {$outer + $pitch / 2}]
-    set set_drains [pfets $p_set $cross]
+    set set_drains [draw::cross_pfets $p_set $cross]
     set reset_n [expr {$p_set + $cross_count * $pitch - $pitch / 2}]
     draw::pcolumn $reset_n [lindex $cross 1] 1
     set reset_columns [parallel_tree $reset_n $tree_count $tree_height]
