@@ -163,6 +163,8 @@ device, column, pin and route, by its gate or column x and its met1 track.
 | `li_column`, `li_bar`, `li_join`, `drain_column` | vertical and horizontal li1, li1 joining columns along the contact row, and li1 joining an n and a p column |
 | `pin`, `output_pin` | a signal pin strip on a track with its label at one end, and the label of an output on its drain column's lower end |
 | `mcon`, `met1` | an mcon with its pad centred on a met1 track, and met1 along a track between two pads |
+| `cross_pfets` | the cross-coupled pfets of one core node, between VPWR columns, with no nfet below them |
+| `inverter` | an output inverter between two source columns, with its drains joined along the contact row |
 
 The procs take their offsets from the template and from the tiles. The
 half widths of a gate, a poly bar and an li1 strip are half of
@@ -247,3 +249,45 @@ tracks from 0.925 to 2.035 um free.
 | 1 | 13 | B 0.24, A 0.72, X 2.64, X_N 3.60, A_N 5.52, B_N 6.00 |
 | 2 | 25 | A 0.72, B 1.20, X 4.56 and 5.52, X_N 6.48 and 7.44, A_N 10.32, B_N 11.28 |
 | 4 | 37 | B 2.16, A 1.68, X 6.48, 7.44 and 8.40, X_N 9.36, 10.32 and 11.28, A_N 15.12, B_N 17.04 |
+
+## The xor2
+
+The xor2 is one row of gates. From the left come the X inverter, P_RESET's
+pfets, the tree, P_SET's pfets and the X_N inverter, which ends the cell.
+The pfets stand over no nfet, as in the and2. P_RESET's last VPWR column
+carries set_n's gate contact below its p contact, and P_SET's first VPWR
+column carries reset_n's, so that each core node reaches its gate bar from
+a met1 track. The tree starts one contact column's clearance past set_n's
+column, and P_SET one such clearance past the tree.
+
+Each input's gates nest inside the next one's, B_N's outermost, then B's,
+then A_N's and A's. Each input joins its gates in one poly bar above the
+gates that it encloses, so the contacts stand in rows, A's and A_N's
+lowest and B_N's highest.
+
+With one finger the tree is one diffusion. Its gates read B_N, B, A_N, A,
+B, B_N, and its columns node a, set_n, node a_n, VGND, node a, reset_n and
+node a_n. Node a joins on the met1 track at 0.555 um and node a_n on the
+track at 0.925 um, on which set_n leaves the tree to the left. A and A_N
+have one gate each, so their contacts stand 0.03 um off their gates, away
+from each other, and join their pins over the columns beside them in li1.
+Those contacts stand at y = 1.46 um, so that the li1 of the join ends
+below the pin's lower track.
+
+With two fingers the tree is two diffusions after a break. The first holds
+the devices of node a_n and the second those of node a, each pair of
+fingers around a shared column. Both nodes join on the track at 0.925 um,
+each within its diffusion, and set_n joins its two columns on the track at
+0.555 um. Each input's contact and pin stand over the column between its
+fingers, so the pin strip keeps its width over the contact.
+
+reset_n rises from its tree columns to the track at 1.295 um, which crosses
+the tree below the input pins to P_RESET's drains and to reset_n's gate
+contact. set_n crosses the tree above the pins on the track at 2.405 um to
+P_SET's drains. The input pins reach an mcon on the tracks at 1.665 um and
+2.035 um, and the output pins on every track from 0.925 um to 2.405 um.
+
+| drive | tree | sites | pins (x, um) |
+|---|---|---|---|
+| 1 | one diffusion | 17 | X 0.72, B_N 2.64, B 3.12, A_N 3.60, A 4.56, X_N 7.44 |
+| 2 | two diffusions | 32 | X 0.72 and 1.68, B 6.00, A_N 6.96, A 8.40, B_N 10.32, X_N 13.68 and 14.64 |
