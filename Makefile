@@ -64,7 +64,7 @@ KIT_CELLS := $(shell echo 'source benches/output_stage.tcl; puts $$output_stage:
 ifeq ($(strip $(KIT_CELLS)),)
 $(error benches/output_stage.tcl gives no kit cell)
 endif
-OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/measure.tcl char/deck.tcl char/session.tcl signoff/cecasc.limits.toml
+OUTPUT_STAGE := benches/output_stage.sp benches/output_stage.tcl char/library.tcl char/arcs.tcl char/measure.tcl char/deck.tcl char/session.tcl signoff/cecasc.limits.toml
 
 # The kit's reference cells are extracted as the library's are. signoff
 # empties its log folder first, so this extraction keeps a folder of its own.

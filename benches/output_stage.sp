@@ -266,6 +266,17 @@ XSIDE9 X9_N VGND VPWR VGND VGND VNB VPB VPWR SIDE9 SIDE9_N and2_1_nand2_1
 
 .ends
 
+* xor2 on X and xnor2 on X_N, reading neither A_N nor B_N
+.subckt xor2_1_xnor2_1 A A_N B B_N VGND VNB VPB VPWR X X_N
+XXOR A B VGND VNB VPB VPWR X sky130_fd_sc_hd__xor2_1
+XXNOR A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__xnor2_1
+.ends
+
+.subckt xor2_2_xnor2_2 A A_N B B_N VGND VNB VPB VPWR X X_N
+XXOR A B VGND VNB VPB VPWR X sky130_fd_sc_hd__xor2_2
+XXNOR A B VGND VNB VPB VPWR X_N sky130_fd_sc_hd__xnor2_2
+.ends
+
 * The kit's and2 alone gives the input capacitance of A that the DCVS and2
 * stands against, since the pair's A feeds the nand2 as well. B is tied high.
 .subckt and2_1 A VGND VNB VPB VPWR X

@@ -1,5 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root char library.tcl]
+source [file join $root char arcs.tcl]
 source [file join $root char measure.tcl]
 source [file join $root char deck.tcl]
 source [file join $root char session.tcl]
@@ -37,7 +38,10 @@ namespace eval output_stage {
     # and2 takes that of dcvs_spl_1, whose output inverters are the same. A
     # circuit with dual inputs is also measured with B switching at the
     # nominal load. The kit's and2 alone has no X_N, and the DCVS and2's
-    # input A stands against its A.
+    # input A stands against its A. X is A, or A & B with dual inputs, unless
+    # a circuit gives its function. The other input is held high, and an
+    # exclusive-or, which switches in both states, is measured with it low as
+    # well.
     variable subjects {
         dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large}}
         dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large}}
@@ -45,6 +49,8 @@ namespace eval output_stage {
         dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large}}
         dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large}}
         dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_xor2_1 {drive 1 inputs dual function A^B held {1 0} against xor2_1_xnor2_1 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_xor2_2 {drive 2 inputs dual function A^B held {1 0} against xor2_2_xnor2_2 drawn 1 tests {nominal tenth tenfold small large}}
         and2_unbuffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 tests {nominal tenth tenfold}}
         and2_buffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 load_scale 2 tests {nominal tenth tenfold small large}}
         buf_1_inv_1 {drive 1 inputs single against {} drawn 0 tests nominal}
@@ -53,6 +59,8 @@ namespace eval output_stage {
         and2_1_nand2_1 {drive 1 inputs dual against {} drawn 0 tests nominal}
         and2_2_nand2_2 {drive 2 inputs dual against {} drawn 0 tests nominal}
         and2_4_nand2_4 {drive 4 inputs dual against {} drawn 0 tests nominal}
+        xor2_1_xnor2_1 {drive 1 inputs dual function A^B held {1 0} against {} drawn 0 tests nominal}
+        xor2_2_xnor2_2 {drive 2 inputs dual function A^B held {1 0} against {} drawn 0 tests nominal}
         and2_1 {drive 1 inputs single outputs x against {} drawn 0 tests nominal}
         and2_2 {drive 2 inputs single outputs x against {} drawn 0 tests nominal}
         and2_4 {drive 4 inputs single outputs x against {} drawn 0 tests nominal}
@@ -65,6 +73,8 @@ namespace eval output_stage {
         sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__inv_4
         sky130_fd_sc_hd__and2_1 sky130_fd_sc_hd__and2_2 sky130_fd_sc_hd__and2_4
         sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nand2_2 sky130_fd_sc_hd__nand2_4
+        sky130_fd_sc_hd__xor2_1 sky130_fd_sc_hd__xor2_2
+        sky130_fd_sc_hd__xnor2_1 sky130_fd_sc_hd__xnor2_2
     }
     variable cells [concat [library::cell_names] $kit_cells]
 
@@ -116,27 +126,37 @@ proc output_stage::table_loads {subject} {
     return [lmap load $library::loads {expr {$load * $scale}}]
 }
 
-# Each test of a subject with its loads on X and X_N in F: the nominal
-# load, the partner at shares of it, and the smallest and largest load of
-# the characterisation tables on both outputs.
+# Each test of a subject with its kind, its loads on X and X_N in F, the
+# switching input and the level of the other input. The nominal load runs
+# with every switched input, the partner at shares of it with A, and the
+# smallest and largest load of the characterisation tables on both outputs
+# with A at every held level.
 proc output_stage::tests {subject} {
     variable subjects
     variable load
     variable partners
-    set nominal [expr {$load * [dict get $subjects $subject drive]}]
+    set description [dict get $subjects $subject]
+    set nominal [expr {$load * [dict get $description drive]}]
     set tests {}
-    foreach name [dict get $subjects $subject tests] {
+    foreach name [dict get $description tests] {
         switch -- $name {
-            nominal { set loads [list $nominal $nominal] }
-            small - large {
-                set table [lindex [table_loads $subject] [expr {$name eq "small" ? 0 : "end"}]]
-                set loads [list [expr {$table * 1e-12}] [expr {$table * 1e-12}]]
+            nominal {
+                foreach {input held} [concat {*}[switched $description]] {
+                    dict set tests [arc_test $input $held] [dict create kind nominal \
+                        loads [list $nominal $nominal] input $input held $held]
+                }
             }
-            default { set loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] }
-        }
-        dict set tests $name $loads
-        if {$name eq "nominal" && [dict get $subjects $subject inputs] eq "dual"} {
-            dict set tests nominal_b $loads
+            small - large {
+                set table [expr {[lindex [table_loads $subject] [expr {$name eq "small" ? 0 : "end"}]] * 1e-12}]
+                foreach held [held $description] {
+                    dict set tests $name[expr {$held ? "" : "_low"}] [dict create kind table \
+                        loads [list $table $table] input a held $held]
+                }
+            }
+            default {
+                dict set tests $name [dict create kind partner \
+                    loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] input a held 1]
+            }
         }
     }
     return $tests
@@ -150,19 +170,53 @@ proc output_stage::outputs {description} {
     return {x x_n}
 }
 
-# the inputs that switch in turn, A alone or A and B
+# the levels at which the other input is held, high unless the description says
+proc output_stage::held {description} {
+    if {[dict exists $description held]} {
+        return [dict get $description held]
+    }
+    return 1
+}
+
+# the inputs that switch in turn, A alone or A and B, each with the level of the other
 proc output_stage::switched {description} {
-    return [expr {[dict get $description inputs] eq "dual" ? {a b} : {a}}]
+    set inputs [expr {[dict get $description inputs] eq "dual" ? {a b} : {a}}]
+    set switched {}
+    foreach held [held $description] {
+        foreach input $inputs {
+            lappend switched [list $input $held]
+        }
+    }
+    return $switched
 }
 
-# The test of an input's arcs and the prefix of their figures. A keeps
-# the names that it had before B was measured.
-proc output_stage::arc_test {input} {
-    return [expr {$input eq "a" ? "nominal" : "nominal_$input"}]
+# Whether X rises as the input rises with the other input held, from the
+# function of X. A circuit whose X does not follow the input fails.
+proc output_stage::rises {description input held} {
+    if {[dict exists $description function]} {
+        set function [dict get $description function]
+    } else {
+        set function [expr {[dict get $description inputs] eq "dual" ? "A&B" : "A"}]
+    }
+    set switching [string toupper $input]
+    set other [expr {$switching eq "A" ? "B" : "A"}]
+    set low [arcs::evaluate $function [dict create $switching 0 $other $held]]
+    set high [arcs::evaluate $function [dict create $switching 1 $other $held]]
+    if {$low == $high} {
+        error "X = $function does not follow $switching with $other at $held"
+    }
+    return $high
 }
 
-proc output_stage::arc_prefix {input} {
-    return [expr {$input eq "a" ? "" : "${input}_"}]
+# The test of an input's arcs and the prefix of their figures. A with B
+# high keeps the names that it had before B was measured, and the other
+# input low adds low to them.
+proc output_stage::arc_test {input held} {
+    return [expr {$input eq "a" ? "nominal" : "nominal_$input"}][expr {$held ? "" : "_low"}]
+}
+
+proc output_stage::arc_prefix {input held} {
+    return [expr {$input eq "a" ? "" : "${input}_"}][expr {$held ? "" : "low_"}]
 }
 
 # a figure that must exist
@@ -227,20 +281,22 @@ proc output_stage::deck {vdd header netlists} {
     set pairs {}
     dict for {subject description} $subjects {
         set outputs [outputs $description]
-        dict for {test loads} [tests $subject] {
-            lassign $loads x_load x_n_load
+        dict for {test spec} [tests $subject] {
+            lassign [dict get $spec loads] x_load x_n_load
             set name ${subject}_$test
-            set input [expr {$test eq "nominal_b" ? "b" : "a"}]
-            set pins [dict create X ${name}_x X_N ${name}_x_n]
-            lappend deck "" "* $subject, [expr {$test eq "nominal_b" ? "nominal load, B switching" : "$test load"}]"
+            set input [dict get $spec input]
+            set held [dict get $spec held]
+            set rises [rises $description $input $held]
+            set pins [dict create X ${name}_x X_N ${name}_x_n [string toupper $input] ${name}_$input]
+            set dual [expr {[dict get $description inputs] eq "dual"}]
+            set held_pin [expr {$input eq "a" ? "B" : "A"}]
+            lappend deck "" "* $subject, $test[expr {$dual ? ", [string toupper $input] switching with $held_pin [expr {$held ? "high" : "low"}]" : ""}]"
             lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $rising"
-            dict set pins [string toupper $input] ${name}_$input
-            if {[dict get $description inputs] eq "dual"} {
-                set held [expr {$input eq "a" ? "B" : "A"}]
+            if {$dual} {
                 lappend deck "v${input}_n_$name ${name}_${input}_n 0 $falling"
                 dict set pins [string toupper $input]_N ${name}_${input}_n
-                dict set pins $held high
-                dict set pins ${held}_N 0
+                dict set pins $held_pin [expr {$held ? "high" : 0}]
+                dict set pins ${held_pin}_N [expr {$held ? 0 : "high"}]
             }
             lappend deck "cx_$name ${name}_x 0 [deck::number $x_load]"
             if {"x_n" in $outputs} {
@@ -249,16 +305,17 @@ proc output_stage::deck {vdd header netlists} {
             lappend deck [deck::instance $name $subject [dict get $ports $subject] s_$name $pins]
 
             set record [dict create subject $subject test $test]
-            if {$test in {small large}} {
-                lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n]]
+            if {[dict get $spec kind] eq "table"} {
+                lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n rises $rises]]
                 continue
             }
 
-            # A partner test measures X alone, and its partner may still be moving.
-            set nominal [expr {$test in {nominal nominal_b}}]
-            set senses [dict filter {x rise x_n fall} key {*}$outputs]
+            # Each output's edge as that of the input or the other. A partner
+            # test measures X alone, and its partner may still be moving.
+            set nominal [expr {[dict get $spec kind] eq "nominal"}]
+            set senses [dict filter [list x [expr {$rises ? "rise" : "fall"}] x_n [expr {$rises ? "fall" : "rise"}]] key {*}$outputs]
             if {!$nominal} {
-                set senses {x rise}
+                set senses [list x [dict get $senses x]]
             }
             foreach {edge from to} [list rise $t1 $t2 fall $t2 $t3] {
                 set other [expr {$edge eq "rise" ? "fall" : "rise"}]
@@ -306,7 +363,7 @@ proc output_stage::deck {vdd header netlists} {
         for {set stage 1} {$stage <= $stages} {incr stage} {
             dict set pins X$stage ${chain}_x$stage
             dict set pins X${stage}_N ${chain}_x${stage}_n
-            lappend pairs [dict create subject $chain test $stage x ${chain}_x$stage x_n ${chain}_x${stage}_n]
+            lappend pairs [dict create subject $chain test $stage x ${chain}_x$stage x_n ${chain}_x${stage}_n rises 1]
         }
         set x X[expr {$stages + 1}]
         set x_n ${x}_N
@@ -502,9 +559,10 @@ proc output_stage::figures {vdd values waves pairs} {
 
     dict for {subject description} $subjects {
         set name ${subject}_nominal
-        foreach input [switched $description] {
-            set test ${subject}_[arc_test $input]
-            set prefix ${subject}_[arc_prefix $input]
+        foreach switched [switched $description] {
+            lassign $switched input held
+            set test ${subject}_[arc_test $input $held]
+            set prefix ${subject}_[arc_prefix $input $held]
             foreach output [outputs $description] {
                 foreach edge {rise fall} {
                     dict set figures ${prefix}${output}_${edge}_ps \
@@ -527,8 +585,10 @@ proc output_stage::figures {vdd values waves pairs} {
             dict set figures ${prefix}energy_rise_fj $rise
             dict set figures ${prefix}energy_fall_fj $fall
             dict set figures ${prefix}energy_fj [expr {($rise + $fall) / 2}]
-            set charge [expr {(-[dict get $values ${test}_input_rise] + [dict get $values ${test}_input_fall]) / 2}]
-            dict set figures ${subject}_${input}_capacitance_ff [expr {$charge / $vdd * 1e15}]
+            if {$held} {
+                set charge [expr {(-[dict get $values ${test}_input_rise] + [dict get $values ${test}_input_fall]) / 2}]
+                dict set figures ${subject}_${input}_capacitance_ff [expr {$charge / $vdd * 1e15}]
+            }
         }
 
         set changes {}
@@ -560,8 +620,9 @@ proc output_stage::figures {vdd values waves pairs} {
         set x_n [dict get $waves v([dict get $record x_n])]
         set subject [dict get $record subject]
         set test [dict get $record test]
+        set rises [dict get $record rises]
         if {$subject in {chain kit_chain}} {
-            foreach {edge from to x_high} [list rise $t1 $t2 1 fall $t2 $t3 0] {
+            foreach {edge from to x_high} [list rise $t1 $t2 $rises fall $t2 $t3 [expr {!$rises}]] {
                 if {[catch {later $times $x $x_n $vdd $from $to $x_high} result]} {
                     error "$subject, stage $test, $edge edge: $result"
                 }
@@ -571,7 +632,7 @@ proc output_stage::figures {vdd values waves pairs} {
         if {$subject eq "kit_chain"} {
             continue
         }
-        foreach {edge from to x_high} [list rise $t1 $t2 1 fall $t2 $t3 0] {
+        foreach {edge from to x_high} [list rise $t1 $t2 $rises fall $t2 $t3 [expr {!$rises}]] {
             if {[catch {overlap $times $x $x_n $vdd $from $to $x_high} result]} {
                 error "$subject, [expr {$subject eq "chain" ? "stage $test" : "$test load"}], $edge edge: $result"
             }
@@ -639,7 +700,8 @@ proc output_stage::chain_worst {figures} {
 
 # The figures with those of each circuit against its kit pair added. The
 # delay per kit is the largest ratio over every arc of every switched
-# input.
+# input at every held level, and the energy per kit the largest over the
+# held levels of B with A switching.
 proc output_stage::kit_ratios {subjects figures} {
     dict for {subject description} $subjects {
         set kit [dict get $description against]
@@ -647,8 +709,10 @@ proc output_stage::kit_ratios {subjects figures} {
             continue
         }
         set ratios {}
-        foreach input [switched $description] {
-            set prefix [arc_prefix $input]
+        set energies {}
+        foreach switched [switched $description] {
+            lassign $switched input held
+            set prefix [arc_prefix $input $held]
             foreach output {x x_n} {
                 foreach edge {rise fall} {
                     set arc ${prefix}${output}_$edge
@@ -657,9 +721,12 @@ proc output_stage::kit_ratios {subjects figures} {
                     lappend ratios $ratio
                 }
             }
+            if {$input eq "a"} {
+                lappend energies [expr {double([figure $figures ${subject}_${prefix}energy_fj]) / [figure $figures ${kit}_${prefix}energy_fj]}]
+            }
         }
         dict set figures ${subject}_delay_per_kit [tcl::mathfunc::max {*}$ratios]
-        dict set figures ${subject}_energy_per_kit [expr {double([figure $figures ${subject}_energy_fj]) / [figure $figures ${kit}_energy_fj]}]
+        dict set figures ${subject}_energy_per_kit [tcl::mathfunc::max {*}$energies]
         if {[dict exists $description capacitance_against]} {
             set single [dict get $description capacitance_against]
             dict set figures ${subject}_a_capacitance_per_kit \

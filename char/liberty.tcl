@@ -383,6 +383,10 @@ proc liberty::text {corner measurements limits} {
             lappend lines "        pin (\"$output\") \{" \
                 "            direction : \"output\";" \
                 "            function : \"$function\";"
+            # One arc for each input and sense, with the slowest of its side
+            # states at every point. Where an input switches the output in
+            # both senses, as in an exclusive-or, each arc takes the
+            # condition of its side states as its when.
             set arcs {}
             foreach test [arcs::tests $description] {
                 set input [dict get $test input]
@@ -390,10 +394,9 @@ proc liberty::text {corner measurements limits} {
                     continue
                 }
                 set sense [dict get $test outputs $output]
-                if {[dict exists $arcs $input sense] && [dict get $arcs $input sense] ne $sense} {
-                    error "$cell $output is not unate in $input, which the writer does not handle yet"
-                }
-                dict set arcs $input sense $sense
+                set key [list $input $sense]
+                set states [expr {[dict exists $arcs $key states] ? [dict get $arcs $key states] : {}}]
+                dict set arcs $key states [linsert $states end [condition [arcs::pins $description [dict get $test state]]]]
                 set energy [energy $measurements $cell $input [dict get $test state] [dict get $test outputs] $vdd $leakage]
                 set share [expr {[llength [dict get $test outputs]] / 2}]
                 foreach edge {rise fall} {
@@ -402,32 +405,44 @@ proc liberty::text {corner measurements limits} {
                     dict for {point value} [dict get $energy $edge] {
                         dict set scaled $point [expr {$value / $share}]
                     }
-                    set previous [expr {[dict exists $arcs $input power_$out_edge] ? [dict get $arcs $input power_$out_edge] : {}}]
-                    dict set arcs $input power_$out_edge [larger $previous $scaled]
+                    set previous [expr {[dict exists $arcs $key power_$out_edge] ? [dict get $arcs $key power_$out_edge] : {}}]
+                    dict set arcs $key power_$out_edge [larger $previous $scaled]
                 }
             }
-            dict for {input arc} $arcs {
+            dict for {key arc} $arcs {
+                set input [lindex $key 0]
+                set when {}
+                if {[llength [lsearch -all -index 0 -exact [dict keys $arcs] $input]] > 1} {
+                    set states [dict get $arc states]
+                    set when [expr {[llength $states] == 1 ? [lindex $states 0] : "([join $states {) | (}])"}]
+                }
+                dict set arcs $key when $when
+            }
+            dict for {key arc} $arcs {
+                set when [dict get $arc when]
                 lappend lines "            internal_power () \{" \
                     [table_text "                " fall_power energy_7x7 $slews $loads [rows [dict get $arc power_fall] 1e12]] \
-                    "                related_pin : \"$input\";" \
+                    "                related_pin : \"[lindex $key 0]\";" \
                     [table_text "                " rise_power energy_7x7 $slews $loads [rows [dict get $arc power_rise] 1e12]] \
+                    {*}[expr {$when eq "" ? {} : [list "                when : \"$when\";"]}] \
                     "            \}"
             }
             lappend lines "            max_capacitance : [format %.6f [expr {[dict get $limits $cell $output] * 1}]];" \
                 "            max_transition : [format %.6f $slowest];" \
                 "            related_ground_pin : \"VGND\";" \
                 "            related_power_pin : \"VPWR\";"
-            dict for {input arc} $arcs {
-                set sense [dict get $arc sense]
+            dict for {key arc} $arcs {
+                lassign $key input sense
+                set when [dict get $arc when]
                 set related [list $input $sense]
                 if {[dict exists $complements $input]} {
                     lappend related [dict get $complements $input] [expr {$sense eq "positive_unate" ? "negative_unate" : "positive_unate"}]
                 }
+                set tables {}
+                foreach {kind edge} {delay fall delay rise transition fall transition rise} {
+                    dict set tables $kind$edge [collect $measurements [dict create cell $cell input $input output $output sense $sense kind $kind edge $edge]]
+                }
                 foreach {pin pin_sense} $related {
-                    set tables {}
-                    foreach {kind edge} {delay fall delay rise transition fall transition rise} {
-                        dict set tables $kind$edge [collect $measurements [dict create cell $cell input $input output $output kind $kind edge $edge]]
-                    }
                     lappend lines "            timing () \{" \
                         [table_text "                " cell_fall delay_7x7 $slews $loads [rows [dict get $tables delayfall] 1e9]] \
                         [table_text "                " cell_rise delay_7x7 $slews $loads [rows [dict get $tables delayrise] 1e9]] \
@@ -436,6 +451,7 @@ proc liberty::text {corner measurements limits} {
                         [table_text "                " rise_transition delay_7x7 $slews $loads [rows [dict get $tables transitionrise] 1e9]] \
                         "                timing_sense : \"$pin_sense\";" \
                         "                timing_type : \"combinational\";" \
+                        {*}[expr {$when eq "" ? {} : [list "                when : \"$when\";"]}] \
                         "            \}"
                 }
             }

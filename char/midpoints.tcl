@@ -62,14 +62,14 @@ foreach cell [library::cell_names] {
     set arcs {}
     foreach test [arcs::tests $description] {
         foreach {output sense} [dict get $test outputs] {
-            dict set arcs [list [dict get $test input] $output] 1
+            dict set arcs [list [dict get $test input] $output $sense] 1
         }
     }
     foreach arc [dict keys $arcs] {
-        lassign $arc input output
+        lassign $arc input output sense
         foreach kind {delay transition} {
             foreach edge {rise fall} {
-                set match [dict create cell $cell input $input output $output kind $kind edge $edge]
+                set match [dict create cell $cell input $input output $output sense $sense kind $kind edge $edge]
                 set table [liberty::collect $table_measurements $match]
                 set simulated [liberty::collect $midpoint_measurements $match]
                 for {set i 0} {$i < $slew_count} {incr i} {
@@ -87,7 +87,7 @@ foreach cell [library::cell_names] {
                         if {[catch {bilinear $table $table_slews $cell_table_loads $slew $load} interpolated]} {
                             fail "$where: $interpolated in $table_file"
                         }
-                        lappend comparisons [dict create cell $cell input $input output $output \
+                        lappend comparisons [dict create cell $cell input $input output $output sense $sense \
                             kind $kind edge $edge slew $i load $j simulated $value interpolated $interpolated]
                     }
                 }
@@ -135,8 +135,8 @@ foreach comparison $comparisons {
 proc place {comparison} {
     set cell [dict get $comparison cell]
     set scale [dict get [library::cell $cell] load_scale]
-    return [format "%s %s to %s %s at %.4f ns and %.5f pF, table %.2f ps, ngspice %.2f ps" \
-        $cell [dict get $comparison input] [dict get $comparison output] [dict get $comparison edge] \
+    return [format "%s %s to %s %s %s at %.4f ns and %.5f pF, table %.2f ps, ngspice %.2f ps" \
+        $cell [dict get $comparison input] [dict get $comparison output] [dict get $comparison sense] [dict get $comparison edge] \
         [lindex $library::slews [dict get $comparison slew]] \
         [expr {[lindex $library::loads [dict get $comparison load]] * $scale}] \
         [expr {[dict get $comparison interpolated] * 1e12}] [expr {[dict get $comparison simulated] * 1e12}]]

@@ -71,10 +71,19 @@ foreach cell [parse::groups [lindex $tree 0 3] cell] {
             foreach timing [parse::groups $body timing] {
                 set timing_body [lindex $timing 3]
                 set related [parse::attribute $timing_body related_pin]
-                set polarity [expr {[parse::attribute $timing_body timing_sense] eq "positive_unate" ? "+" : "-"}]
+                set sense [parse::attribute $timing_body timing_sense]
+                switch -- $sense {
+                    positive_unate { set polarity + }
+                    negative_unate { set polarity - }
+                    default { error "the arc from $related to $pin_name is $sense, which has no polarity" }
+                }
+                set condition ""
+                if {![catch {parse::attribute $timing_body when} when]} {
+                    set condition "if ([expression $when]) "
+                }
                 set rise [table_value [lindex [parse::groups $timing_body cell_rise] 0]]
                 set fall [table_value [lindex [parse::groups $timing_body cell_fall] 0]]
-                lappend paths "        ($related $polarity=> $pin_name) = ($rise, $fall);"
+                lappend paths "        ${condition}($related $polarity=> $pin_name) = ($rise, $fall);"
             }
         }
     } message]} {

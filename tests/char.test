@@ -36,8 +36,10 @@ proc run_case {deck substitutions {cell dcvs_spl_1}} {
     return [lindex [session::simulate $folder [file rootname $deck] $text {}] 1]
 }
 
-# the values of a Liberty table group of a timing arc, as a list of 49
-proc arc_table {text cell output related table} {
+# The values of a Liberty table group of a timing arc, as a list of 49.
+# With a sense the arc is the one of that sense and that when, and a when
+# left empty is an arc without one.
+proc arc_table {text cell output related table {sense {}} {when {}}} {
     set start [string first "cell (\"$cell\")" $text]
     set end [string first "    cell (" $text [expr {$start + 1}]]
     set cell_text [string range $text $start [expr {$end < 0 ? "end" : $end}]]
@@ -45,12 +47,49 @@ proc arc_table {text cell output related table} {
     set pin_text [string range $cell_text $pin_start end]
     regsub {\n        pin \(.*$} [string range $pin_text 1 end] {} pin_text
     foreach timing [lrange [split [string map [list "timing ()" \x01] $pin_text] \x01] 1 end] {
+        if {$sense ne "" && (![regexp "timing_sense : \"$sense\";" $timing]
+                || ($when eq "" ? [regexp {when :} $timing] : [string first "when : \"$when\";" $timing] < 0))} {
+            continue
+        }
         if {[regexp "related_pin : \"$related\";" $timing]
                 && [regexp [format {%s \("delay_7x7"\) \{.*?values\(([^;]*)\);} $table] $timing -> values]} {
             return [regexp -all -inline {[0-9]+\.[0-9]+} $values]
         }
     }
     error "no $table of $cell $output from $related"
+}
+
+# Every delay of the specify blocks of Verilog files against its arc's
+# table in a Liberty text, found by related pin, output, polarity and
+# condition: the number of delays read and every one that is not entry
+# [3][3] of its table alone.
+proc specify_errors {library paths} {
+    set errors {}
+    set count 0
+    foreach path $paths {
+        set text [read_file $path]
+        set cell [file rootname [file tail $path]]
+        if {![regexp {^// delays from cecasc__tt_025C_1v80\.lib at .* table entry \[3\]\[3\]\n} $text]} {
+            lappend errors "$cell: the first line does not state entry \[3\]\[3\] of the typical Liberty"
+        }
+        foreach {-> condition related polarity output rise fall} \
+                [regexp -all -inline -line {^\s*(?:if \((.*)\) )?\((\w+) ([-+])=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\);$} $text] {
+            set sense [expr {$polarity eq "+" ? "positive_unate" : "negative_unate"}]
+            set when [string map {~ !} $condition]
+            foreach table {cell_rise cell_fall} value [list $rise $fall] {
+                if {[catch {arc_table $library $cell $output $related $table $sense $when} values]} {
+                    lappend errors "$cell $related to $output $sense [expr {$when eq "" ? "" : "when $when "}]$table: $values"
+                    continue
+                }
+                set entries [lsearch -all -exact $values $value]
+                if {$entries ne {24}} {
+                    lappend errors "$cell $related to $output $table: $value is entry $entries of 49"
+                }
+                incr count
+            }
+        }
+    }
+    return [list $count $errors]
 }
 
 test char-1.1 {the reader takes measure and print lines and leaves other lines alone} -body {
@@ -187,27 +226,7 @@ test char-7.5 {the switching input's partner is left to its own source} -body {
 } -result {B 1 B_N 0}
 
 test char-8.1 {every Verilog delay is entry [3][3] of its arc's table in the typical Liberty, and no other entry} -body {
-    set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]
-    set errors {}
-    set count 0
-    foreach path [lsort [glob [file join $root verilog *.v]]] {
-        set text [read_file $path]
-        set cell [file rootname [file tail $path]]
-        if {![regexp {^// delays from cecasc__tt_025C_1v80\.lib at .* table entry \[3\]\[3\]\n} $text]} {
-            lappend errors "$cell: the first line does not state entry \[3\]\[3\] of the typical Liberty"
-        }
-        foreach {-> related output rise fall} [regexp -all -inline {\((\w+) [-+]=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\);} $text] {
-            foreach table {cell_rise cell_fall} value [list $rise $fall] {
-                set values [arc_table $library $cell $output $related $table]
-                set entries [lsearch -all -exact $values $value]
-                if {$entries ne {24}} {
-                    lappend errors "$cell $related to $output $table: $value is entry $entries of 49"
-                }
-                incr count
-            }
-        }
-    }
-    list $count $errors
+    specify_errors [read_file [file join $root lib cecasc__tt_025C_1v80.lib]] [lsort [glob [file join $root verilog *.v]]]
 } -result {60 {}}
 
 test char-8.2 {the table reader of test char-8.1 finds a planted change} -body {
@@ -217,6 +236,33 @@ test char-8.2 {the table reader of test char-8.1 finds a planted change} -body {
     set planted [string map [list $entry 9.999999] $library]
     lindex [arc_table $planted dcvs_spl_2 X A cell_fall] 24
 } -result 9.999999
+
+test char-8.3 {every conditional Verilog delay of the built xor2 cells is entry [3][3] of the arc of its sense and when} -body {
+    set library [read_file [file join $root build lib cecasc__tt_025C_1v80.lib]]
+    set paths [lmap cell {dcvs_xor2_1 dcvs_xor2_2} {file join $root build verilog $cell.v}]
+    set conditions 0
+    foreach path $paths {
+        incr conditions [regexp -all -line {^\s*if \(~[AB]&[AB]_N|^\s*if \([AB]&~[AB]_N} [read_file $path]]
+    }
+    list {*}[specify_errors $library $paths] $conditions
+} -result {64 {} 32}
+
+test char-8.4 {a condition or sense that is not the arc's is found by the reader of test char-8.3} -body {
+    set library [read_file [file join $root build lib cecasc__tt_025C_1v80.lib]]
+    set path [file join $root build verilog dcvs_xor2_1.v]
+    set result {}
+    foreach swap {{"if (~B&B_N) (A +=>" "if (B&~B_N) (A +=>"} {"if (~B&B_N) (A +=>" "if (~B&B_N) (A -=>"}} {
+        set planted [makeFile [string map $swap [read_file $path]] dcvs_xor2_1.v]
+        lassign [specify_errors $library [list $planted]] count errors
+        lappend result $count [llength $errors] [lindex $errors 0]
+    }
+    set result
+} -result {30 2 {dcvs_xor2_1 A to X positive_unate when B&!B_N cell_rise: no cell_rise of dcvs_xor2_1 X from A} 30 2 {dcvs_xor2_1 A to X negative_unate when !B&B_N cell_rise: no cell_rise of dcvs_xor2_1 X from A}}
+
+test char-8.5 {the Verilog writer fails on an arc that is neither positive nor negative unate} -body {
+    set status [catch {exec tclsh [file join $root char verilog.tcl] [file join $cases non_unate.lib] [configure -tmpdir] 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+} -result {1 {verilog: dcvs_xor2_1: the arc from A to X is non_unate, which has no polarity}}
 
 test char-9.1 {the partner-load study agrees with a separate ngspice run within 5 %} -body {
     set output [run_case partner_load.sp {}]
@@ -393,5 +439,132 @@ test char-13.2 {the Liberty writer fails when one slew of a hidden test, or the 
 test char-13.3 {every table point steps at half the edge expected at the load of the cell with the least load factor} -body {
     list [format %.4f [deck::smallest 0]] [format %.3g [deck::step [deck::smallest 0]]] [format %.3g [deck::step [deck::smallest 6]]]
 } -result {0.0010 3.95e-12 5e-11}
+
+# A library of one dual-rail exclusive-or from made-up measurements, in
+# which every value of a test with the other input high is raised by step,
+# and the test of the missing state has no delay. Returns the Liberty text.
+proc xor_library {step {missing {}}} {
+    set cell nokit_xor2_1
+    set description {load_scale 2 inputs {A B} complements {A A_N B B_N} outputs {X A^B X_N !(A^B)}}
+    set folder [makeDirectory xor_[clock clicks]]
+    file mkdir [file join $folder lef]
+    makeFile "MACRO $cell\n  SIZE 7.200 BY 3.330 ;\nEND $cell" [file join $folder lef $cell.lef]
+    set saved [list $library::cells $library::root]
+    set library::cells [dict create $cell $description]
+    set library::root $folder
+
+    set measurements {}
+    set n 0
+    foreach state [arcs::states {A B}] {
+        dict set measurements m[incr n] [list 1e-11 [dict create cell $cell kind leakage state $state]]
+    }
+    foreach test [arcs::tests $description] {
+        set input [dict get $test input]
+        set state [dict get $test state]
+        set base [expr {[lindex $state 1] ? 1e-10 + $step : 1e-10}]
+        for {set i 0} {$i < 7} {incr i} {
+            for {set j 0} {$j < 7} {incr j} {
+                set record [dict create cell $cell input $input state $state slew $i load $j]
+                foreach {output sense} [dict get $test outputs] {
+                    foreach edge {rise fall} {
+                        set value [expr {$base + $i * 1e-11 + $j * 1e-12 + ($edge eq "rise" ? 5e-13 : 0)}]
+                        foreach {kind share} [expr {$state eq $missing ? {transition 0.5} : {delay 1 transition 0.5}}] {
+                            dict set measurements m[incr n] [list [expr {$value * $share}] \
+                                [dict merge $record [dict create output $output sense $sense edge $edge kind $kind]]]
+                        }
+                    }
+                }
+                foreach edge {rise fall} {
+                    dict set measurements m[incr n] [list [expr {-$base * 1e-4}] [dict merge $record [dict create kind supply_charge edge $edge]]]
+                    foreach pin [list $input ${input}_N] {
+                        dict set measurements m[incr n] [list 2e-15 [dict merge $record [dict create kind input_charge pin $pin edge $edge]]]
+                    }
+                }
+            }
+        }
+    }
+    set limits [dict create corner ss_100C_1v60 $cell {X 0.1 X_N 0.1}]
+    set status [catch {liberty::text [library::corner tt_025C_1v80] $measurements $limits} text]
+    lassign $saved library::cells library::root
+    if {$status} {
+        error $text
+    }
+    return $text
+}
+
+# Each timing and internal power group of an output of the first cell of
+# a Liberty text: its related pin, sense and when, and the first values of
+# its two tables.
+proc output_groups {text output kind} {
+    source [file join $::root char parse.tcl]
+    set cell [lindex [parse::groups [lindex [parse::liberty $text] 0 3] cell] 0 3]
+    foreach pin [parse::groups $cell pin] {
+        if {[lindex $pin 2] ne $output} {
+            continue
+        }
+        set found {}
+        foreach group [parse::groups [lindex $pin 3] $kind] {
+            set body [lindex $group 3]
+            set row [list [parse::attribute $body related_pin]]
+            if {$kind eq "timing"} {
+                lappend row [parse::attribute $body timing_sense]
+            }
+            lappend row [expr {[catch {parse::attribute $body when} when] ? "" : $when}]
+            foreach table [expr {$kind eq "timing" ? {cell_rise cell_fall} : {rise_power fall_power}}] {
+                lappend row [lindex [parse::numbers [parse::attribute [lindex [parse::groups $body $table] 0 3] values]] 0]
+            }
+            lappend found $row
+        }
+        return $found
+    }
+    error "no output $output"
+}
+
+test char-14.1 {a dual-rail xor2 is tested in both states of the other pair with both senses, and has no hidden test} -body {
+    set description [library::cell dcvs_xor2_1]
+    list [lmap test [arcs::tests $description] {list [dict get $test input] [dict get $test state] [dict get $test outputs]}] \
+        [arcs::hidden $description]
+} -result {{{A {B 0} {X positive_unate X_N negative_unate}} {A {B 1} {X negative_unate X_N positive_unate}} {B {A 0} {X positive_unate X_N negative_unate}} {B {A 1} {X negative_unate X_N positive_unate}}} {}}
+
+test char-14.2 {each arc of an xor2 holds its own side state under its when, whichever state is slower} -body {
+    list [output_groups [xor_library 1e-10] X timing] [output_groups [xor_library -0.5e-10] X timing]
+} -result {{{A positive_unate !B&B_N 0.100500 0.100000} {A_N negative_unate !B&B_N 0.100500 0.100000} {A negative_unate B&!B_N 0.200500 0.200000} {A_N positive_unate B&!B_N 0.200500 0.200000} {B positive_unate !A&A_N 0.100500 0.100000} {B_N negative_unate !A&A_N 0.100500 0.100000} {B negative_unate A&!A_N 0.200500 0.200000} {B_N positive_unate A&!A_N 0.200500 0.200000}} {{A positive_unate !B&B_N 0.100500 0.100000} {A_N negative_unate !B&B_N 0.100500 0.100000} {A negative_unate B&!B_N 0.050500 0.050000} {A_N positive_unate B&!B_N 0.050500 0.050000} {B positive_unate !A&A_N 0.100500 0.100000} {B_N negative_unate !A&A_N 0.100500 0.100000} {B negative_unate A&!A_N 0.050500 0.050000} {B_N positive_unate A&!A_N 0.050500 0.050000}}}
+
+test char-14.3 {each internal power group of an xor2 output holds the energy of its own side state, whichever is larger} -body {
+    set result {}
+    foreach step {1e-10 -0.5e-10} {
+        set groups [output_groups [xor_library $step] X_N internal_power]
+        lappend result [lmap group $groups {lrange $group 0 1}]
+        foreach {low high} $groups {
+            lappend result [expr {[lindex $high 2] > [lindex $low 2]}] [expr {[lindex $high 3] > [lindex $low 3]}]
+        }
+    }
+    set result
+} -result {{{A !B&B_N} {A B&!B_N} {B !A&A_N} {B A&!A_N}} 1 1 1 1 {{A !B&B_N} {A B&!B_N} {B !A&A_N} {B A&!A_N}} 0 0 0 0}
+
+test char-14.4 {the Liberty writer fails on an xor2 without the delays of one side state} -body {
+    list [catch {xor_library 1e-10 {B 1}} first] $first [catch {xor_library 1e-10 {A 0}} second] $second
+} -result {1 {table has no point at slew 0, load 0} 1 {table has no point at slew 0, load 0}}
+
+test char-14.5 {the delays of A of the built dcvs_xor2_1 in both states of B lie within 2 % of a separate run, each in the arc of its sense and when} -body {
+    set library [read_file [file join $root build lib cecasc__tt_025C_1v80.lib]]
+    set output [run_case xor2_arcs.sp {} dcvs_xor2_1]
+    set errors {}
+    foreach {output_pin sense when rise fall} {
+        X positive_unate !B&B_N low_x_rise low_x_fall
+        X negative_unate B&!B_N high_x_rise high_x_fall
+        X_N negative_unate !B&B_N low_xn_rise low_xn_fall
+        X_N positive_unate B&!B_N high_xn_rise high_xn_fall
+    } {
+        foreach table {cell_rise cell_fall} name [list $rise $fall] {
+            set value [lindex [arc_table $library dcvs_xor2_1 $output_pin A $table $sense $when] 24]
+            set separate [expr {[printed $output $name] * 1e9}]
+            if {abs($value / $separate - 1) > 0.02} {
+                lappend errors "$output_pin $sense when $when $table: $value ns against $separate ns"
+            }
+        }
+    }
+    set errors
+} -result {}
 
 cleanupTests

@@ -239,6 +239,82 @@ test output_stage-2.5 {the time per stage of the chain to the later rail agrees 
     list $status $separate_status $errors
 } -result {0 0 {}}
 
+test output_stage-2.6 {the bench prints every arc of the xor2 cells with the other input high and low against the kit, and their energy, partner and overlap figures} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set missing {}
+    foreach drive {1 2} {
+        foreach prefix {{} b_ low_ b_low_} {
+            foreach arc {x_rise x_fall x_n_rise x_n_fall} {
+                foreach figure [list dcvs_xor2_${drive}_${prefix}${arc}_ps xor2_${drive}_xnor2_${drive}_${prefix}${arc}_ps dcvs_xor2_${drive}_${prefix}${arc}_per_kit] {
+                    if {![dict exists $figures $figure]} {
+                        lappend missing $figure
+                    }
+                }
+            }
+        }
+        foreach figure [list dcvs_xor2_${drive}_delay_per_kit dcvs_xor2_${drive}_energy_per_kit dcvs_xor2_${drive}_low_energy_fj \
+                dcvs_xor2_${drive}_partner_pct dcvs_xor2_${drive}_overlap_rise_small_low_ps dcvs_xor2_${drive}_overlap_fall_large_low_ps] {
+            if {![dict exists $figures $figure]} {
+                lappend missing $figure
+            }
+        }
+    }
+    list $status $missing
+} -result {0 {}}
+
+# the figures of the separate deck of dcvs_xor2_1, run once the bench has finished
+proc xor_separate {} {
+    upvar #0 xor_run run
+    if {![info exists run(values)]} {
+        set text [string map [list MODELS $::models NETLIST [file join $::netlists dcvs_xor2_1.spice]] [read_file [file join $::cases xor2_1.sp]]]
+        set run(values) [lindex [session::simulate [makeDirectory xor_[clock clicks]] xor2_1 $text {}] 0]
+    }
+    return $run(values)
+}
+
+test output_stage-2.7 {the delays of dcvs_xor2_1 with the other input high and low and at the partner loads agree with a separate run within 2 %} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set values [xor_separate]
+    set errors {}
+    set pairs {}
+    foreach {prefix state} {{} high low_ low b_low_ b_low} {
+        foreach arc {x_rise x_fall x_n_rise x_n_fall} {
+            lappend pairs dcvs_xor2_1_${prefix}${arc}_ps ${state}_$arc
+        }
+    }
+    foreach share {tenth tenfold} {
+        foreach edge {rise fall} {
+            lappend pairs dcvs_xor2_1_x_${edge}_${share}_ps ${share}_$edge
+        }
+    }
+    foreach {figure name} $pairs {
+        set expected [expr {[dict get $values $name] * 1e12}]
+        if {abs([dict get $figures $figure] / $expected - 1) > 0.02} {
+            lappend errors "$figure: [dict get $figures $figure] ps against $expected ps"
+        }
+    }
+    list $status [expr {[llength $pairs] / 2}] $errors
+} -result {0 16 {}}
+
+test output_stage-2.8 {the overlap of dcvs_xor2_1 at the smallest load with B high and low agrees with a separate run within 2 ps on both edges} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set values [xor_separate]
+    set errors {}
+    foreach {test state} {small small_high small_low small_low} {
+        foreach edge {rise fall} {
+            set figure dcvs_xor2_1_overlap_${edge}_${test}_ps
+            set expected [expr {max(0, [dict get $values ${state}_$edge] * 1e12)}]
+            if {abs([dict get $figures $figure] - $expected) > 2} {
+                lappend errors "$figure: [dict get $figures $figure] ps against $expected ps"
+            }
+        }
+    }
+    list $status $errors
+} -result {0 {}}
+
 test output_stage-3.1 {a missing netlist fails the runner before it simulates, and prints no figure} -body {
     set empty [makeDirectory no_netlists]
     set status [catch {exec tclsh $runner -netlists $empty tt_025C_1v80 2>@1} output]
@@ -341,6 +417,46 @@ test output_stage-4.8 {the time per stage runs from the first stage to the last,
     list [format %.4g [output_stage::per_stage {1 1.0e-9 9 9.0e-9 5 4.0e-9}]] [format %.4g [output_stage::per_stage {9 9.0e-9 1 1.0e-9}]] \
         [catch {output_stage::per_stage {1 1.0e-9}} message] $message
 } -result {1e-09 1e-09 1 {a chain needs two stages, not 1}}
+
+# circuits of the figures in per_kit_xor.txt, two exclusive-ors against one kit pair
+set per_kit_xor_subjects {
+    x_high_slowest {inputs dual function A^B held {1 0} against xpair}
+    x_low_slowest {inputs dual function A^B held {1 0} against xpair}
+    xpair {inputs dual function A^B held {1 0} against {}}
+}
+
+test output_stage-4.9 {an xor2's delay per kit is its largest ratio over the arcs of both held levels, each against the kit at the same level} -body {
+    set figures [output_stage::kit_ratios $per_kit_xor_subjects [figures [read_file [file join $cases per_kit_xor.txt]]]]
+    set result {}
+    foreach cell {x_high_slowest x_low_slowest} {
+        set worst {}
+        foreach name [dict keys $figures ${cell}_*_per_kit] {
+            if {[regexp {_(rise|fall)_per_kit$} $name] && [dict get $figures $name] == [dict get $figures ${cell}_delay_per_kit]} {
+                lappend worst $name
+            }
+        }
+        lappend result [format %.3f [dict get $figures ${cell}_delay_per_kit]] $worst
+    }
+    set result
+} -result {1.300 x_high_slowest_b_x_fall_per_kit 1.400 x_low_slowest_b_low_x_n_rise_per_kit}
+
+test output_stage-4.10 {an xor2's energy per kit is the larger ratio of A's two held levels, whichever it is} -body {
+    set figures [output_stage::kit_ratios $per_kit_xor_subjects [figures [read_file [file join $cases per_kit_xor.txt]]]]
+    lmap cell {x_high_slowest x_low_slowest} {format %.3f [dict get $figures ${cell}_energy_per_kit]}
+} -result {1.400 1.200}
+
+test output_stage-4.11 {an xor2 without a delay or an energy of the other input low fails the kit ratios} -body {
+    set figures [figures [read_file [file join $cases per_kit_xor.txt]]]
+    set first [list [catch {output_stage::kit_ratios $per_kit_xor_subjects [dict remove $figures x_low_slowest_b_low_x_rise_ps]} message] $message]
+    list {*}$first [catch {output_stage::kit_ratios $per_kit_xor_subjects [dict remove $figures xpair_low_energy_fj]} message] $message
+} -result {1 {no figure x_low_slowest_b_low_x_rise_ps} 1 {no figure xpair_low_energy_fj}}
+
+test output_stage-4.12 {X's edge follows its function with the other input held, and a function that does not follow fails} -body {
+    set exclusive {inputs dual function A^B}
+    list [output_stage::rises $exclusive a 1] [output_stage::rises $exclusive a 0] [output_stage::rises $exclusive b 1] [output_stage::rises $exclusive b 0] \
+        [output_stage::rises {inputs dual} a 1] [output_stage::rises {inputs single} a 1] \
+        [catch {output_stage::rises {inputs dual} b 0} message] $message
+} -result {0 1 0 1 1 1 1 {X = A&B does not follow B with A at 0}}
 
 test output_stage-5.1 {the Makefile extracts the bench's kit cells, and signoff's bench entry names every cell of the bench} -body {
     set kit [exec make -s -C $root --no-print-directory --eval {print-kit: ; @echo $(KIT_CELLS)} print-kit]

@@ -32,8 +32,34 @@ inputs and its outputs with their Liberty functions. A dual-rail input names
 its partner, which switches with it. The arcs follow from the functions. For
 each input, every state of the other inputs in which an output follows the
 input is a switching test, and the output's sense in that state is the arc's
-sense. Where several states switch an output, each table point keeps the
-slowest state. Tap and fill cells have no output and are not characterised.
+sense. Where several states switch an output in one sense, each table point
+keeps the slowest state. Tap and fill cells have no output and are not
+characterised.
+
+An input of an exclusive-or switches the outputs in every state of the
+other input, with the sense that the state gives. A of `dcvs_xor2_1` moves X
+up with A when B is low and down when B is high, so the arc from A to X is
+non-unate. The Liberty gives such an input one arc for each sense, each
+with a `when` that names the states of the other pair in which it holds,
+as the kit's xor2 gives a positive and a negative unate arc for each pin.
+
+| related pin | output | `timing_sense` | `when` |
+|---|---|---|---|
+| `A` | `X` | `positive_unate` | `!B&B_N` |
+| `A_N` | `X` | `negative_unate` | `!B&B_N` |
+| `A` | `X` | `negative_unate` | `B&!B_N` |
+| `A_N` | `X` | `positive_unate` | `B&!B_N` |
+
+B's arcs take the states of A, and X_N's arcs the opposite senses. Each
+arc's tables hold the one state of its `when`, which is the state that
+signoff's arcs check simulates for it, and a timing tool finds the sense of
+every edge. A single `non_unate` arc would hold the slower of the two states
+for both input edges, and would give the Verilog no polarity. The output's
+`internal_power` is split in the same way, one group for each arc of a
+driven input with the same `when`. An input with one sense keeps one arc
+without a `when`, so the splitters and `dcvs_and2` are written as before.
+Every edge of A or B moves the outputs of an exclusive-or, so its input pins
+have no hidden tests and no `internal_power` of their own.
 
 ## The deck
 
@@ -135,8 +161,10 @@ step too small and one with an exit status of 1 under every caller.
 Every table has 7 input slews by 7 loads. Each cell multiplies the load
 index by its load factor, which follows the strength of its output
 inverters. It is 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, whose output
-pfets are 0.84, 2.52 and 5.04 um wide, and 2, 4 and 6 for `dcvs_and2_1`,
-`_2` and `_4`, whose output pfets are 0.84, 1.68 and 2.52 um wide. With that factor the output slew at
+pfets are 0.84, 2.52 and 5.04 um wide, 2, 4 and 6 for `dcvs_and2_1`, `_2`
+and `_4`, whose output pfets are 0.84, 1.68 and 2.52 um wide, and 2 and 4 for
+`dcvs_xor2_1` and `_2`, whose output inverters are those of `dcvs_and2_1` and
+`_2`, with pfets 0.84 and 1.68 um wide. With that factor the output slew at
 the largest input slew reaches 1.5 ns between the two largest loads, so that
 `max_capacitance` lies inside the table.
 
@@ -157,7 +185,10 @@ between the points and compares each with the bilinear value of the tables,
 every arc and both edges. These are the figures of
 `tclsh char/midpoints.tcl CORNER` on the commit that takes leakage without
 ngspice's default gmin. The and2 cells add no point beyond the bar, and the
-largest errors are still the splitters'.
+largest errors are still the splitters'. The study takes each arc by its
+input, output and sense, so each arc of an exclusive-or is compared with
+its own tables. Its figures for `dcvs_xor2` come from the run on their
+extracted layouts.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
@@ -232,9 +263,13 @@ pending row `plan:char:setup_hold`.
 functions as continuous assignments, and a `specify` block. Each path delay
 is the `cell_rise` and `cell_fall` of its arc in the typical library at
 input slew 0.28 ns and load 0.007 pF times the cell's load factor, the table entry
-\[3\]\[3\] counted from 0. The file's first comment line states that point. Test
-`char-8.1` reads every delay of every `specify` block and asserts that it is
-that entry of its arc's table and no other.
+\[3\]\[3\] counted from 0. The file's first comment line states that point. An
+arc with a `when` becomes a state-dependent path with the same condition,
+such as `if (~B&B_N) (A +=> X)`, and an arc that is neither positive nor
+negative unate stops the writer. Test `char-8.1` reads every delay of every
+`specify` block and asserts that it is that entry of the table of its arc,
+found by related pin, polarity and condition, and no other. Test `char-8.3`
+does the same for the built `dcvs_xor2` cells.
 
 ## Drive ladder
 
@@ -291,6 +326,9 @@ clean clone with both corners side by side on two cores.
 | `dcvs_and2_1` pin capacitance of A_N | 1.875 fF | 1.830 fF |
 | `dcvs_and2_1` cell leakage | 91.8 pW | 787.3 pW |
 | `dcvs_and2_1` internal power of A with B low, at 0.28 ns, rise and fall | −1.028 and 1.044 fJ | −0.791 and 0.810 fJ |
+| `dcvs_xor2_1` pin capacitance of A and of B | from the extracted run | from the extracted run |
+| `dcvs_xor2_1` cell leakage | from the extracted run | from the extracted run |
+| `dcvs_xor2_1` delay of A to X at entry \[3\]\[3\], rise and fall, with B low and with B high | from the extracted run | from the extracted run |
 
 With ngspice's default gmin the cell leakage was 73.1 pW for `dcvs_spl_1`
 and 119.4 pW for the earlier `dcvs_and2_1` at tt, on the layouts of commit
@@ -304,6 +342,8 @@ a0ca994, 28 and 31 % above their leakage without it.
 | `dcvs_and2_1` | 110.51 fF | 110.58 fF |
 | `dcvs_and2_2` | 221.03 fF | 221.21 fF |
 | `dcvs_and2_4` | 331.56 fF | 331.85 fF |
+| `dcvs_xor2_1` | from the extracted run | from the extracted run |
+| `dcvs_xor2_2` | from the extracted run | from the extracted run |
 
 The and2's `max_capacitance` follows the width of its output pfets, 0.84,
 1.68 and 2.52 um, which set the slew at 1.5 ns. At drive 1 they equal the
@@ -312,6 +352,15 @@ splitter's and the two limits lie within 0.5 %.
 Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within
 5 % of 1.5 ns.
+
+The rows of `dcvs_xor2` are filled from `make lib` on the netlists that
+`signoff extract` writes from their layouts, which are not drawn yet. Test
+`char-14.5` runs the built `dcvs_xor2_1` at tt in a separate deck at input
+slew 0.28 ns and 14 fF on each output, with A switching in both states of B,
+and finds each of the eight delays of A within 2 % of entry \[3\]\[3\] of
+the arc of its sense and `when`. Test `char-14.2` writes a made-up
+exclusive-or whose states differ, once with B high slower and once with B
+low slower, and asserts that each arc holds its own state.
 
 ### Partner load
 
@@ -339,7 +388,8 @@ ss and finds each of the six delays within 5 %.
 
 The session's time grows with the number of transistors that it simulates
 at once, because every transient carries every switching test. The
-splitters and the and2 cells put 186 transistors in 9 tests. On the machine
+splitters and the and2 cells put 186 transistors in 9 tests, and
+`dcvs_xor2_1` and `_2` add 216 more in 8 tests. On the machine
 of the figures above the session took 101 s at tt with ngspice's default
 tolerances and 136 s with the tighter ones and the hidden tests, of which
 the third circuit takes about 6 s. The plan's 19 cells, with two or four

@@ -5,15 +5,17 @@ splitter is three static inverters on wide finger tiles. A drives the X_N
 inverter directly and the X inverter through an internal inverter, so X_N
 switches one stage before X. Each core node of `dcvs_and2` drives one
 inverter of wide nfets against narrow pfets, X from set_n and X_N from
-reset_n. `doc/cells.md` describes both stages and gives the fingers of
-every drive.
+reset_n. `dcvs_xor2` has the same stage on a core of six nfets, in which
+the A pair feeds two stacks that the B pair steers to set_n or reset_n.
+`doc/cells.md` describes the stages and gives the fingers of every drive.
 
 The output-stage testbench compares these stages with the kit's
 single-ended cells of the same function, and measures how long both rails
 of a dual-rail output stay high together while the pair switches. Its deck
 is `benches/output_stage.sp` and its runner `benches/output_stage.tcl`. The
-rail overlap limit of the library and the goals of the splitters and of
-`dcvs_and2` are `[[spec]]` rows of `signoff/cecasc.toml` on its figures.
+rail overlap limit of the library and the goals of the splitters, of
+`dcvs_and2` and of `dcvs_xor2` are `[[spec]]` rows of `signoff/cecasc.toml`
+on its figures.
 
 ## Testbench
 
@@ -28,9 +30,11 @@ largest loads settle at ss_100C_1v60, which takes up to 5.3 ns.
 |---|---|---|
 | `dcvs_spl_1`, `dcvs_spl_2`, `dcvs_spl_4` | extracted, from `signoff extract` | `buf_1_inv_1`, `buf_2_inv_2`, `buf_4_inv_4` |
 | `dcvs_and2_1`, `dcvs_and2_2`, `dcvs_and2_4` | extracted, from `signoff extract` | `and2_1_nand2_1`, `and2_2_nand2_2`, `and2_4_nand2_4`, and on the capacitance of A `and2_1`, `and2_2`, `and2_4` |
+| `dcvs_xor2_1`, `dcvs_xor2_2` | extracted, from `signoff extract` | `xor2_1_xnor2_1`, `xor2_2_xnor2_2` |
 | `buf_d_inv_d` | `sky130_fd_sc_hd__buf_d` on X and `sky130_fd_sc_hd__inv_d` on X_N, both extracted, for d = 1, 2, 4 | |
 | `and2_d_nand2_d` | `sky130_fd_sc_hd__and2_d` on X and `sky130_fd_sc_hd__nand2_d` on X_N, both extracted, for d = 1, 2, 4 | |
 | `and2_d` | `sky130_fd_sc_hd__and2_d` alone on X with B tied high, extracted, for d = 1, 2, 4 | |
+| `xor2_d_xnor2_d` | `sky130_fd_sc_hd__xor2_d` on X and `sky130_fd_sc_hd__xnor2_d` on X_N, both extracted, for d = 1, 2 | |
 | `and2_unbuffered` | schematic in the deck. The X_N side tree is A in series with B, the X side tree is A_N in parallel with B_N, the pfets are cross-coupled, the outputs are the core nodes and every device is 0.42/0.15 | `and2_1_nand2_1` |
 | `and2_buffered` | schematic in the deck. The same core with two fingers in each tree device and one in each cross-coupled pfet, and a static inverter of two 0.42 um fingers on each core node giving X and X_N | `and2_1_nand2_1` |
 | `chain` | `dcvs_spl_1`, then eight `dcvs_and2_1`, each loaded by the next stage, and a ninth `dcvs_and2_1` as the last stage's load with 8 fF on each output | |
@@ -47,22 +51,31 @@ nominal load they are measured once more with B and B_N switching and A
 held at 1 and A_N at 0. The single-ended pairs read neither A_N nor B_N.
 The nominal and partner loads scale with the drive d.
 
+An exclusive-or switches its outputs in both states of the other input,
+and with that input high X falls as the switching input rises. The runner
+takes the edge of each output from the function of X that a circuit gives,
+A^B for `dcvs_xor2` and its kit pairs. These circuits run the nominal load,
+with A and with B switching, and the small and large loads once more with
+the other input held low. Each arc is named by the edge of its output.
+
 | test | switching input | load on X | load on X_N | circuits |
 |---|---|---|---|---|
 | nominal | A | 8 fF times d | 8 fF times d | all, `and2_d` on X alone |
 | nominal, B switching | B | 8 fF times d | 8 fF times d | the circuits with dual inputs |
 | tenth | A | 8 fF times d | 0.8 fF times d | DCVS |
 | tenfold | A | 8 fF times d | 80 fF times d | DCVS |
-| small | A | the smallest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
-| large | A | the largest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
+| nominal, the other input low | A with B low, and B with A low | 8 fF times d | 8 fF times d | `dcvs_xor2`, `xor2_d_xnor2_d` |
+| small | A | the smallest load of the table | the same | splitters, `dcvs_and2`, `dcvs_xor2`, `and2_buffered` |
+| large | A | the largest load of the table | the same | splitters, `dcvs_and2`, `dcvs_xor2`, `and2_buffered` |
+| small and large, B low | A | as small and large | the same | `dcvs_xor2` |
 
 The tables are those of the characteriser in `char/library.tcl`, whose
 load index of 0.5 to 80 fF each cell multiplies by a load factor that
 follows the strength of its outputs. With the factors 2, 6 and 12 the small
 and large loads of the splitters are 1 and 160 fF at drive 1, 3 and 480 fF
 at drive 2 and 6 and 960 fF at drive 4. The factors of `dcvs_and2` are 2, 4
-and 6, for 1 and 160 fF, 2 and 320 fF, and 3 and 480 fF. The
-buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
+and 6, for 1 and 160 fF, 2 and 320 fF, and 3 and 480 fF, and those of
+`dcvs_xor2` are 2 and 4. The buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
 the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
 measured at the nominal load only, and the unbuffered and2 at the nominal
 and partner loads only.
@@ -80,19 +93,20 @@ next 10 ps. Every cell of the chain, the load of the last stage among them,
 settles to the right value with the overlap of the stage before on its
 inputs.
 
-The partner-load rows `dcvs_spl_d_partner` and `dcvs_and2_d_partner` are
-real rows as well. Each holds `CELL_partner_pct` to at most 5 %.
+The partner-load rows `dcvs_spl_d_partner`, `dcvs_and2_d_partner` and
+`dcvs_xor2_d_partner` are real rows as well. Each holds `CELL_partner_pct`
+to at most 5 %.
 
 The comparisons with the kit are goals. They are `[[spec]]` rows with
 `stretch = true`, printed on every run and gating nothing.
 
 | goal | bound | rows |
 |---|---|---|
-| `CELL_delay_per_kit` | at most 1 | `dcvs_spl_d_delay`, `dcvs_and2_d_delay` |
-| `CELL_energy_per_kit` | at most 1.5 | `dcvs_spl_d_energy`, `dcvs_and2_d_energy` |
+| `CELL_delay_per_kit` | at most 1 | `dcvs_spl_d_delay`, `dcvs_and2_d_delay`, `dcvs_xor2_d_delay` |
+| `CELL_energy_per_kit` | at most 1.5 | `dcvs_spl_d_energy`, `dcvs_and2_d_energy`, `dcvs_xor2_d_energy` |
 | `CELL_a_capacitance_per_kit` | at most 1 | `dcvs_and2_d_capacitance` |
 | `chain_per_kit`, the chain's time per stage to the later rail over the kit chain's, on the slower input edge | at most 1 | `dcvs_and2_chain` |
-| `CELL.area_um2` | at most the hs pair as a box of the template, `buf_d` with `inv_d` for the splitters (7, 8 and 12 sites) and `and2_d` with `nand2_d` for `dcvs_and2` (8, 10 and 18 sites) | `dcvs_spl_d_area`, `dcvs_and2_d_area` |
+| `CELL.area_um2` | at most the hs pair as a box of the template, `buf_d` with `inv_d` for the splitters (7, 8 and 12 sites), `and2_d` with `nand2_d` for `dcvs_and2` (8, 10 and 18 sites) and `xor2_d` with `xnor2_d` for `dcvs_xor2` (15 and 21 sites) | `dcvs_spl_d_area`, `dcvs_and2_d_area`, `dcvs_xor2_d_area` |
 
 The `[[spec]]` rows judge `CELL.area_um2` as the bounding box of the
 layout, which reaches 0.19 um past every edge of the cell with the n-well
@@ -123,18 +137,21 @@ CELL is one of the testbench's circuits.
 | `CELL_energy_rise_fj`, `_energy_fall_fj` | fJ | supply energy over the window of a rising or falling A, less the leakage over that window, at the nominal load |
 | `CELL_energy_fj` | fJ | the mean of the two, the energy per transition |
 | `CELL_b_energy_rise_fj`, `_b_energy_fall_fj`, `_b_energy_fj` | fJ | the same with B switching |
+| `CELL_low_x_rise_ps`, `CELL_b_low_x_rise_ps`, and the same for every other delay, slew and energy figure above | | the same with the other input held low, for the exclusive-or |
 | `CELL_a_capacitance_ff`, `CELL_b_capacitance_ff` | fF | charge drawn from the source of A or B over the swing, the mean of both edges |
 | `CELL_x_rise_tenth_ps`, `_tenfold_ps` and the fall edge | ps | the delay from A to X with X_N at the partner test's load |
 | `CELL_x_rise_tenth_pct`, `_tenfold_pct` and the fall edge | % | that delay's change from the nominal delay |
 | `CELL_partner_pct` | % | the largest of those four changes in magnitude, which the partner-load rows limit |
 | `CELL_overlap_rise_small_ps`, `_fall_small_ps`, `_rise_large_ps`, `_fall_large_ps` | ps | time for which X and X_N both lie above half the supply while the pair switches, on the edge of A that the name gives |
+| `CELL_overlap_rise_small_low_ps` and the other three | ps | the same with B held low, for the exclusive-or |
 | `chain_N_overlap_rise_ps`, `_fall_ps` | ps | the same at the outputs of stage N of the chain, where stage 1 is the splitter and stages 2 to 9 are the measured `dcvs_and2_1` |
 | `overlap_ps` | ps | the largest overlap of the drawn cells at the small and large loads, which the `rail_overlap` row limits |
 | `chain_overlap_ps` | ps | the largest overlap of any stage of the chain on either edge, which the `chain_overlap` row limits |
 | `CELL_x_rise_per_kit` and the other three | | the delay over the kit pair's delay of the same arc |
 | `CELL_b_x_rise_per_kit` and the other three | | the same for the arcs of B |
-| `CELL_delay_per_kit` | | the largest ratio over every arc, four for the splitters and eight for the circuits with dual inputs |
-| `CELL_energy_per_kit` | | the energy per transition with A switching over the kit pair's |
+| `CELL_low_x_rise_per_kit`, `CELL_b_low_x_rise_per_kit` and the other six | | the same with the other input low, against the kit pair with it low |
+| `CELL_delay_per_kit` | | the largest ratio over every arc, four for the splitters, eight for the circuits with dual inputs and sixteen for the exclusive-or |
+| `CELL_energy_per_kit` | | the energy per transition with A switching over the kit pair's, for the exclusive-or the larger of the ratios with B high and with B low |
 | `CELL_a_capacitance_per_kit` | | the capacitance of A over that of the kit's `and2_d` alone, for `dcvs_and2` |
 
 Both rails low at once leaves both trees of the next cell off, so it is
@@ -189,9 +206,11 @@ runs leave `build/benches/` alone.
 | tests | check |
 |---|---|
 | `output_stage-1.1` to `output_stage-1.3` | the overlap measure on a pair just past and a pair just within the limit of the `rail_overlap` row on both edges, on a rail that never settles and on both rails low |
-| `output_stage-2.1` to `output_stage-2.4` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, and that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed |
+| `output_stage-2.1` to `output_stage-2.5` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed, and that the chain's time per stage agrees with a separate deck within 2 % |
+| `output_stage-2.6` to `output_stage-2.8` | that every arc of `dcvs_xor2` with the other input high and low against its kit pair is printed, that the sixteen delays of `dcvs_xor2_1` with B high, with B low, with A low and at the partner loads agree with a separate deck, `tests/cases/output_stage/xor2_1.sp`, within 2 %, and that its overlaps at the smallest load with B high and low agree with that deck within 2 ps |
 | `output_stage-3.1` to `output_stage-3.5` | that a missing netlist, an ngspice error and a failed or missing measurement fail the runner with no figure printed, and that an unknown corner fails it |
-| `output_stage-4.1` to `output_stage-4.5` | the kit ratios and the chain's overlap, computed from fixed figures |
+| `output_stage-4.1` to `output_stage-4.8` | the kit ratios, the chain's overlap, the later rail and the time per stage, computed from fixed figures |
+| `output_stage-4.9` to `output_stage-4.12` | the kit ratios of an exclusive-or over both held levels, each against the kit pair at the same level, with the worst arc and the larger energy on either level, from `tests/cases/output_stage/per_kit_xor.txt`, and the output's edge that the function gives |
 | `output_stage-5.1` | that the Makefile and signoff's bench entry name the bench's kit cells |
 
 ## Results
@@ -376,6 +395,39 @@ are both high while they switch, for up to 132 ps at ss, and at the largest
 load both low. With one output at the largest load and the other at the
 smallest the window passes the limit (design review X1), a case that the
 bench does not run yet, pending row `plan:study:overlap_range`.
+
+### dcvs_xor2
+
+The figures of `dcvs_xor2_1` and `dcvs_xor2_2` come from `make benches` on
+the netlists that `signoff extract` writes from their layouts, which are
+not drawn yet. The tables below are filled from that run. The cells stand
+against the kit pairs `xor2_1_xnor2_1` and `xor2_2_xnor2_2` at 8 fF times d,
+each arc against the kit pair's arc of the same input, held level and
+output edge.
+
+| cell | corner | worst arc against the kit | its delay per kit | energy per kit, B high | energy per kit, B low | partner change | overlap, B high (ps) | overlap, B low (ps) |
+|---|---|---|---|---|---|---|---|---|
+| `dcvs_xor2_1` | tt_025C_1v80 | | | | | | | |
+| `dcvs_xor2_1` | ss_100C_1v60 | | | | | | | |
+| `dcvs_xor2_2` | tt_025C_1v80 | | | | | | | |
+| `dcvs_xor2_2` | ss_100C_1v60 | | | | | | | |
+
+| goal or limit | row | result |
+|---|---|---|
+| `CELL_delay_per_kit`, at most 1 | `dcvs_xor2_d_delay` | |
+| `CELL_energy_per_kit`, at most 1.5 | `dcvs_xor2_d_energy` | |
+| `CELL.area_um2`, at most the hs pair, 15 and 21 sites | `dcvs_xor2_d_area` | |
+| `CELL_partner_pct`, at most 5 % | `dcvs_xor2_d_partner` | |
+| the overlap limit | `rail_overlap` | |
+
+Every falling output of `dcvs_xor2` waits for its core node to rise
+through the cross-coupled pfets once the other node has fallen, as in
+`dcvs_and2`, while the kit's xor2 and xnor2 pull some of their outputs low
+in one stage. The arcs where the kit falls in one stage are therefore the
+worst against the kit, and the delay goal stands in pending row
+`plan:goal:dcvs_xor2_delay`. The energy counts both core nodes, the
+cross-coupled fingers and the moment with both rails high, and its goal
+stands in `plan:goal:dcvs_xor2_energy`.
 
 ### Chain
 
