@@ -11,7 +11,7 @@ CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
 CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
-.PHONY: all cells lef block picture lib verilog benches study update-views check test clean
+.PHONY: all cells lef block function timing picture lib verilog benches study update-views check test clean
 
 all: cells lef block lib verilog
 
@@ -32,7 +32,7 @@ lef: cells build/lef/cecasc_site.lef
 # the flow reads the committed LEF, which signoff's rebuilt check holds to the build
 block: $(BLOCK).gds
 
-$(BLOCK).odb $(BLOCK).def &: block/eqcmp8.v $(wildcard block/*.tcl) $(wildcard lef/*.lef)
+$(BLOCK).odb $(BLOCK).def $(BLOCK).spef &: block/eqcmp8.v $(wildcard block/*.tcl) $(wildcard lef/*.lef) lib/cecasc__tt_025C_1v80.lib
 	@mkdir -p build/block
 	openroad -exit -no_init -no_splash -threads 1 block/flow.tcl > build/block/flow.log 2>&1 \
 	    || { tail -20 build/block/flow.log; exit 1; }
@@ -41,6 +41,20 @@ $(BLOCK).gds: $(BLOCK).def block/merge_gds.py block/sky130.map $(CELLS:%=build/g
 	$(PYTHON_EXE) block/merge_gds.py --def $< --top eqcmp8 --map block/sky130.map \
 	    --lef $(PLATFORM)/lef/sky130_fd_sc_hs.tlef $(wildcard lef/*.lef) \
 	    --gds $(CELLS:%=build/gds/%.gds) --out $@
+
+# the gate-level run of the block on the committed models
+function: build/block/function.txt
+
+build/block/function.txt: block/function.tcl block/netlist.tcl block/eqcmp8_tb.v block/eqcmp8.v $(LOGIC_CELLS:%=verilog/%.v)
+	tclsh block/function.tcl
+
+# the worst combinational path of the routed block at every corner
+timing: build/block/timing.txt
+
+build/block/timing.txt: block/timing.tcl block/timing_report.tcl char/library.tcl $(BLOCK).odb $(BLOCK).spef $(CORNERS:%=lib/cecasc__%.lib)
+	openroad -exit -no_init -no_splash -threads 1 block/timing.tcl > build/block/timing.log 2>&1 \
+	    || { tail -20 build/block/timing.log; exit 1; }
+	@cat $@
 
 # the characteriser reads the netlists that signoff's arcs check simulates
 $(LOGIC_CELLS:%=build/extracted/%.spice) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=cdl/%.cdl)
@@ -100,7 +114,7 @@ update-views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: all check $(KIT_CELLS:%=build/extracted/%.spice)
+test: all check function timing $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh tests/all.tcl
 	signoff run signoff/cecasc.toml
 

@@ -4,12 +4,17 @@ set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
 set tech_lef [file join $flow_home platforms sky130hs lef sky130_fd_sc_hs.tlef]
 set cases [file join $root tests cases block]
-source [file join $root block wire_length.tcl]
+foreach part {wire_length core_size timing_report} {
+    source [file join $root block $part.tcl]
+}
+foreach part {library parse ladder interpolate} {
+    source [file join $root char $part.tcl]
+}
 
-# copy of what the block flow reads
+# copy of what the block flow, the function run and the timing run read
 proc block_copy {} {
     set copy [makeDirectory block_[clock clicks]]
-    foreach item {block lef} {
+    foreach item {block lef lib verilog char} {
         file copy [file join $::root $item] $copy
     }
     return $copy
@@ -22,11 +27,54 @@ proc flow_copy {copy} {
     return [list $status $output]
 }
 
-proc flow_message {output copy} {
-    if {![regexp -line {^flow: .*$} $output message]} {
-        return "no flow message in: [string range $output end-300 end]"
+# the first line of a step's own message, with the copy's path as COPY
+proc step_message {step output copy} {
+    if {![regexp -line "^$step: .*\$" $output message]} {
+        return "no $step message in: [string range $output end-300 end]"
     }
     return [string map [list $copy COPY] $message]
+}
+
+proc flow_message {output copy} {
+    return [step_message flow $output $copy]
+}
+
+# The netlist of a copy with a stand-in for the xor2 stage: 16 more
+# dcvs_and2_2 of 25 sites, as wide as dcvs_xor2_2 and wider than
+# dcvs_xor2_1, of which eight take b and inv and eight take a and the
+# first eight's outputs, and the four gates of level 1 take their outputs.
+proc add_stage {copy} {
+    set path [file join $copy block eqcmp8.v]
+    set text [read_file $path]
+    set lines "    wire \[7:0\] b_flip;\n    wire \[7:0\] b_flip_n;\n    wire \[7:0\] same;\n    wire \[7:0\] same_n;\n"
+    for {set k 0} {$k < 8} {incr k} {
+        append lines "    dcvs_and2_2 flip_$k (.A(b_out\[$k\]), .A_N(b_out_n\[$k\]), .B(inv_out), .B_N(inv_out_n), .X(b_flip\[$k\]), .X_N(b_flip_n\[$k\]));\n"
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        append lines "    dcvs_and2_2 differ_$k (.A(a_out\[$k\]), .A_N(a_out_n\[$k\]), .B(b_flip\[$k\]), .B_N(b_flip_n\[$k\]), .X(same\[$k\]), .X_N(same_n\[$k\]));\n"
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        set low [expr {2 * $k}]
+        set high [expr {2 * $k + 1}]
+        if {![regsub -line "^\\s*dcvs_and2_1 match_$k \\(.*\\);$" $text \
+                "    dcvs_and2_1 match_$k (.A(same\[$low\]), .A_N(same_n\[$low\]), .B(same\[$high\]), .B_N(same_n\[$high\]), .X(level_1\[$k\]), .X_N(level_1_n\[$k\]));" text]} {
+            error "the netlist has no gate match_$k"
+        }
+    }
+    if {![regsub {\n(\s*// and2 tree, level 1\n\s*// swap)} $text "\n$lines\n\\1" text]} {
+        error "the netlist has no level 1 of the and2 tree"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# a report figure of a copy's or the build's report
+proc report_value {report name} {
+    if {![regexp -line "^$name (.+)\$" $report -> value]} {
+        error "the report has no $name"
+    }
+    return $value
 }
 
 # merges a DEF of tests/cases/block with the built GDS of the named cells
@@ -47,14 +95,16 @@ proc merge_case {def gds_cells {top row_slice}} {
     return [list $status [string map [list $::root ROOT] [string trim $output]] $out]
 }
 
-# routed length of the signal nets of a DEF, from the centre lines of its wires
+# Routed length of the signal nets of a DEF, from the centre lines of its
+# wires. A via's name may stand between two points of a wire, as the DEF
+# that OpenROAD writes after extraction has it.
 proc def_wire_length {def} {
     set text [read_file $def]
     if {![regexp {\nNETS \d+ ;(.*)\nEND NETS} $text -> nets]} {
         error "$def has no NETS section"
     }
     set total 0
-    foreach {-> wire} [regexp -all -inline {(?:ROUTED|NEW)\s+\S+((?:\s*\(\s*[-\d*]+\s+[-\d*]+(?:\s+\d+)?\s*\))+)} $nets] {
+    foreach {-> wire} [regexp -all -inline {(?:ROUTED|NEW)\s+\S+((?:\s*(?:\(\s*[-\d*]+\s+[-\d*]+(?:\s+\d+)?\s*\)|(?!NEW\M)[A-Za-z]\w*))+)} $nets] {
         set previous {}
         foreach {-> x y} [regexp -all -inline {\(\s*([-\d*]+)\s+([-\d*]+)(?:\s+\d+)?\s*\)} $wire] {
             if {[llength $previous]} {
@@ -96,6 +146,53 @@ test block-1.4 {the flow fails without FLOW_HOME} -body {
         [file join $copy block flow.tcl] 2>@1} output]
     list $status [flow_message $output $copy]
 } -result {1 {flow: FLOW_HOME is not set}}
+
+test block-1.5 {the flow fails on a missing Liberty} -body {
+    set copy [block_copy]
+    file delete [file join $copy lib cecasc__tt_025C_1v80.lib]
+    lassign [flow_copy $copy] status output
+    list $status [flow_message $output $copy]
+} -result {1 {flow: missing file COPY/lib/cecasc__tt_025C_1v80.lib}}
+
+# At a utilisation of 0.45 global placement counts 50.4 % of the free area
+# of the present netlist, and 49.8 % at 0.44.
+test block-1.6 {the flow stops when global placement cannot keep its density} -body {
+    set copy [block_copy]
+    set path [file join $copy block floorplan.tcl]
+    set text [read_file $path]
+    if {![regsub -line {^set utilisation 0\.40$} $text {set utilisation 0.45} text]} {
+        error "floorplan.tcl sets no utilisation of 0.40"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [flow_copy $copy] status output
+    list $status [flow_message $output $copy]
+} -result {1 {flow: global placement cannot keep the density 0.5, the core is too small for the cells}}
+
+test block-1.7 {the flow routes the block with a stand-in for the xor2 stage, on a core sized from its cell area} -body {
+    set copy [block_copy]
+    add_stage $copy
+    lassign [flow_copy $copy] status output
+    set report [read_file [file join $copy build block eqcmp8.rpt]]
+    list $status [report_value $report route_violations] [report_value $report {instances dcvs_and2_2}] \
+        [expr {[report_value $report utilisation] < 0.5}]
+} -result {0 0 18 1}
+
+test block-1.8 {the flow fails on missing extraction rules} -body {
+    set copy [block_copy]
+    set fake_home [makeDirectory flow_home_[clock clicks]]
+    set platform [file join $fake_home platforms sky130hs]
+    file mkdir $platform
+    foreach item [glob -directory [file join $::flow_home platforms sky130hs] *] {
+        if {[file tail $item] ne "rcx_patterns.rules"} {
+            file link -symbolic [file join $platform [file tail $item]] $item
+        }
+    }
+    set status [catch {exec env FLOW_HOME=$fake_home openroad -exit -no_init -no_splash -threads 1 \
+        [file join $copy block flow.tcl] 2>@1} output]
+    list $status [string map [list $fake_home FLOW_HOME] [flow_message $output $copy]]
+} -result {1 {flow: missing file FLOW_HOME/platforms/sky130hs/rcx_patterns.rules}}
 
 test block-2.1 {a DEF whose cells all have GDS merges, and no cell is empty} -body {
     lassign [merge_case row_slice.def {tap_1 dcvs_spl_1 fill_1}] status output out
@@ -215,31 +312,280 @@ test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails 
     match_3 {A a_out_n[3] A_N a_out[3] B b_out_n[3] B_N b_out[3] X level_1[3] X_N level_1_n[3]} \
     match_all {A level_2[0] A_N level_2_n[0] B level_2[1] B_N level_2_n[1] X eq X_N eq_n}]
 
-# Runs the gate-level testbench on a netlist with the committed Verilog
-# models: {exit-status last-line}. A missing simulator is an error.
-proc gate_level {netlist} {
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool is not on PATH"
-        }
-    }
-    set folder [makeDirectory gate_level_[clock clicks]]
-    set models [lsort [glob [file join $::root verilog *.v]]]
-    exec iverilog -g2005 -o [file join $folder sim] [file join $::cases eqcmp8_tb.v] $netlist {*}$models
-    set status [catch {exec vvp -n [file join $folder sim]} output]
-    set lines [split [string trim $output] \n]
-    set verdict [lindex [lsearch -all -inline -regexp $lines {^(PASS|FAIL)$}] end]
-    return [list $status $verdict]
+test block-3.9 {the built SPEF holds a net with its connections for each signal net of the built DEF} -body {
+    set spef [read_file [file join $root build block eqcmp8.spef]]
+    set def [read_file [file join $root build block eqcmp8.def]]
+    regexp {\nNETS (\d+) ;} $def -> def_nets
+    set nets [regexp -all -inline {\*D_NET [^\n]*\n\*CONN\n} $spef]
+    set spef_nets [regexp -all {\*D_NET } $spef]
+    list [regexp -line {^\*DESIGN "eqcmp8"$} $spef] [expr {$def_nets > 0}] \
+        [expr {$spef_nets == $def_nets}] [expr {[llength $nets] == $def_nets}]
+} -result {1 1 1 1}
+
+# runs the function run of a copy: {exit-status output}
+proc function_copy {copy} {
+    set status [catch {exec tclsh [file join $copy block function.tcl] 2>@1} output]
+    return [list $status $output]
 }
 
-test block-4.1 {eqcmp8 gives the splitters' rails and eq of the and2 tree for every value of a and b} -body {
-    gate_level [file join $root block eqcmp8.v]
-} -result {0 PASS}
+test block-4.1 {the function run passes on eqcmp8 and counts its checks} -body {
+    set copy [block_copy]
+    lassign [function_copy $copy] status output
+    list $status $output [read_file [file join $copy build block function.txt]]
+} -result {0 {eqcmp8 function: 784 checks passed} {checks 784 failed 0
+}}
 
-test block-4.2 {the gate-level run fails when one rail of a pair in the tree is miswired} -body {
+test block-4.2 {the function run fails when one rail of a pair in the tree is miswired} -body {
     set copy [block_copy]
     apply_patch $copy block_rail_miswired.patch
-    gate_level [file join $copy block eqcmp8.v]
-} -result {0 FAIL}
+    lassign [function_copy $copy] status output
+    list $status [string match "function: * checks failed, see COPY/build/block/function.log" [step_message function $output $copy]] \
+        [file exists [file join $copy build block function.txt]]
+} -result {1 1 0}
+
+test block-4.3 {the function run fails when the two rails of a pair are swapped} -body {
+    set copy [block_copy]
+    apply_patch $copy block_pair_swapped.patch
+    lassign [function_copy $copy] status output
+    list $status [string match "function: * checks failed, see COPY/build/block/function.log" [step_message function $output $copy]] \
+        [regexp -line {^FAIL eq and eq_n at } $output]
+} -result {1 1 1}
+
+test block-4.4 {the function run fails on a missing model and names it} -body {
+    set copy [block_copy]
+    file delete [file join $copy verilog dcvs_and2_4.v]
+    lassign [function_copy $copy] status output
+    list $status [step_message function $output $copy]
+} -result {1 {function: no model for cell dcvs_and2_4, expected COPY/verilog/dcvs_and2_4.v}}
+
+test block-4.5 {the function run fails on a missing testbench} -body {
+    set copy [block_copy]
+    file delete [file join $copy block eqcmp8_tb.v]
+    lassign [function_copy $copy] status output
+    list $status [step_message function $output $copy]
+} -result {1 {function: missing file COPY/block/eqcmp8_tb.v}}
+
+test block-4.6 {a check at 1 ns, before the slowest path of the models settles, fails on outputs that move after it} -body {
+    set copy [block_copy]
+    set path [file join $copy block eqcmp8_tb.v]
+    set text [read_file $path]
+    if {![regsub -line {^(\s*localparam settle =) 5;$} $text {\1 1;} text]} {
+        error "the testbench sets no settling time of 5 ns"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [function_copy $copy] status output
+    list $status [regexp -line {^FAIL output after settling at } $output]
+} -result {1 1}
+
+test block-4.7 {the function run fails on a bench that gives no count of checks} -body {
+    set copy [block_copy]
+    set path [file join $copy block eqcmp8_tb.v]
+    set text [read_file $path]
+    if {![regsub -line {^\s*\$display\("eqcmp8_tb: .*$} $text {} text]} {
+        error "the testbench prints no count of checks"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [function_copy $copy] status output
+    list $status [step_message function $output $copy]
+} -result {1 {function: the bench gives no count of checks, see COPY/build/block/function.log}}
+
+test block-5.1 {a cell area that fills its sites exactly takes no further site} -body {
+    # 7 rows of 3330 and 49 sites of 480, a square core, at a utilisation of 0.5
+    core_size [expr {7 * 3330 * 49 * 480 / 2}] 0.5 480 3330
+} -result {49 7}
+
+test block-5.2 {a cell area one unit past whole sites takes one more site} -body {
+    core_size [expr {7 * 3330 * 49 * 480 / 2 + 1}] 0.5 480 3330
+} -result {50 7}
+
+test block-5.3 {the rows round to the nearest whole number of the square core's side} -body {
+    # sides of 2.49 and 2.51 rows
+    set below [expr {(2.49 * 3330) ** 2}]
+    set above [expr {(2.51 * 3330) ** 2}]
+    list [lindex [core_size $below 1.0 480 3330] 1] [lindex [core_size $above 1.0 480 3330] 1]
+} -result {2 3}
+
+test block-5.4 {a core is at least one row high} -body {
+    core_size 1 1.0 480 3330
+} -result {1 1}
+
+test block-5.5 {a cell area of zero fails} -body {
+    core_size 0 0.4 480 3330
+} -returnCodes error -result {cell area 0 is not positive}
+
+test block-5.6 {a utilisation just past 1 fails} -body {
+    core_size 1000000 1.01 480 3330
+} -returnCodes error -result {utilisation 1.01 is not above 0 and at most 1}
+
+test block-5.7 {a utilisation of zero fails} -body {
+    core_size 1000000 0 480 3330
+} -returnCodes error -result {utilisation 0 is not above 0 and at most 1}
+
+test block-5.8 {a garbled cell area fails} -body {
+    core_size 12x 0.4 480 3330
+} -returnCodes error -result {cell area 12x is not positive}
+
+test block-5.9 {the built core is the one that the rule gives for the netlist's cell area, inside a margin of six sites and one row} -body {
+    set report [read_file [file join $root build block eqcmp8.rpt]]
+    set area 0
+    foreach {-> cell count} [regexp -all -inline -line {^instances (\S+) (\d+)$} $report] {
+        if {![string match fill_* $cell] && ![string match tap_* $cell]} {
+            set width [lindex [regexp -inline {SIZE\s+([\d.]+)} [read_file [file join $root lef $cell.lef]]] 1]
+            incr area [expr {$count * round($width * 1000) * round($template::row_height * 1000)}]
+        }
+    }
+    set text [read_file [file join $root block floorplan.tcl]]
+    regexp -line {^set utilisation ([\d.]+)$} $text -> utilisation
+    lassign [core_size $area $utilisation 480 3330] sites rows
+    set core [format "%.2f x %.2f" [expr {$sites * 0.48}] [expr {$rows * 3.33}]]
+    set die [format "%.2f x %.2f" [expr {$sites * 0.48 + 2 * 6 * 0.48}] [expr {($rows + 2) * 3.33}]]
+    list [expr {[report_value $report core_um] eq $core}] [expr {[report_value $report die_um] eq $die}] \
+        [expr {[report_value $report rows] == $rows}]
+} -result {1 1 1}
+
+# runs the timing run of a copy that holds the built block: {exit-status output}
+proc timing_copy {copy} {
+    file mkdir [file join $copy build block]
+    foreach extension {odb spef} {
+        set built [file join $::root build block eqcmp8.$extension]
+        if {![file exists [file join $copy build block eqcmp8.$extension]]} {
+            file copy $built [file join $copy build block]
+        }
+    }
+    set status [catch {exec openroad -exit -no_init -no_splash -threads 1 [file join $copy block timing.tcl] 2>@1} output]
+    return [list $status $output]
+}
+
+# a file of a copy cut to its first characters
+proc cut_file {path length} {
+    set text [read_file $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string range $text 0 $length-1]
+    close $handle
+}
+
+set worst_path [read_file [file join $cases worst_path.rpt]]
+
+test block-6.1 {the timing path of a report gives its ends, arrival and cell arcs} -body {
+    timing_path $worst_path
+} -result {startpoint {b[2]} endpoint level arrival 0.4006 arcs {{instance split_b_2 cell dcvs_spl_1 from A to X_N edge v slew 0.2803 load 0.0040 delay 0.1500} {instance match_2 cell dcvs_and2_1 from B to X_N edge ^ slew 0.0311 load 0.0022 delay 0.2500}}}
+
+test block-6.2 {an unread line of a timing report fails} -body {
+    timing_path [string map {{match_2/X_N (dcvs_and2_1)} {match_2/X_N dcvs_and2_1}} $worst_path]
+} -returnCodes error -result {unread line of the timing report: 0.0022    0.0205    0.2500    0.4005 ^ match_2/X_N dcvs_and2_1}
+
+test block-6.3 {a timing report without a data arrival time fails} -body {
+    timing_path [regsub -all -line {^.*data arrival time$} $worst_path {}]
+} -returnCodes error -result {the timing report has no data arrival time}
+
+test block-6.4 {a timing report cut before its arrival time fails} -body {
+    timing_path [string range $worst_path 0 [string first "data arrival" $worst_path]-40]
+} -returnCodes error -result {the timing report has no data arrival time}
+
+test block-6.5 {a timing report without columns fails} -body {
+    timing_path [string map {Cap Load} $worst_path]
+} -returnCodes error -result {the timing report has no columns Cap, Slew, Delay and Time}
+
+test block-6.6 {a report of no path fails} -body {
+    timing_path "No paths found.\n"
+} -returnCodes error -result {the timing report has no startpoint}
+
+test block-6.7 {an empty timing report fails} -body {
+    timing_path ""
+} -returnCodes error -result {the timing report has no startpoint}
+
+test block-6.8 {a timing report whose last pin does not arrive at the arrival time fails} -body {
+    timing_path [string map {{0.4006 ^ level (out)} {0.4007 ^ level (out)}} $worst_path]
+} -returnCodes error -result {the last pin of the timing report arrives at 0.4007, not at the data arrival time 0.4006}
+
+test block-6.9 {a timing report with an output pin without its load fails} -body {
+    timing_path [string map {{   0.0022    0.0205} {             0.0205}} $worst_path]
+} -returnCodes error -result {the timing report gives no load on match_2/X_N}
+
+test block-6.10 {the timing run fails on a missing Liberty} -body {
+    set copy [block_copy]
+    file delete [file join $copy lib cecasc__ss_100C_1v60.lib]
+    lassign [timing_copy $copy] status output
+    list $status [step_message timing $output $copy]
+} -result {1 {timing: missing file COPY/lib/cecasc__ss_100C_1v60.lib}}
+
+test block-6.11 {the timing run fails on a missing SPEF} -body {
+    set copy [block_copy]
+    file mkdir [file join $copy build block]
+    file copy [file join $root build block eqcmp8.odb] [file join $copy build block]
+    set status [catch {exec openroad -exit -no_init -no_splash -threads 1 [file join $copy block timing.tcl] 2>@1} output]
+    list $status [step_message timing $output $copy]
+} -result {1 {timing: missing file COPY/build/block/eqcmp8.spef}}
+
+test block-6.12 {the timing run fails on a SPEF cut short} -body {
+    set copy [block_copy]
+    file mkdir [file join $copy build block]
+    file copy [file join $root build block eqcmp8.spef] [file join $copy build block]
+    cut_file [file join $copy build block eqcmp8.spef] 3000
+    lassign [timing_copy $copy] status output
+    list $status [regexp {STA-\d+} $output] [file exists [file join $copy build block timing.txt]]
+} -result {1 1 0}
+
+test block-6.13 {the timing run fails on a Liberty cut short} -body {
+    set copy [block_copy]
+    cut_file [file join $copy lib cecasc__tt_025C_1v80.lib] 20000
+    lassign [timing_copy $copy] status output
+    list $status [file exists [file join $copy build block timing.txt]]
+} -result {1 0}
+
+# The cell delays of a path, each from its arc's table in the Liberty at
+# the reported input slew and load.
+proc liberty_sum {path liberty} {
+    set tree [ladder::liberty $liberty]
+    set sum 0.0
+    foreach arc [dict get $path arcs] {
+        dict with arc {}
+        set outputs [ladder::cell $tree $cell]
+        set type [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]
+        set table [dict get $outputs $to arcs $from $type]
+        set points {}
+        set i 0
+        foreach row [dict get $table rows] {
+            set j 0
+            foreach value $row {
+                dict set points [list $i $j] $value
+                incr j
+            }
+            incr i
+        }
+        set sum [expr {$sum + [bilinear $points [dict get $table slews] [dict get $table loads] $slew $load]}]
+    }
+    return $sum
+}
+
+test block-6.14 {the worst path at tt lies within 2 % of the sum of the Liberty delays of its arcs} -body {
+    set path [timing_path [read_file [file join $root build block timing_tt_025C_1v80.rpt]]]
+    set sum [liberty_sum $path [file join $root lib cecasc__tt_025C_1v80.lib]]
+    set arrival [dict get $path arrival]
+    list [expr {[llength [dict get $path arcs]] >= 2}] [expr {abs($arrival - $sum) <= 0.02 * $sum}]
+} -result {1 1}
+
+# The tables give 0.0651 ns for the fall of X_N of dcvs_spl_1 from A at
+# 0.2803 ns and 4.0 fF, and 0.1001 ns for the rise of X_N of dcvs_and2_1
+# from B at 0.0311 ns and 2.2 fF.
+test block-6.15 {the sum of the Liberty delays of the report case is the sum of its two table values} -body {
+    format %.4f [liberty_sum [timing_path $worst_path] [file join $root lib cecasc__tt_025C_1v80.lib]]
+} -result 0.1652
+
+test block-6.16 {the timing run gives one line for each corner, and ss is slower than tt} -body {
+    set lines [split [string trim [read_file [file join $root build block timing.txt]]] \n]
+    set figures {}
+    foreach line $lines {
+        if {![regexp {^(\S+) worst_path_ns ([\d.]+) from \S+ to \S+$} $line -> corner delay]} {
+            error "unread line of timing.txt: $line"
+        }
+        dict set figures $corner $delay
+    }
+    list [dict keys $figures] [expr {[dict get $figures ss_100C_1v60] > [dict get $figures tt_025C_1v80]}]
+} -result {{tt_025C_1v80 ss_100C_1v60} 1}
 
 cleanupTests
