@@ -12,8 +12,10 @@ the GDS, the extracted netlist and the LEF of every cell.
 |---|---|
 | `make` | builds every view of every cell, the Liberty and Verilog views and the routed block under `build/` |
 | `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
+| `make timing` | times the worst path of the routed `eqcmp8` at every corner (`doc/block.md`) |
+| `make function` | runs the testbench of `eqcmp8` on the committed Verilog models with Icarus Verilog (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
-| `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
+| `make test` | runs the checker, the block's timing and function runs, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
 | `make verilog` | writes the Verilog models from the typical Liberty into `build/verilog/` |
 | `make benches` | runs the output-stage testbench at every corner (`doc/output_stage.md`) |
@@ -36,7 +38,7 @@ off. `SIGNOFF OPEN` means that everything that failed stands in
 
 Magic 8.3 with `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`, KLayout
 with the Python module at `$PYTHON_EXE`, ngspice, OpenROAD with the sky130hs
-platform of `$FLOW_HOME`, Icarus Verilog for the gate-level run of the block
+platform of `$FLOW_HOME`, Icarus Verilog for the function run of the block
 and `signoff` are taken from the machine. `.ci/run`
 installs Tcl, make and patch.
 
@@ -49,7 +51,7 @@ installs Tcl, make and patch.
 | `gen/` | the assembler, its runner and one recipe per cell family |
 | `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
-| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow and the GDS merge |
+| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow, its timing run, its testbench with the function run and the GDS merge |
 | `benches/` | ngspice testbenches of the studies, each with its runner: the clock load and the output stage |
 | `char/` | the characteriser and the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |
@@ -64,7 +66,7 @@ installs Tcl, make and patch.
 | `doc/template.md` | the row template, its tiles and the layout of the splitter and the and2 |
 | `doc/cells.md` | the cells, their output stage, fingers and areas, and the cells not built yet |
 | `doc/checker.md` | the cell checker, its rules and its cases |
-| `doc/block.md` | the block `eqcmp8`, its ports, instances, flow, GDS and results |
+| `doc/block.md` | the block `eqcmp8`, its ports, instances, flow, floorplan, parasitics, timing and function runs, GDS and results |
 | `doc/eqcmp8.png` | the routed block, drawn by `make picture` |
 | `doc/characterisation.md` | the characteriser, its deck and table index, the Liberty and Verilog views and their figures |
 | `doc/output_stage.md` | the output stage, its testbench, the overlap limit, the goals against the kit, their results and the studies of the stage |

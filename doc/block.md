@@ -52,33 +52,37 @@ every row cell of `signoff/cecasc.toml`, as signoff's routed check requires.
 ## Flow
 
 `make block` runs `block/flow.tcl` in OpenROAD with one thread and then merges
-the GDS. The flow writes `build/block/eqcmp8.odb`, `eqcmp8.def`, a log and a
-short report `eqcmp8.rpt`. One file holds each step's numbers.
+the GDS. The flow writes `build/block/eqcmp8.odb`, `eqcmp8.def`, the
+parasitics `eqcmp8.spef`, a log and a short report `eqcmp8.rpt`. One file
+holds each step's numbers.
 
 | step | file | what it does |
 |---|---|---|
-| read | `block/flow.tcl` | the sky130hs technology LEF, `lef/cecasc_site.lef` and `lef/*.lef`, then the netlist |
-| floorplan | `block/floorplan.tcl` | die and core on `SITE cecasc`, rows alternately `N` and `FS` |
+| read | `block/flow.tcl` | the sky130hs technology LEF, `lef/cecasc_site.lef` and `lef/*.lef`, the typical Liberty `lib/cecasc__tt_025C_1v80.lib`, then the netlist |
+| floorplan | `block/floorplan.tcl`, `block/core_size.tcl` | die and core sized from the cell area on `SITE cecasc`, rows alternately `N` and `FS` |
 | tracks | `$FLOW_HOME/platforms/sky130hs/make_tracks.tcl` | the platform's routing tracks |
 | taps | `block/tapcell.tcl` | `tap_1` in a checkerboard, 14 um apart |
 | power | `block/pdn.tcl` | met1 follow-pins, met4 and met5 straps, `VPB` to `VPWR` and `VNB` to `VGND` |
 | place | `block/flow.tcl` | global placement at a density of 0.5, pins on met2 and met3, detailed placement |
 | route | `block/flow.tcl` | global and detailed routing on met1 to met5, antenna check |
 | fill | `block/flow.tcl` | `filler_placement` with `fill_4`, `fill_2` and `fill_1` |
-| RC | `$FLOW_HOME/platforms/sky130hs/setRC.tcl` | the platform's layer RC |
+| parasitics | `block/flow.tcl` | OpenRCX with `$FLOW_HOME/platforms/sky130hs/rcx_patterns.rules`, written as SPEF |
 | report | `block/report.tcl` | the figures below |
 
 The flow reads no cell LEF of the platform, because the platform's cells
-cannot abut cecasc cells (design review S5). It stops with a message that
-begins with `flow:` on a missing file, on a cell of the netlist or of the
-flow that has no LEF, and on any violation left by detailed routing.
+cannot abut cecasc cells (design review S5). It reads the typical Liberty
+so that OpenROAD knows the cells' timing arcs, but no step uses them.
+Placement and routing are not timing driven, and no cell is resized (design
+review R10). It stops with a message that begins with `flow:` on a missing
+file, the Liberty and the extraction rules included, on a cell of the
+netlist or of the flow that has no LEF, on a global placement that cannot
+keep its density and on any violation left by detailed routing. It deletes
+the outputs of an earlier run first, so that a run that stops leaves none.
 
-The core starts at (2.88, 3.33) um, a whole number of sites and of met1
-tracks from the die's origin. The platform's tracks then fall on the
-template's pin columns and met1 tracks. The follow-pins are 0.60 um wide,
-the width of two abutting 0.30 um rails. The straps are 1.60 um wide, on
-met4 every 13.44 um and on met5 every 13.32 um, so that a core of this size
-has two of each net.
+The straps are 1.60 um wide. Those of each net lie on met4 every 13.44 um
+from 6.72 um and on met5 every 13.32 um from 6.66 um, the two nets
+alternating. The follow-pins are 0.60 um wide, the width of two abutting
+0.30 um rails.
 
 The sky130hs technology LEF has no well layers, so OpenROAD drops the `VPB`
 and `VNB` pins of the cells (design review S1), and the global connections of
@@ -90,6 +94,149 @@ Each point of a row lies within 13.92 um, measured along the row, of a tap in
 its own row or in the row that shares the well. signoff's Magic DRC of the
 block runs the full rule style, which includes the latch-up rules LU.2 and
 LU.3 (15 um from any diffusion to a tap).
+
+## Floorplan
+
+The core is sized from the cell area of the netlist, the sum of the LEF
+width times the height of each instance, taps and fill left out. It holds
+that area at a utilisation of 0.40, as near square as whole rows allow.
+
+| quantity | rule |
+|---|---|
+| core area | cell area / 0.40 |
+| rows | the square root of the core area over the row height of 3.33 um, to the nearest whole number, at least 1 |
+| sites of a row | the core area over the height of the rows and the site width of 0.48 um, rounded up |
+| die | the core with a margin of 6 sites, 2.88 um, on the left and right, and of one row, 3.33 um, at the bottom and top |
+
+The core starts at (2.88, 3.33) um, a whole number of sites and of met1
+tracks from the die's origin. The platform's tracks then fall on the
+template's pin columns and met1 tracks. The margin holds the pins and half
+of any strap that falls on the core's edge, which at this size is the last
+strap on met4 and on met5.
+
+Global placement asks for a density of 0.5. It leaves the taps out of the
+free area and counts each cell larger for its pins, by 11 % in this
+netlist, so at 0.40 it sees 44.7 % of the free area filled. At 0.44 it sees
+49.8 %, and at 0.45 it sees 50.4 % and raises its density itself with
+GPL-0302. The flow stops then with a message, which test `block-1.6` plants
+with a utilisation of 0.45. The fixed core of the earlier flow had run at
+0.60 and was placed at a density of 0.66 raised in that way.
+
+For this netlist the rule gives 10 rows of 70 sites. With the cell area of
+442.76 um², the core area is 1106.89 um², whose side of 33.27 um is 9.99
+rows, and the 10 rows of 33.30 um then need 69.25 sites of 0.48 um. Test
+`block-5.9` repeats this from the report's counts and the LEF sizes, and
+tests `block-5.1` to `block-5.8` hold the rounding at its limits and fail
+a cell area or utilisation out of range.
+
+The xor2 stage is to add 16 cells of about 17 and 25 sites. Test `block-1.7`
+runs the flow on a copy whose netlist stands in for that stage with 16
+`dcvs_and2_2` of 25 sites each, eight taking `b` and `inv` and eight taking
+`a` and the first eight's outputs, with the four gates of level 1 taking
+the second eight's outputs. The core grows to 16 rows of 106 sites, 50.88 by
+53.28 um, global placement sees 42.3 %, and detailed routing leaves no
+violation. `signoff run signoff/cecasc.toml --only routed` on a copy of
+commit 145034e built with that netlist passed all 13 items of the routed
+check, with DRC clean in KLayout and Magic and 384 devices matched in LVS.
+
+## Parasitics
+
+After fill the flow extracts the routed wires with OpenRCX, with
+`extract_parasitics -ext_model_file $FLOW_HOME/platforms/sky130hs/rcx_patterns.rules`
+and one process corner, and writes `build/block/eqcmp8.spef`. The rules hold
+a single RC model, so the SPEF has one corner. It is SPEF of IEEE 1481-1999,
+with a `*CONN` section in every net, and OpenRCX grounds coupling
+capacitance below 0.1 fF. Test `block-3.9` finds a net with its connections
+in the SPEF for each signal net of the DEF.
+
+The DEF that OpenROAD writes after extraction names a via between two points
+of a wire, where it wrote the via in a wire of its own before. Test
+`block-3.5` reads both forms.
+
+## Timing
+
+`make timing` runs `block/timing.tcl` in OpenROAD with one thread, and
+`make test` runs it too. It reads the Liberty of each corner of
+`char/library.tcl`, the routed block from `build/block/eqcmp8.odb` and the
+SPEF for each corner, then constrains every path from an input port to an
+output port.
+
+| constraint | value | reason |
+|---|---|---|
+| clock | `virtual`, period 10 ns, no pin | it times the ports without a register |
+| input and output delays | 0 on every port against `virtual` | the arrival time at an output port is then the combinational delay from an input port |
+| input slew | 0.28 ns on every input | the middle slew of the tables, at which the Verilog models take their delays |
+| output load | 0.002 pF on every output | about one input of `dcvs_and2_1`, 1.82 fF on A and 1.88 fF on A_N at tt, the gate that each output of the block is to drive |
+
+The period sets only the slack, which nothing judges yet. The run writes
+the worst path of each corner, from `report_checks -path_delay max` with
+the fields slew, cap and input pins, to `build/block/timing_CORNER.rpt`,
+and one line for each corner to `build/block/timing.txt`, such as
+`tt_025C_1v80 worst_path_ns 0.8939 from a[0] to eq_n`.
+
+The run stops with a message that begins with `timing:` on a missing
+Liberty, block or SPEF, and on a report that `timing_path` of
+`block/timing_report.tcl` cannot read. It reads a report from the rule
+under its columns to the data arrival time, and fails on any other line, on
+a report without a path, start, end or arrival time, on an output pin
+without its load and on a last pin that does not arrive at the arrival
+time. OpenSTA stops the run itself on a Liberty or SPEF cut short.
+
+| failure | test |
+|---|---|
+| missing Liberty | `block-6.10` |
+| missing SPEF | `block-6.11` |
+| SPEF cut short | `block-6.12` |
+| Liberty cut short | `block-6.13` |
+| report with an unread line, without an arrival time, cut short, without columns, of no path, empty, with a wrong last arrival or with an output pin without its load | `block-6.2` to `block-6.9`, on copies of `tests/cases/block/worst_path.rpt` |
+
+Test `block-6.14` adds the Liberty delays of the arcs of the worst path at
+tt, each read from its table at the reported input slew and load, and holds
+the reported arrival time within 2 % of the sum. Test `block-6.15` holds
+that sum on the case report to the two table values read by hand.
+
+## Function run
+
+`make function` runs `block/function.tcl`, and `make test` runs it too. It
+compiles the testbench `block/eqcmp8_tb.v`, `block/eqcmp8.v` and the model in
+`verilog/` of each cell of the netlist with `iverilog -g2012 -gspecify`, so
+that the models' `specify` delays apply, and runs it with `vvp`. It writes
+the bench's output to `build/block/function.log` and the count of checks to
+`build/block/function.txt`.
+
+The vectors are fixed in the bench. An equal pair is one that the
+comparator is to find equal, with `a` equal to `b` and `inv` low, or `a`
+equal to the complement of `b` and `inv` high.
+
+| vectors | count |
+|---|---|
+| every equal pair, with `inv` low and high | 512 |
+| the equal pair of each of the words 00, ff, 55, aa, 0f, f0, 3c and 96 on `a`, with one bit of `b` or of `a` flipped, every bit in turn, with `inv` low and high | 256 |
+| each of those words against the complement of its equal pair, with `inv` low and high | 16 |
+
+`en` and `force_hit` follow the two low bits of the count of checks. Each
+vector holds for 10 ns. At 5 ns, past the slowest path of the models'
+delays, the bench checks the rails of every splitter and `eq` and `eq_n`
+with `!==`, so that an unknown output fails, and from then until the next
+vector any change of an output fails. The expected `eq` comes from the
+bench's function `expected_eq` alone. Today `eq` is asserted when `a[3:0]`
+and `b[3:0]` are all low, and the xor2 stage changes that function to
+`a == (b ^ {8{inv}})`. The bench prints `eqcmp8_tb: N checks, M failed` and
+ends with `$fatal` on any failure.
+
+The run stops with a message that begins with `function:` on a missing
+tool, bench or netlist, on a cell of the netlist without a model, on a bench
+that compiles with errors, on a bench without its count of checks, and on a
+failed check or a nonzero exit.
+
+| failure | test |
+|---|---|
+| `A_N` of `match_0` on `a_out[1]`, planted by `tests/faults/block_rail_miswired.patch` | `block-4.2` |
+| the rails of the `A` pair of `match_01` swapped, planted by `tests/faults/block_pair_swapped.patch` | `block-4.3` |
+| missing model of `dcvs_and2_4` | `block-4.4` |
+| missing testbench | `block-4.5` |
+| checks at 1 ns, before the slowest path settles | `block-4.6` |
+| a bench that prints no count of checks | `block-4.7` |
 
 ## GDS
 
@@ -105,22 +252,30 @@ design.
 
 ## Results
 
-The figures come from `build/block/eqcmp8.rpt`, written by the flow run of
-this netlist on the cells of the commit that adds `dcvs_and2`, with
-`taskset -c 4,5`, and from `signoff run signoff/cecasc.toml` on its output.
+The figures come from `make test` on commit 145034e, with
+`taskset -c 4,5 make -j2 test`, which ran the flow, the timing and function
+runs, the tests and `signoff run signoff/cecasc.toml`. The flow's figures
+are those of `build/block/eqcmp8.rpt`, and the times come from
+`taskset -c 4,5 make block`, `make timing` and `make function` in the same
+clone.
 
 | figure | value |
 |---|---|
-| die | 34.56 um by 33.30 um |
-| core | 28.80 um by 26.64 um, 767.2 um² |
-| rows | 8 of 60 sites |
-| cell area, taps included, fill excluded | 460.3 um² |
-| utilisation | 0.600 |
-| routed wire length of signal nets | 818.3 um |
+| die | 39.36 um by 39.96 um |
+| core | 33.60 um by 33.30 um, 1118.9 um² |
+| rows | 10 of 70 sites |
+| cell area, taps included, fill excluded | 461.9 um² |
+| utilisation, taps included | 0.413 |
+| utilisation that global placement sees, at a density of 0.5 | 0.447 |
+| routed wire length of signal nets | 752.2 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
-| flow and merge time on 2 cores | 5.8 s |
-| signoff's routed check | passed, with DRC clean in KLayout and Magic and 218 devices matched in LVS |
+| worst path at tt_025C_1v80 | 0.8939 ns, `a[0]` to `eq_n` |
+| worst path at ss_100C_1v60 | 1.5320 ns, `a[0]` to `eq_n` |
+| function run | 784 checks, 0 failed |
+| flow and merge time on 2 cores | 4.3 s |
+| timing run and function run | 0.3 s and 0.1 s |
+| signoff's routed check | passed, with DRC clean in KLayout and Magic and 192 devices matched in LVS |
 
 | cell | instances |
 |---|---|
@@ -130,20 +285,34 @@ this netlist on the cells of the commit that adds `dcvs_and2`, with
 | `dcvs_and2_1` | 4 |
 | `dcvs_and2_2` | 2 |
 | `dcvs_and2_4` | 1 |
-| `tap_1` | 10 |
-| `fill_1` | 24 |
-| `fill_2` | 16 |
-| `fill_4` | 34 |
+| `tap_1` | 12 |
+| `fill_1` | 25 |
+| `fill_2` | 11 |
+| `fill_4` | 91 |
 
-The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.28 +
-4 × 8.16 + 2 × 11.04 + 12.96 + 10 × 0.48 = 138.24 um, which is 460.34 um²,
-and over the core's 28.80 × 26.64 = 767.23 um² gives 0.600. Test
+The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.76 +
+4 × 6.24 + 2 × 12.00 + 17.76 + 12 × 0.48 = 138.72 um, which is 461.94 um²,
+and over the core's 33.60 × 33.30 = 1118.88 um² gives 0.413. Test
 `block-3.6` repeats this sum from the report's counts and the LEF sizes.
-Test `block-3.5` adds the centre lines of the DEF's wires, 824.7 um for this
+Test `block-3.5` adds the centre lines of the DEF's wires, 758.8 um for this
 netlist, and holds the reported length within 2 % of it. Test `block-3.7`
 counts the logic cells of the DEF against the table above, and test
 `block-3.8` holds every pin of the and2 tree to the net that the netlist
 gives it.
+
+The worst path at both corners falls through every level of the tree, on
+the falling edge of `a[0]` and of `X_N` of each gate.
+
+| arc | cell | input slew at tt | load at tt | delay at tt | delay at ss |
+|---|---|---|---|---|---|
+| `split_a_0` A to X | `dcvs_spl_1` | 0.2802 ns | 5.9 fF | 0.2145 ns | 0.2819 ns |
+| `match_0` A_N to X_N | `dcvs_and2_1` | 0.0420 ns | 4.8 fF | 0.2433 ns | 0.4468 ns |
+| `match_01` A_N to X_N | `dcvs_and2_2` | 0.0262 ns | 6.2 fF | 0.2231 ns | 0.4103 ns |
+| `match_all` A_N to X_N | `dcvs_and2_4` | 0.0227 ns | 4.7 fF | 0.2123 ns | 0.3923 ns |
+
+At tt the four cell delays add to 0.8932 ns and the wires to 0.0007 ns. The
+Liberty tables at the same slews and loads give 0.8934 ns, which test
+`block-6.14` holds within 2 % of the arrival time.
 
 ![eqcmp8 routed](eqcmp8.png)
 
@@ -152,10 +321,10 @@ gives it.
 
 ## Not done yet
 
-The flow reads no Liberty, so placement and routing are not timing driven,
-and no timing is reported, although the characteriser already writes the
-typical Liberty that the flow is to read. The block's timing, density and antennas are
-not judged by signoff's routed check. The antenna figure above is
-OpenROAD's own. The core keeps its size until the xor2 stage, when
-`plan:block:floorplan` sizes it from the cell area. The remaining stages of
-the comparator stand in `signoff/pending` as `plan:block:eqcmp8`.
+The block's timing, density and antennas are not judged by signoff's routed
+check. The antenna figure above is OpenROAD's own, and the timing figures
+are those of the timing run. The platform's extraction rules hold one RC
+model, so the timing run reads the same SPEF at tt and at ss, and the ss
+figure carries no maximum RC, which stands in `signoff/pending` as
+`plan:block:rc_corner`. The remaining stages of the comparator stand there
+as `plan:block:eqcmp8`.
