@@ -154,13 +154,13 @@ test block-1.5 {the flow fails on a missing Liberty} -body {
     list $status [flow_message $output $copy]
 } -result {1 {flow: missing file COPY/lib/cecasc__tt_025C_1v80.lib}}
 
-# At a utilisation of 0.45 global placement counts 50.4 % of the free area
-# of the present netlist, and 49.8 % at 0.44.
+# At a utilisation of 0.50 the logic cells alone fill the density of 0.5,
+# and the taps take free area, so that no netlist fits.
 test block-1.6 {the flow stops when global placement cannot keep its density} -body {
     set copy [block_copy]
     set path [file join $copy block floorplan.tcl]
     set text [read_file $path]
-    if {![regsub -line {^set utilisation 0\.40$} $text {set utilisation 0.45} text]} {
+    if {![regsub -line {^set utilisation 0\.40$} $text {set utilisation 0.50} text]} {
         error "floorplan.tcl sets no utilisation of 0.40"
     }
     set handle [open $path w]

@@ -118,8 +118,9 @@ Global placement asks for a density of 0.5. It leaves the taps out of the
 free area and counts each cell larger for its pins, by 11 % in this
 netlist, so at 0.40 it sees 44.7 % of the free area filled. At 0.44 it sees
 49.8 %, and at 0.45 it sees 50.4 % and raises its density itself with
-GPL-0302. The flow stops then with a message, which test `block-1.6` plants
-with a utilisation of 0.45. The fixed core of the earlier flow had run at
+GPL-0302. The flow stops then with a message. Test `block-1.6` plants a
+utilisation of 0.50, at which the cells alone fill the density and no
+netlist fits, because the taps take part of the free area. The fixed core of the earlier flow had run at
 0.60 and was placed at a density of 0.66 raised in that way.
 
 For this netlist the rule gives 10 rows of 70 sites. With the cell area of
