@@ -12,16 +12,10 @@ module eqcmp8_tb;
     reg en;
     reg force_hit;
     reg inv;
-    wire [7:0] a_out;
-    wire [7:0] a_out_n;
-    wire [7:0] b_out;
-    wire [7:0] b_out_n;
     wire en_out;
     wire en_out_n;
     wire force_hit_out;
     wire force_hit_out_n;
-    wire inv_out;
-    wire inv_out_n;
     wire eq;
     wire eq_n;
 
@@ -35,20 +29,18 @@ module eqcmp8_tb;
 
     eqcmp8 dut (
         .a(a), .b(b), .en(en), .force_hit(force_hit), .inv(inv),
-        .a_out(a_out), .a_out_n(a_out_n), .b_out(b_out), .b_out_n(b_out_n),
         .en_out(en_out), .en_out_n(en_out_n),
         .force_hit_out(force_hit_out), .force_hit_out_n(force_hit_out_n),
-        .inv_out(inv_out), .inv_out_n(inv_out_n),
         .eq(eq), .eq_n(eq_n)
     );
 
-    // the comparator's function, which the xor2 stage changes to a == (b ^ {8{inv}})
+    // the comparator's function
     function expected_eq;
         input [7:0] a;
         input [7:0] b;
         input inv;
         begin
-            expected_eq = a[3:0] == 4'b0 && b[3:0] == 4'b0;
+            expected_eq = a == (b ^ {8{inv}});
         end
     endfunction
 
@@ -75,10 +67,8 @@ module eqcmp8_tb;
             force_hit = checks[1];
             #settle;
             checks = checks + 1;
-            if (a_out !== a || a_out_n !== ~a || b_out !== b || b_out_n !== ~b
-                    || en_out !== en || en_out_n !== !en
-                    || force_hit_out !== force_hit || force_hit_out_n !== !force_hit
-                    || inv_out !== inv || inv_out_n !== !inv)
+            if (en_out !== en || en_out_n !== !en
+                    || force_hit_out !== force_hit || force_hit_out_n !== !force_hit)
                 report("splitter rails");
             if (eq !== expected_eq(a, b, inv) || eq_n !== !expected_eq(a, b, inv))
                 report("eq and eq_n");
@@ -87,8 +77,7 @@ module eqcmp8_tb;
         end
     endtask
 
-    always @(a_out or a_out_n or b_out or b_out_n or en_out or en_out_n
-            or force_hit_out or force_hit_out_n or inv_out or inv_out_n or eq or eq_n)
+    always @(en_out or en_out_n or force_hit_out or force_hit_out_n or eq or eq_n)
         if (settled)
             report("output after settling");
 

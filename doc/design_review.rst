@@ -668,10 +668,11 @@ such a run or with arithmetic.
      - The core is sized from the cell area on the site and track grid,
        and a test runs the flow on a netlist twice the present size.
      - ``block/floorplan.tcl`` sizes the core at a utilisation of 0.40
-       (``doc/block.md``, "Floorplan"). Test ``block-1.7`` routes the
-       block with 16 more ``dcvs_and2_2`` in place of the xor2 stage, 2.4
-       times the present logic sites, and test ``block-1.6`` stops the flow
-       when global placement cannot keep its density.
+       (``doc/block.md``, "Floorplan"). The block routes with its two
+       xor2 stages, 2.4 times the logic sites of the netlist that the
+       review read, in ``make block`` and signoff's routed check, and test
+       ``block-1.6`` stops the flow when global placement cannot keep its
+       density.
    * - V6
      - costs
      - The splitter's goals measure delay and energy against the hd pairs

@@ -39,36 +39,6 @@ proc flow_message {output copy} {
     return [step_message flow $output $copy]
 }
 
-# The netlist of a copy with a stand-in for the xor2 stage: 16 more
-# dcvs_and2_2 of 25 sites, as wide as dcvs_xor2_2 and wider than
-# dcvs_xor2_1, of which eight take b and inv and eight take a and the
-# first eight's outputs, and the four gates of level 1 take their outputs.
-proc add_stage {copy} {
-    set path [file join $copy block eqcmp8.v]
-    set text [read_file $path]
-    set lines "    wire \[7:0\] b_flip;\n    wire \[7:0\] b_flip_n;\n    wire \[7:0\] same;\n    wire \[7:0\] same_n;\n"
-    for {set k 0} {$k < 8} {incr k} {
-        append lines "    dcvs_and2_2 flip_$k (.A(b_out\[$k\]), .A_N(b_out_n\[$k\]), .B(inv_out), .B_N(inv_out_n), .X(b_flip\[$k\]), .X_N(b_flip_n\[$k\]));\n"
-    }
-    for {set k 0} {$k < 8} {incr k} {
-        append lines "    dcvs_and2_2 differ_$k (.A(a_out\[$k\]), .A_N(a_out_n\[$k\]), .B(b_flip\[$k\]), .B_N(b_flip_n\[$k\]), .X(same\[$k\]), .X_N(same_n\[$k\]));\n"
-    }
-    for {set k 0} {$k < 4} {incr k} {
-        set low [expr {2 * $k}]
-        set high [expr {2 * $k + 1}]
-        if {![regsub -line "^\\s*dcvs_and2_1 match_$k \\(.*\\);$" $text \
-                "    dcvs_and2_1 match_$k (.A(same\[$low\]), .A_N(same_n\[$low\]), .B(same\[$high\]), .B_N(same_n\[$high\]), .X(level_1\[$k\]), .X_N(level_1_n\[$k\]));" text]} {
-            error "the netlist has no gate match_$k"
-        }
-    }
-    if {![regsub {\n(\s*// and2 tree, level 1\n\s*// swap)} $text "\n$lines\n\\1" text]} {
-        error "the netlist has no level 1 of the and2 tree"
-    }
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # a report figure of a copy's or the build's report
 proc report_value {report name} {
     if {![regexp -line "^$name (.+)\$" $report -> value]} {
@@ -169,15 +139,6 @@ test block-1.6 {the flow stops when global placement cannot keep its density} -b
     lassign [flow_copy $copy] status output
     list $status [flow_message $output $copy]
 } -result {1 {flow: global placement cannot keep the density 0.5, the core is too small for the cells}}
-
-test block-1.7 {the flow routes the block with a stand-in for the xor2 stage, on a core sized from its cell area} -body {
-    set copy [block_copy]
-    add_stage $copy
-    lassign [flow_copy $copy] status output
-    set report [read_file [file join $copy build block eqcmp8.rpt]]
-    list $status [report_value $report route_violations] [report_value $report {instances dcvs_and2_2}] \
-        [expr {[report_value $report utilisation] < 0.5}]
-} -result {0 0 18 1}
 
 test block-1.8 {the flow fails on missing extraction rules} -body {
     set copy [block_copy]
@@ -285,7 +246,7 @@ test block-3.7 {the built DEF places every logic cell of the netlist} -body {
         }
     }
     lsort -stride 2 -index 0 $counts
-} -result {dcvs_and2_1 4 dcvs_and2_2 2 dcvs_and2_4 1 dcvs_spl_1 16 dcvs_spl_2 2 dcvs_spl_4 1}
+} -result {dcvs_and2_1 4 dcvs_and2_2 2 dcvs_and2_4 1 dcvs_spl_1 16 dcvs_spl_2 2 dcvs_spl_4 1 dcvs_xor2_1 8 dcvs_xor2_2 8}
 
 test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails and the upper levels straight} -body {
     set text [read_file [file join $root build block eqcmp8.def]]
@@ -304,12 +265,12 @@ test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails 
     }
     set result
 } -result [list \
-    match_0 {A a_out_n[0] A_N a_out[0] B b_out_n[0] B_N b_out[0] X level_1[0] X_N level_1_n[0]} \
+    match_0 {A differ_n[0] A_N differ[0] B differ_n[1] B_N differ[1] X level_1[0] X_N level_1_n[0]} \
     match_01 {A level_1[0] A_N level_1_n[0] B level_1[1] B_N level_1_n[1] X level_2[0] X_N level_2_n[0]} \
-    match_1 {A a_out_n[1] A_N a_out[1] B b_out_n[1] B_N b_out[1] X level_1[1] X_N level_1_n[1]} \
-    match_2 {A a_out_n[2] A_N a_out[2] B b_out_n[2] B_N b_out[2] X level_1[2] X_N level_1_n[2]} \
+    match_1 {A differ_n[2] A_N differ[2] B differ_n[3] B_N differ[3] X level_1[1] X_N level_1_n[1]} \
+    match_2 {A differ_n[4] A_N differ[4] B differ_n[5] B_N differ[5] X level_1[2] X_N level_1_n[2]} \
     match_23 {A level_1[2] A_N level_1_n[2] B level_1[3] B_N level_1_n[3] X level_2[1] X_N level_2_n[1]} \
-    match_3 {A a_out_n[3] A_N a_out[3] B b_out_n[3] B_N b_out[3] X level_1[3] X_N level_1_n[3]} \
+    match_3 {A differ_n[6] A_N differ[6] B differ_n[7] B_N differ[7] X level_1[3] X_N level_1_n[3]} \
     match_all {A level_2[0] A_N level_2_n[0] B level_2[1] B_N level_2_n[1] X eq X_N eq_n}]
 
 test block-3.9 {the built SPEF holds a net with its connections for each signal net of the built DEF} -body {
@@ -542,11 +503,11 @@ test block-6.13 {the timing run fails on a Liberty cut short} -body {
 proc liberty_sum {path liberty} {
     set tree [ladder::liberty $liberty]
     set sum 0.0
+    set input_edge ""
     foreach arc [dict get $path arcs] {
         dict with arc {}
-        set outputs [ladder::cell $tree $cell]
         set type [expr {$edge eq "^" ? "cell_rise" : "cell_fall"}]
-        set table [dict get $outputs $to arcs $from $type]
+        set table [liberty_table $tree $cell $from $to $input_edge $edge $type]
         set points {}
         set i 0
         foreach row [dict get $table rows] {
@@ -558,8 +519,47 @@ proc liberty_sum {path liberty} {
             incr i
         }
         set sum [expr {$sum + [bilinear $points [dict get $table slews] [dict get $table loads] $slew $load]}]
+        set input_edge $edge
     }
     return $sum
+}
+
+# The table of an arc of a cell. Where a pin has arcs of both senses to an
+# output, as an exclusive-or has, the input edge picks the sense.
+proc liberty_table {tree cell from to input_edge output_edge type} {
+    set found {}
+    foreach group [parse::groups [lindex $tree 0 3] cell] {
+        if {[lindex $group 2] ne $cell} {
+            continue
+        }
+        foreach pin [parse::groups [lindex $group 3] pin] {
+            if {[lindex $pin 2] ne $to} {
+                continue
+            }
+            foreach timing [parse::groups [lindex $pin 3] timing] {
+                set body [lindex $timing 3]
+                if {[parse::attribute $body related_pin] eq $from} {
+                    lappend found $body
+                }
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "the library has no arc of $cell from $from to $to"
+    }
+    if {[llength $found] > 1} {
+        if {$input_edge eq ""} {
+            error "$cell has [llength $found] arcs from $from to $to and the path gives no input edge"
+        }
+        set sense [expr {$input_edge eq $output_edge ? "positive_unate" : "negative_unate"}]
+        set found [lmap body $found {
+            expr {[parse::attribute $body timing_sense] eq $sense ? $body : [continue]}
+        }]
+        if {[llength $found] != 1} {
+            error "$cell has [llength $found] arcs of $sense from $from to $to"
+        }
+    }
+    return [ladder::table [lindex $found 0] $type]
 }
 
 test block-6.14 {the worst path at tt lies within 2 % of the sum of the Liberty delays of its arcs} -body {

@@ -227,7 +227,7 @@ test char-7.5 {the switching input's partner is left to its own source} -body {
 
 test char-8.1 {every Verilog delay is entry [3][3] of its arc's table in the typical Liberty, and no other entry} -body {
     specify_errors [read_file [file join $root lib cecasc__tt_025C_1v80.lib]] [lsort [glob [file join $root verilog *.v]]]
-} -result {60 {}}
+} -result {124 {}}
 
 test char-8.2 {the table reader of test char-8.1 finds a planted change} -body {
     set library [read_file [file join $root lib cecasc__tt_025C_1v80.lib]]

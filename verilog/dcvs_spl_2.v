@@ -12,8 +12,8 @@ module dcvs_spl_2 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.203304, 0.214279);
-        (A -=> X_N) = (0.213130, 0.150281);
+        (A +=> X) = (0.203302, 0.214267);
+        (A -=> X_N) = (0.213132, 0.150278);
     endspecify
 endmodule
 `endcelldefine

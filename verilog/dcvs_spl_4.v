@@ -12,8 +12,8 @@ module dcvs_spl_4 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.199110, 0.208797);
-        (A -=> X_N) = (0.213124, 0.150279);
+        (A +=> X) = (0.199105, 0.208785);
+        (A -=> X_N) = (0.213125, 0.150276);
     endspecify
 endmodule
 `endcelldefine

@@ -2,10 +2,11 @@
 
 `eqcmp8` is the routed block of the library, an 8-bit dual-rail equality
 comparator registered by `dcvs_saff_1`, as the plan's section "Block"
-describes. It grows with the library. Today it holds the comparator's input
-stage, the splitters, and its and2 tree. The splitters bring their dual-rail
-outputs to ports until the next stages exist, and the tree drives `eq` and
-`eq_n`. Its netlist `block/eqcmp8.v` is structural Verilog written
+describes. It grows with the library. Today it holds the comparator's
+combinational part, the splitters, the two xor2 stages and the and2 tree,
+which drives `eq` and `eq_n`. The splitters of `en` and `force_hit` bring
+their dual-rail outputs to ports until the stages that take them exist. Its
+netlist `block/eqcmp8.v` is structural Verilog written
 by hand. It is neither synthesised nor resized, so the drive of every
 instance is the one that the netlist names (design review R10).
 
@@ -17,10 +18,8 @@ instance is the one that the netlist names (design review R10).
 | `en` | input | 1 | register enable |
 | `force_hit` | input | 1 | forces a hit, the plan's `force`, which is a Verilog keyword |
 | `inv` | input | 1 | inverts `b` before the comparison |
-| `a_out`, `a_out_n` | output | 8 | dual-rail `a` |
-| `b_out`, `b_out_n` | output | 8 | dual-rail `b` |
-| `en_out`, `en_out_n`, `force_hit_out`, `force_hit_out_n`, `inv_out`, `inv_out_n` | output | 1 each | dual-rail `en`, `force_hit` and `inv` |
-| `eq`, `eq_n` | output | 1 each | dual-rail output of the and2 tree |
+| `en_out`, `en_out_n`, `force_hit_out`, `force_hit_out_n` | output | 1 each | dual-rail `en` and `force_hit` |
+| `eq`, `eq_n` | output | 1 each | dual-rail result, `eq` asserted when `a` equals `b`, or its complement with `inv` high |
 
 The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
 
@@ -31,20 +30,27 @@ The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
 | inputs to dual rail | `split_a_0` to `split_a_7` | `dcvs_spl_1` | `a[i]` |
 | inputs to dual rail | `split_b_0` to `split_b_7` | `dcvs_spl_1` | `b[i]` |
 | inputs to dual rail | `split_en`, `split_force_hit` | `dcvs_spl_2` | `en`, `force_hit` |
-| inputs to dual rail | `split_inv` | `dcvs_spl_4` | `inv`, which will fan out to eight gates |
-| and2 tree, level 1 | `match_0` to `match_3` | `dcvs_and2_1` | the outputs of `split_a_k` and `split_b_k`, with swapped rails |
+| inputs to dual rail | `split_inv` | `dcvs_spl_4` | `inv`, which fans out to eight gates |
+| `b ^ inv` | `invert_0` to `invert_7` | `dcvs_xor2_1` | `b_rail[k]` on A, `inv_rail` on B |
+| `a ^ b ^ inv` | `compare_0` to `compare_7` | `dcvs_xor2_2` | `a_rail[k]` on A, `b_inv[k]` on B |
+| and2 tree, level 1 | `match_0` to `match_3` | `dcvs_and2_1` | `differ[2k]` and `differ[2k+1]`, with swapped rails |
 | and2 tree, level 2 | `match_01`, `match_23` | `dcvs_and2_2` | `level_1[0]` and `level_1[1]`, `level_1[2]` and `level_1[3]` |
 | and2 tree, level 3 | `match_all` | `dcvs_and2_4` | `level_2[0]` and `level_2[1]` |
 
-The plan feeds the tree from the xor2 stage with swapped rails. Until that
-stage exists, gate `match_k` takes its `A` pair from `split_a_k` and its `B`
-pair from `split_b_k`, for k from 0 to 3, with `A` on the splitter's `X_N` and
-`A_N` on its `X`, and likewise for `B`. So `eq` is asserted when `a[3:0]` and
-`b[3:0]` are all low. Levels 2 and 3 take their pairs with straight rails.
-Level 1 drives `level_1[3:0]` and `level_1_n[3:0]`, level 2 drives
-`level_2[1:0]` and `level_2_n[1:0]`, and level 3 drives `eq` and `eq_n`.
-Every dual-rail pin is connected as a pair. The splitters of bits 4 to 7
-drive only their ports.
+The splitters drive `a_rail`, `b_rail` and `inv_rail` with their
+complements. The first xor2 stage gives `b_inv[k]`, `b[k] ^ inv`, and the
+second `differ[k]`, `a[k] ^ b[k] ^ inv`, which is asserted where the bits
+differ. `inv` reaches the B pair of the first stage, whose four gates a
+rail take more charge than the A pair's two, because `split_inv` is the
+strongest splitter. The first stage takes drive 1, since each of its
+outputs drives one B pair, and the second takes drive 2, so that the block
+places both drives. Gate `match_k` of level 1 takes `differ[2k]` on its A
+pair and `differ[2k+1]` on its B pair with swapped rails, `A` on `X_N` and
+`A_N` on `X`, so that it is asserted when neither bit differs. Levels 2 and
+3 take their pairs with straight rails. Level 1 drives `level_1[3:0]` and
+`level_1_n[3:0]`, level 2 drives `level_2[1:0]` and `level_2_n[1:0]`, and
+level 3 drives `eq` and `eq_n`. Every dual-rail pin is connected as a
+pair.
 
 The flow adds `tap_1`, `fill_1`, `fill_2` and `fill_4`, so that the block uses
 every row cell of `signoff/cecasc.toml`, as signoff's routed check requires.
@@ -115,30 +121,22 @@ of any strap that falls on the core's edge, which at this size is the last
 strap on met4 and on met5.
 
 Global placement asks for a density of 0.5. It leaves the taps out of the
-free area and counts each cell larger for its pins, by 11 % in this
-netlist, so at 0.40 it sees 44.7 % of the free area filled. At 0.44 it sees
-49.8 %, and at 0.45 it sees 50.4 % and raises its density itself with
-GPL-0302. The flow stops then with a message. Test `block-1.6` plants a
+free area and counts each cell larger for its pins, by 12 % in this
+netlist, so at 0.40 it sees 44.8 % of the free area filled. With the
+earlier netlist of the splitters and the and2 tree it saw 49.8 % at 0.44,
+and at 0.45 it saw 50.4 % and raised its density itself with GPL-0302. The
+flow stops then with a message. Test `block-1.6` plants a
 utilisation of 0.50, at which the cells alone fill the density and no
 netlist fits, because the taps take part of the free area. The fixed core of the earlier flow had run at
 0.60 and was placed at a density of 0.66 raised in that way.
 
-For this netlist the rule gives 10 rows of 70 sites. With the cell area of
-442.76 um², the core area is 1106.89 um², whose side of 33.27 um is 9.99
-rows, and the 10 rows of 33.30 um then need 69.25 sites of 0.48 um. Test
+For this netlist the rule gives 16 rows of 105 sites. With the cell area of
+1069.33 um², 669 sites, the core area is 2673.32 um², whose side of
+51.70 um is 15.53 rows, and the 16 rows of 53.28 um then need 104.53 sites
+of 0.48 um. Test
 `block-5.9` repeats this from the report's counts and the LEF sizes, and
 tests `block-5.1` to `block-5.8` hold the rounding at its limits and fail
 a cell area or utilisation out of range.
-
-The xor2 stage is to add 16 cells of about 17 and 25 sites. Test `block-1.7`
-runs the flow on a copy whose netlist stands in for that stage with 16
-`dcvs_and2_2` of 25 sites each, eight taking `b` and `inv` and eight taking
-`a` and the first eight's outputs, with the four gates of level 1 taking
-the second eight's outputs. The core grows to 16 rows of 106 sites, 50.88 by
-53.28 um, global placement sees 42.3 %, and detailed routing leaves no
-violation. `signoff run signoff/cecasc.toml --only routed` on a copy of
-commit 145034e built with that netlist passed all 13 items of the routed
-check, with DRC clean in KLayout and Magic and 384 devices matched in LVS.
 
 ## Parasitics
 
@@ -173,7 +171,7 @@ The period sets only the slack, which nothing judges yet. The run writes
 the worst path of each corner, from `report_checks -path_delay max` with
 the fields slew, cap and input pins, to `build/block/timing_CORNER.rpt`,
 and one line for each corner to `build/block/timing.txt`, such as
-`tt_025C_1v80 worst_path_ns 0.8939 from a[0] to eq_n`.
+`tt_025C_1v80 worst_path_ns 1.3497 from b[6] to eq_n`.
 
 The run stops with a message that begins with `timing:` on a missing
 Liberty, block or SPEF, and on a report that `timing_path` of
@@ -217,11 +215,10 @@ equal to the complement of `b` and `inv` high.
 
 `en` and `force_hit` follow the two low bits of the count of checks. Each
 vector holds for 10 ns. At 5 ns, past the slowest path of the models'
-delays, the bench checks the rails of every splitter and `eq` and `eq_n`
-with `!==`, so that an unknown output fails, and from then until the next
-vector any change of an output fails. The expected `eq` comes from the
-bench's function `expected_eq` alone. Today `eq` is asserted when `a[3:0]`
-and `b[3:0]` are all low, and the xor2 stage changes that function to
+delays, the bench checks the rails of the `en` and `force_hit` splitters
+and `eq` and `eq_n` with `!==`, so that an unknown output fails, and from
+then until the next vector any change of an output fails. The expected
+`eq` comes from the bench's function `expected_eq` alone, which gives
 `a == (b ^ {8{inv}})`. The bench prints `eqcmp8_tb: N checks, M failed` and
 ends with `$fatal` on any failure.
 
@@ -232,7 +229,7 @@ failed check or a nonzero exit.
 
 | failure | test |
 |---|---|
-| `A_N` of `match_0` on `a_out[1]`, planted by `tests/faults/block_rail_miswired.patch` | `block-4.2` |
+| `A_N` of `match_0` on `differ[1]`, planted by `tests/faults/block_rail_miswired.patch` | `block-4.2` |
 | the rails of the `A` pair of `match_01` swapped, planted by `tests/faults/block_pair_swapped.patch` | `block-4.3` |
 | missing model of `dcvs_and2_4` | `block-4.4` |
 | missing testbench | `block-4.5` |
