@@ -8,7 +8,7 @@ MN_B_N_RESET RESET_N B_N STACK_A_N VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2
 MP_SET SET_N RESET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4
 MP_RESET RESET_N SET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4
 MN_X X SET_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
-MP_X X SET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4
+MP_X X SET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
 MN_X_N X_N RESET_N VGND VNB sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=4
-MP_X_N X_N RESET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4
+MP_X_N X_N RESET_N VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2
 .ends

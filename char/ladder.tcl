@@ -1,6 +1,5 @@
 namespace eval ladder {
-    variable families {dcvs_spl dcvs_and2}
-    variable drives {1 2 4}
+    variable families {dcvs_spl {1 2 4} dcvs_and2 {1 2 4} dcvs_xor2 {1 2}}
 }
 
 # the Liberty of a file as a tree
@@ -75,7 +74,9 @@ proc ladder::table {body type} {
 }
 
 # A cell's outputs, each with its max_capacitance and its arcs. The outputs
-# are those of char/library.tcl, and each has at least one arc.
+# are those of char/library.tcl, and each has at least one arc. An arc is
+# named by its related pin, and where a pin has a positive and a negative
+# unate arc to one output, as an exclusive-or has, by the pin and the sense.
 proc ladder::cell {tree name} {
     set found {}
     foreach group [parse::groups [lindex $tree 0 3] cell] {
@@ -106,18 +107,30 @@ proc ladder::cell {tree name} {
             if {![string is double -strict $limit] || $limit <= 0} {
                 error "max_capacitance $limit is no positive number"
             }
-            set arcs {}
+            set bodies {}
             foreach timing [parse::groups $pin_body timing] {
                 set timing_body [lindex $timing 3]
-                set related [parse::attribute $timing_body related_pin]
-                if {[dict exists $arcs $related]} {
-                    error "two arcs from $related"
+                dict lappend bodies [parse::attribute $timing_body related_pin] $timing_body
+            }
+            set arcs {}
+            dict for {related group} $bodies {
+                set senses [lmap timing_body $group {
+                    expr {[catch {parse::attribute $timing_body timing_sense} sense] ? "" : $sense}
+                }]
+                if {[llength $group] == 1} {
+                    set names [list $related]
+                } elseif {[llength $group] == 2 && [lsort $senses] eq {negative_unate positive_unate}} {
+                    set names [lmap sense $senses {list $related $sense}]
+                } else {
+                    error "[llength $group] arcs from $related of the senses [join $senses {, }]"
                 }
-                foreach type {cell_rise cell_fall} {
-                    if {[catch {table $timing_body $type} table]} {
-                        error "arc from $related: $table"
+                foreach arc $names timing_body $group {
+                    foreach type {cell_rise cell_fall} {
+                        if {[catch {table $timing_body $type} table]} {
+                            error "arc from [join $arc]: $table"
+                        }
+                        dict set arcs $arc $type $table
                     }
-                    dict set arcs $related $type $table
                 }
             }
             if {![dict size $arcs]} {
@@ -184,7 +197,11 @@ proc ladder::compare {lower higher limit} {
 # next lower drive, at the loads of its own table up to the lower drive's
 # max_capacitance. Each violation is a dict.
 proc ladder::violations {tree family} {
-    variable drives
+    variable families
+    if {![dict exists $families $family]} {
+        error "no drive ladder for the family $family"
+    }
+    set drives [dict get $families $family]
     if {[catch {parse::attribute [lindex $tree 0 3] default_operating_conditions} corner]} {
         error "the library names no default_operating_conditions"
     }
@@ -205,7 +222,7 @@ proc ladder::violations {tree family} {
             foreach related [lsort -unique [concat [dict keys $lower_arcs] [dict keys $higher_arcs]]] {
                 foreach {cell arcs} [list $lower $lower_arcs $higher $higher_arcs] {
                     if {![dict exists $arcs $related]} {
-                        error "$cell has no arc from $related to $output"
+                        error "$cell has no arc from [join $related] to $output"
                     }
                 }
                 foreach type {cell_rise cell_fall} {
@@ -213,7 +230,7 @@ proc ladder::violations {tree family} {
                         compare [dict get $lower_arcs $related $type] [dict get $higher_arcs $related $type] \
                             [dict get $lower_outputs $output max_capacitance]
                     } points]} {
-                        error "$higher against $lower, $related to $output $type: $points"
+                        error "$higher against $lower, [join $related] to $output $type: $points"
                     }
                     foreach point $points {
                         lassign $point slew load lower_delay higher_delay
@@ -250,7 +267,7 @@ proc ladder::worst {violations} {
 proc ladder::line {violation} {
     dict with violation {
         return [format "%s against %s, %s, %s to %s %s, slew %g ps, load %g fF: %.3f ps against %.3f ps" \
-            $higher $lower $corner $related $output $type [expr {$slew * 1e3}] [expr {$load * 1e3}] \
+            $higher $lower $corner [join $related] $output $type [expr {$slew * 1e3}] [expr {$load * 1e3}] \
             [expr {$higher_delay * 1e3}] [expr {$lower_delay * 1e3}]]
     }
 }

@@ -13,8 +13,8 @@ namespace eval library {
         dcvs_and2_1 {load_scale 2 inputs {A B} complements {A A_N B B_N} outputs {X A&B X_N !(A&B)}}
         dcvs_and2_2 {load_scale 4 inputs {A B} complements {A A_N B B_N} outputs {X A&B X_N !(A&B)}}
         dcvs_and2_4 {load_scale 6 inputs {A B} complements {A A_N B B_N} outputs {X A&B X_N !(A&B)}}
-        dcvs_xor2_1 {load_scale 2 inputs {A B} complements {A A_N B B_N} outputs {X A^B X_N !(A^B)}}
-        dcvs_xor2_2 {load_scale 4 inputs {A B} complements {A A_N B B_N} outputs {X A^B X_N !(A^B)}}
+        dcvs_xor2_1 {load_scale 1 inputs {A B} complements {A A_N B B_N} outputs {X A^B X_N !(A^B)}}
+        dcvs_xor2_2 {load_scale 2 inputs {A B} complements {A A_N B B_N} outputs {X A^B X_N !(A^B)}}
     }
 
     # input slews in ns, and loads in pF, which each cell multiplies by its

@@ -286,30 +286,54 @@ proc draw::cross_pfets {x cross} {
 
 # An output inverter from the gate at x between two source columns, with
 # its drains between its fingers. The last source column stands half a
-# pitch past the last gate, or end past it where that is given. Returns
-# the drain columns.
-proc draw::inverter {x output {end ""}} {
-    lassign $output count n_height p_height
+# pitch past the last gate, or end past it where that is given. Where the
+# output names fewer pfet fingers than fingers, the pfets stand on the
+# fingers at the side given, and the other fingers are nfets alone, so
+# that the inverter switches nearer its low rail. Returns the drain
+# columns.
+proc draw::inverter {x output {end ""} {side left}} {
+    lassign $output count n_height p_height p_count
     if {$count % 2} {
         error "an output inverter takes an even number of fingers, not $count"
+    }
+    if {$p_count eq ""} {
+        set p_count $count
+    }
+    if {$p_count < 1 || $p_count > $count} {
+        error "an output inverter of $count fingers takes 1 to $count pfets, not $p_count"
     }
     set pitch $template::gate_pitch
     if {$end eq ""} {
         set end [expr {$pitch / 2}]
     }
+    set pfets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend pfets [expr {$side eq "left" ? $k < $p_count : $k >= $count - $p_count}]
+    }
     set drains {}
     for {set k 0} {$k < $count} {incr k} {
         set gate [expr {$x + $k * $pitch}]
-        gate $gate $n_height $p_height
+        if {[lindex $pfets $k]} {
+            gate $gate $n_height $p_height
+        } else {
+            nfet $gate $n_height $template::poly_contact_y
+        }
         set column [expr {$gate + ($k == $count - 1 ? $end : $pitch / 2)}]
+        set p_side [expr {[lindex $pfets $k] || ($k < $count - 1 && [lindex $pfets $k+1])}]
         if {$k % 2 == 0} {
             ncolumn $column $n_height
-            pcolumn $column $p_height
-            drain_column $column
+            if {$p_side} {
+                pcolumn $column $p_height
+                drain_column $column
+            } else {
+                li_column $column [lindex [ncontact_li narrow] 0] [expr {$template::poly_contact_y + [li_half]}]
+            }
             lappend drains $column
         } else {
             ncolumn $column $n_height 1
-            pcolumn $column $p_height 1
+            if {$p_side} {
+                pcolumn $column $p_height 1
+            }
         }
     }
     li_join $drains

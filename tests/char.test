@@ -438,7 +438,7 @@ test char-13.2 {the Liberty writer fails when one slew of a hidden test, or the 
 
 test char-13.3 {every table point steps at half the edge expected at the load of the cell with the least load factor} -body {
     list [format %.4f [deck::smallest 0]] [format %.3g [deck::step [deck::smallest 0]]] [format %.3g [deck::step [deck::smallest 6]]]
-} -result {0.0010 3.95e-12 5e-11}
+} -result {0.0005 3.1e-12 5e-11}
 
 # A library of one dual-rail exclusive-or from made-up measurements, in
 # which every value of a test with the other input high is raised by step,

@@ -16,19 +16,32 @@ proc limit_lines {limit} {
     return [lmap violation [ladder::violations [parse::liberty $text] dcvs_spl] {ladder::line $violation}]
 }
 
-test ladder-1.1 {each drive of the splitters and of dcvs_and2 is faster than the next lower one in both libraries} -body {
+# the ladder of families in both committed libraries, with the worst point of each
+proc library_ladder {families} {
     set errors {}
     foreach corner $library::corners {
-        set path [file join $root lib cecasc__$corner.lib]
-        foreach family $ladder::families {
+        set path [file join $::root lib cecasc__$corner.lib]
+        foreach family $families {
             set violations [ladder::check $path $family]
             if {[llength $violations]} {
                 lappend errors "$family $corner: [llength $violations] points, worst [ladder::line [ladder::worst $violations]]"
             }
         }
     }
-    set errors
+    return $errors
+}
+
+test ladder-1.1 {each drive of the splitters and of dcvs_and2 is faster than the next lower one in both libraries} -body {
+    library_ladder {dcvs_spl dcvs_and2}
 } -result {}
+
+test ladder-1.2 {dcvs_xor2_2 is faster than dcvs_xor2_1 in both libraries} -body {
+    library_ladder {dcvs_xor2}
+} -result {}
+
+test ladder-1.3 {every family of the ladder is judged in both libraries} -body {
+    lsort [dict keys $ladder::families]
+} -result {dcvs_and2 dcvs_spl dcvs_xor2}
 
 test ladder-2.1 {hand-made families whose ladder holds pass} -body {
     list [case_lines spl dcvs_spl] [case_lines and2 dcvs_and2]
@@ -45,6 +58,10 @@ test ladder-2.3 {a drive 1 faster than drive 2 at one point fails there} -body {
 test ladder-2.4 {equal delays fail, and a higher drive faster by the smallest step passes} -body {
     list [case_lines equal dcvs_spl] [case_lines smallest_step dcvs_spl]
 } -result {{{dcvs_spl_4 against dcvs_spl_2, tt_025C_1v80, A to X cell_fall, slew 10 ps, load 16 fF: 110.000 ps against 110.000 ps}} {}}
+
+test ladder-2.5 {an exclusive-or family whose ladder holds passes, and one slower arc of one sense fails there} -body {
+    list [case_lines xor2 dcvs_xor2] [case_lines xor2_2_slower dcvs_xor2]
+} -result {{} {{dcvs_xor2_2 against dcvs_xor2_1, tt_025C_1v80, A negative_unate to X cell_rise, slew 10 ps, load 2 fF: 200.000 ps against 60.000 ps}}}
 
 test ladder-3.1 {a load just past the lower drive's max_capacitance is not judged, one at it and one just below are} -body {
     list [limit_lines 0.007999] [limit_lines 0.008000] [limit_lines 0.008001]
@@ -97,5 +114,10 @@ test ladder-4.6 {tables of other slews, a short row and a value that is no numbe
         [catch {case_lines short_row dcvs_spl} second] $second \
         [catch {ladder::rows {"0.05, 0.08x"}} third] $third
 } -result {1 {dcvs_spl_4 against dcvs_spl_2, A to X cell_rise: the slews differ, 0.010000, 0.280000 against 0.010000, 0.300000} 1 {dcvs_spl_2 X: arc from A: cell_fall has a row of 2 values for 3 loads} 1 {no number: 0.08x}}
+
+test ladder-4.7 {two arcs of one sense from one pin, and a family without a ladder, fail} -body {
+    list [catch {case_lines xor2_same_sense dcvs_xor2} first] $first \
+        [catch {case_lines xor2 dcvs_nokit} second] $second
+} -result {1 {dcvs_xor2_1 X: 2 arcs from B of the senses positive_unate, positive_unate} 1 {no drive ladder for the family dcvs_nokit}}
 
 cleanupTests

@@ -12,8 +12,8 @@ module dcvs_spl_1 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.214564, 0.243278);
-        (A -=> X_N) = (0.225922, 0.125946);
+        (A +=> X) = (0.214564, 0.243280);
+        (A -=> X_N) = (0.225921, 0.125946);
     endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module dcvs_spl_2 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.203302, 0.214267);
-        (A -=> X_N) = (0.213132, 0.150278);
+        (A +=> X) = (0.203301, 0.214271);
+        (A -=> X_N) = (0.213135, 0.150279);
     endspecify
 endmodule
 `endcelldefine

@@ -12,8 +12,8 @@ module dcvs_spl_4 (A, X, X_N);
     assign X_N = ~A;
 
     specify
-        (A +=> X) = (0.199105, 0.208785);
-        (A -=> X_N) = (0.213125, 0.150276);
+        (A +=> X) = (0.199105, 0.208789);
+        (A -=> X_N) = (0.213129, 0.150277);
     endspecify
 endmodule
 `endcelldefine

@@ -2,11 +2,16 @@ namespace eval recipe {
     # The core shares the A pair between two B pairs. A pulls node a low
     # and A_N node a_n. From node a, B_N pulls set_n and B pulls reset_n,
     # and from node a_n, B pulls set_n and B_N pulls reset_n. The
-    # cross-coupled pfets and the output inverters are those of dcvs_and2.
-    # A tree finger is one device of each of the six.
+    # cross-coupled pfets are those of dcvs_and2. A tree finger is one
+    # device of each of the six. An output inverter gives its fingers, the
+    # heights of its nfets and pfets, and how many fingers carry a pfet.
+    # Half do, so that an output falls as soon as its node starts to rise,
+    # because a core node that rises charges node a or a_n through the B
+    # pair as well, and with a pfet on every finger both outputs stayed
+    # high for 196 ps at ss.
     variable fingers {
-        1 {tree {1 wide} cross {2 narrow} output {2 wide narrow}}
-        2 {tree {2 wide} cross {4 narrow} output {4 wide narrow}}
+        1 {tree {1 wide} cross {2 narrow} output {2 wide narrow 1}}
+        2 {tree {2 wide} cross {4 narrow} output {4 wide narrow 2}}
     }
 
     # The cell is one row of gates. From the left come the X inverter,
@@ -281,12 +286,11 @@ proc recipe::plan {drive} {
     set output [dict get $roles output]
     lassign $output output_count output_n output_p
 
-    # the X inverter from its outer source column, then P_RESET, whose
-    # last VPWR column takes set_n's gate contact below it
+    # the X inverter from its outer source column, with its pfets next to
+    # P_RESET, whose last VPWR column takes set_n's gate contact below it
     set x_gate $pitch
     draw::ncolumn [expr {$x_gate - $offset}] $output_n 1
-    draw::pcolumn [expr {$x_gate - $offset}] $output_p 1
-    set x_drains [draw::inverter $x_gate $output]
+    set x_drains [draw::inverter $x_gate $output "" right]
     set p_reset [expr {$x_gate + $output_count * $pitch}]
     set reset_drains [draw::cross_pfets $p_reset $cross]
     set set_column [expr {$p_reset + $cross_count * $pitch - $pitch / 2}]
@@ -306,7 +310,7 @@ proc recipe::plan {drive} {
     draw::ncolumn $x_n_source $output_n 1
     draw::pcolumn $x_n_source $output_p 1
     set x_n_gate [expr {$x_n_source + $pitch / 2}]
-    set x_n_drains [draw::inverter $x_n_gate $output $offset]
+    set x_n_drains [draw::inverter $x_n_gate $output $offset left]
     set last [expr {$x_n_gate + ($output_count - 1) * $pitch + $offset}]
 
     # set_n's gate bar spans the X inverter and P_RESET, and reset_n's

@@ -1,4 +1,4 @@
-* dcvs_xor2_1 at tt at input slew 0.28 ns with 14 fF on each output, A switching with B low and with B high
+* dcvs_xor2_1 at tt at input slew 0.28 ns with 7 fF on each output, A switching with B low and with B high
 .lib "MODELS" tt
 .include "NETLIST"
 .temp 25
@@ -10,12 +10,12 @@ va a 0 pwl(0 0 1n 0 1.466667n 1.8 6n 1.8 6.466667n 0)
 van an 0 pwl(0 1.8 1n 1.8 1.466667n 0 6n 0 6.466667n 1.8)
 
 xlow a an 0 vpwr 0 0 vpwr vpwr x_low xn_low dcvs_xor2_1
-c_low x_low 0 14f
-cn_low xn_low 0 14f
+c_low x_low 0 7f
+cn_low xn_low 0 7f
 
 xhigh a an vpwr 0 0 0 vpwr vpwr x_high xn_high dcvs_xor2_1
-c_high x_high 0 14f
-cn_high xn_high 0 14f
+c_high x_high 0 7f
+cn_high xn_high 0 7f
 
 .tran 1p 11n 0 2p
 

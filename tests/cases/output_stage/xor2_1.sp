@@ -33,12 +33,12 @@ cn_tenfold xn_tenfold 0 80f
 
 * the smallest load of the table on both outputs, B high and low
 xsmall_high a an vpwr 0 0 0 vpwr vpwr x_small_high xn_small_high dcvs_xor2_1
-c_small_high x_small_high 0 1f
-cn_small_high xn_small_high 0 1f
+c_small_high x_small_high 0 0.5f
+cn_small_high xn_small_high 0 0.5f
 
 xsmall_low a an 0 vpwr 0 0 vpwr vpwr x_small_low xn_small_low dcvs_xor2_1
-c_small_low x_small_low 0 1f
-cn_small_low xn_small_low 0 1f
+c_small_low x_small_low 0 0.5f
+cn_small_low xn_small_low 0 0.5f
 
 .tran 1p 11n 0 2p
 

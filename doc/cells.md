@@ -37,6 +37,18 @@ Through the B pins at sf -40 C, and one stage behind a splitter with a slow
 edge, the window passes the limit (design review Y1 and Y2), and pending
 row `plan:study:stage_rule` holds the stage's choice open.
 
+`dcvs_xor2` has the same core pfets and stage on a tree of six nfets in
+which the A pair feeds two nodes, a and a_n, that the B pair steers to
+set_n or reset_n. A core node that rises charges node a or a_n through the
+B pair as well, and with a pfet on every output finger both outputs of
+`dcvs_xor2_1` stayed high for 196 ps at ss. Its output inverters therefore
+carry a pfet on half their fingers, which lowers their switching level, so
+that an output falls as soon as its node starts to rise. The window is
+then 114 ps at ss with 1 fF on both outputs, in a separate ngspice run of
+the extracted cell, and the bench's figures are in `doc/output_stage.md`.
+The rising output is slower at large loads, which sets the cell's load
+factor of `doc/characterisation.md`.
+
 The splitter's input is single-ended, so it has no core, and its outputs
 come from static inverters. X_N follows A through one inverter and X
 through two, so X_N switches one stage before X and both outputs can be high
@@ -62,6 +74,16 @@ of A over B, and one of the parallel tree is one A_N and one B_N device.
 | cross-coupled pfets, each | 2 narrow | 4 narrow | 6 narrow |
 | output inverter of X and of X_N, each, nfets and pfets | 2 wide and 2 narrow | 4 wide and 4 narrow | 6 wide and 6 narrow |
 
+The xor2's fingers are these. A tree finger is one device of each of the
+six, and two fingers stand in two diffusions, each pair of fingers around a
+shared column.
+
+| role | `dcvs_xor2_1` | `dcvs_xor2_2` |
+|---|---|---|
+| tree, A and A_N to nodes a and a_n, B and B_N to set_n and reset_n | 1 wide | 2 wide |
+| cross-coupled pfets, each | 2 narrow | 4 narrow |
+| output inverter of X and of X_N, each, nfets and pfets | 2 wide and 1 narrow | 4 wide and 2 narrow |
+
 The window of a higher drive grows as its output inverter grows against
 the same core and falls with more cross-coupled fingers, so the core grows
 with the drive. Drive 4 is faster than drive 2 at small loads only with a
@@ -79,6 +101,8 @@ node, are described in `doc/design_review.rst`.
 | `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 13 | 20.779 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, four cross-coupled fingers and four fingers in each output inverter | 25 | 39.960 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_4` | as `dcvs_and2_2`, with three stacks, six cross-coupled fingers and six fingers in each output inverter | 37 | 59.141 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_xor2_1` | X = A ^ B, X_N = !(A ^ B) | 17 | 27.173 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_xor2_2` | as `dcvs_xor2_1`, with two fingers of each tree device in two diffusions, four cross-coupled fingers and four fingers in each output inverter, two with pfets | 32 | 51.149 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `tap_1` | n-tap to VPWR and p-tap to VGND | 1 | 1.5984 | VGND VPWR |
 | `fill_1` | rails and wells | 1 | 1.5984 | VGND VNB VPB VPWR |
 | `fill_2` | rails and wells | 2 | 3.1968 | VGND VNB VPB VPWR |
@@ -99,7 +123,6 @@ Each of these has a row in `signoff/pending`.
 
 | cell | pending row | rules it must meet besides the plan's |
 |---|---|---|
-| `dcvs_xor2_1`, `_2` | `plan:cell:dcvs_xor2_1`, `_2` | |
 | `dcvs_saff_1` | `plan:cell:dcvs_saff_1` | its extracted CLK capacitance per dual-rail bit lies below that of `sky130_fd_sc_hd__dfxbp_1` in the same bench, with at most two minimum-width clocked gates (case C1). Its minimum CLK high and low widths are characterised (case C2). A setup or hold step passes only with both outputs right and CLK to Q at most 10 % over its settled-data value (case C4) |
 | `dcvs_mux2_1`, `dcvs_ao21_1` | `plan:cell:dcvs_mux2_1`, `plan:cell:dcvs_ao21_1` | |
 | `inv_1`, `inv_4`, `buf_2`, `tie_1` | `plan:cell:inv_1`, `inv_4`, `buf_2`, `tie_1` | |

@@ -162,9 +162,9 @@ Every table has 7 input slews by 7 loads. Each cell multiplies the load
 index by its load factor, which follows the strength of its output
 inverters. It is 2, 6 and 12 for `dcvs_spl_1`, `_2` and `_4`, whose output
 pfets are 0.84, 2.52 and 5.04 um wide, 2, 4 and 6 for `dcvs_and2_1`, `_2`
-and `_4`, whose output pfets are 0.84, 1.68 and 2.52 um wide, and 2 and 4 for
-`dcvs_xor2_1` and `_2`, whose output inverters are those of `dcvs_and2_1` and
-`_2`, with pfets 0.84 and 1.68 um wide. With that factor the output slew at
+and `_4`, whose output pfets are 0.84, 1.68 and 2.52 um wide, and 1 and 2 for
+`dcvs_xor2_1` and `_2`, whose output inverters carry a pfet on half their
+fingers, 0.42 and 0.84 um wide. With that factor the output slew at
 the largest input slew reaches 1.5 ns between the two largest loads, so that
 `max_capacitance` lies inside the table.
 

@@ -6,7 +6,8 @@ inverter directly and the X inverter through an internal inverter, so X_N
 switches one stage before X. Each core node of `dcvs_and2` drives one
 inverter of wide nfets against narrow pfets, X from set_n and X_N from
 reset_n. `dcvs_xor2` has the same stage on a core of six nfets, in which
-the A pair feeds two stacks that the B pair steers to set_n or reset_n.
+the A pair feeds two stacks that the B pair steers to set_n or reset_n,
+with a pfet on half the fingers of each output inverter.
 `doc/cells.md` describes the stages and gives the fingers of every drive.
 
 The output-stage testbench compares these stages with the kit's
@@ -75,7 +76,7 @@ follows the strength of its outputs. With the factors 2, 6 and 12 the small
 and large loads of the splitters are 1 and 160 fF at drive 1, 3 and 480 fF
 at drive 2 and 6 and 960 fF at drive 4. The factors of `dcvs_and2` are 2, 4
 and 6, for 1 and 160 fF, 2 and 320 fF, and 3 and 480 fF, and those of
-`dcvs_xor2` are 2 and 4. The buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
+`dcvs_xor2` are 1 and 2, for 0.5 and 80 fF and 1 and 160 fF. The buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
 the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
 measured at the nominal load only, and the unbuffered and2 at the nominal
 and partner loads only.

@@ -164,7 +164,7 @@ device, column, pin and route, by its gate or column x and its met1 track.
 | `pin`, `output_pin` | a signal pin strip on a track with its label at one end, and the label of an output on its drain column's lower end |
 | `mcon`, `met1` | an mcon with its pad centred on a met1 track, and met1 along a track between two pads |
 | `cross_pfets` | the cross-coupled pfets of one core node, between VPWR columns, with no nfet below them |
-| `inverter` | an output inverter between two source columns, with its drains joined along the contact row |
+| `inverter` | an output inverter between two source columns, with its drains joined along the contact row, and pfets on every finger or on the fingers at one side |
 
 The procs take their offsets from the template and from the tiles. The
 half widths of a gate, a poly bar and an li1 strip are half of
@@ -254,7 +254,10 @@ tracks from 0.925 to 2.035 um free.
 
 The xor2 is one row of gates. From the left come the X inverter, P_RESET's
 pfets, the tree, P_SET's pfets and the X_N inverter, which ends the cell.
-The pfets stand over no nfet, as in the and2. P_RESET's last VPWR column
+The pfets stand over no nfet, as in the and2. Each output inverter carries
+its pfets on the half of its fingers next to the cross-coupled pfets, so
+that its p diffusion continues theirs, and its other fingers are nfets
+alone, with their poly up to the contact row. P_RESET's last VPWR column
 carries set_n's gate contact below its p contact, and P_SET's first VPWR
 column carries reset_n's, so that each core node reaches its gate bar from
 a met1 track. The tree starts one contact column's clearance past set_n's

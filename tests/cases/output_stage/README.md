@@ -14,5 +14,5 @@ the limit of the `rail_overlap` row of `signoff/cecasc.toml` in place of
 | `chain.sp` | `dcvs_spl_1` and eight `dcvs_and2_1` from `build/extracted/` at tt, each loaded by the next stage, with the bench's input edge and last load, with a time step of at most 2 ps, printing when each rail of the first and last stage crosses half the supply. The test puts the two netlists in place of `SPLITTER` and `AND2` | the bench's time per stage to the later rail on each edge, within 2 % |
 | `broken/dcvs_spl_1.spice` | a splitter with a device of the model `nokit_nfet`, which the kit lacks | the testbench fails with the ngspice error and prints no figure |
 | `per_kit.txt` | figures in the runner's format of two cells with dual inputs against one kit pair and one single-ended cell. `a_slowest` has its largest ratio on A to X_N fall and `b_slowest` on B to X_N fall, and neither on its longest delay | delays per kit of 1.3 and 1.4 on those arcs, A capacitances per kit of 1.25 and 0.75, and a failure of the kit ratios without `b_slowest_b_x_n_fall_ps` |
-| `xor2_1.sp` | `dcvs_xor2_1` from `build/extracted/` at tt with the bench's input edge and 8 fF on each output, A switching with B high and with B low, B switching with A low, X_N at 0.8 and 80 fF with B high, and 1 fF on both outputs with B high and low, with a time step of at most 2 ps. It measures each delay by the edge that the function gives, and the time between the later rising and the earlier falling rail at 1 fF | the bench's sixteen delays within 2 % and its four overlaps at the smallest load within 2 ps |
+| `xor2_1.sp` | `dcvs_xor2_1` from `build/extracted/` at tt with the bench's input edge and 8 fF on each output, A switching with B high and with B low, B switching with A low, X_N at 0.8 and 80 fF with B high, and 0.5 fF on both outputs with B high and low, with a time step of at most 2 ps. It measures each delay by the edge that the function gives, and the time between the later rising and the earlier falling rail at 0.5 fF | the bench's sixteen delays within 2 % and its four overlaps at the smallest load within 2 ps |
 | `per_kit_xor.txt` | figures in the runner's format of two exclusive-ors against one kit pair whose arcs with the other input low are slower than with it high. `x_high_slowest` has its largest ratio on B to X fall with A high and its larger energy ratio with B high, `x_low_slowest` has its largest ratio on B to X_N rise with A low and its larger energy ratio with B low | delays per kit of 1.3 and 1.4, energies per kit of 1.4 and 1.2, and a failure of the kit ratios without a delay of B with A low or an energy of the kit with B low |
