@@ -11,7 +11,7 @@ CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
 CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
-.PHONY: all cells lef block picture lib verilog benches study update-views check test clean
+.PHONY: all cells lef block pairs picture lib verilog benches study update-views check test clean
 
 all: cells lef block lib verilog
 
@@ -41,6 +41,11 @@ $(BLOCK).gds: $(BLOCK).def block/merge_gds.py block/sky130.map $(CELLS:%=build/g
 	$(PYTHON_EXE) block/merge_gds.py --def $< --top eqcmp8 --map block/sky130.map \
 	    --lef $(PLATFORM)/lef/sky130_fd_sc_hs.tlef $(wildcard lef/*.lef) \
 	    --gds $(CELLS:%=build/gds/%.gds) --out $@
+
+# the load ratio of every dual-rail pair of the routed block, from its SPEF and each corner's pin capacitance
+pairs: block
+	@test -f $(BLOCK).spef || { echo "pairs: no $(BLOCK).spef, the parasitics of the routed block"; exit 1; }
+	@status=0; for corner in $(CORNERS); do tclsh block/pair_load.tcl $(BLOCK).spef lib/cecasc__$$corner.lib || status=1; done; exit $$status
 
 # the characteriser reads the netlists that signoff's arcs check simulates
 $(LOGIC_CELLS:%=build/extracted/%.spice) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=cdl/%.cdl)

@@ -14,6 +14,12 @@ namespace eval output_stage {
     # the partner output's load as a share of the measured output's
     variable partners {tenth 0.1 tenfold 10}
 
+    # Load ratios of the mismatch tests, the heavier output's load over the
+    # lighter's. Each runs with the lighter output at the smallest load of
+    # the table and with the heavier at the largest, either output heavier,
+    # at the nominal edge and at the slowest slew of the tables.
+    variable ratios {1.5 2 3 5}
+
     # an output must lie within this share of the supply from its rail when the next edge starts
     variable settle 0.02
 
@@ -39,12 +45,12 @@ namespace eval output_stage {
     # nominal load. The kit's and2 alone has no X_N, and the DCVS and2's
     # input A stands against its A.
     variable subjects {
-        dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large mismatch}}
         and2_unbuffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 tests {nominal tenth tenfold}}
         and2_buffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 load_scale 2 tests {nominal tenth tenfold small large}}
         buf_1_inv_1 {drive 1 inputs single against {} drawn 0 tests nominal}
@@ -116,23 +122,29 @@ proc output_stage::table_loads {subject} {
     return [lmap load $library::loads {expr {$load * $scale}}]
 }
 
-# Each test of a subject with its loads on X and X_N in F: the nominal
-# load, the partner at shares of it, and the smallest and largest load of
-# the characterisation tables on both outputs.
+# Each test of a subject with its loads on X and X_N in F and its input
+# slew in s: the nominal load, the partner at shares of it, the smallest
+# and largest load of the characterisation tables on both outputs, and the
+# mismatch tests.
 proc output_stage::tests {subject} {
     variable subjects
     variable load
+    variable slew
     variable partners
     set nominal [expr {$load * [dict get $subjects $subject drive]}]
     set tests {}
     foreach name [dict get $subjects $subject tests] {
         switch -- $name {
-            nominal { set loads [list $nominal $nominal] }
+            nominal { set loads [list $nominal $nominal $slew] }
             small - large {
                 set table [lindex [table_loads $subject] [expr {$name eq "small" ? 0 : "end"}]]
-                set loads [list [expr {$table * 1e-12}] [expr {$table * 1e-12}]]
+                set loads [list [expr {$table * 1e-12}] [expr {$table * 1e-12}] $slew]
             }
-            default { set loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] }
+            mismatch {
+                set tests [dict merge $tests [mismatch_tests $subject]]
+                continue
+            }
+            default { set loads [list $nominal [expr {$nominal * [dict get $partners $name]}] $slew] }
         }
         dict set tests $name $loads
         if {$name eq "nominal" && [dict get $subjects $subject inputs] eq "dual"} {
@@ -140,6 +152,37 @@ proc output_stage::tests {subject} {
         }
     }
     return $tests
+}
+
+# The mismatch tests of a subject with their loads and slews. A test at
+# the slowest slew begins with slow_, and slow_small and slow_large load
+# both outputs alike. Then comes small or large, the output that carries
+# the heavier load and the ratio, 1.5 as 1p5.
+proc output_stage::mismatch_tests {subject} {
+    variable slew
+    variable ratios
+    set table [table_loads $subject]
+    set smallest [expr {[lindex $table 0] * 1e-12}]
+    set largest [expr {[lindex $table end] * 1e-12}]
+    set slowest [expr {[lindex $library::slews end] * 1e-9}]
+    set tests [dict create slow_small [list $smallest $smallest $slowest] slow_large [list $largest $largest $slowest]]
+    foreach {prefix edge} [list "" $slew slow_ $slowest] {
+        foreach ratio $ratios {
+            set name [ratio_name $ratio]
+            set light [expr {$largest / $ratio}]
+            set heavy [expr {$smallest * $ratio}]
+            dict set tests ${prefix}small_x_$name [list $heavy $smallest $edge]
+            dict set tests ${prefix}small_x_n_$name [list $smallest $heavy $edge]
+            dict set tests ${prefix}large_x_$name [list $largest $light $edge]
+            dict set tests ${prefix}large_x_n_$name [list $light $largest $edge]
+        }
+    }
+    return $tests
+}
+
+# a load ratio as a part of a name, 1.5 as 1p5
+proc output_stage::ratio_name {ratio} {
+    return [string map {. p} $ratio]
 }
 
 # the outputs of a circuit, x and x_n unless its description names them
@@ -171,6 +214,22 @@ proc output_stage::figure {figures name} {
         error "no figure $name"
     }
     return [dict get $figures $name]
+}
+
+# Sources of complementary inputs, the first rising and the second falling
+# at T1 and back at T2, with a slew in s from 20 to 80 %.
+proc output_stage::ramps {slew vdd} {
+    lassign [lmap time [times] {deck::number $time}] t1 t2
+    set ramp [expr {$slew / 0.6}]
+    set rising "pwl(0 0 $t1 0 [deck::number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [deck::number [expr {$t2 + $ramp}]] 0)"
+    set falling "pwl(0 $vdd $t1 $vdd [deck::number [expr {$t1 + $ramp}]] 0 $t2 0 [deck::number [expr {$t2 + $ramp}]] $vdd)"
+    return [list $rising $falling]
+}
+
+# whether a test is timed by measurements, where the others give overlap only
+proc output_stage::timed {test} {
+    variable partners
+    return [expr {$test in [concat nominal nominal_b [dict keys $partners]]}]
 }
 
 # input edges and the end of the second window: T1, T2 and T3
@@ -211,10 +270,8 @@ proc output_stage::deck {vdd header netlists} {
     set half [deck::number [expr {0.5 * $vdd}]]
     set low [deck::number [expr {0.2 * $vdd}]]
     set high [deck::number [expr {0.8 * $vdd}]]
-    set ramp [expr {$slew / 0.6}]
     lassign [lmap time [times] {deck::number $time}] t1 t2 t3
-    set rising "pwl(0 0 $t1 0 [deck::number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [deck::number [expr {$t2 + $ramp}]] 0)"
-    set falling "pwl(0 $vdd $t1 $vdd [deck::number [expr {$t1 + $ramp}]] 0 $t2 0 [deck::number [expr {$t2 + $ramp}]] $vdd)"
+    lassign [ramps $slew $vdd] rising falling
 
     set deck [list [lindex $lines 0] {*}$header]
     foreach path $netlists {
@@ -228,16 +285,17 @@ proc output_stage::deck {vdd header netlists} {
     dict for {subject description} $subjects {
         set outputs [outputs $description]
         dict for {test loads} [tests $subject] {
-            lassign $loads x_load x_n_load
+            lassign $loads x_load x_n_load input_slew
+            lassign [ramps $input_slew $vdd] input_rising input_falling
             set name ${subject}_$test
             set input [expr {$test eq "nominal_b" ? "b" : "a"}]
             set pins [dict create X ${name}_x X_N ${name}_x_n]
             lappend deck "" "* $subject, [expr {$test eq "nominal_b" ? "nominal load, B switching" : "$test load"}]"
-            lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $rising"
+            lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $input_rising"
             dict set pins [string toupper $input] ${name}_$input
             if {[dict get $description inputs] eq "dual"} {
                 set held [expr {$input eq "a" ? "B" : "A"}]
-                lappend deck "v${input}_n_$name ${name}_${input}_n 0 $falling"
+                lappend deck "v${input}_n_$name ${name}_${input}_n 0 $input_falling"
                 dict set pins [string toupper $input]_N ${name}_${input}_n
                 dict set pins $held high
                 dict set pins ${held}_N 0
@@ -249,7 +307,7 @@ proc output_stage::deck {vdd header netlists} {
             lappend deck [deck::instance $name $subject [dict get $ports $subject] s_$name $pins]
 
             set record [dict create subject $subject test $test]
-            if {$test in {small large}} {
+            if {![timed $test]} {
                 lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n]]
                 continue
             }
@@ -580,7 +638,7 @@ proc output_stage::figures {vdd values waves pairs} {
                 dict set figures chain_${test}_overlap_${edge}_ps $ps
             } else {
                 dict set figures ${subject}_overlap_${edge}_${test}_ps $ps
-                if {[dict get $subjects $subject drawn]} {
+                if {[dict get $subjects $subject drawn] && $test in {small large}} {
                     lappend library $ps
                 }
             }
@@ -602,6 +660,119 @@ proc output_stage::figures {vdd values waves pairs} {
     }
     dict set figures chain_per_kit [tcl::mathfunc::max {*}$ratios]
     return [kit_ratios $subjects $figures]
+}
+
+# The limits of signoff/cecasc.toml that the mismatch figures take: the
+# rail_overlap row's in ps, and the partner row's in % of each cell with
+# mismatch tests.
+proc output_stage::limits {} {
+    variable subjects
+    set rows [spec_rows [read_text [file join $::root signoff cecasc.toml]]]
+    set limits [dict create overlap [spec_max $rows rail_overlap]]
+    dict for {subject description} $subjects {
+        if {"mismatch" in [dict get $description tests]} {
+            dict set limits partner $subject [spec_max $rows ${subject}_partner]
+        }
+    }
+    return $limits
+}
+
+# the [[spec]] rows of a configuration as a dict of name and text
+proc output_stage::spec_rows {text} {
+    set rows {}
+    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\n\[" \x01] $block] \x01] 0]
+        if {[regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> name]} {
+            dict set rows $name $block
+        }
+    }
+    return $rows
+}
+
+proc output_stage::spec_max {rows name} {
+    if {![dict exists $rows $name] || ![regexp -line {^\s*max\s*=\s*([0-9.eE+-]+)\s*$} [dict get $rows $name] -> value]} {
+        error "signoff/cecasc.toml has no \[\[spec\]\] row $name with a max"
+    }
+    return $value
+}
+
+# The largest ratio of the list that a subject holds within the overlap
+# limit in ps, with every smaller ratio of the list and equal loads, at the
+# nominal edge or, with the prefix slow_, at the slowest slew. It is 1
+# where only equal loads hold, and 0 where they do not.
+proc output_stage::held_ratio {figures subject prefix limit} {
+    variable ratios
+    set held 0
+    foreach ratio [concat 1 [lsort -real $ratios]] {
+        if {$ratio == 1} {
+            set tests [list ${prefix}small ${prefix}large]
+        } else {
+            set tests {}
+            foreach level {small large} {
+                foreach heavy {x x_n} {
+                    lappend tests ${prefix}${level}_${heavy}_[ratio_name $ratio]
+                }
+            }
+        }
+        foreach test $tests {
+            foreach edge {rise fall} {
+                if {[figure $figures ${subject}_overlap_${edge}_${test}_ps] > $limit} {
+                    return $held
+                }
+            }
+        }
+        set held $ratio
+    }
+    return $held
+}
+
+# The figures with those of the mismatch tests added: the ratio that each
+# cell holds at either edge, the least of them, the pair-load ratio that
+# the partner rows support as well, and the largest overlap at the ratios
+# up to the library's limit at the nominal edge.
+proc output_stage::mismatch_figures {subjects figures limits} {
+    variable partners
+    variable ratios
+    set overlap [dict get $limits overlap]
+    set partner_ratio [tcl::mathfunc::max {*}[lmap share [dict values $partners] {expr {max($share, 1.0 / $share)}}]]
+    if {$library::pair_load_ratio ni $ratios} {
+        error "the pair-load limit $library::pair_load_ratio is no ratio of the mismatch tests, [join $ratios {, }]"
+    }
+    set held {}
+    set slow {}
+    set worst {}
+    dict for {subject description} $subjects {
+        if {"mismatch" ni [dict get $description tests]} {
+            continue
+        }
+        dict set figures ${subject}_mismatch_ratio [held_ratio $figures $subject "" $overlap]
+        dict set figures ${subject}_slow_mismatch_ratio [held_ratio $figures $subject slow_ $overlap]
+        lappend held [dict get $figures ${subject}_mismatch_ratio]
+        lappend slow [dict get $figures ${subject}_slow_mismatch_ratio]
+        if {[figure $figures ${subject}_partner_pct] > [dict get $limits partner $subject]} {
+            set partner_ratio 1
+        }
+        foreach ratio $ratios {
+            if {$ratio > $library::pair_load_ratio} {
+                continue
+            }
+            foreach level {small large} {
+                foreach heavy {x x_n} {
+                    foreach edge {rise fall} {
+                        lappend worst [figure $figures ${subject}_overlap_${edge}_${level}_${heavy}_[ratio_name $ratio]_ps]
+                    }
+                }
+            }
+        }
+    }
+    if {![llength $held]} {
+        error "no circuit has mismatch tests"
+    }
+    dict set figures mismatch_ratio [tcl::mathfunc::min {*}$held]
+    dict set figures slow_mismatch_ratio [tcl::mathfunc::min {*}$slow]
+    dict set figures pair_load_ratio [expr {min([dict get $figures mismatch_ratio], $partner_ratio)}]
+    dict set figures mismatch_overlap_ps [tcl::mathfunc::max {*}$worst]
+    return $figures
 }
 
 # Time in s at which the later of the two rails crosses half the supply
@@ -710,6 +881,7 @@ proc output_stage::fail {message} {
 proc output_stage::main {argv} {
     global env
     variable cells
+    variable subjects
 
     # corner and netlists, from signoff or from the command line
     set under_signoff [info exists env(SIGNOFF_NETLIST)]
@@ -761,6 +933,9 @@ proc output_stage::main {argv} {
     }
     if {[catch {figures $vdd $values $waves $pairs} figures]} {
         fail "$figures\nlog in $log"
+    }
+    if {[catch {mismatch_figures $subjects $figures [limits]} figures]} {
+        fail $figures
     }
 
     publish $folder $figures $corner [dict size $measures] $seconds

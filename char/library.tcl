@@ -27,6 +27,9 @@ namespace eval library {
     # the study of an output's delay with its partner at other loads
     variable partner {cell dcvs_spl_1 output X partner X_N factors {0.5 1 2}}
 
+    # the largest ratio of the two loads of a dual-rail pair
+    variable pair_load_ratio 1.5
+
     variable limits [file join $root signoff cecasc.limits.toml]
 
     # every corner of the libraries, the one whose output slews set

@@ -70,8 +70,8 @@ Findings
        signoff's arcs check passes the splitters at tt and ss. The
        partner-load study of ``doc/characterisation.md`` gives the delay
        at half and twice the partner's load, and test ``char-9.1`` repeats
-       it in a separate ngspice run. The limit of case C3 waits in
-       pending row ``plan:issue6:C3``.
+       it in a separate ngspice run. ``make pairs`` checks the pair-load
+       limit of case C3 on the routed block (``doc/block.md``).
    * - R5
      - breaks
      - Magic exits with 0 after a script error, after ``getcell`` of a
@@ -226,7 +226,12 @@ as a project row of ``signoff/pending`` until its part is built.
      - The equal-load tables stay. A maximum load mismatch per dual-rail
        pair is stated and checked on the routed parasitics, and setup and
        hold margins are characterised at that mismatch.
-     - Not built yet, pending row ``plan:issue6:C3``.
+     - ``block/pair_load.tcl``, run by ``make pairs`` and test
+       ``pair_load-6.1``, checks the limit of 1.5 that
+       ``doc/characterisation.md`` draws from the output-stage testbench.
+       The routed ``eqcmp8`` is past it, pending row
+       ``plan:miss:pair_load-6.1``. Setup and hold at the limit wait for
+       the flip-flop, pending row ``plan:issue6:C3``.
    * - C4
      - The plan does not say what passes a step of the setup and hold
        bisection. If only the final value of Q is judged, the search ends
@@ -628,7 +633,12 @@ such a run or with arithmetic.
      - The bench measures overlap at the slowest slew and with the partner
        at a tenth and ten times the load, and the limit of case C3 is drawn
        from overlap, not from delay.
-     - Not fixed, pending row ``plan:study:overlap_range``.
+     - The output-stage testbench's mismatch tests measure overlap at
+       1.5 ns edges and at load ratios of 1.5 to 5, and the pair-load limit
+       of 1.5 is drawn from them (``doc/characterisation.md``, section
+       "Pair load"). The splitters' windows at 1.5 ns, past the limit with
+       equal loads, are not fixed, pending row
+       ``plan:study:overlap_range``.
    * - V2
      - breaks
      - Along a chain of a splitter and eight buffered and2 the overlap grows
@@ -840,10 +850,13 @@ or with arithmetic.
        ``doc/cells.md`` and checked on the routed parasitics (case C3).
        The routed ``eqcmp8`` is at 1.51.
      - ``make study`` at commit 5a23c95 measured the mismatch for every
-       candidate stage, each past the limit. Not fixed, pending rows
-       ``plan:study:overlap_range`` and ``plan:issue6:C3``.
-       ``doc/cells.md`` and ``doc/output_stage.md`` state the limit of the
-       ordering.
+       candidate stage, each past the limit. The output-stage testbench's
+       mismatch tests set the pair-load limit at 1.5, which ``make pairs``
+       checks on the routed parasitics, and the ``pair_load_overlap`` row
+       holds the overlap at that ratio. The routed ``eqcmp8`` is past it,
+       pending row ``plan:miss:pair_load-6.1``, and the Liberty header does
+       not state the limit yet. ``doc/cells.md`` and
+       ``doc/output_stage.md`` state the limit of the ordering.
    * - X2
      - breaks
      - A flip-flop clocked while its D pair is low keeps its old value.

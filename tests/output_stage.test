@@ -38,7 +38,7 @@ proc runner_copy {} {
     set copy [makeDirectory runner_[clock clicks]]
     file copy [file join $::root benches] [file join $::root char] $copy
     file mkdir [file join $copy signoff]
-    file copy [file join $::root signoff cecasc.limits.toml] [file join $copy signoff]
+    file copy [file join $::root signoff cecasc.limits.toml] [file join $::root signoff cecasc.toml] [file join $copy signoff]
     return $copy
 }
 
@@ -91,7 +91,26 @@ proc start_runner {name folder} {
     set run(copy) [runner_copy]
     set run(pipe) [start $run(copy) [list tclsh [file join $run(copy) benches output_stage.tcl] -netlists $folder tt_025C_1v80]]
 }
-start_runner bench $netlists
+
+# The bench's copy keeps the mismatch tests of dcvs_spl_1 alone. Those of
+# every drawn cell would make its session six times as long.
+proc mismatch_spl_1_only {copy} {
+    set path [file join $copy benches output_stage.tcl]
+    set lines {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^\s+dcvs_(spl_[24]|and2_[124]) \{} $line]} {
+            set line [string map {" mismatch\}\}" "\}\}"} $line]
+        }
+        lappend lines $line
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+}
+
+set bench(copy) [runner_copy]
+mismatch_spl_1_only $bench(copy)
+set bench(pipe) [start $bench(copy) [list tclsh [file join $bench(copy) benches output_stage.tcl] -netlists $netlists tt_025C_1v80]]
 start_runner broken [netlists_with broken]
 set models [session::models]
 set folder [case_folder spl_1.sp [list MODELS $models NETLIST [file join $netlists dcvs_spl_1.spice]]]
@@ -239,6 +258,62 @@ test output_stage-2.5 {the time per stage of the chain to the later rail agrees 
     list $status $separate_status $errors
 } -result {0 0 {}}
 
+test output_stage-2.6 {the overlaps of dcvs_spl_1 with 160 fF on one output and a third of that on the other agree with a separate run within 2 ps} -body {
+    lassign [finish bench] status output
+    set folder [case_folder mismatch.sp [list MODELS $models NETLIST [file join $netlists dcvs_spl_1.spice]]]
+    set mismatch(pipe) [start $folder [list ngspice -b mismatch.sp]]
+    lassign [finish mismatch] separate_status separate_output
+    set figures [figures $output]
+    set errors [session::errors $separate_output]
+    set crossings {}
+    foreach name {heavy_x_rise heavy_xn_fall heavy_x_fall heavy_xn_rise light_x_rise light_xn_fall light_x_fall light_xn_rise} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $separate_output -> seconds] || ![string is double -strict $seconds]} {
+            lappend errors "no $name in the separate run"
+            continue
+        }
+        dict set crossings $name $seconds
+    }
+    set overlaps {}
+    if {![llength $errors]} {
+        foreach {test run} {large_x_3 heavy large_x_n_3 light} {
+            foreach {edge early late} {rise x_rise xn_fall fall xn_rise x_fall} {
+                set expected [expr {max(0.0, [dict get $crossings ${run}_$late] - [dict get $crossings ${run}_$early]) * 1e12}]
+                set value [dict get $figures dcvs_spl_1_overlap_${edge}_${test}_ps]
+                if {abs($value - $expected) > 2} {
+                    lappend errors "$test, $edge edge: $value ps against $expected ps"
+                }
+                lappend overlaps [expr {$value > 0}]
+            }
+        }
+    }
+    list $status $separate_status $errors $overlaps
+} -result {0 0 {} {0 1 1 0}}
+
+test output_stage-2.7 {the bench prints the mismatch figures of its copy, which runs those of dcvs_spl_1 alone, and the library's overlap takes equal loads only} -body {
+    lassign [finish bench] status output
+    set figures [figures $output]
+    set missing {}
+    foreach name {mismatch_ratio slow_mismatch_ratio pair_load_ratio mismatch_overlap_ps} {
+        if {![dict exists $figures $name]} {
+            lappend missing $name
+        }
+    }
+    foreach name {dcvs_spl_1_mismatch_ratio dcvs_spl_1_slow_mismatch_ratio} {
+        if {![dict exists $figures $name]} {
+            lappend missing $name
+        }
+    }
+    set equal {}
+    foreach cell {dcvs_spl_1 dcvs_spl_2 dcvs_spl_4 dcvs_and2_1 dcvs_and2_2 dcvs_and2_4} {
+        foreach edge {rise fall} {
+            foreach test {small large} {
+                lappend equal [dict get $figures ${cell}_overlap_${edge}_${test}_ps]
+            }
+        }
+    }
+    list $status $missing [expr {[dict get $figures overlap_ps] == [tcl::mathfunc::max {*}$equal]}]
+} -result {0 {} 1}
+
 test output_stage-3.1 {a missing netlist fails the runner before it simulates, and prints no figure} -body {
     set empty [makeDirectory no_netlists]
     set status [catch {exec tclsh $runner -netlists $empty tt_025C_1v80 2>@1} output]
@@ -341,6 +416,83 @@ test output_stage-4.8 {the time per stage runs from the first stage to the last,
     list [format %.4g [output_stage::per_stage {1 1.0e-9 9 9.0e-9 5 4.0e-9}]] [format %.4g [output_stage::per_stage {9 9.0e-9 1 1.0e-9}]] \
         [catch {output_stage::per_stage {1 1.0e-9}} message] $message
 } -result {1e-09 1e-09 1 {a chain needs two stages, not 1}}
+
+# Overlap figures of the mismatch tests of one cell, every one at 100 ps
+# but those given.
+proc mismatch_case {cell changes} {
+    set figures {}
+    foreach prefix {{} slow_} {
+        foreach level {small large} {
+            set tests [list $prefix$level]
+            foreach ratio $output_stage::ratios {
+                foreach heavy {x x_n} {
+                    lappend tests ${prefix}${level}_${heavy}_[output_stage::ratio_name $ratio]
+                }
+            }
+            foreach test $tests {
+                foreach edge {rise fall} {
+                    dict set figures ${cell}_overlap_${edge}_${test}_ps 100
+                }
+            }
+        }
+    }
+    dict for {name value} $changes {
+        if {![dict exists $figures ${cell}_$name]} {
+            error "no figure ${cell}_$name"
+        }
+        dict set figures ${cell}_$name $value
+    }
+    return $figures
+}
+
+test output_stage-4.9 {the held ratio stops below the first ratio past the limit, whichever rail is heavier and whichever edge} -body {
+    list [output_stage::held_ratio [mismatch_case c {overlap_rise_large_x_3_ps 150.001}] c "" 150] \
+        [output_stage::held_ratio [mismatch_case c {overlap_fall_small_x_n_3_ps 150.001}] c "" 150] \
+        [output_stage::held_ratio [mismatch_case c {overlap_fall_small_x_n_3_ps 150}] c "" 150] \
+        [output_stage::held_ratio [mismatch_case c {overlap_rise_small_x_1p5_ps 151}] c "" 150] \
+        [output_stage::held_ratio [mismatch_case c {overlap_fall_slow_small_ps 288}] c slow_ 150] \
+        [output_stage::held_ratio [mismatch_case c {overlap_fall_slow_small_ps 288}] c "" 150]
+} -result {2 2 5 1 0 5}
+
+test output_stage-4.10 {the library's ratio is the least of the cells' and its mismatch overlap the largest, in either order of the cells} -body {
+    set subjects {a {tests {nominal mismatch}} b {tests {nominal mismatch}} k {tests nominal}}
+    set limits {overlap 150 partner {a 5 b 5}}
+    set result {}
+    foreach {low high} {a b b a} {
+        set figures [dict merge [mismatch_case $low {overlap_rise_large_x_2_ps 160 overlap_fall_small_x_n_1p5_ps 140}] \
+            [mismatch_case $high {overlap_rise_small_x_3_ps 170}] {a_partner_pct 1 b_partner_pct 1}]
+        set figures [output_stage::mismatch_figures $subjects $figures $limits]
+        lappend result [dict get $figures ${low}_mismatch_ratio] [dict get $figures ${high}_mismatch_ratio] \
+            [dict get $figures mismatch_ratio] [dict get $figures pair_load_ratio] [dict get $figures mismatch_overlap_ps]
+    }
+    set result
+} -result {1.5 2 1.5 1.5 140 1.5 2 1.5 1.5 140}
+
+test output_stage-4.11 {a partner change past its row's limit leaves the pair-load ratio at equal loads} -body {
+    set figures [dict merge [mismatch_case a {}] {a_partner_pct 5.01}]
+    set figures [output_stage::mismatch_figures {a {tests mismatch}} $figures {overlap 150 partner {a 5}}]
+    list [dict get $figures mismatch_ratio] [dict get $figures pair_load_ratio]
+} -result {5 1}
+
+test output_stage-4.12 {a missing mismatch figure fails the mismatch figures} -body {
+    set figures [dict merge [mismatch_case a {}] {a_partner_pct 1}]
+    dict unset figures a_overlap_fall_slow_large_x_n_5_ps
+    output_stage::mismatch_figures {a {tests mismatch}} $figures {overlap 150 partner {a 5}}
+} -returnCodes error -result {no figure a_overlap_fall_slow_large_x_n_5_ps}
+
+test output_stage-4.13 {a configuration without a limit's row fails, and a row ends at the next table} -body {
+    set rows [output_stage::spec_rows "\[\[spec\]\]\nname = \"rail_overlap\"\n\[\[spec\]\]\nname = \"other\"\nmax = 150\n"]
+    list [catch {output_stage::spec_max $rows rail_overlap} message] $message [output_stage::spec_max $rows other]
+} -result {1 {signoff/cecasc.toml has no [[spec]] row rail_overlap with a max} 150}
+
+test output_stage-4.14 {a pair-load limit that is no ratio of the mismatch tests fails the mismatch figures} -setup {
+    set kept $library::pair_load_ratio
+    set library::pair_load_ratio 4
+} -body {
+    output_stage::mismatch_figures {a {tests mismatch}} [dict merge [mismatch_case a {}] {a_partner_pct 1}] {overlap 150 partner {a 5}}
+} -cleanup {
+    set library::pair_load_ratio $kept
+} -returnCodes error -result {the pair-load limit 4 is no ratio of the mismatch tests, 1.5, 2, 3, 5}
 
 test output_stage-5.1 {the Makefile extracts the bench's kit cells, and signoff's bench entry names every cell of the bench} -body {
     set kit [exec make -s -C $root --no-print-directory --eval {print-kit: ; @echo $(KIT_CELLS)} print-kit]

@@ -12,6 +12,7 @@ the GDS, the extracted netlist and the LEF of every cell.
 |---|---|
 | `make` | builds every view of every cell, the Liberty and Verilog views and the routed block under `build/` |
 | `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
+| `make pairs` | checks the load ratio of every dual-rail pair of the routed block against the pair-load limit (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
 | `make test` | runs the checker, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
@@ -49,7 +50,7 @@ installs Tcl, make and patch.
 | `gen/` | the assembler, its runner and one recipe per cell family |
 | `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
-| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow and the GDS merge |
+| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow, the GDS merge and the pair-load check |
 | `benches/` | ngspice testbenches of the studies, each with its runner: the clock load and the output stage |
 | `char/` | the characteriser and the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |

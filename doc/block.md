@@ -150,6 +150,71 @@ gives it.
 `make picture` draws `doc/eqcmp8.png` from the merged GDS with
 `block/picture.py`, in the platform's layer colours.
 
+## Pair load
+
+`make pairs` runs `block/pair_load.tcl` on `build/block/eqcmp8.spef`, the
+parasitics of the routed block that OpenRCX extracts, once with the
+committed Liberty of each corner. For every instance with outputs X and X_N
+it gives each rail's load, the total capacitance of its net on the SPEF's
+`*D_NET` line and the Liberty capacitance of every input pin that the net's
+`*CONN` section lists, and the ratio of the larger load to the smaller. The
+check fails when a ratio exceeds the pair-load limit of `char/library.tcl`,
+1.5, whose reason `doc/characterisation.md` gives in its section "Pair
+load". A pair exactly at the limit passes. A rail that leaves the block
+counts its port as it is, with no load beyond its wire, and the output
+marks it `(port)`. The sums are exact decimals, so that a pair at the limit
+does not fail on rounding.
+
+The check reads every line of the SPEF and fails with a message that
+begins with `pair_load:` on any of these.
+
+| input | failure |
+|---|---|
+| SPEF | missing, a line that it does not read, with its number, a file that ends inside a net, a net without `*CONN`, a second `*D_NET` of one net, or no `*D_NET` |
+| SPEF | no `"PIN_CAP NONE"` in `*DESIGN_FLOW`, since totals that hold pin capacitance would count each sink twice |
+| SPEF | an instance pin without its cell (`*D`), or a pin whose direction differs from the Liberty's |
+| SPEF | a signal pin of an instance on no net, which a file cut between two nets leaves |
+| Liberty | missing or unreadable, no `capacitive_load_unit`, a cell or pin of the SPEF that it lacks, or an input without `capacitance` |
+| both | no pair, or a rail with no load |
+
+`make pairs` stops with a message when `build/block/eqcmp8.spef` is missing.
+The flow of this commit does not write it yet. The figures below come from
+a SPEF that `extract_parasitics` with the platform's
+`rcx_patterns.rules` and `write_spef` wrote from the `eqcmp8.odb` of this
+commit's flow, with the committed Liberty of tt_025C_1v80.
+
+| instance | cell | X | load (fF) | X_N | load (fF) | ratio |
+|---|---|---|---|---|---|---|
+| `split_a_5` | `dcvs_spl_1` | `a_out[5]`, port | 1.552 | `a_out_n[5]`, port | 0.528 | 2.941 |
+| `split_b_4` | `dcvs_spl_1` | `b_out[4]`, port | 1.451 | `b_out_n[4]`, port | 0.542 | 2.675 |
+| `split_b_6` | `dcvs_spl_1` | `b_out[6]`, port | 1.835 | `b_out_n[6]`, port | 0.872 | 2.103 |
+| `split_a_7` | `dcvs_spl_1` | `a_out[7]`, port | 0.850 | `a_out_n[7]`, port | 0.512 | 1.661 |
+| `split_a_6` | `dcvs_spl_1` | `a_out[6]`, port | 0.607 | `a_out_n[6]`, port | 0.969 | 1.595 |
+| `split_b_1` | `dcvs_spl_1` | `b_out[1]`, port | 4.270 | `b_out_n[1]`, port | 2.704 | 1.579 |
+| `match_1` | `dcvs_and2_1` | `level_1[1]` | 4.791 | `level_1_n[1]` | 3.500 | 1.369 |
+| `match_all` | `dcvs_and2_4` | `eq`, port | 1.413 | `eq_n`, port | 1.609 | 1.138 |
+
+Six of the 26 pairs are past the limit, each a splitter. Five of them drive
+their ports alone, on wires of 0.5 to 1.8 fF, below the smallest load of
+the splitter's table, and `split_b_1` drives the B pair of `match_1` as
+well. The and2 tree's pairs lie within 1.10 to 1.37, `match_1` the largest.
+With the Liberty of ss_100C_1v60 the ratio of `split_b_1` is 1.588 and the
+others are unchanged. The block stays past the limit in pending row
+`plan:miss:pair_load-6.1`, and test `pair_load-6.1`, which runs `make pairs`,
+stands in `tests/misses`.
+
+The tests of `tests/pair_load.test` run the check on the hand-written
+SPEF files and Liberty of `tests/cases/pair_load/`.
+
+| tests | check |
+|---|---|
+| `pair_load-1.1`, `pair_load-1.2` | a rail of 1.23 fF of wire with sinks of 1.5 and 1 fF and a port reads 3.730 fF, as the hand sum gives, and every pair is printed with both loads and the ratio |
+| `pair_load-2.1` to `pair_load-2.3` | a pair exactly at the limit passes with either rail the heavier, and a pair 1 aF past it fails with X the heavier and with X_N the heavier |
+| `pair_load-3.1` to `pair_load-3.7` | a missing SPEF, an unread line, a file cut inside a net, a file cut between two nets, a net without `*CONN`, a SPEF without `PIN_CAP NONE` and a pin whose direction differs from the Liberty's fail |
+| `pair_load-4.1` to `pair_load-4.3` | a sink cell and a sink pin that the Liberty lacks, and a missing Liberty, fail |
+| `pair_load-5.1` | the limit is a ratio of the testbench's mismatch tests |
+| `pair_load-6.1` | `make pairs` passes on the routed block, a known miss |
+
 ## Not done yet
 
 The flow reads no Liberty, so placement and routing are not timing driven,
@@ -158,4 +223,6 @@ typical Liberty that the flow is to read. The block's timing, density and antenn
 not judged by signoff's routed check. The antenna figure above is
 OpenROAD's own. The core keeps its size until the xor2 stage, when
 `plan:block:floorplan` sizes it from the cell area. The remaining stages of
-the comparator stand in `signoff/pending` as `plan:block:eqcmp8`.
+the comparator stand in `signoff/pending` as `plan:block:eqcmp8`. The flow
+does not write the SPEF that `make pairs` reads yet, so on a clean build
+`make pairs` and test `pair_load-6.1` fail on the missing file.

@@ -21,9 +21,10 @@ while the pair switches, within the overlap limit of
 the later one, both low. Both high leaves both trees of the next cell on
 for that moment, and the later falling rail decides its state. With one
 output loaded many times more than the other the window grows past the
-limit (design review X1), so the loads of the two outputs of a pair are to
-stay matched (case C3). The flip-flop's setup follows the later rail of the
-pair, as `doc/characterisation.md` gives.
+limit (design review X1), so the larger load of a pair stays within the
+pair-load limit of `doc/characterisation.md` times the smaller (case C3).
+The flip-flop's setup follows the later rail of the pair, as
+`doc/characterisation.md` gives.
 
 The stage was chosen by the time per stage to the later rail along a chain
 of cells, in the study of `doc/output_stage.md`. It takes 0.62 of the time
@@ -106,6 +107,6 @@ Each of these has a row in `signoff/pending`.
 
 The characteriser loads both outputs of a pair alike at every table point
 (finding R4), and `doc/characterisation.md` gives how far a splitter's delay
-moves when the partner's load differs. A maximum load mismatch per pair is to
-be checked on the routed block (case C3). The cases are described in
-`doc/design_review.rst`.
+moves when the partner's load differs. `make pairs` checks the pair-load
+limit on the routed block (case C3, `doc/block.md`). The cases are
+described in `doc/design_review.rst`.

@@ -210,6 +210,69 @@ deck, each edge within 5 %, so that a swapped edge fails on its sign.
 
 The area is the LEF's width times its height.
 
+## Pair load
+
+Both outputs of a pair carry the same load at every table point, so a
+routed pair whose two rails carry different loads lies outside the tables.
+Its delays move little, but its rails stay both high for longer while it
+switches, the more so the lighter its earlier rail and the heavier its
+later one (design review X1). A routed pair therefore keeps the larger of
+its two loads within 1.5 times the smaller. The limit is written once, as
+`pair_load_ratio` in `char/library.tcl`. `make pairs` checks it on the
+parasitics of the routed block (`doc/block.md`), and the output-stage
+testbench holds the overlap at that ratio in the `pair_load_overlap` row.
+
+The limit is the largest ratio that both the partner rows and the rail
+overlap of the output-stage testbench support. The partner rows hold the
+delay from A to X of every drawn cell within 5 % with X_N at a tenth and at
+ten times the load of X, so they support ratios up to 10. The testbench's
+mismatch tests load one output 1.5, 2, 3 and 5 times as heavily as the
+other, either output the heavier, once with the lighter at the smallest
+load of the cell's table and once with the heavier at its largest, with
+100 ps and with 1.5 ns input edges (`doc/output_stage.md`). For each cell,
+`CELL_mismatch_ratio` is the largest of these ratios at which the cell, at
+every smaller ratio and at equal loads as well, keeps both rails high for
+at most 150 ps, the limit of the `rail_overlap` row, with 100 ps edges.
+`CELL_slow_mismatch_ratio` is the same with 1.5 ns edges, the slowest slew
+of the tables. Each is 1 where only equal loads keep the limit and 0 where
+equal loads do not.
+
+| cell | 100 ps, tt_025C_1v80 | 100 ps, ss_100C_1v60 | 1.5 ns, tt_025C_1v80 | 1.5 ns, ss_100C_1v60 |
+|---|---|---|---|---|
+| `dcvs_spl_1` | 3 | 2 | 0 | 0 |
+| `dcvs_spl_2` | 2 | 1.5 | 1 | 0 |
+| `dcvs_spl_4` | 2 | 1.5 | 1 | 0 |
+| `dcvs_and2_1` | 5 | 3 | 5 | 5 |
+| `dcvs_and2_2` | 5 | 5 | 5 | 5 |
+| `dcvs_and2_4` | 5 | 5 | 5 | 5 |
+| library, `mismatch_ratio` and `slow_mismatch_ratio` | 2 | 1.5 | 0 | 0 |
+
+The limit is the lesser of the two corners' `pair_load_ratio`, 1.5 at
+ss_100C_1v60 against 2 at tt_025C_1v80, and the splitters set it. At ss,
+with the heavier output at the largest load of the table, `dcvs_spl_2` and
+`dcvs_spl_4` keep both rails high for 60 and 55 ps at a ratio of 1.5 and
+for 282 and 277 ps at 2, with X the heavier. At the smallest loads of their
+tables the splitters keep the limit up to 5. At 1.5 the largest window of
+any cell is 135 ps, that of `dcvs_and2_1` at ss with 1 fF on X and 1.5 fF
+on X_N, which `mismatch_overlap_ps` gives and the `pair_load_overlap` row
+holds to 150 ps.
+
+The limit holds for 100 ps input edges only. With 1.5 ns edges no ratio
+above 1 holds at either corner. At ss the splitters keep both rails high
+past the limit even with equal loads at the smallest load of their tables,
+`dcvs_spl_1` for 288 ps, `dcvs_spl_2` for 213 ps and `dcvs_spl_4` for
+200 ps, and `dcvs_spl_1` for 185 ps at tt (design review V1). At tt
+`dcvs_spl_2` and `dcvs_spl_4` keep equal loads within it but pass it at 1.5,
+with 273 and 282 ps with X_N the heavier at the largest load. The and2 cells
+keep the limit up to 5 with 1.5 ns edges. Pending row
+`plan:study:overlap_range` holds the slow edge.
+
+The figures come from `make benches` at the commit that adds the pair-load
+check, on the netlists that `signoff extract` wrote from the layouts of
+commit fa641fe. A run of the same testbench with a ratio of 10 added to the
+list found every drawn cell past the limit at 10 at both corners, so the
+list stops at 5.
+
 ## Flip-flop reference edge
 
 The output stage of the DCVS families is one inverter on each core node
@@ -220,7 +283,7 @@ give cases with longer windows. Behind a both-high driver both
 input nfets of the sense stage of `dcvs_saff_1` conduct, so its setup and
 hold are arcs on D and on D_N against each rail's falling edge, measured
 with D edges that carry the worst both-high window of the cell that drives
-D at the load ratio that the Liberty header states. Behind a both-low
+D at the pair-load limit above. Behind a both-low
 driver the sense stage sees neither input, so the arcs against each rail's
 rising edge, with the both-low window, are characterised as well, and each
 arc takes the worse of the two. These arcs wait for the flip-flop, in

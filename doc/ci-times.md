@@ -36,6 +36,16 @@ run of 518 s.
 | the other tests | the rest of `tclsh tests/all.tcl` | 2 min | 51 s |
 | sign-off | `signoff run signoff/cecasc.toml` | 16 min | 136 s |
 
+The mismatch tests of the output-stage testbench, added with the
+pair-load check, made each corner's session 536 s at tt and 502 s at ss on
+one core in `make -j2 benches`, from about 80 s, past the testbench's budget
+of 2 min, and each holds about 5 GB. Its tests run the mismatch tests of
+`dcvs_spl_1` alone and took 115 s. `taskset -c 6,7 make test` at that commit,
+after `make -j2 all`, took 759 s, of which signoff's spec check, which runs
+the testbench at both corners, took 509 s. Both runs shared the machine
+with other sessions. The test budget of 26 min still holds, and the
+testbench's own budget stands in pending row `plan:ci:bench_time`.
+
 The characterisation sessions grew from 101 to 136 s on an otherwise idle
 machine when the characteriser tightened its tolerances and added the
 hidden power (`doc/characterisation.md`). `make study` runs for about

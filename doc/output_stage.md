@@ -40,12 +40,13 @@ under Studies below. The kit pair feeds A of both its cells, so the
 capacitance of A of `dcvs_and2` is compared with that of the kit's `and2_d`
 alone.
 
-Every input is a straight ramp of 100 ps from 20 to 80 % of the supply, and
-A and A_N switch together as complementary ramps. The circuits with dual
-inputs hold B at 1 and B_N at 0, so that A drives both outputs. At the
-nominal load they are measured once more with B and B_N switching and A
-held at 1 and A_N at 0. The single-ended pairs read neither A_N nor B_N.
-The nominal and partner loads scale with the drive d.
+Every input is a straight ramp from 20 to 80 % of the supply in 100 ps, or
+in 1.5 ns in the mismatch tests at the slowest slew, and A and A_N switch
+together as complementary ramps. The circuits with dual inputs hold B at 1
+and B_N at 0, so that A drives both outputs. At the nominal load they are
+measured once more with B and B_N switching and A held at 1 and A_N at 0.
+The single-ended pairs read neither A_N nor B_N. The nominal and partner
+loads scale with the drive d.
 
 | test | switching input | load on X | load on X_N | circuits |
 |---|---|---|---|---|
@@ -55,6 +56,9 @@ The nominal and partner loads scale with the drive d.
 | tenfold | A | 8 fF times d | 80 fF times d | DCVS |
 | small | A | the smallest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
 | large | A | the largest load of the table | the same | splitters, `dcvs_and2`, `and2_buffered` |
+| mismatch, `small_x_R` and `small_x_n_R` | A | the smallest load of the table, R times it on X in `small_x_R` | the same, R times it on X_N in `small_x_n_R` | splitters, `dcvs_and2` |
+| mismatch, `large_x_R` and `large_x_n_R` | A | the largest load of the table, a share 1/R of it on X_N in `large_x_R` | the same, a share 1/R of it on X in `large_x_n_R` | splitters, `dcvs_and2` |
+| mismatch at the slowest slew, `slow_small`, `slow_large` and `slow_` before each test above | A | as the test without `slow_` | as the test without `slow_` | splitters, `dcvs_and2` |
 
 The tables are those of the characteriser in `char/library.tcl`, whose
 load index of 0.5 to 80 fF each cell multiplies by a load factor that
@@ -66,6 +70,16 @@ buffered and2 takes the factor of `dcvs_spl_1`, whose output inverters are
 the same two 0.42 um fingers. The kit pairs and the kit's and2 alone are
 measured at the nominal load only, and the unbuffered and2 at the nominal
 and partner loads only.
+
+The mismatch tests load one output R times as heavily as the other, for R
+of 1.5, 2, 3 and 5, which `output_stage::ratios` lists, and a name gives R
+with p for its point, such as `small_x_1p5`. Each ratio runs with either
+output the heavier, once with the lighter output at the smallest load of
+the table and once with the heavier at the largest, because the window of a
+ratio may be largest at either end of the table. Every test of the list
+runs with 100 ps edges and again with 1.5 ns edges, the slowest slew of the
+tables, which also runs both outputs at the smallest and at the largest
+load. The mismatch tests give overlap figures only.
 
 ## Limits and goals
 
@@ -82,6 +96,12 @@ inputs.
 
 The partner-load rows `dcvs_spl_d_partner` and `dcvs_and2_d_partner` are
 real rows as well. Each holds `CELL_partner_pct` to at most 5 %.
+
+The `pair_load_overlap` row holds `mismatch_overlap_ps` to 150 ps, the
+largest overlap of the mismatch tests at 100 ps edges at every ratio up to
+the pair-load limit of `char/library.tcl`. The limit itself comes from the
+mismatch tests and the partner rows, as the section "Pair load" of
+`doc/characterisation.md` gives.
 
 The comparisons with the kit are goals. They are `[[spec]]` rows with
 `stretch = true`, printed on every run and gating nothing.
@@ -129,7 +149,13 @@ CELL is one of the testbench's circuits.
 | `CELL_partner_pct` | % | the largest of those four changes in magnitude, which the partner-load rows limit |
 | `CELL_overlap_rise_small_ps`, `_fall_small_ps`, `_rise_large_ps`, `_fall_large_ps` | ps | time for which X and X_N both lie above half the supply while the pair switches, on the edge of A that the name gives |
 | `chain_N_overlap_rise_ps`, `_fall_ps` | ps | the same at the outputs of stage N of the chain, where stage 1 is the splitter and stages 2 to 9 are the measured `dcvs_and2_1` |
+| `CELL_overlap_rise_TEST_ps`, `_fall_TEST_ps` | ps | the same for each mismatch test TEST |
 | `overlap_ps` | ps | the largest overlap of the drawn cells at the small and large loads, which the `rail_overlap` row limits |
+| `CELL_mismatch_ratio` | | the largest ratio of the mismatch tests at 100 ps edges at which the cell keeps both rails high for at most the `rail_overlap` limit on both edges, with either output the heavier, at both loads of the table, with every smaller ratio and with equal loads. It is 1 where only equal loads keep the limit and 0 where they do not |
+| `CELL_slow_mismatch_ratio` | | the same at 1.5 ns edges |
+| `mismatch_ratio`, `slow_mismatch_ratio` | | the least of the cells' figures |
+| `pair_load_ratio` | | `mismatch_ratio`, or 1 where a cell misses its partner row's limit, the largest ratio that both the overlap and the partner rows support |
+| `mismatch_overlap_ps` | ps | the largest overlap of the mismatch tests at 100 ps edges at the ratios up to the pair-load limit of `char/library.tcl`, which the `pair_load_overlap` row limits |
 | `chain_overlap_ps` | ps | the largest overlap of any stage of the chain on either edge, which the `chain_overlap` row limits |
 | `CELL_x_rise_per_kit` and the other three | | the delay over the kit pair's delay of the same arc |
 | `CELL_b_x_rise_per_kit` and the other three | | the same for the arcs of B |
@@ -169,9 +195,15 @@ signoff extracted them. It writes its files into `$SIGNOFF_DIR`.
 
 A run folder holds the deck `output_stage.sp`, the log, `waves.txt` with
 the waveforms of every overlap pair, `figures.txt` and `session.txt` with
-the session's time. One session of 532 measurements took 81.7 s at
-tt_025C_1v80 and 72.3 s at ss_100C_1v60 on one core, of which loading the
-models is about 8 s.
+the session's time. The runner reads the `rail_overlap` and partner rows
+of `signoff/cecasc.toml` for the mismatch figures. In `make benches` at the
+commit that adds the pair-load check, with both corners side by side while
+other sessions ran on the machine, one session of 536 measurements and 284
+overlap pairs took 536.1 s at tt_025C_1v80 and 502.3 s at ss_100C_1v60 on
+one core and held about 5 GB. Before the mismatch tests it took 81.7 and
+72.3 s, of which loading the models was about 8 s. The 204 instances of
+the mismatch tests hold 4,624 transistors, about twice as many as the rest
+of the deck, and the session's time grows faster than their number.
 
 The runner exits with 1 and prints no figure when a netlist or subcircuit
 is missing, when the ngspice session fails as "The ngspice session" of
@@ -184,14 +216,19 @@ within 1.1 ps and every overlap within 0.4 ps.
 
 The tests of `tests/output_stage.test` run the bench at tt_025C_1v80 on
 the netlists of `build/extracted/`, in a copy of the runner, so that their
-runs leave `build/benches/` alone.
+runs leave `build/benches/` alone. The copy keeps the mismatch tests of
+`dcvs_spl_1` alone, which brought the tests from 89 to 115 s, where those of
+every cell would take about 9 min.
 
 | tests | check |
 |---|---|
 | `output_stage-1.1` to `output_stage-1.3` | the overlap measure on a pair just past and a pair just within the limit of the `rail_overlap` row on both edges, on a rail that never settles and on both rails low |
-| `output_stage-2.1` to `output_stage-2.4` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, and that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed |
+| `output_stage-2.1` to `output_stage-2.5` | that the bench prints its figures as numbers, `overlap_ps` among them, that the delays of `dcvs_spl_1` at the nominal and partner loads agree with a separate ngspice deck within 2 %, that every arc of `dcvs_and2` against its kit pair, its capacitance ratio and every stage of the chain are printed, and that the chain's time per stage agrees with a separate deck within 2 % |
+| `output_stage-2.6` | that the overlaps of `dcvs_spl_1` with 160 fF on one output and 53.3 fF on the other, either way round, agree with a separate deck within 2 ps on both edges, 146 ps with X the heavier and 20 ps with X_N |
+| `output_stage-2.7` | that the mismatch figures are printed and that `overlap_ps` takes the equal loads only |
 | `output_stage-3.1` to `output_stage-3.5` | that a missing netlist, an ngspice error and a failed or missing measurement fail the runner with no figure printed, and that an unknown corner fails it |
-| `output_stage-4.1` to `output_stage-4.5` | the kit ratios and the chain's overlap, computed from fixed figures |
+| `output_stage-4.1` to `output_stage-4.8` | the kit ratios, the chain's overlap and its time per stage, computed from fixed figures |
+| `output_stage-4.9` to `output_stage-4.14` | from fixed figures, that a cell's ratio stops below the first ratio just past the limit with either output the heavier and on either edge, holds at the limit exactly, and is 0 when equal loads pass it, that the library takes the least cell and the largest overlap with the cells in either order, that a partner change past its row leaves the pair-load ratio at 1, and that a missing figure, a configuration without the limit's row or a pair-load limit outside the list fails |
 | `output_stage-5.1` | that the Makefile and signoff's bench entry name the bench's kit cells |
 
 ## Results
@@ -373,9 +410,97 @@ and three 0.84 um nfets. The missed goals stand in the pending rows
 
 With both outputs at the table's smallest load the rails of `dcvs_and2`
 are both high while they switch, for up to 132 ps at ss, and at the largest
-load both low. With one output at the largest load and the other at the
-smallest the window passes the limit (design review X1), a case that the
-bench does not run yet, pending row `plan:study:overlap_range`.
+load both low. With one output loaded more heavily than the other the
+window grows (design review X1), as the mismatch tests below give.
+
+### Mismatched loads
+
+These figures come from `make benches` at the commit that adds the
+pair-load check, on the netlists that `signoff extract` wrote from the
+layouts of commit fa641fe. Its other figures agree with those above to the
+digits given. Each entry is the rail overlap in ps on the edge that keeps
+both rails high, with the lighter output at the smallest load of the table
+or the heavier at the largest, and the other output R times lighter or
+heavier. The column of equal loads at 100 ps edges repeats the small and
+large tests. With 100 ps edges at tt_025C_1v80:
+
+| cell | loads | equal | X heavier, 1.5 | 2 | 3 | 5 | X_N heavier, 1.5 | 2 | 3 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `dcvs_spl_1` | smallest | 64 | 67 | 70 | 75 | 84 | 59 | 54 | 46 | 32 |
+| `dcvs_spl_1` | largest | 0 | 0 | 0 | 147 | 286 | 0 | 0 | 20 | 159 |
+| `dcvs_spl_2` | smallest | 54 | 57 | 60 | 65 | 75 | 47 | 42 | 33 | 17 |
+| `dcvs_spl_2` | largest | 0 | 0 | 113 | 286 | 425 | 0 | 23 | 196 | 335 |
+| `dcvs_spl_4` | smallest | 51 | 54 | 57 | 62 | 72 | 45 | 39 | 30 | 15 |
+| `dcvs_spl_4` | largest | 0 | 0 | 109 | 283 | 422 | 0 | 25 | 199 | 338 |
+| `dcvs_and2_1` | smallest | 79 | 73 | 66 | 67 | 73 | 82 | 84 | 87 | 93 |
+| `dcvs_and2_1` | largest | 0 | 0 | 0 | 0 | 63 | 0 | 0 | 0 | 71 |
+| `dcvs_and2_2` | smallest | 71 | 65 | 61 | 64 | 70 | 73 | 75 | 79 | 85 |
+| `dcvs_and2_2` | largest | 0 | 0 | 0 | 0 | 61 | 0 | 0 | 0 | 64 |
+| `dcvs_and2_4` | smallest | 69 | 62 | 58 | 61 | 67 | 70 | 72 | 76 | 82 |
+| `dcvs_and2_4` | largest | 0 | 0 | 0 | 0 | 58 | 0 | 0 | 0 | 62 |
+
+At ss_100C_1v60:
+
+| cell | loads | equal | X heavier, 1.5 | 2 | 3 | 5 | X_N heavier, 1.5 | 2 | 3 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `dcvs_spl_1` | smallest | 96 | 101 | 105 | 113 | 126 | 90 | 85 | 76 | 57 |
+| `dcvs_spl_1` | largest | 0 | 0 | 80 | 322 | 516 | 0 | 0 | 126 | 320 |
+| `dcvs_spl_2` | smallest | 70 | 75 | 79 | 87 | 101 | 64 | 58 | 47 | 30 |
+| `dcvs_spl_2` | largest | 0 | 60 | 282 | 504 | 681 | 0 | 151 | 373 | 551 |
+| `dcvs_spl_4` | smallest | 66 | 71 | 75 | 83 | 96 | 60 | 54 | 43 | 26 |
+| `dcvs_spl_4` | largest | 0 | 55 | 276 | 498 | 676 | 0 | 155 | 377 | 554 |
+| `dcvs_and2_1` | smallest | 132 | 121 | 110 | 106 | 114 | 135 | 138 | 143 | 152 |
+| `dcvs_and2_1` | largest | 0 | 0 | 0 | 0 | 114 | 0 | 0 | 0 | 128 |
+| `dcvs_and2_2` | smallest | 117 | 107 | 97 | 101 | 110 | 120 | 123 | 128 | 137 |
+| `dcvs_and2_2` | largest | 0 | 0 | 0 | 0 | 112 | 0 | 0 | 0 | 117 |
+| `dcvs_and2_4` | smallest | 113 | 102 | 93 | 97 | 105 | 116 | 118 | 123 | 132 |
+| `dcvs_and2_4` | largest | 0 | 0 | 0 | 0 | 107 | 0 | 0 | 0 | 113 |
+
+With 1.5 ns edges at tt_025C_1v80:
+
+| cell | loads | equal | X heavier, 1.5 | 2 | 3 | 5 | X_N heavier, 1.5 | 2 | 3 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `dcvs_spl_1` | smallest | 185 | 190 | 195 | 204 | 218 | 166 | 150 | 119 | 65 |
+| `dcvs_spl_1` | largest | 0 | 0 | 0 | 0 | 116 | 70 | 244 | 417 | 556 |
+| `dcvs_spl_2` | smallest | 144 | 151 | 157 | 167 | 184 | 125 | 107 | 75 | 20 |
+| `dcvs_spl_2` | largest | 0 | 0 | 0 | 3 | 216 | 273 | 447 | 620 | 760 |
+| `dcvs_spl_4` | smallest | 135 | 142 | 148 | 158 | 175 | 116 | 99 | 67 | 11 |
+| `dcvs_spl_4` | largest | 0 | 0 | 0 | 0 | 204 | 282 | 456 | 629 | 769 |
+| `dcvs_and2_1` | smallest | 67 | 60 | 60 | 63 | 69 | 69 | 72 | 75 | 81 |
+| `dcvs_and2_1` | largest | 0 | 0 | 0 | 0 | 59 | 0 | 0 | 0 | 66 |
+| `dcvs_and2_2` | smallest | 60 | 56 | 58 | 61 | 67 | 62 | 64 | 68 | 74 |
+| `dcvs_and2_2` | largest | 0 | 0 | 0 | 0 | 58 | 0 | 0 | 0 | 60 |
+| `dcvs_and2_4` | smallest | 58 | 53 | 55 | 58 | 64 | 60 | 62 | 65 | 71 |
+| `dcvs_and2_4` | largest | 0 | 0 | 0 | 0 | 55 | 0 | 0 | 0 | 58 |
+
+At ss_100C_1v60:
+
+| cell | loads | equal | X heavier, 1.5 | 2 | 3 | 5 | X_N heavier, 1.5 | 2 | 3 | 5 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `dcvs_spl_1` | smallest | 288 | 296 | 302 | 315 | 334 | 261 | 236 | 191 | 117 |
+| `dcvs_spl_1` | largest | 0 | 0 | 0 | 99 | 340 | 0 | 208 | 451 | 645 |
+| `dcvs_spl_2` | smallest | 213 | 222 | 230 | 243 | 265 | 187 | 162 | 119 | 45 |
+| `dcvs_spl_2` | largest | 0 | 0 | 0 | 201 | 442 | 285 | 507 | 729 | 907 |
+| `dcvs_spl_4` | smallest | 200 | 208 | 216 | 229 | 250 | 173 | 149 | 105 | 32 |
+| `dcvs_spl_4` | largest | 0 | 0 | 0 | 183 | 424 | 299 | 521 | 743 | 920 |
+| `dcvs_and2_1` | smallest | 116 | 106 | 98 | 103 | 111 | 119 | 122 | 127 | 136 |
+| `dcvs_and2_1` | largest | 0 | 0 | 0 | 0 | 112 | 0 | 0 | 0 | 125 |
+| `dcvs_and2_2` | smallest | 104 | 94 | 94 | 99 | 107 | 107 | 109 | 115 | 123 |
+| `dcvs_and2_2` | largest | 0 | 0 | 0 | 0 | 110 | 0 | 0 | 0 | 114 |
+| `dcvs_and2_4` | smallest | 100 | 90 | 89 | 94 | 102 | 103 | 105 | 110 | 119 |
+| `dcvs_and2_4` | largest | 0 | 0 | 0 | 0 | 105 | 0 | 0 | 0 | 111 |
+
+At the smallest loads the splitter's window grows with X the heavier and
+the and2's with X_N the heavier. At the largest loads, where equal loads
+leave the rails both low, a heavier falling output overtakes the rising
+one, and the splitters' window grows faster with the ratio than the and2's.
+With 100 ps edges at ss `dcvs_spl_2` and `dcvs_spl_4` pass the limit at a
+ratio of 2, with X at the largest load, and `dcvs_and2_1` at 5, with X_N at
+5 times the smallest load. With 1.5 ns edges the splitters pass it with
+equal loads at ss, and at tt with X_N 1.5 times as heavy at the largest
+load, while the and2 cells keep it up to 5. The ratio that each cell holds
+and the pair-load limit drawn from these figures are in
+`doc/characterisation.md`, section "Pair load".
 
 ### Chain
 

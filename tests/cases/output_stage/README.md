@@ -12,5 +12,6 @@ the limit of the `rail_overlap` row of `signoff/cecasc.toml` in place of
 | `unsettled.sp` | a pair whose X_N rings around half the supply from 1 ns to the end | the overlap fails, X_N at 0.9 V at the end of the window |
 | `spl_1.sp` | `dcvs_spl_1` from `build/extracted/` at tt, an input ramp of 100 ps from 20 to 80 %, 8 fF on X and 0.8, 8 and 80 fF on X_N, with a time step of at most 2 ps | the bench's delays from A to X at equal loads and with the partner at a tenth and ten times the load, each within 2 % |
 | `chain.sp` | `dcvs_spl_1` and eight `dcvs_and2_1` from `build/extracted/` at tt, each loaded by the next stage, with the bench's input edge and last load, with a time step of at most 2 ps, printing when each rail of the first and last stage crosses half the supply. The test puts the two netlists in place of `SPLITTER` and `AND2` | the bench's time per stage to the later rail on each edge, within 2 % |
+| `mismatch.sp` | `dcvs_spl_1` from `build/extracted/` at tt with the bench's input edges, once with 160 fF on X and a third of that on X_N and once the other way round, with a time step of at most 2 ps, printing when each rail crosses half the supply on each edge | the bench's overlaps of the mismatch tests `large_x_3` and `large_x_n_3` on both edges, each within 2 ps of the time between the earlier rail's crossing and the later's, or 0 where the later rail is the rising one. They are 146 and 20 ps on the edges that keep both rails high, so swapped rails or a load twice as large fail |
 | `broken/dcvs_spl_1.spice` | a splitter with a device of the model `nokit_nfet`, which the kit lacks | the testbench fails with the ngspice error and prints no figure |
 | `per_kit.txt` | figures in the runner's format of two cells with dual inputs against one kit pair and one single-ended cell. `a_slowest` has its largest ratio on A to X_N fall and `b_slowest` on B to X_N fall, and neither on its longest delay | delays per kit of 1.3 and 1.4 on those arcs, A capacitances per kit of 1.25 and 0.75, and a failure of the kit ratios without `b_slowest_b_x_n_fall_ps` |
