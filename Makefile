@@ -11,7 +11,7 @@ CORNERS := $(shell echo '$(LIBRARY) $$library::corners' | tclsh)
 VERILOG_CORNER := $(shell echo '$(LIBRARY) $$library::verilog_corner' | tclsh)
 CHAR := char/library.tcl char/arcs.tcl char/deck.tcl char/measure.tcl char/session.tcl
 
-.PHONY: all cells lef block function timing picture lib verilog benches study update-views check test clean
+.PHONY: all cells lef block function timing pairs picture lib verilog benches study update-views check test clean
 
 all: cells lef block lib verilog
 
@@ -55,6 +55,11 @@ build/block/timing.txt: block/timing.tcl block/timing_report.tcl char/library.tc
 	openroad -exit -no_init -no_splash -threads 1 block/timing.tcl > build/block/timing.log 2>&1 \
 	    || { tail -20 build/block/timing.log; exit 1; }
 	@cat $@
+
+# the load ratio of every dual-rail pair of the routed block, from its SPEF and each corner's pin capacitance
+pairs: block
+	@test -f $(BLOCK).spef || { echo "pairs: no $(BLOCK).spef, the parasitics of the routed block"; exit 1; }
+	@status=0; for corner in $(CORNERS); do tclsh block/pair_load.tcl $(BLOCK).spef lib/cecasc__$$corner.lib || status=1; done; exit $$status
 
 # the characteriser reads the netlists that signoff's arcs check simulates
 $(LOGIC_CELLS:%=build/extracted/%.spice) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=cdl/%.cdl)
@@ -114,7 +119,7 @@ update-views: lef lib verilog
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-test: all check function timing $(KIT_CELLS:%=build/extracted/%.spice)
+test: all check function timing pairs $(KIT_CELLS:%=build/extracted/%.spice)
 	tclsh tests/all.tcl
 	signoff run signoff/cecasc.toml
 

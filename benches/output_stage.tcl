@@ -15,6 +15,12 @@ namespace eval output_stage {
     # the partner output's load as a share of the measured output's
     variable partners {tenth 0.1 tenfold 10}
 
+    # Load ratios of the mismatch tests, the heavier output's load over the
+    # lighter's. Each runs with the lighter output at the smallest load of
+    # the table and with the heavier at the largest, either output heavier,
+    # at the nominal edge and at the slowest slew of the tables.
+    variable ratios {1.5 2 3 5}
+
     # an output must lie within this share of the supply from its rail when the next edge starts
     variable settle 0.02
 
@@ -43,14 +49,14 @@ namespace eval output_stage {
     # exclusive-or, which switches in both states, is measured with it low as
     # well.
     variable subjects {
-        dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_xor2_1 {drive 1 inputs dual function A^B held {1 0} against xor2_1_xnor2_1 drawn 1 tests {nominal tenth tenfold small large}}
-        dcvs_xor2_2 {drive 2 inputs dual function A^B held {1 0} against xor2_2_xnor2_2 drawn 1 tests {nominal tenth tenfold small large}}
+        dcvs_spl_1 {drive 1 inputs single against buf_1_inv_1 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_spl_2 {drive 2 inputs single against buf_2_inv_2 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_spl_4 {drive 4 inputs single against buf_4_inv_4 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_1 {drive 1 inputs dual against and2_1_nand2_1 capacitance_against and2_1 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_2 {drive 2 inputs dual against and2_2_nand2_2 capacitance_against and2_2 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_and2_4 {drive 4 inputs dual against and2_4_nand2_4 capacitance_against and2_4 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_xor2_1 {drive 1 inputs dual function A^B held {1 0} against xor2_1_xnor2_1 drawn 1 tests {nominal tenth tenfold small large mismatch}}
+        dcvs_xor2_2 {drive 2 inputs dual function A^B held {1 0} against xor2_2_xnor2_2 drawn 1 tests {nominal tenth tenfold small large mismatch}}
         and2_unbuffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 tests {nominal tenth tenfold}}
         and2_buffered {drive 1 inputs dual against and2_1_nand2_1 drawn 0 load_scale 2 tests {nominal tenth tenfold small large}}
         buf_1_inv_1 {drive 1 inputs single against {} drawn 0 tests nominal}
@@ -126,14 +132,16 @@ proc output_stage::table_loads {subject} {
     return [lmap load $library::loads {expr {$load * $scale}}]
 }
 
-# Each test of a subject with its kind, its loads on X and X_N in F, the
-# switching input and the level of the other input. The nominal load runs
-# with every switched input, the partner at shares of it with A, and the
-# smallest and largest load of the characterisation tables on both outputs
-# with A at every held level.
+# Each test of a subject with its kind, its loads on X and X_N in F, its
+# input slew in s, the switching input and the level of the other input.
+# The nominal load runs with every switched input, the partner at shares
+# of it with A, the smallest and largest load of the characterisation
+# tables on both outputs with A at every held level, and the mismatch
+# tests with A and the other input high.
 proc output_stage::tests {subject} {
     variable subjects
     variable load
+    variable slew
     variable partners
     set description [dict get $subjects $subject]
     set nominal [expr {$load * [dict get $description drive]}]
@@ -143,23 +151,61 @@ proc output_stage::tests {subject} {
             nominal {
                 foreach {input held} [concat {*}[switched $description]] {
                     dict set tests [arc_test $input $held] [dict create kind nominal \
-                        loads [list $nominal $nominal] input $input held $held]
+                        loads [list $nominal $nominal] slew $slew input $input held $held]
                 }
             }
             small - large {
                 set table [expr {[lindex [table_loads $subject] [expr {$name eq "small" ? 0 : "end"}]] * 1e-12}]
                 foreach held [held $description] {
                     dict set tests $name[expr {$held ? "" : "_low"}] [dict create kind table \
-                        loads [list $table $table] input a held $held]
+                        loads [list $table $table] slew $slew input a held $held]
+                }
+            }
+            mismatch {
+                dict for {test loads} [mismatch_tests $subject] {
+                    lassign $loads x_load x_n_load input_slew
+                    dict set tests $test [dict create kind mismatch \
+                        loads [list $x_load $x_n_load] slew $input_slew input a held 1]
                 }
             }
             default {
                 dict set tests $name [dict create kind partner \
-                    loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] input a held 1]
+                    loads [list $nominal [expr {$nominal * [dict get $partners $name]}]] slew $slew input a held 1]
             }
         }
     }
     return $tests
+}
+
+# The mismatch tests of a subject with their loads and slews. A test at
+# the slowest slew begins with slow_, and slow_small and slow_large load
+# both outputs alike. Then comes small or large, the output that carries
+# the heavier load and the ratio, 1.5 as 1p5.
+proc output_stage::mismatch_tests {subject} {
+    variable slew
+    variable ratios
+    set table [table_loads $subject]
+    set smallest [expr {[lindex $table 0] * 1e-12}]
+    set largest [expr {[lindex $table end] * 1e-12}]
+    set slowest [expr {[lindex $library::slews end] * 1e-9}]
+    set tests [dict create slow_small [list $smallest $smallest $slowest] slow_large [list $largest $largest $slowest]]
+    foreach {prefix edge} [list "" $slew slow_ $slowest] {
+        foreach ratio $ratios {
+            set name [ratio_name $ratio]
+            set light [expr {$largest / $ratio}]
+            set heavy [expr {$smallest * $ratio}]
+            dict set tests ${prefix}small_x_$name [list $heavy $smallest $edge]
+            dict set tests ${prefix}small_x_n_$name [list $smallest $heavy $edge]
+            dict set tests ${prefix}large_x_$name [list $largest $light $edge]
+            dict set tests ${prefix}large_x_n_$name [list $light $largest $edge]
+        }
+    }
+    return $tests
+}
+
+# a load ratio as a part of a name, 1.5 as 1p5
+proc output_stage::ratio_name {ratio} {
+    return [string map {. p} $ratio]
 }
 
 # the outputs of a circuit, x and x_n unless its description names them
@@ -227,6 +273,16 @@ proc output_stage::figure {figures name} {
     return [dict get $figures $name]
 }
 
+# Sources of complementary inputs, the first rising and the second falling
+# at T1 and back at T2, with a slew in s from 20 to 80 %.
+proc output_stage::ramps {slew vdd} {
+    lassign [lmap time [times] {deck::number $time}] t1 t2
+    set ramp [expr {$slew / 0.6}]
+    set rising "pwl(0 0 $t1 0 [deck::number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [deck::number [expr {$t2 + $ramp}]] 0)"
+    set falling "pwl(0 $vdd $t1 $vdd [deck::number [expr {$t1 + $ramp}]] 0 $t2 0 [deck::number [expr {$t2 + $ramp}]] $vdd)"
+    return [list $rising $falling]
+}
+
 # input edges and the end of the second window: T1, T2 and T3
 proc output_stage::times {} {
     variable start
@@ -265,10 +321,8 @@ proc output_stage::deck {vdd header netlists} {
     set half [deck::number [expr {0.5 * $vdd}]]
     set low [deck::number [expr {0.2 * $vdd}]]
     set high [deck::number [expr {0.8 * $vdd}]]
-    set ramp [expr {$slew / 0.6}]
     lassign [lmap time [times] {deck::number $time}] t1 t2 t3
-    set rising "pwl(0 0 $t1 0 [deck::number [expr {$t1 + $ramp}]] $vdd $t2 $vdd [deck::number [expr {$t2 + $ramp}]] 0)"
-    set falling "pwl(0 $vdd $t1 $vdd [deck::number [expr {$t1 + $ramp}]] 0 $t2 0 [deck::number [expr {$t2 + $ramp}]] $vdd)"
+    lassign [ramps $slew $vdd] rising falling
 
     set deck [list [lindex $lines 0] {*}$header]
     foreach path $netlists {
@@ -283,6 +337,7 @@ proc output_stage::deck {vdd header netlists} {
         set outputs [outputs $description]
         dict for {test spec} [tests $subject] {
             lassign [dict get $spec loads] x_load x_n_load
+            lassign [ramps [dict get $spec slew] $vdd] input_rising input_falling
             set name ${subject}_$test
             set input [dict get $spec input]
             set held [dict get $spec held]
@@ -291,9 +346,9 @@ proc output_stage::deck {vdd header netlists} {
             set dual [expr {[dict get $description inputs] eq "dual"}]
             set held_pin [expr {$input eq "a" ? "B" : "A"}]
             lappend deck "" "* $subject, $test[expr {$dual ? ", [string toupper $input] switching with $held_pin [expr {$held ? "high" : "low"}]" : ""}]"
-            lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $rising"
+            lappend deck "vdd_$name s_$name 0 $vdd" "v${input}_$name ${name}_$input 0 $input_rising"
             if {$dual} {
-                lappend deck "v${input}_n_$name ${name}_${input}_n 0 $falling"
+                lappend deck "v${input}_n_$name ${name}_${input}_n 0 $input_falling"
                 dict set pins [string toupper $input]_N ${name}_${input}_n
                 dict set pins $held_pin [expr {$held ? "high" : 0}]
                 dict set pins ${held_pin}_N [expr {$held ? 0 : "high"}]
@@ -305,8 +360,9 @@ proc output_stage::deck {vdd header netlists} {
             lappend deck [deck::instance $name $subject [dict get $ports $subject] s_$name $pins]
 
             set record [dict create subject $subject test $test]
-            if {[dict get $spec kind] eq "table"} {
-                lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n rises $rises]]
+            if {[dict get $spec kind] in {table mismatch}} {
+                lappend pairs [dict merge $record [dict create x ${name}_x x_n ${name}_x_n rises $rises \
+                    kind [dict get $spec kind]]]
                 continue
             }
 
@@ -382,13 +438,20 @@ proc output_stage::deck {vdd header netlists} {
             [deck::instance $chain $chain [dict get $ports $chain] s_$chain $pins]
     }
 
-    lappend deck "" ".control" "tran [deck::number $step] [deck::number [expr {$t3 + 0.1e-9}]] 0 [deck::number $step]"
-    dict for {measure item} $measures {
-        lappend deck "meas tran $measure [lindex $item 0]"
-    }
+    # ngspice keeps only the saved vectors, which holds the session's memory
+    # to those that the measures and the waveforms read
     set vectors {}
     foreach record $pairs {
         lappend vectors "v([dict get $record x])" "v([dict get $record x_n])"
+    }
+    set saved $vectors
+    dict for {measure item} $measures {
+        lappend saved {*}[regexp -all -inline {[vi]\([^()]+\)} [lindex $item 0]]
+    }
+    lappend deck "" ".control" "save [join [lsort -unique $saved]]"
+    lappend deck "tran [deck::number $step] [deck::number [expr {$t3 + 0.1e-9}]] 0 [deck::number $step]"
+    dict for {measure item} $measures {
+        lappend deck "meas tran $measure [lindex $item 0]"
     }
     lappend deck "set wr_singlescale" "set wr_vecnames" "wrdata waves.txt [join $vectors]" ".endc" ".end"
     return [list [join $deck \n] [dict map {measure item} $measures {lindex $item 1}] $pairs]
@@ -641,7 +704,7 @@ proc output_stage::figures {vdd values waves pairs} {
                 dict set figures chain_${test}_overlap_${edge}_ps $ps
             } else {
                 dict set figures ${subject}_overlap_${edge}_${test}_ps $ps
-                if {[dict get $subjects $subject drawn]} {
+                if {[dict get $subjects $subject drawn] && [dict get $record kind] eq "table"} {
                     lappend library $ps
                 }
             }
@@ -663,6 +726,132 @@ proc output_stage::figures {vdd values waves pairs} {
     }
     dict set figures chain_per_kit [tcl::mathfunc::max {*}$ratios]
     return [kit_ratios $subjects $figures]
+}
+
+# The limits that the mismatch figures take: the rail_overlap row's in ps
+# and the partner row's in % of each cell with mismatch tests, from
+# signoff/cecasc.toml, and each such cell's pair-load limit of
+# char/library.tcl.
+proc output_stage::limits {} {
+    variable subjects
+    set rows [spec_rows [read_text [file join $::root signoff cecasc.toml]]]
+    set limits [dict create overlap [spec_max $rows rail_overlap]]
+    dict for {subject description} $subjects {
+        if {"mismatch" in [dict get $description tests]} {
+            dict set limits partner $subject [spec_max $rows ${subject}_partner]
+            if {[dict exists $library::pair_load_ratios $subject]} {
+                dict set limits pair_load $subject [dict get $library::pair_load_ratios $subject]
+            }
+        }
+    }
+    return $limits
+}
+
+# the [[spec]] rows of a configuration as a dict of name and text
+proc output_stage::spec_rows {text} {
+    set rows {}
+    foreach block [lrange [split [string map [list {[[spec]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list "\n\[" \x01] $block] \x01] 0]
+        if {[regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> name]} {
+            dict set rows $name $block
+        }
+    }
+    return $rows
+}
+
+proc output_stage::spec_max {rows name} {
+    if {![dict exists $rows $name] || ![regexp -line {^\s*max\s*=\s*([0-9.eE+-]+)\s*$} [dict get $rows $name] -> value]} {
+        error "signoff/cecasc.toml has no \[\[spec\]\] row $name with a max"
+    }
+    return $value
+}
+
+# The largest ratio of the list that a subject holds within the overlap
+# limit in ps, with every smaller ratio of the list and equal loads, at the
+# nominal edge or, with the prefix slow_, at the slowest slew. It is 1
+# where only equal loads hold, and 0 where they do not.
+proc output_stage::held_ratio {figures subject prefix limit} {
+    variable ratios
+    set held 0
+    foreach ratio [concat 1 [lsort -real $ratios]] {
+        if {$ratio == 1} {
+            set tests [list ${prefix}small ${prefix}large]
+        } else {
+            set tests {}
+            foreach level {small large} {
+                foreach heavy {x x_n} {
+                    lappend tests ${prefix}${level}_${heavy}_[ratio_name $ratio]
+                }
+            }
+        }
+        foreach test $tests {
+            foreach edge {rise fall} {
+                if {[figure $figures ${subject}_overlap_${edge}_${test}_ps] > $limit} {
+                    return $held
+                }
+            }
+        }
+        set held $ratio
+    }
+    return $held
+}
+
+# The figures with those of the mismatch tests added: the ratio that each
+# cell holds at either edge, the least of them, each cell's pair-load ratio
+# that the partner rows support as well and the least of those, and the
+# largest overlap of any cell at the ratios up to its own pair-load limit
+# at the nominal edge.
+proc output_stage::mismatch_figures {subjects figures limits} {
+    variable partners
+    variable ratios
+    set overlap [dict get $limits overlap]
+    set shares [tcl::mathfunc::max {*}[lmap share [dict values $partners] {expr {max($share, 1.0 / $share)}}]]
+    set held {}
+    set slow {}
+    set supported {}
+    set worst {}
+    dict for {subject description} $subjects {
+        if {"mismatch" ni [dict get $description tests]} {
+            continue
+        }
+        if {![dict exists $limits pair_load $subject]} {
+            error "char/library.tcl gives no pair-load limit of $subject"
+        }
+        set limit [dict get $limits pair_load $subject]
+        if {$limit ni $ratios} {
+            error "the pair-load limit $limit of $subject is no ratio of the mismatch tests, [join $ratios {, }]"
+        }
+        dict set figures ${subject}_mismatch_ratio [held_ratio $figures $subject "" $overlap]
+        dict set figures ${subject}_slow_mismatch_ratio [held_ratio $figures $subject slow_ $overlap]
+        lappend held [dict get $figures ${subject}_mismatch_ratio]
+        lappend slow [dict get $figures ${subject}_slow_mismatch_ratio]
+        set partner_ratio $shares
+        if {[figure $figures ${subject}_partner_pct] > [dict get $limits partner $subject]} {
+            set partner_ratio 1
+        }
+        dict set figures ${subject}_pair_load_ratio [expr {min([dict get $figures ${subject}_mismatch_ratio], $partner_ratio)}]
+        lappend supported [dict get $figures ${subject}_pair_load_ratio]
+        foreach ratio $ratios {
+            if {$ratio > $limit} {
+                continue
+            }
+            foreach level {small large} {
+                foreach heavy {x x_n} {
+                    foreach edge {rise fall} {
+                        lappend worst [figure $figures ${subject}_overlap_${edge}_${level}_${heavy}_[ratio_name $ratio]_ps]
+                    }
+                }
+            }
+        }
+    }
+    if {![llength $held]} {
+        error "no circuit has mismatch tests"
+    }
+    dict set figures mismatch_ratio [tcl::mathfunc::min {*}$held]
+    dict set figures slow_mismatch_ratio [tcl::mathfunc::min {*}$slow]
+    dict set figures pair_load_ratio [tcl::mathfunc::min {*}$supported]
+    dict set figures mismatch_overlap_ps [tcl::mathfunc::max {*}$worst]
+    return $figures
 }
 
 # Time in s at which the later of the two rails crosses half the supply
@@ -777,6 +966,7 @@ proc output_stage::fail {message} {
 proc output_stage::main {argv} {
     global env
     variable cells
+    variable subjects
 
     # corner and netlists, from signoff or from the command line
     set under_signoff [info exists env(SIGNOFF_NETLIST)]
@@ -828,6 +1018,9 @@ proc output_stage::main {argv} {
     }
     if {[catch {figures $vdd $values $waves $pairs} figures]} {
         fail "$figures\nlog in $log"
+    }
+    if {[catch {mismatch_figures $subjects $figures [limits]} figures]} {
+        fail $figures
     }
 
     publish $folder $figures $corner [dict size $measures] $seconds

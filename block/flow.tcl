@@ -78,7 +78,16 @@ source $root/block/pdn.tcl
 
 # placement in rows of both orientations
 place_global -skip_io
-place_pins -hor_layers met3 -ver_layers met2
+# The two ports of a dual-rail pair, NAME and NAME_n, stand side by side,
+# so that their rails reach the die's edge on wires of like length.
+set pairs {}
+set ports [lmap term [[ord::get_db_block] getBTerms] {$term getName}]
+foreach port $ports {
+    if {[regexp {^(.+)_n$} $port -> stem] && $stem in $ports} {
+        lappend pairs -group_pins [list $stem $port]
+    }
+}
+place_pins -hor_layers met3 -ver_layers met2 {*}$pairs
 place_global
 detailed_placement
 check_placement

@@ -12,11 +12,9 @@ set out $root/build/block
 set odb $out/$design.odb
 set spef $out/$design.spef
 
-# The inputs take the middle slew of the tables, at which the Verilog models
-# take their delays. Each output carries about one input of dcvs_and2_1, the
-# gate that each output of the block is to drive.
-set input_slew 0.28
-set output_load 0.002
+source $root/block/environment.tcl
+set input_slew $environment::input_slew
+set output_load $environment::output_load
 
 set libraries [lmap corner $library::corners {file join $root lib cecasc__$corner.lib}]
 foreach path [concat $libraries $odb $spef] {

@@ -29,6 +29,15 @@ namespace eval library {
     # the study of an output's delay with its partner at other loads
     variable partner {cell dcvs_spl_1 output X partner X_N factors {0.5 1 2}}
 
+    # The largest ratio of the two loads of a dual-rail pair that each cell
+    # keeps within the rail overlap limit at every corner, a ratio of the
+    # mismatch tests of benches/output_stage.tcl (doc/characterisation.md)
+    variable pair_load_ratios {
+        dcvs_spl_1 2 dcvs_spl_2 1.5 dcvs_spl_4 1.5
+        dcvs_and2_1 3 dcvs_and2_2 5 dcvs_and2_4 5
+        dcvs_xor2_1 5 dcvs_xor2_2 5
+    }
+
     variable limits [file join $root signoff cecasc.limits.toml]
 
     # every corner of the libraries, the one whose output slews set

@@ -14,16 +14,19 @@ namespace eval recipe {
         2 {tree {2 wide} cross {4 narrow} output {4 wide narrow 2}}
     }
 
-    # The cell is one row of gates. From the left come the X inverter,
-    # P_RESET's pfets, the tree, P_SET's pfets and the X_N inverter. Each
-    # input's gates nest inside the next one's, B_N's outermost, so that
-    # each input joins its gates in one poly bar above those it encloses.
+    # The cell is one row of gates. From the left come the tree, P_RESET's
+    # pfets, the output inverters of X and of X_N and P_SET's pfets, so
+    # that X and X_N stand side by side and a router gives both rails
+    # wires of one length. Each input's gates nest inside the next one's,
+    # B_N's outermost, so that each input joins its gates in one poly bar
+    # above those it encloses.
     #
-    # One finger is one diffusion whose node a stands at its first and
-    # ninth columns and node a_n at its fifth and last, joined on the
-    # lowest two met1 tracks, on which set_n also leaves the tree.
-    variable single_gates {B_N B A_N A B B_N}
-    variable single_nodes {a set_n a_n VGND a reset_n a_n}
+    # One finger is one diffusion whose node a_n stands at its first and
+    # fifth columns and node a at its third and last, joined on the lowest
+    # two met1 tracks. set_n leaves the tree on the lowest track, past the
+    # last column of node a_n.
+    variable single_gates {B_N B A A_N B B_N}
+    variable single_nodes {a_n reset_n a VGND a_n set_n a}
 
     # Two fingers are two diffusions, the devices of node a_n in the first
     # and those of node a in the second, each finger pair around a shared
@@ -48,11 +51,12 @@ namespace eval recipe {
     # pads of the row below (poly.2)
     variable poly_spacing 0.21
 
-    # met1 tracks. Nodes a and a_n join on the lowest two. reset_n rises
-    # to track 3 and crosses the tree there, below the input pins, and
-    # set_n crosses on track 6, above them. The input pins reach an mcon
-    # on tracks 4 and 5.
-    variable node_tracks {single {a 1 a_n 2 set_n 2} paired {a 2 a_n 2 set_n 1}}
+    # met1 tracks. Nodes a and a_n join on the lowest two, and set_n runs
+    # on the lowest from the tree to its gate contact and P_SET's drains.
+    # reset_n rises to track 3 and runs below the input pins to P_RESET's
+    # drains, and from them on track 6 to its gate contact. The input pins
+    # reach an mcon on tracks 4 and 5.
+    variable node_tracks {single {a 2 a_n 1 set_n 1} paired {a 2 a_n 2 set_n 1}}
     variable reset_track 3
     variable cross_track 6
     variable pin_tracks {4 5}
@@ -93,8 +97,8 @@ proc recipe::join_pin {pin contact y} {
 # The tree of one finger from its first gate at x. Each input's gates run
 # up to the row of its contacts, A's and A_N's lowest, then B's and then
 # B_N's, so that B's poly bar passes over A and A_N and B_N's over all.
-# A B and a B_N contact stand on the first gate of its input. Returns the
-# last column and the columns of each node.
+# A B and a B_N contact stand on the last gate of its input, with its pin
+# right of it. Returns the last column and the columns of each node.
 proc recipe::single_tree {x height} {
     variable single_gates
     variable single_nodes
@@ -105,8 +109,8 @@ proc recipe::single_tree {x height} {
     set offset $template::contact_end_offset
     set contact_half [contact_half_height]
 
-    # contact rows: a B contact clears the top of the A_N pin beside it,
-    # and a B_N contact the top of the B pin
+    # contact rows: a B contact clears the top of the pin beside it, and a
+    # B_N contact the top of the B pin
     set pin_bottom [expr {[lindex [draw::ncontact_li $height] 1] + $template::li_spacing}]
     set pin_top [via_top [lindex $pin_tracks end]]
     set rows [dict create A $input_row A_N $input_row]
@@ -117,34 +121,37 @@ proc recipe::single_tree {x height} {
     set gates [dict get $diffusion gates]
     set nodes [dict get $diffusion nodes]
 
-    # A and A_N, each joined in li1 to its pin over the column beside it
-    # and labelled at the pin's top, above the join
-    lassign [dict get $gates A_N] a_n_gate
-    lassign [dict get $gates A] a_gate
-    set a_n_contact [expr {$a_n_gate - $input_shift}]
-    set a_contact [expr {$a_gate + $input_shift}]
-    set a_n_pin [expr {$a_n_gate - $pitch / 2}]
-    set a_pin [expr {$a_gate + $pitch / 2}]
-    draw::poly_contact $a_n_contact [dict get $rows A_N]
-    draw::poly_contact $a_contact [dict get $rows A]
-    join_pin $a_n_pin $a_n_contact [dict get $rows A_N]
-    join_pin $a_pin $a_contact [dict get $rows A]
-    draw::pin A_N $a_n_pin $pin_bottom $pin_top top
-    draw::pin A $a_pin $pin_bottom $pin_top top
+    # A and A_N, the left one's contact and pin left of its gate and the
+    # other's right of it, each joined in li1 to its pin over the column
+    # beside it and labelled at the pin's top, above the join
+    set inner [lsort -command [list by_gate $gates] {A A_N}]
+    foreach name $inner side {-1 1} {
+        lassign [dict get $gates $name] gate
+        set contact [expr {$gate + $side * $input_shift}]
+        set pin [expr {$gate + $side * $pitch / 2}]
+        draw::poly_contact $contact [dict get $rows $name]
+        join_pin $pin $contact [dict get $rows $name]
+        draw::pin $name $pin $pin_bottom $pin_top top
+    }
 
     # B and B_N join their gates in poly bars, each with its contact on its
-    # first gate and its pin left of it
+    # last gate and its pin right of it
     foreach name {B B_N} {
         set fingers [dict get $gates $name]
         set y [dict get $rows $name]
-        set gate [lindex $fingers 0]
-        set pin [expr {$gate - $pitch / 2}]
-        draw::poly_bar [expr {$gate - [draw::gate_half]}] [expr {[lindex $fingers end] + [draw::gate_half]}] $y
+        set gate [lindex $fingers end]
+        set pin [expr {$gate + $pitch / 2}]
+        draw::poly_bar [expr {[lindex $fingers 0] - [draw::gate_half]}] [expr {$gate + [draw::gate_half]}] $y
         draw::poly_contact $gate $y
         join_pin $pin $gate $y
         draw::pin $name $pin $pin_bottom [expr {$y + $contact_half}] bottom
     }
     return [list [dict get $diffusion last] $nodes]
+}
+
+# the order of two inputs by their first gate
+proc recipe::by_gate {gates first second} {
+    return [expr {[lindex [dict get $gates $first] 0] < [lindex [dict get $gates $second] 0] ? -1 : 1}]
 }
 
 # The tree of two fingers from its first gate at x. The second diffusion
@@ -230,8 +237,8 @@ proc recipe::diffusion {x height names nodes rows} {
 }
 
 # The tree of a drive from its first gate at x. Nodes a and a_n join on
-# their tracks, and reset_n rises to its track. Returns the last column
-# and the set_n columns.
+# their tracks, and reset_n rises to its track. Returns the last column,
+# set_n's track and columns and reset_n's columns.
 proc recipe::tree {x tree} {
     variable node_tracks
     variable reset_track
@@ -259,7 +266,7 @@ proc recipe::tree {x tree} {
     foreach column [dict get $nodes set_n] {
         draw::mcon $column $set_track
     }
-    return [list $last $set_track [dict get $nodes set_n]]
+    return [list $last $set_track [dict get $nodes set_n] [dict get $nodes reset_n]]
 }
 
 # the least distance from a column whose li1 runs past the n contacts to
@@ -286,62 +293,63 @@ proc recipe::plan {drive} {
     set output [dict get $roles output]
     lassign $output output_count output_n output_p
 
-    # the X inverter from its outer source column, with its pfets next to
-    # P_RESET, whose last VPWR column takes set_n's gate contact below it
-    set x_gate $pitch
-    draw::ncolumn [expr {$x_gate - $offset}] $output_n 1
-    set x_drains [draw::inverter $x_gate $output "" right]
-    set p_reset [expr {$x_gate + $output_count * $pitch}]
-    set reset_drains [draw::cross_pfets $p_reset $cross]
-    set set_column [expr {$p_reset + $cross_count * $pitch - $pitch / 2}]
+    # the tree from the first site boundary
+    lassign [tree $pitch [dict get $roles tree]] tree_end set_track set_columns reset_columns
+
+    # P_RESET from a VPWR column that takes set_n's gate contact below it,
+    # one contact column's clearance past the tree
+    set p_reset [next_gate [expr {$tree_end + [column_clearance] + $pitch / 2}]]
+    set set_column [expr {$p_reset - $pitch / 2}]
     draw::pcolumn $set_column $cross_height 1
+    set reset_drains [draw::cross_pfets $p_reset $cross]
 
-    # the tree, one contact column's clearance past set_n's column
-    set tree_gate [next_gate [expr {$set_column + [column_clearance] + $offset}]]
-    lassign [tree $tree_gate [dict get $roles tree]] tree_end set_track set_columns
+    # the output inverters of X and of X_N between three source columns,
+    # each with its pfets next to the cross-coupled pfets of its node's bar
+    set source [expr {$p_reset + $cross_count * $pitch - $pitch / 2}]
+    draw::ncolumn $source $output_n 1
+    draw::pcolumn $source $output_p 1
+    set x_gate [expr {$source + $pitch / 2}]
+    set x_drains [draw::inverter $x_gate $output "" left]
+    set middle [expr {$x_gate + $output_count * $pitch - $pitch / 2}]
+    set x_n_gate [expr {$middle + $pitch / 2}]
+    set x_n_drains [draw::inverter $x_n_gate $output "" right]
+    set outer [expr {$x_n_gate + $output_count * $pitch - $pitch / 2}]
 
-    # P_SET from a VPWR column that takes reset_n's gate contact, then
-    # the X_N inverter, which ends the cell
-    set p_set [next_gate [expr {$tree_end + [column_clearance] + $pitch / 2}]]
-    set reset_column [expr {$p_set - $pitch / 2}]
-    draw::pcolumn $reset_column $cross_height 1
+    # P_SET after the last source column, ending the cell on a VPWR column
+    set p_set [expr {$outer + $pitch / 2}]
     set set_drains [draw::cross_pfets $p_set $cross]
-    set x_n_source [expr {$p_set + $cross_count * $pitch - $pitch / 2}]
-    draw::ncolumn $x_n_source $output_n 1
-    draw::pcolumn $x_n_source $output_p 1
-    set x_n_gate [expr {$x_n_source + $pitch / 2}]
-    set x_n_drains [draw::inverter $x_n_gate $output $offset left]
-    set last [expr {$x_n_gate + ($output_count - 1) * $pitch + $offset}]
+    set last [expr {$p_set + ($cross_count - 1) * $pitch + $offset}]
+    draw::pcolumn $last $cross_height 1
 
-    # set_n's gate bar spans the X inverter and P_RESET, and reset_n's
-    # spans P_SET and the X_N inverter
-    draw::poly_bar [expr {$x_gate - [draw::gate_half]}] $set_column
+    # set_n's gate bar spans P_RESET and the X inverter, and reset_n's the
+    # X_N inverter and P_SET, with its contact over the last source column
+    draw::poly_bar $set_column [expr {$middle - $pitch / 2 + [draw::gate_half]}]
     draw::poly_contact $set_column
-    draw::poly_bar $reset_column [expr {$x_n_gate + ($output_count - 1) * $pitch + [draw::gate_half]}]
-    draw::poly_contact $reset_column
+    draw::poly_bar [expr {$x_n_gate - [draw::gate_half]}] [expr {$last - $offset + [draw::gate_half]}]
+    draw::poly_contact $outer
 
-    # set_n leaves the tree on its track to its gate contact, and crosses
-    # to P_SET's drains above the pins
-    draw::mcon $set_column $set_track
-    draw::met1 $set_column [lindex $set_columns end] $set_track
-    draw::li_column $set_column [via_bottom $set_track] [via_top $cross_track]
-    draw::mcon $set_column $cross_track
+    # set_n leaves the tree on its track to its gate contact and P_SET's
+    # drains, whose columns have no nfet below them
     set cross_bottom [lindex [draw::pcontact_li $cross_height] 0]
+    draw::mcon $set_column $set_track
+    draw::li_column $set_column [via_bottom $set_track] $template::poly_contact_y
     foreach x $set_drains {
-        draw::li_column $x [via_bottom $cross_track] $cross_bottom
-        draw::mcon $x $cross_track
+        draw::li_column $x [via_bottom $set_track] $cross_bottom
+        draw::mcon $x $set_track
     }
-    draw::met1 $set_column [lindex $set_drains end] $cross_track
+    draw::met1 [lindex $set_columns 0] [lindex $set_drains end] $set_track
 
-    # reset_n crosses the tree below the pins to P_RESET's drains and to
-    # its gate contact
+    # reset_n reaches P_RESET's drains below the pins, and from them its
+    # gate contact over the X and X_N pins
     foreach x $reset_drains {
         draw::li_column $x [via_bottom $reset_track] $cross_bottom
         draw::mcon $x $reset_track
+        draw::mcon $x $cross_track
     }
-    draw::li_column $reset_column [via_bottom $reset_track] $template::poly_contact_y
-    draw::mcon $reset_column $reset_track
-    draw::met1 [lindex $reset_drains 0] $reset_column $reset_track
+    draw::met1 [lindex $reset_columns 0] [lindex $reset_drains end] $reset_track
+    draw::li_column $outer $template::poly_contact_y [via_top $cross_track]
+    draw::mcon $outer $cross_track
+    draw::met1 [lindex $reset_drains 0] $outer $cross_track
 
     draw::output_pin X [lindex $x_drains 0]
     draw::output_pin X_N [lindex $x_n_drains 0]

@@ -14,6 +14,7 @@ the GDS, the extracted netlist and the LEF of every cell.
 | `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
 | `make timing` | times the worst path of the routed `eqcmp8` at every corner (`doc/block.md`) |
 | `make function` | runs the testbench of `eqcmp8` on the committed Verilog models with Icarus Verilog (`doc/block.md`) |
+| `make pairs` | checks the load ratio of every dual-rail pair of the routed block against the pair-load limit (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
 | `make test` | runs the checker, the block's timing and function runs, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |
@@ -51,7 +52,7 @@ installs Tcl, make and patch.
 | `gen/` | the assembler, its runner and one recipe per cell family |
 | `checker/` | the cell checker and its runner |
 | `cdl/` | the schematics, written from the circuit |
-| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow, its timing run, its testbench with the function run and the GDS merge |
+| `block/` | the netlist of the block `eqcmp8`, its OpenROAD flow, its timing run, its testbench with the function run, the pair-load check and the GDS merge |
 | `benches/` | ngspice testbenches of the studies, each with its runner: the clock load and the output stage |
 | `char/` | the characteriser and the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views, generated |

@@ -21,9 +21,10 @@ while the pair switches, within the overlap limit of
 the later one, both low. Both high leaves both trees of the next cell on
 for that moment, and the later falling rail decides its state. With one
 output loaded many times more than the other the window grows past the
-limit (design review X1), so the loads of the two outputs of a pair are to
-stay matched (case C3). The flip-flop's setup follows the later rail of the
-pair, as `doc/characterisation.md` gives.
+limit (design review X1), so the larger load of a pair stays within the
+pair-load limit of `doc/characterisation.md` times the smaller (case C3).
+The flip-flop's setup follows the later rail of the pair, as
+`doc/characterisation.md` gives.
 
 The stage was chosen by the time per stage to the later rail along a chain
 of cells, in the study of `doc/output_stage.md`. It takes 0.62 of the time
@@ -41,13 +42,13 @@ row `plan:study:stage_rule` holds the stage's choice open.
 which the A pair feeds two nodes, a and a_n, that the B pair steers to
 set_n or reset_n. A core node that rises charges node a or a_n through the
 B pair as well, and with a pfet on every output finger both outputs of
-`dcvs_xor2_1` stayed high for 196 ps at ss. Its output inverters therefore
-carry a pfet on half their fingers, which lowers their switching level, so
-that an output falls as soon as its node starts to rise. The window is
-then 114 ps at ss with 1 fF on both outputs, in a separate ngspice run of
-the extracted cell, and the bench's figures are in `doc/output_stage.md`.
-The rising output is slower at large loads, which sets the cell's load
-factor of `doc/characterisation.md`.
+`dcvs_xor2_1` stayed high for 196 ps at ss at its smallest table load, in
+signoff's run of the output-stage bench on commit ea5609a. Its output
+inverters therefore carry a pfet on half their fingers, which lowers their
+switching level, so that an output falls as soon as its node starts to
+rise. The bench's figures of the cells as drawn are in
+`doc/output_stage.md`. The rising output is slower at large loads, which
+sets the cell's load factor of `doc/characterisation.md`.
 
 The splitter's input is single-ended, so it has no core, and its outputs
 come from static inverters. X_N follows A through one inverter and X
@@ -101,8 +102,8 @@ node, are described in `doc/design_review.rst`.
 | `dcvs_and2_1` | X = A & B, X_N = !(A & B) | 13 | 20.779 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_2` | as `dcvs_and2_1`, with two stacks, four cross-coupled fingers and four fingers in each output inverter | 25 | 39.960 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `dcvs_and2_4` | as `dcvs_and2_2`, with three stacks, six cross-coupled fingers and six fingers in each output inverter | 37 | 59.141 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_xor2_1` | X = A ^ B, X_N = !(A ^ B) | 17 | 27.173 | A A_N B B_N VGND VNB VPB VPWR X X_N |
-| `dcvs_xor2_2` | as `dcvs_xor2_1`, with two fingers of each tree device in two diffusions, four cross-coupled fingers and four fingers in each output inverter, two with pfets | 32 | 51.149 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_xor2_1` | X = A ^ B, X_N = !(A ^ B) | 16 | 25.574 | A A_N B B_N VGND VNB VPB VPWR X X_N |
+| `dcvs_xor2_2` | as `dcvs_xor2_1`, with two fingers of each tree device in two diffusions, four cross-coupled fingers and four fingers in each output inverter, two with pfets | 31 | 49.550 | A A_N B B_N VGND VNB VPB VPWR X X_N |
 | `tap_1` | n-tap to VPWR and p-tap to VGND | 1 | 1.5984 | VGND VPWR |
 | `fill_1` | rails and wells | 1 | 1.5984 | VGND VNB VPB VPWR |
 | `fill_2` | rails and wells | 2 | 3.1968 | VGND VNB VPB VPWR |
@@ -129,6 +130,6 @@ Each of these has a row in `signoff/pending`.
 
 The characteriser loads both outputs of a pair alike at every table point
 (finding R4), and `doc/characterisation.md` gives how far a splitter's delay
-moves when the partner's load differs. A maximum load mismatch per pair is to
-be checked on the routed block (case C3). The cases are described in
-`doc/design_review.rst`.
+moves when the partner's load differs. `make pairs` checks the pair-load
+limit on the routed block (case C3, `doc/block.md`). The cases are
+described in `doc/design_review.rst`.

@@ -252,30 +252,31 @@ tracks from 0.925 to 2.035 um free.
 
 ## The xor2
 
-The xor2 is one row of gates. From the left come the X inverter, P_RESET's
-pfets, the tree, P_SET's pfets and the X_N inverter, which ends the cell.
-The pfets stand over no nfet, as in the and2. Each output inverter carries
-its pfets on the half of its fingers next to the cross-coupled pfets, so
-that its p diffusion continues theirs, and its other fingers are nfets
-alone, with their poly up to the contact row. P_RESET's last VPWR column
-carries set_n's gate contact below its p contact, and P_SET's first VPWR
-column carries reset_n's, so that each core node reaches its gate bar from
-a met1 track. The tree starts one contact column's clearance past set_n's
-column, and P_SET one such clearance past the tree.
+The xor2 is one row of gates. From the left come the tree, P_RESET's
+pfets, the output inverters of X and of X_N and P_SET's pfets, so that X
+and X_N stand side by side and a router reaches both rails with wires of
+like length. The pfets stand over no nfet, as in the and2. P_RESET's first
+VPWR column carries set_n's gate contact below its p contact, one contact
+column's clearance past the tree. Each output inverter carries its pfets on
+the half of its fingers next to the cross-coupled pfets of its node's bar,
+so that its p diffusion continues theirs, and its other fingers are nfets
+alone, with their poly up to the contact row. The inverters share their
+middle source column, and P_SET ends the cell on a VPWR column.
 
 Each input's gates nest inside the next one's, B_N's outermost, then B's,
-then A_N's and A's. Each input joins its gates in one poly bar above the
-gates that it encloses, so the contacts stand in rows, A's and A_N's
+then those of A and A_N. Each input joins its gates in one poly bar above
+the gates that it encloses, so the contacts stand in rows, A's and A_N's
 lowest and B_N's highest.
 
-With one finger the tree is one diffusion. Its gates read B_N, B, A_N, A,
-B, B_N, and its columns node a, set_n, node a_n, VGND, node a, reset_n and
-node a_n. Node a joins on the met1 track at 0.555 um and node a_n on the
-track at 0.925 um, on which set_n leaves the tree to the left. A and A_N
-have one gate each, so their contacts stand 0.03 um off their gates, away
-from each other, and join their pins over the columns beside them in li1.
-Those contacts stand at y = 1.46 um, so that the li1 of the join ends
-below the pin's lower track.
+With one finger the tree is one diffusion. Its gates read B_N, B, A, A_N,
+B, B_N, and its columns node a_n, reset_n, node a, VGND, node a_n, set_n
+and node a. Node a_n joins on the met1 track at 0.555 um and node a on the
+track at 0.925 um, and set_n leaves the tree on the track at 0.555 um past
+node a_n's last column. A and A_N have one gate each, so their contacts
+stand 0.03 um off their gates, away from each other, and join their pins
+over the columns beside them in li1. Those contacts stand at y = 1.46 um,
+so that the li1 of the join ends below the pin's lower track. B and B_N
+have their contacts on their last gates, with their pins right of them.
 
 With two fingers the tree is two diffusions after a break. The first holds
 the devices of node a_n and the second those of node a, each pair of
@@ -284,13 +285,15 @@ each within its diffusion, and set_n joins its two columns on the track at
 0.555 um. Each input's contact and pin stand over the column between its
 fingers, so the pin strip keeps its width over the contact.
 
-reset_n rises from its tree columns to the track at 1.295 um, which crosses
-the tree below the input pins to P_RESET's drains and to reset_n's gate
-contact. set_n crosses the tree above the pins on the track at 2.405 um to
-P_SET's drains. The input pins reach an mcon on the tracks at 1.665 um and
-2.035 um, and the output pins on every track from 0.925 um to 2.405 um.
+set_n runs on the track at 0.555 um from the tree to its gate contact and
+to P_SET's drains. reset_n rises from its tree columns to the track at
+1.295 um, which runs below the input pins to P_RESET's drains, and from
+them reaches its gate contact over the last source column on the track at
+2.405 um, which passes over the X and X_N pins, as in the and2. The input
+pins reach an mcon on the tracks at 1.665 um and 2.035 um, and the output
+pins on the tracks from 0.925 um to 2.035 um.
 
 | drive | tree | sites | pins (x, um) |
 |---|---|---|---|
-| 1 | one diffusion | 17 | X 0.72, B_N 2.64, B 3.12, A_N 3.60, A 4.56, X_N 7.44 |
-| 2 | two diffusions | 32 | X 0.72 and 1.68, B 6.00, A_N 6.96, A 8.40, B_N 10.32, X_N 13.68 and 14.64 |
+| 1 | one diffusion | 16 | A 1.20, A_N 2.16, B 2.64, B_N 3.12, X 5.04, X_N 6.00 |
+| 2 | two diffusions | 31 | B 1.68, A_N 2.64, A 4.08, B_N 6.00, X 9.36 and 10.32, X_N 11.28 and 12.24 |
