@@ -121,8 +121,8 @@ of any strap that falls on the core's edge, which at this size is the last
 strap on met4 and on met5.
 
 Global placement asks for a density of 0.5. It leaves the taps out of the
-free area and counts each cell larger for its pins, by 12 % in this
-netlist, so at 0.40 it sees 44.8 % of the free area filled. With the
+free area and counts each cell larger for its pins, by 13 % in this
+netlist, so at 0.40 it sees 45.3 % of the free area filled. With the
 earlier netlist of the splitters and the and2 tree it saw 49.8 % at 0.44,
 and at 0.45 it saw 50.4 % and raised its density itself with GPL-0302. The
 flow stops then with a message. Test `block-1.6` plants a
@@ -130,9 +130,9 @@ utilisation of 0.50, at which the cells alone fill the density and no
 netlist fits, because the taps take part of the free area. The fixed core of the earlier flow had run at
 0.60 and was placed at a density of 0.66 raised in that way.
 
-For this netlist the rule gives 16 rows of 105 sites. With the cell area of
-1069.33 um², 669 sites, the core area is 2673.32 um², whose side of
-51.70 um is 15.53 rows, and the 16 rows of 53.28 um then need 104.53 sites
+For this netlist the rule gives 15 rows of 109 sites. With the cell area of
+1043.76 um², 653 sites, the core area is 2609.39 um², whose side of
+51.08 um is 15.34 rows, and the 15 rows of 49.95 um then need 108.83 sites
 of 0.48 um. Test
 `block-5.9` repeats this from the report's counts and the LEF sizes, and
 tests `block-5.1` to `block-5.8` hold the rounding at its limits and fail
@@ -158,7 +158,9 @@ of a wire, where it wrote the via in a wire of its own before. Test
 `make test` runs it too. It reads the Liberty of each corner of
 `char/library.tcl`, the routed block from `build/block/eqcmp8.odb` and the
 SPEF for each corner, then constrains every path from an input port to an
-output port.
+output port. The input slew and the output load are the block's
+environment, written once in `block/environment.tcl`, which the pair-load
+check reads as well.
 
 | constraint | value | reason |
 |---|---|---|
@@ -250,67 +252,69 @@ design.
 
 ## Results
 
-The figures come from `make test` on commit 145034e, with
-`taskset -c 4,5 make -j2 test`, which ran the flow, the timing and function
-runs, the tests and `signoff run signoff/cecasc.toml`. The flow's figures
-are those of `build/block/eqcmp8.rpt`, and the times come from
-`taskset -c 4,5 make block`, `make timing` and `make function` in the same
-clone.
+The figures come from `make block`, `make timing`, `make function` and
+`make pairs` on the commit that gives each cell its pair-load limit. The
+flow's figures are those of `build/block/eqcmp8.rpt`.
 
 | figure | value |
 |---|---|
-| die | 39.36 um by 39.96 um |
-| core | 33.60 um by 33.30 um, 1118.9 um² |
-| rows | 10 of 70 sites |
-| cell area, taps included, fill excluded | 461.9 um² |
-| utilisation, taps included | 0.413 |
-| utilisation that global placement sees, at a density of 0.5 | 0.447 |
-| routed wire length of signal nets | 752.2 um |
+| die | 58.08 um by 56.61 um |
+| core | 52.32 um by 49.95 um, 2613.4 um² |
+| rows | 15 of 109 sites |
+| cell area, taps included, fill excluded | 1083.7 um² |
+| utilisation, taps included | 0.415 |
+| utilisation that global placement sees, at a density of 0.5 | 0.453 |
+| routed wire length of signal nets | 1184.6 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
-| worst path at tt_025C_1v80 | 0.8939 ns, `a[0]` to `eq_n` |
-| worst path at ss_100C_1v60 | 1.5320 ns, `a[0]` to `eq_n` |
+| worst path at tt_025C_1v80 | 1.4081 ns, `b[3]` to `eq_n` |
+| worst path at ss_100C_1v60 | 2.4013 ns, `b[2]` to `eq_n` |
 | function run | 784 checks, 0 failed |
-| flow and merge time on 2 cores | 4.3 s |
-| timing run and function run | 0.3 s and 0.1 s |
-| signoff's routed check | passed, with DRC clean in KLayout and Magic and 192 devices matched in LVS |
+| pair-load check | 42 pairs within their limits at both corners |
 
 | cell | instances |
 |---|---|
 | `dcvs_spl_1` | 16 |
 | `dcvs_spl_2` | 2 |
 | `dcvs_spl_4` | 1 |
+| `dcvs_xor2_1` | 8 |
+| `dcvs_xor2_2` | 8 |
 | `dcvs_and2_1` | 4 |
 | `dcvs_and2_2` | 2 |
 | `dcvs_and2_4` | 1 |
-| `tap_1` | 12 |
-| `fill_1` | 25 |
-| `fill_2` | 11 |
-| `fill_4` | 91 |
+| `tap_1` | 25 |
+| `fill_1` | 37 |
+| `fill_2` | 28 |
+| `fill_4` | 216 |
 
-The cell area is 3.33 um times the widths 16 × 3.36 + 2 × 3.36 + 5.76 +
-4 × 6.24 + 2 × 12.00 + 17.76 + 12 × 0.48 = 138.72 um, which is 461.94 um²,
-and over the core's 33.60 × 33.30 = 1118.88 um² gives 0.413. Test
-`block-3.6` repeats this sum from the report's counts and the LEF sizes.
-Test `block-3.5` adds the centre lines of the DEF's wires, 758.8 um for this
-netlist, and holds the reported length within 2 % of it. Test `block-3.7`
-counts the logic cells of the DEF against the table above, and test
-`block-3.8` holds every pin of the and2 tree to the net that the netlist
-gives it.
+The cell area is 3.33 um times the widths of 653 logic sites and 25 taps,
+678 sites of 0.48 um, 325.44 um, which is 1083.72 um², and over the core's
+52.32 × 49.95 = 2613.38 um² gives 0.415. Test `block-3.6` repeats this sum
+from the report's counts and the LEF sizes. Test `block-3.5` adds the
+centre lines of the DEF's wires and holds the reported length within 2 %
+of it. Test `block-3.7` counts the logic cells of the DEF against the table
+above, and test `block-3.8` holds every pin of the and2 tree to the net
+that the netlist gives it.
 
-The worst path at both corners falls through every level of the tree, on
-the falling edge of `a[0]` and of `X_N` of each gate.
+The worst path at both corners runs through a splitter of `b`, both xor2
+stages and every level of the tree, and falls at `eq_n`.
 
-| arc | cell | input slew at tt | load at tt | delay at tt | delay at ss |
-|---|---|---|---|---|---|
-| `split_a_0` A to X | `dcvs_spl_1` | 0.2802 ns | 5.9 fF | 0.2145 ns | 0.2819 ns |
-| `match_0` A_N to X_N | `dcvs_and2_1` | 0.0420 ns | 4.8 fF | 0.2433 ns | 0.4468 ns |
-| `match_01` A_N to X_N | `dcvs_and2_2` | 0.0262 ns | 6.2 fF | 0.2231 ns | 0.4103 ns |
-| `match_all` A_N to X_N | `dcvs_and2_4` | 0.0227 ns | 4.7 fF | 0.2123 ns | 0.3923 ns |
+| arc | cell | input slew at tt | load at tt | delay at tt |
+|---|---|---|---|---|
+| `split_b_3` A to X | `dcvs_spl_1` | 0.2801 ns | 3.6 fF | 0.2031 ns |
+| `invert_3` A to X_N | `dcvs_xor2_1` | 0.0347 ns | 7.3 fF | 0.2890 ns |
+| `compare_3` B_N to X | `dcvs_xor2_2` | 0.1813 ns | 2.5 fF | 0.2403 ns |
+| `match_1` B_N to X_N | `dcvs_and2_1` | 0.0202 ns | 4.7 fF | 0.2371 ns |
+| `match_01` B_N to X_N | `dcvs_and2_2` | 0.0260 ns | 7.2 fF | 0.2258 ns |
+| `match_all` A_N to X_N | `dcvs_and2_4` | 0.0234 ns | 4.0 fF | 0.2117 ns |
 
-At tt the four cell delays add to 0.8932 ns and the wires to 0.0007 ns. The
-Liberty tables at the same slews and loads give 0.8934 ns, which test
-`block-6.14` holds within 2 % of the arrival time.
+At ss the worst path starts at `b[2]` and takes the same arcs through
+`split_b_2`, `invert_2`, `compare_2`, `match_1` (from A_N), `match_01` and
+`match_all`, with delays of 0.2634, 0.5001, 0.3895, 0.4429, 0.4129 and
+0.3913 ns. The rising output of the first xor2 stage carries the slowest
+slews of the path, 0.18 ns at tt and 0.25 ns at ss, from its single
+output pfet. Test `block-6.14` holds the reported arrival time at tt within
+2 % of the sum of the Liberty delays of these arcs.
 
 ![eqcmp8 routed](eqcmp8.png)
 
@@ -321,16 +325,23 @@ Liberty tables at the same slews and loads give 0.8934 ns, which test
 
 `make pairs` runs `block/pair_load.tcl` on `build/block/eqcmp8.spef`, the
 parasitics of the routed block that OpenRCX extracts, once with the
-committed Liberty of each corner. For every instance with outputs X and X_N
-it gives each rail's load, the total capacitance of its net on the SPEF's
-`*D_NET` line and the Liberty capacitance of every input pin that the net's
-`*CONN` section lists, and the ratio of the larger load to the smaller. The
-check fails when a ratio exceeds the pair-load limit of `char/library.tcl`,
-1.5, whose reason `doc/characterisation.md` gives in its section "Pair
-load". A pair exactly at the limit passes. A rail that leaves the block
-counts its port as it is, with no load beyond its wire, and the output
-marks it `(port)`. The sums are exact decimals, so that a pair at the limit
-does not fail on rounding.
+committed Liberty of each corner, and `make test` runs it. For every
+instance with outputs X and X_N it gives each rail's load, the total
+capacitance of its net on the SPEF's `*D_NET` line and the Liberty
+capacitance of every input pin that the net's `*CONN` section lists, and
+the ratio of the larger load to the smaller. A rail that leaves the block
+carries the block's output load of `block/environment.tcl`, 0.002 pF, the
+load that the timing run puts on every output, and the output marks it
+`(port)`. The check fails when a ratio exceeds the pair-load limit of the
+instance's cell in `char/library.tcl`, whose reason
+`doc/characterisation.md` gives in its section "Pair load". A pair exactly
+at its limit passes, and a cell without a limit fails the check. The sums
+are exact decimals, so that a pair at the limit does not fail on rounding.
+
+The flow places the two ports of each pair, NAME and NAME_n, side by side
+with `place_pins -group_pins`, so that both rails reach the die's edge on
+wires of like length. The xor2 cells put X and X_N side by side for the
+same reason (`doc/template.md`).
 
 The check reads every line of the SPEF and fails with a message that
 begins with `pair_load:` on any of these.
@@ -342,45 +353,38 @@ begins with `pair_load:` on any of these.
 | SPEF | an instance pin without its cell (`*D`), or a pin whose direction differs from the Liberty's |
 | SPEF | a signal pin of an instance on no net, which a file cut between two nets leaves |
 | Liberty | missing or unreadable, no `capacitive_load_unit`, a cell or pin of the SPEF that it lacks, or an input without `capacitance` |
+| `char/library.tcl` | no pair-load limit for the cell of a pair |
 | both | no pair, or a rail with no load |
 
 `make pairs` stops with a message when `build/block/eqcmp8.spef` is missing.
-The flow of this commit does not write it yet. The figures below come from
-a SPEF that `extract_parasitics` with the platform's
-`rcx_patterns.rules` and `write_spef` wrote from the `eqcmp8.odb` of this
-commit's flow, with the committed Liberty of tt_025C_1v80.
+The figures below come from `make pairs` on the block of the commit that
+gives each cell its limit, with the committed Liberty of tt_025C_1v80. All
+42 pairs lie within their limits at both corners.
 
-| instance | cell | X | load (fF) | X_N | load (fF) | ratio |
-|---|---|---|---|---|---|---|
-| `split_a_5` | `dcvs_spl_1` | `a_out[5]`, port | 1.552 | `a_out_n[5]`, port | 0.528 | 2.941 |
-| `split_b_4` | `dcvs_spl_1` | `b_out[4]`, port | 1.451 | `b_out_n[4]`, port | 0.542 | 2.675 |
-| `split_b_6` | `dcvs_spl_1` | `b_out[6]`, port | 1.835 | `b_out_n[6]`, port | 0.872 | 2.103 |
-| `split_a_7` | `dcvs_spl_1` | `a_out[7]`, port | 0.850 | `a_out_n[7]`, port | 0.512 | 1.661 |
-| `split_a_6` | `dcvs_spl_1` | `a_out[6]`, port | 0.607 | `a_out_n[6]`, port | 0.969 | 1.595 |
-| `split_b_1` | `dcvs_spl_1` | `b_out[1]`, port | 4.270 | `b_out_n[1]`, port | 2.704 | 1.579 |
-| `match_1` | `dcvs_and2_1` | `level_1[1]` | 4.791 | `level_1_n[1]` | 3.500 | 1.369 |
-| `match_all` | `dcvs_and2_4` | `eq`, port | 1.413 | `eq_n`, port | 1.609 | 1.138 |
+| instance | cell | X | load (fF) | X_N | load (fF) | ratio | limit |
+|---|---|---|---|---|---|---|---|
+| `match_2` | `dcvs_and2_1` | `level_1[2]` | 5.336 | `level_1_n[2]` | 8.105 | 1.519 | 3 |
+| `split_b_2` | `dcvs_spl_1` | `b_rail[2]` | 3.223 | `b_rail_n[2]` | 2.372 | 1.359 | 2 |
+| `compare_1` | `dcvs_xor2_2` | `differ[1]` | 2.972 | `differ_n[1]` | 2.197 | 1.353 | 5 |
+| `split_en` | `dcvs_spl_2` | `en_out`, port | 2.950 | `en_out_n`, port | 3.661 | 1.241 | 1.5 |
+| `match_all` | `dcvs_and2_4` | `eq`, port | 3.855 | `eq_n`, port | 3.955 | 1.026 | 5 |
 
-Six of the 26 pairs are past the limit, each a splitter. Five of them drive
-their ports alone, on wires of 0.5 to 1.8 fF, below the smallest load of
-the splitter's table, and `split_b_1` drives the B pair of `match_1` as
-well. The and2 tree's pairs lie within 1.10 to 1.37, `match_1` the largest.
-With the Liberty of ss_100C_1v60 the ratio of `split_b_1` is 1.588 and the
-others are unchanged. The block stays past the limit in pending row
-`plan:miss:pair_load-6.1`, and test `pair_load-6.1`, which runs `make pairs`,
-stands in `tests/misses`.
+With the Liberty of ss_100C_1v60 the ratio of `match_2` is 1.528. Before
+the xor2 cells put X and X_N side by side, their outputs lay at the two
+ends of the cell, and `make pairs` found the eight pairs of the second
+stage at 1.88 to 2.65 on the block of commit 6f139eb at tt.
 
 The tests of `tests/pair_load.test` run the check on the hand-written
 SPEF files and Liberty of `tests/cases/pair_load/`.
 
 | tests | check |
 |---|---|
-| `pair_load-1.1`, `pair_load-1.2` | a rail of 1.23 fF of wire with sinks of 1.5 and 1 fF and a port reads 3.730 fF, as the hand sum gives, and every pair is printed with both loads and the ratio |
-| `pair_load-2.1` to `pair_load-2.3` | a pair exactly at the limit passes with either rail the heavier, and a pair 1 aF past it fails with X the heavier and with X_N the heavier |
+| `pair_load-1.1`, `pair_load-1.2` | a rail of 1.23 fF of wire with sinks of 1.5 and 1 fF and a port reads 3.730 fF without the port's load and 5.730 fF with 2 fF on it, as the hand sum gives, and every pair is printed with both loads, the ratio and its limit |
+| `pair_load-2.1` to `pair_load-2.3` | a pair exactly at its limit passes with either rail the heavier, and a pair 1 aF past it fails with X the heavier and with X_N the heavier |
 | `pair_load-3.1` to `pair_load-3.7` | a missing SPEF, an unread line, a file cut inside a net, a file cut between two nets, a net without `*CONN`, a SPEF without `PIN_CAP NONE` and a pin whose direction differs from the Liberty's fail |
 | `pair_load-4.1` to `pair_load-4.3` | a sink cell and a sink pin that the Liberty lacks, and a missing Liberty, fail |
-| `pair_load-5.1` | the limit is a ratio of the testbench's mismatch tests |
-| `pair_load-6.1` | `make pairs` passes on the routed block, a known miss |
+| `pair_load-5.1`, `pair_load-5.2` | every drawn cell with two outputs has a limit that is a ratio of the testbench's mismatch tests, and a cell without a limit fails the check |
+| `pair_load-6.1` | `make pairs` passes on the routed block |
 
 ## Not done yet
 
