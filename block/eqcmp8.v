@@ -65,14 +65,15 @@ module eqcmp8 (
     dcvs_xor2_1 invert_6 (.A(b_rail[6]), .A_N(b_rail_n[6]), .B(inv_rail), .B_N(inv_rail_n), .X(b_inv[6]), .X_N(b_inv_n[6]));
     dcvs_xor2_1 invert_7 (.A(b_rail[7]), .A_N(b_rail_n[7]), .B(inv_rail), .B_N(inv_rail_n), .X(b_inv[7]), .X_N(b_inv_n[7]));
 
-    // a ^ b ^ inv, asserted where the bits differ
-    dcvs_xor2_2 compare_0 (.A(a_rail[0]), .A_N(a_rail_n[0]), .B(b_inv[0]), .B_N(b_inv_n[0]), .X(differ[0]), .X_N(differ_n[0]));
-    dcvs_xor2_2 compare_1 (.A(a_rail[1]), .A_N(a_rail_n[1]), .B(b_inv[1]), .B_N(b_inv_n[1]), .X(differ[1]), .X_N(differ_n[1]));
-    dcvs_xor2_2 compare_2 (.A(a_rail[2]), .A_N(a_rail_n[2]), .B(b_inv[2]), .B_N(b_inv_n[2]), .X(differ[2]), .X_N(differ_n[2]));
-    dcvs_xor2_2 compare_3 (.A(a_rail[3]), .A_N(a_rail_n[3]), .B(b_inv[3]), .B_N(b_inv_n[3]), .X(differ[3]), .X_N(differ_n[3]));
-    dcvs_xor2_2 compare_4 (.A(a_rail[4]), .A_N(a_rail_n[4]), .B(b_inv[4]), .B_N(b_inv_n[4]), .X(differ[4]), .X_N(differ_n[4]));
-    dcvs_xor2_2 compare_5 (.A(a_rail[5]), .A_N(a_rail_n[5]), .B(b_inv[5]), .B_N(b_inv_n[5]), .X(differ[5]), .X_N(differ_n[5]));
-    dcvs_xor2_2 compare_6 (.A(a_rail[6]), .A_N(a_rail_n[6]), .B(b_inv[6]), .B_N(b_inv_n[6]), .X(differ[6]), .X_N(differ_n[6]));
+    // a ^ b ^ inv, asserted where the bits differ, on drive 1, which is the
+    // faster at these loads, and on drive 2 once, so that the block places it
+    dcvs_xor2_1 compare_0 (.A(a_rail[0]), .A_N(a_rail_n[0]), .B(b_inv[0]), .B_N(b_inv_n[0]), .X(differ[0]), .X_N(differ_n[0]));
+    dcvs_xor2_1 compare_1 (.A(a_rail[1]), .A_N(a_rail_n[1]), .B(b_inv[1]), .B_N(b_inv_n[1]), .X(differ[1]), .X_N(differ_n[1]));
+    dcvs_xor2_1 compare_2 (.A(a_rail[2]), .A_N(a_rail_n[2]), .B(b_inv[2]), .B_N(b_inv_n[2]), .X(differ[2]), .X_N(differ_n[2]));
+    dcvs_xor2_1 compare_3 (.A(a_rail[3]), .A_N(a_rail_n[3]), .B(b_inv[3]), .B_N(b_inv_n[3]), .X(differ[3]), .X_N(differ_n[3]));
+    dcvs_xor2_1 compare_4 (.A(a_rail[4]), .A_N(a_rail_n[4]), .B(b_inv[4]), .B_N(b_inv_n[4]), .X(differ[4]), .X_N(differ_n[4]));
+    dcvs_xor2_1 compare_5 (.A(a_rail[5]), .A_N(a_rail_n[5]), .B(b_inv[5]), .B_N(b_inv_n[5]), .X(differ[5]), .X_N(differ_n[5]));
+    dcvs_xor2_1 compare_6 (.A(a_rail[6]), .A_N(a_rail_n[6]), .B(b_inv[6]), .B_N(b_inv_n[6]), .X(differ[6]), .X_N(differ_n[6]));
     dcvs_xor2_2 compare_7 (.A(a_rail[7]), .A_N(a_rail_n[7]), .B(b_inv[7]), .B_N(b_inv_n[7]), .X(differ[7]), .X_N(differ_n[7]));
 
     // and2 tree, level 1, with the rails of both pairs swapped, so that a gate is asserted when neither of its bits differs

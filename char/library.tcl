@@ -30,8 +30,9 @@ namespace eval library {
     variable partner {cell dcvs_spl_1 output X partner X_N factors {0.5 1 2}}
 
     # The largest ratio of the two loads of a dual-rail pair that each cell
-    # keeps within the rail overlap limit at every corner, a ratio of the
-    # mismatch tests of benches/output_stage.tcl (doc/characterisation.md)
+    # keeps within the rail overlap limit at both corners of the libraries,
+    # a ratio of the mismatch tests of benches/output_stage.tcl, measured
+    # with 100 ps input edges (doc/characterisation.md)
     variable pair_load_ratios {
         dcvs_spl_1 2 dcvs_spl_2 1.5 dcvs_spl_4 1.5
         dcvs_and2_1 3 dcvs_and2_2 5 dcvs_and2_4 5

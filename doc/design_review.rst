@@ -226,12 +226,12 @@ as a project row of ``signoff/pending`` until its part is built.
      - The equal-load tables stay. A maximum load mismatch per dual-rail
        pair is stated and checked on the routed parasitics, and setup and
        hold margins are characterised at that mismatch.
-     - ``block/pair_load.tcl``, run by ``make pairs`` and test
-       ``pair_load-6.1``, checks the limit of 1.5 that
-       ``doc/characterisation.md`` draws from the output-stage testbench.
-       The routed ``eqcmp8`` is past it, pending row
-       ``plan:miss:pair_load-6.1``. Setup and hold at the limit wait for
-       the flip-flop, pending row ``plan:issue6:C3``.
+     - ``block/pair_load.tcl``, run by ``make pairs`` in ``make test``
+       and by test ``pair_load-6.1``, checks each pair against the limit
+       of its cell, 1.5 to 5, that ``doc/characterisation.md`` draws from
+       the output-stage testbench. The routed ``eqcmp8`` keeps all 42
+       pairs within their limits. Setup and hold at the limit wait for the
+       flip-flop, pending row ``plan:issue6:C3``.
    * - C4
      - The plan does not say what passes a step of the setup and hold
        bisection. If only the final value of Q is judged, the search ends
@@ -634,8 +634,8 @@ such a run or with arithmetic.
        at a tenth and ten times the load, and the limit of case C3 is drawn
        from overlap, not from delay.
      - The output-stage testbench's mismatch tests measure overlap at
-       1.5 ns edges and at load ratios of 1.5 to 5, and the pair-load limit
-       of 1.5 is drawn from them (``doc/characterisation.md``, section
+       1.5 ns edges and at load ratios of 1.5 to 5, and each cell's
+       pair-load limit is drawn from them (``doc/characterisation.md``, section
        "Pair load"). The splitters' windows at 1.5 ns, past the limit with
        equal loads, are not fixed, pending row
        ``plan:study:overlap_range``.
@@ -856,11 +856,11 @@ or with arithmetic.
        The routed ``eqcmp8`` is at 1.51.
      - ``make study`` at commit 5a23c95 measured the mismatch for every
        candidate stage, each past the limit. The output-stage testbench's
-       mismatch tests set the pair-load limit at 1.5, which ``make pairs``
-       checks on the routed parasitics, and the ``pair_load_overlap`` row
-       holds the overlap at that ratio. The routed ``eqcmp8`` is past it,
-       pending row ``plan:miss:pair_load-6.1``, and the Liberty header does
-       not state the limit yet. ``doc/cells.md`` and
+       mismatch tests set each cell's pair-load limit, 1.5 to 5, which
+       ``make pairs`` checks on the routed parasitics, and the
+       ``pair_load_overlap`` row holds the overlap at those ratios. The
+       routed ``eqcmp8`` keeps all its pairs within their limits, and the
+       Liberty header does not state the limits yet. ``doc/cells.md`` and
        ``doc/output_stage.md`` state the limit of the ordering.
    * - X2
      - breaks
@@ -1089,3 +1089,97 @@ and 15 and 18 fF at ss. With X_N at three times X's load at 1 fF it was
 show. The drive ladder held in both families at tt and ss, and the
 characterisation of the new cells took 8 % longer on one core.
 
+
+Review of the xor2 cells, the combinational comparator and the pair-load check
+-------------------------------------------------------------------------------
+
+The review that found Z1 to Z5 read ``dcvs_xor2_1`` and ``_2``, the
+comparator with both xor2 stages, its timing and function runs, and the
+pair-load check with one limit for each cell, at commit a18fcff, against
+the plan. It ran ngspice on the extracted netlists of the xor2, splitter
+and and2 cells at tt, ss, sf, fs and ff at -40 C and 100 C, with 0.1, 0.28,
+0.55 and 1.5 ns edges, the block's bit 0 paths with their routed loads, and
+OpenSTA on the routed block with cells swapped. Each finding was shown with
+such a run or with arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 27 23
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - breaks
+     - The pair-load limits hold for 100 ps input edges, and nothing
+       checks the edges that a pair's cell sees. ``dcvs_spl_1`` at ss with
+       0.55 ns edges, a slew of the tables, kept both rails high for
+       158 ps with 2 fF on each rail and 179 ps with 1 fF on each, at a
+       ratio of 1. With 0.28 ns edges it kept 130 ps at equal loads and
+       139 ps at a ratio of 2. The block's bit 0 paths with their routed
+       loads and 0.28 ns inputs peaked at 123 ps at ss.
+     - The limits state the input slew at which they hold, and the
+       timing run fails where a dual-rail input of a cell sees a slower
+       edge, or the splitter's A takes a ``max_transition`` that the bench
+       confirms.
+     - Not fixed, pending row ``plan:study:overlap_range``.
+   * - Z2
+     - costs
+     - The pair-load sections of ``doc/characterisation.md`` and
+       ``doc/block.md`` still described one limit of 1.5 and ports with no
+       load, the mismatch table had no xor2 rows, and ``char/library.tcl``
+       said the limits hold at every corner where the bench runs two.
+       The reviewer's runs held ``dcvs_xor2_1`` at a ratio of 5 within
+       133 ps at ss 100 C and ss -40 C.
+     - The sections describe the limit of each cell and the port load,
+       the table gives the xor2 rows from the bench, and the comment names
+       the two corners.
+     - ``doc/characterisation.md`` and ``doc/block.md``, sections "Pair
+       load", and ``char/library.tcl``.
+   * - Z3
+     - costs
+     - ``doc/block.md`` gave the floorplan and results of the block before
+       the xor2 stages, 10 rows of 70 sites and a worst path of 0.8939 ns,
+       against 15 rows of 109 sites and 1.4081 ns in the run, and said that
+       the B pair of ``dcvs_xor2_1`` has four gates a rail where it has two
+       against A's one.
+     - The sections are written from the report and the timing run of one
+       named commit.
+     - ``doc/block.md``, sections "Floorplan" and "Results".
+   * - Z4
+     - costs
+     - The second xor2 stage used ``dcvs_xor2_2``, which is slower than
+       drive 1 up to 14 fF (pending row ``plan:char:ladder_xor2``), at
+       2.4 to 3.6 fF. With ``dcvs_xor2_1`` swapped in by OpenSTA the worst
+       path fell from 1.4081 to 1.4017 ns at tt and from 2.4013 to
+       2.3902 ns at ss, and the cells would take 191.8 um² less.
+     - The second stage takes ``dcvs_xor2_1``, and one instance keeps
+       ``dcvs_xor2_2`` so that the routed check places both drives.
+     - ``block/eqcmp8.v`` and ``doc/block.md``, section "Instances".
+   * - Z5
+     - costs
+     - ``max_capacitance`` comes from ss at 100 C, and the xor2 outputs,
+       with a pfet on half their fingers, rise slowest when cold. At the
+       54.467 fF of X of ``dcvs_xor2_1`` the rise took 1500 ps at ss 100 C
+       and 1848 ps at ss -40 C with 1.5 ns edges, and both drives at their
+       ``max_capacitance`` at ss -40 C did not come within 2 % of the rails
+       in 6 ns.
+     - ``max_capacitance`` is set from the slower of the two ss corners.
+     - Not fixed, pending row ``plan:char:cold_max_capacitance``, which
+       names the xor2 cells.
+
+The review also found sound both xor2 drives at tt and at ss, sf, fs and ff
+at -40 C and 100 C with 0.1 and 1.5 ns edges, loads from the smallest of
+the table to ``max_capacitance`` and either input switching with the other
+high and low, every case right but the cold case of Z5, with the worst
+window 125 ps for drive 1 and 128 ps for drive 2. Nodes a and a_n stay tied
+to a core node whenever one input pair is held, and no glitch showed. The
+block's bit 0 paths stayed within 123 ps at ss 100 C, 118 ps at ss -40 C
+and 97 ps at fs -40 C. ``dcvs_and2_1`` at a ratio of 3 reached 141 ps at
+ss -40 C, ``dcvs_spl_1`` at 2 reached 84 ps and ``dcvs_spl_2`` at 1.5
+reached 76 ps at the corners that the bench does not run. The check reads
+the SPEF's units, counts coupling once in each net's total, and adds each
+corner's pin capacitance. The port pairs stand side by side, and the
+xor2 LEFs keep every output pin reachable on at least three met1 tracks.

@@ -246,7 +246,7 @@ test block-3.7 {the built DEF places every logic cell of the netlist} -body {
         }
     }
     lsort -stride 2 -index 0 $counts
-} -result {dcvs_and2_1 4 dcvs_and2_2 2 dcvs_and2_4 1 dcvs_spl_1 16 dcvs_spl_2 2 dcvs_spl_4 1 dcvs_xor2_1 8 dcvs_xor2_2 8}
+} -result {dcvs_and2_1 4 dcvs_and2_2 2 dcvs_and2_4 1 dcvs_spl_1 16 dcvs_spl_2 2 dcvs_spl_4 1 dcvs_xor2_1 15 dcvs_xor2_2 1}
 
 test block-3.8 {the and2 tree of the built DEF takes level 1 with swapped rails and the upper levels straight} -body {
     set text [read_file [file join $root build block eqcmp8.def]]

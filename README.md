@@ -14,7 +14,7 @@ the GDS, the extracted netlist and the LEF of every cell.
 | `make block` | runs the block flow on `eqcmp8` and merges its GDS (`doc/block.md`) |
 | `make timing` | times the worst path of the routed `eqcmp8` at every corner (`doc/block.md`) |
 | `make function` | runs the testbench of `eqcmp8` on the committed Verilog models with Icarus Verilog (`doc/block.md`) |
-| `make pairs` | checks the load ratio of every dual-rail pair of the routed block against the pair-load limit (`doc/block.md`) |
+| `make pairs` | checks the load ratio of every dual-rail pair of the routed block against the pair-load limit of its cell (`doc/block.md`) |
 | `make check` | runs the cell checker on every built cell (`doc/checker.md`) |
 | `make test` | runs the checker, the block's timing and function runs, the tests (`tclsh tests/all.tcl`), then `signoff run signoff/cecasc.toml` |
 | `make lib` | characterises the cells at every corner into `build/lib/` (`doc/characterisation.md`) |

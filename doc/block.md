@@ -32,7 +32,8 @@ The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
 | inputs to dual rail | `split_en`, `split_force_hit` | `dcvs_spl_2` | `en`, `force_hit` |
 | inputs to dual rail | `split_inv` | `dcvs_spl_4` | `inv`, which fans out to eight gates |
 | `b ^ inv` | `invert_0` to `invert_7` | `dcvs_xor2_1` | `b_rail[k]` on A, `inv_rail` on B |
-| `a ^ b ^ inv` | `compare_0` to `compare_7` | `dcvs_xor2_2` | `a_rail[k]` on A, `b_inv[k]` on B |
+| `a ^ b ^ inv` | `compare_0` to `compare_6` | `dcvs_xor2_1` | `a_rail[k]` on A, `b_inv[k]` on B |
+| `a ^ b ^ inv` | `compare_7` | `dcvs_xor2_2` | `a_rail[7]` on A, `b_inv[7]` on B |
 | and2 tree, level 1 | `match_0` to `match_3` | `dcvs_and2_1` | `differ[2k]` and `differ[2k+1]`, with swapped rails |
 | and2 tree, level 2 | `match_01`, `match_23` | `dcvs_and2_2` | `level_1[0]` and `level_1[1]`, `level_1[2]` and `level_1[3]` |
 | and2 tree, level 3 | `match_all` | `dcvs_and2_4` | `level_2[0]` and `level_2[1]` |
@@ -40,11 +41,13 @@ The block's supplies are `VPWR` and `VGND`, pins on the met5 straps.
 The splitters drive `a_rail`, `b_rail` and `inv_rail` with their
 complements. The first xor2 stage gives `b_inv[k]`, `b[k] ^ inv`, and the
 second `differ[k]`, `a[k] ^ b[k] ^ inv`, which is asserted where the bits
-differ. `inv` reaches the B pair of the first stage, whose four gates a
-rail take more charge than the A pair's two, because `split_inv` is the
-strongest splitter. The first stage takes drive 1, since each of its
-outputs drives one B pair, and the second takes drive 2, so that the block
-places both drives. Gate `match_k` of level 1 takes `differ[2k]` on its A
+differ. `inv` reaches the B pair of the first stage, whose two gates a
+rail take more charge than the A pair's one, because `split_inv` is the
+strongest splitter. Both stages take drive 1, because their outputs carry
+2 to 7 fF, where `dcvs_xor2_1` is the faster drive (pending row
+`plan:char:ladder_xor2`). `compare_7` alone takes drive 2, so that the
+block places both drives, as signoff's routed check asks (design review
+Z4). Gate `match_k` of level 1 takes `differ[2k]` on its A
 pair and `differ[2k+1]` on its B pair with swapped rails, `A` on `X_N` and
 `A_N` on `X`, so that it is asserted when neither bit differs. Levels 2 and
 3 take their pairs with straight rails. Level 1 drives `level_1[3:0]` and
@@ -121,8 +124,8 @@ of any strap that falls on the core's edge, which at this size is the last
 strap on met4 and on met5.
 
 Global placement asks for a density of 0.5. It leaves the taps out of the
-free area and counts each cell larger for its pins, by 13 % in this
-netlist, so at 0.40 it sees 45.3 % of the free area filled. With the
+free area and counts each cell larger for its pins, by 9 % in this
+netlist, so at 0.40 it sees 43.7 % of the free area filled. With the
 earlier netlist of the splitters and the and2 tree it saw 49.8 % at 0.44,
 and at 0.45 it saw 50.4 % and raised its density itself with GPL-0302. The
 flow stops then with a message. Test `block-1.6` plants a
@@ -130,9 +133,9 @@ utilisation of 0.50, at which the cells alone fill the density and no
 netlist fits, because the taps take part of the free area. The fixed core of the earlier flow had run at
 0.60 and was placed at a density of 0.66 raised in that way.
 
-For this netlist the rule gives 15 rows of 109 sites. With the cell area of
-1043.76 um², 653 sites, the core area is 2609.39 um², whose side of
-51.08 um is 15.34 rows, and the 15 rows of 49.95 um then need 108.83 sites
+For this netlist the rule gives 14 rows of 98 sites. With the cell area of
+875.92 um², 548 sites, the core area is 2189.79 um², whose side of
+46.80 um is 14.05 rows, and the 14 rows of 46.62 um then need 97.86 sites
 of 0.48 um. Test
 `block-5.9` repeats this from the report's counts and the LEF sizes, and
 tests `block-5.1` to `block-5.8` hold the rounding at its limits and fail
@@ -253,22 +256,23 @@ design.
 ## Results
 
 The figures come from `make block`, `make timing`, `make function` and
-`make pairs` on the commit that gives each cell its pair-load limit. The
-flow's figures are those of `build/block/eqcmp8.rpt`.
+`make pairs` on the commit that puts the second xor2 stage on drive 1
+(design review Z4). The flow's figures are those of
+`build/block/eqcmp8.rpt`.
 
 | figure | value |
 |---|---|
-| die | 58.08 um by 56.61 um |
-| core | 52.32 um by 49.95 um, 2613.4 um² |
-| rows | 15 of 109 sites |
-| cell area, taps included, fill excluded | 1083.7 um² |
-| utilisation, taps included | 0.415 |
-| utilisation that global placement sees, at a density of 0.5 | 0.453 |
-| routed wire length of signal nets | 1184.6 um |
+| die | 52.80 um by 53.28 um |
+| core | 47.04 um by 46.62 um, 2193.0 um² |
+| rows | 14 of 98 sites |
+| cell area, taps included, fill excluded | 914.3 um² |
+| utilisation, taps included | 0.417 |
+| utilisation that global placement sees, at a density of 0.5 | 0.437 |
+| routed wire length of signal nets | 1308.3 um |
 | detailed-route violations | 0 |
 | antenna violations (`check_antennas`) | 0 nets |
-| worst path at tt_025C_1v80 | 1.4081 ns, `b[3]` to `eq_n` |
-| worst path at ss_100C_1v60 | 2.4013 ns, `b[2]` to `eq_n` |
+| worst path at tt_025C_1v80 | 1.4141 ns, `b[3]` to `eq_n` |
+| worst path at ss_100C_1v60 | 2.4044 ns, `b[3]` to `eq_n` |
 | function run | 784 checks, 0 failed |
 | pair-load check | 42 pairs within their limits at both corners |
 
@@ -277,42 +281,39 @@ flow's figures are those of `build/block/eqcmp8.rpt`.
 | `dcvs_spl_1` | 16 |
 | `dcvs_spl_2` | 2 |
 | `dcvs_spl_4` | 1 |
-| `dcvs_xor2_1` | 8 |
-| `dcvs_xor2_2` | 8 |
+| `dcvs_xor2_1` | 15 |
+| `dcvs_xor2_2` | 1 |
 | `dcvs_and2_1` | 4 |
 | `dcvs_and2_2` | 2 |
 | `dcvs_and2_4` | 1 |
-| `tap_1` | 25 |
-| `fill_1` | 37 |
-| `fill_2` | 28 |
-| `fill_4` | 216 |
+| `tap_1` | 24 |
+| `fill_1` | 26 |
+| `fill_2` | 25 |
+| `fill_4` | 181 |
 
-The cell area is 3.33 um times the widths of 653 logic sites and 25 taps,
-678 sites of 0.48 um, 325.44 um, which is 1083.72 um², and over the core's
-52.32 × 49.95 = 2613.38 um² gives 0.415. Test `block-3.6` repeats this sum
+The cell area is 3.33 um times the widths of 548 logic sites and 24 taps,
+572 sites of 0.48 um, 274.56 um, which is 914.28 um², and over the core's
+47.04 × 46.62 = 2193.00 um² gives 0.417. Test `block-3.6` repeats this sum
 from the report's counts and the LEF sizes. Test `block-3.5` adds the
 centre lines of the DEF's wires and holds the reported length within 2 %
 of it. Test `block-3.7` counts the logic cells of the DEF against the table
 above, and test `block-3.8` holds every pin of the and2 tree to the net
 that the netlist gives it.
 
-The worst path at both corners runs through a splitter of `b`, both xor2
-stages and every level of the tree, and falls at `eq_n`.
+The worst path at both corners runs from `b[3]` through its splitter, both
+xor2 stages and every level of the tree, and falls at `eq_n`.
 
-| arc | cell | input slew at tt | load at tt | delay at tt |
-|---|---|---|---|---|
-| `split_b_3` A to X | `dcvs_spl_1` | 0.2801 ns | 3.6 fF | 0.2031 ns |
-| `invert_3` A to X_N | `dcvs_xor2_1` | 0.0347 ns | 7.3 fF | 0.2890 ns |
-| `compare_3` B_N to X | `dcvs_xor2_2` | 0.1813 ns | 2.5 fF | 0.2403 ns |
-| `match_1` B_N to X_N | `dcvs_and2_1` | 0.0202 ns | 4.7 fF | 0.2371 ns |
-| `match_01` B_N to X_N | `dcvs_and2_2` | 0.0260 ns | 7.2 fF | 0.2258 ns |
-| `match_all` A_N to X_N | `dcvs_and2_4` | 0.0234 ns | 4.0 fF | 0.2117 ns |
+| arc | cell | input slew at tt | load at tt | delay at tt | delay at ss |
+|---|---|---|---|---|---|
+| `split_b_3` A to X | `dcvs_spl_1` | 0.2803 ns | 4.1 fF | 0.2056 ns | 0.2693 ns |
+| `invert_3` A to X_N | `dcvs_xor2_1` | 0.0362 ns | 5.9 fF | 0.2683 ns | 0.4750 ns |
+| `compare_3` B_N to X_N | `dcvs_xor2_1` | 0.1576 ns | 3.4 fF | 0.2345 ns | 0.3739 ns |
+| `match_1` B to X_N | `dcvs_and2_1` | 0.1190 ns | 4.1 fF | 0.2669 ns | 0.4803 ns |
+| `match_01` B_N to X_N | `dcvs_and2_2` | 0.0248 ns | 7.7 fF | 0.2262 ns | 0.4138 ns |
+| `match_all` A_N to X_N | `dcvs_and2_4` | 0.0237 ns | 3.7 fF | 0.2115 ns | 0.3910 ns |
 
-At ss the worst path starts at `b[2]` and takes the same arcs through
-`split_b_2`, `invert_2`, `compare_2`, `match_1` (from A_N), `match_01` and
-`match_all`, with delays of 0.2634, 0.5001, 0.3895, 0.4429, 0.4129 and
-0.3913 ns. The rising output of the first xor2 stage carries the slowest
-slews of the path, 0.18 ns at tt and 0.25 ns at ss, from its single
+The rising outputs of both xor2 stages carry the slowest slews of the
+path, 0.16 and 0.12 ns at tt and 0.23 and 0.18 ns at ss, from their single
 output pfet. Test `block-6.14` holds the reported arrival time at tt within
 2 % of the sum of the Liberty delays of these arcs.
 
@@ -358,18 +359,18 @@ begins with `pair_load:` on any of these.
 
 `make pairs` stops with a message when `build/block/eqcmp8.spef` is missing.
 The figures below come from `make pairs` on the block of the commit that
-gives each cell its limit, with the committed Liberty of tt_025C_1v80. All
-42 pairs lie within their limits at both corners.
+puts the second xor2 stage on drive 1, with the committed Liberty of
+tt_025C_1v80. All 42 pairs lie within their limits at both corners.
 
 | instance | cell | X | load (fF) | X_N | load (fF) | ratio | limit |
 |---|---|---|---|---|---|---|---|
-| `match_2` | `dcvs_and2_1` | `level_1[2]` | 5.336 | `level_1_n[2]` | 8.105 | 1.519 | 3 |
-| `split_b_2` | `dcvs_spl_1` | `b_rail[2]` | 3.223 | `b_rail_n[2]` | 2.372 | 1.359 | 2 |
-| `compare_1` | `dcvs_xor2_2` | `differ[1]` | 2.972 | `differ_n[1]` | 2.197 | 1.353 | 5 |
-| `split_en` | `dcvs_spl_2` | `en_out`, port | 2.950 | `en_out_n`, port | 3.661 | 1.241 | 1.5 |
-| `match_all` | `dcvs_and2_4` | `eq`, port | 3.855 | `eq_n`, port | 3.955 | 1.026 | 5 |
+| `compare_1` | `dcvs_xor2_1` | `differ[1]` | 2.939 | `differ_n[1]` | 1.811 | 1.623 | 5 |
+| `match_3` | `dcvs_and2_1` | `level_1[3]` | 5.577 | `level_1_n[3]` | 8.353 | 1.498 | 3 |
+| `compare_5` | `dcvs_xor2_1` | `differ[5]` | 3.221 | `differ_n[5]` | 2.179 | 1.478 | 5 |
+| `split_force_hit` | `dcvs_spl_2` | `force_hit_out`, port | 3.499 | `force_hit_out_n`, port | 3.147 | 1.112 | 1.5 |
+| `match_all` | `dcvs_and2_4` | `eq`, port | 3.907 | `eq_n`, port | 3.701 | 1.056 | 5 |
 
-With the Liberty of ss_100C_1v60 the ratio of `match_2` is 1.528. Before
+With the Liberty of ss_100C_1v60 the ratio of `compare_1` is 1.639. Before
 the xor2 cells put X and X_N side by side, their outputs lay at the two
 ends of the cell, and `make pairs` found the eight pairs of the second
 stage at 1.88 to 2.65 on the block of commit 6f139eb at tt.

@@ -22,7 +22,7 @@ the later one, both low. Both high leaves both trees of the next cell on
 for that moment, and the later falling rail decides its state. With one
 output loaded many times more than the other the window grows past the
 limit (design review X1), so the larger load of a pair stays within the
-pair-load limit of `doc/characterisation.md` times the smaller (case C3).
+pair-load limit of its cell in `doc/characterisation.md` times the smaller (case C3).
 The flip-flop's setup follows the later rail of the pair, as
 `doc/characterisation.md` gives.
 

@@ -248,61 +248,60 @@ routed pair whose two rails carry different loads lies outside the tables.
 Its delays move little, but its rails stay both high for longer while it
 switches, the more so the lighter its earlier rail and the heavier its
 later one (design review X1). A routed pair therefore keeps the larger of
-its two loads within 1.5 times the smaller. The limit is written once, as
-`pair_load_ratio` in `char/library.tcl`. `make pairs` checks it on the
-parasitics of the routed block (`doc/block.md`), and the output-stage
-testbench holds the overlap at that ratio in the `pair_load_overlap` row.
+its two loads within its cell's pair-load limit times the smaller. The
+limits are written once, as `pair_load_ratios` in `char/library.tcl`.
+`make pairs` checks them on the parasitics of the routed block
+(`doc/block.md`), and the output-stage testbench holds the overlap at each
+cell's limit in the `pair_load_overlap` row.
 
-The limit is the largest ratio that both the partner rows and the rail
-overlap of the output-stage testbench support. The partner rows hold the
-delay from A to X of every drawn cell within 5 % with X_N at a tenth and at
-ten times the load of X, so they support ratios up to 10. The testbench's
-mismatch tests load one output 1.5, 2, 3 and 5 times as heavily as the
-other, either output the heavier, once with the lighter at the smallest
-load of the cell's table and once with the heavier at its largest, with
-100 ps and with 1.5 ns input edges (`doc/output_stage.md`). For each cell,
-`CELL_mismatch_ratio` is the largest of these ratios at which the cell, at
-every smaller ratio and at equal loads as well, keeps both rails high for
-at most 150 ps, the limit of the `rail_overlap` row, with 100 ps edges.
-`CELL_slow_mismatch_ratio` is the same with 1.5 ns edges, the slowest slew
-of the tables. Each is 1 where only equal loads keep the limit and 0 where
-equal loads do not.
+A cell's limit is the largest ratio that both the partner rows and the rail
+overlap of the output-stage testbench support at every corner. The partner
+rows hold the delay from A to X of every drawn cell within 5 % with X_N at
+a tenth and at ten times the load of X, so they support ratios up to 10.
+The testbench's mismatch tests load one output 1.5, 2, 3 and 5 times as
+heavily as the other, either output the heavier, once with the lighter at
+the smallest load of the cell's table and once with the heavier at its
+largest, with 100 ps and with 1.5 ns input edges (`doc/output_stage.md`).
+For each cell, `CELL_mismatch_ratio` is the largest of these ratios at which
+the cell, at every smaller ratio and at equal loads as well, keeps both
+rails high for at most 150 ps, the limit of the `rail_overlap` row, with
+100 ps edges. `CELL_slow_mismatch_ratio` is the same with 1.5 ns edges, the
+slowest slew of the tables. Each is 1 where only equal loads keep the limit
+and 0 where equal loads do not. `CELL_pair_load_ratio` is the cell's
+`CELL_mismatch_ratio`, or 1 where the cell misses its partner row, and
+`pair_load_ratio` is the least of them.
 
-| cell | 100 ps, tt_025C_1v80 | 100 ps, ss_100C_1v60 | 1.5 ns, tt_025C_1v80 | 1.5 ns, ss_100C_1v60 |
-|---|---|---|---|---|
-| `dcvs_spl_1` | 3 | 2 | 0 | 0 |
-| `dcvs_spl_2` | 2 | 1.5 | 1 | 0 |
-| `dcvs_spl_4` | 2 | 1.5 | 1 | 0 |
-| `dcvs_and2_1` | 5 | 3 | 5 | 5 |
-| `dcvs_and2_2` | 5 | 5 | 5 | 5 |
-| `dcvs_and2_4` | 5 | 5 | 5 | 5 |
-| library, `mismatch_ratio` and `slow_mismatch_ratio` | 2 | 1.5 | 0 | 0 |
+| cell | 100 ps, tt_025C_1v80 | 100 ps, ss_100C_1v60 | 1.5 ns, tt_025C_1v80 | 1.5 ns, ss_100C_1v60 | limit |
+|---|---|---|---|---|---|
+| `dcvs_spl_1` | 3 | 2 | 0 | 0 | 2 |
+| `dcvs_spl_2` | 2 | 1.5 | 1 | 0 | 1.5 |
+| `dcvs_spl_4` | 2 | 1.5 | 1 | 0 | 1.5 |
+| `dcvs_and2_1` | 5 | 3 | 5 | 5 | 3 |
+| `dcvs_and2_2` | 5 | 5 | 5 | 5 | 5 |
+| `dcvs_and2_4` | 5 | 5 | 5 | 5 | 5 |
+| `dcvs_xor2_1` | 5 | 5 | 5 | 5 | 5 |
+| `dcvs_xor2_2` | 5 | 5 | 5 | 5 | 5 |
 
-The limit is the lesser of the two corners' `pair_load_ratio`, 1.5 at
-ss_100C_1v60 against 2 at tt_025C_1v80, and the splitters set it. At ss,
-with the heavier output at the largest load of the table, `dcvs_spl_2` and
-`dcvs_spl_4` keep both rails high for 60 and 55 ps at a ratio of 1.5 and
-for 282 and 277 ps at 2, with X the heavier. At the smallest loads of their
-tables the splitters keep the limit up to 5. At 1.5 the largest window of
-any cell is 135 ps, that of `dcvs_and2_1` at ss with 1 fF on X and 1.5 fF
-on X_N, which `mismatch_overlap_ps` gives and the `pair_load_overlap` row
-holds to 150 ps.
+Each limit is the lesser of the cell's two figures with 100 ps edges. The
+splitters set the lowest. At ss, with the heavier output at the largest
+load of the table, `dcvs_spl_2` and `dcvs_spl_4` keep both rails high for
+about 60 ps at a ratio of 1.5 and for about 280 ps at 2, with X the
+heavier. At the smallest loads of their tables the splitters keep the
+overlap limit up to 5. The largest window of any cell at a ratio within
+its own limit is `mismatch_overlap_ps`, which the `pair_load_overlap` row
+holds to 150 ps at both corners.
 
-The limit holds for 100 ps input edges only. With 1.5 ns edges no ratio
-above 1 holds at either corner. At ss the splitters keep both rails high
-past the limit even with equal loads at the smallest load of their tables,
-`dcvs_spl_1` for 288 ps, `dcvs_spl_2` for 213 ps and `dcvs_spl_4` for
-200 ps, and `dcvs_spl_1` for 185 ps at tt (design review V1). At tt
-`dcvs_spl_2` and `dcvs_spl_4` keep equal loads within it but pass it at 1.5,
-with 273 and 282 ps with X_N the heavier at the largest load. The and2 cells
-keep the limit up to 5 with 1.5 ns edges. Pending row
-`plan:study:overlap_range` holds the slow edge.
+The limits hold for 100 ps input edges only. With 1.5 ns edges the
+splitters keep no ratio above 1 at either corner. At ss they keep both
+rails high past the limit even with equal loads at the smallest load of
+their tables (design review V1), while `dcvs_and2` and `dcvs_xor2` keep the
+limit up to 5. Pending row `plan:study:overlap_range` holds the slow edge.
 
-The figures come from `make benches` at the commit that adds the pair-load
-check, on the netlists that `signoff extract` wrote from the layouts of
-commit fa641fe. A run of the same testbench with a ratio of 10 added to the
-list found every drawn cell past the limit at 10 at both corners, so the
-list stops at 5.
+The figures come from runs of the testbench at both corners on the
+netlists that `signoff extract` wrote from the layouts of commit a18fcff,
+and the limits then went into `char/library.tcl`. A run of the same testbench with a ratio
+of 10 added to the list, on the layouts of commit fa641fe, found every
+drawn cell past the limit at 10 at both corners, so the list stops at 5.
 
 ## Flip-flop reference edge
 

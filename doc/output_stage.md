@@ -114,7 +114,7 @@ to at most 5 %.
 
 The `pair_load_overlap` row holds `mismatch_overlap_ps` to 150 ps, the
 largest overlap of the mismatch tests at 100 ps edges at every ratio up to
-the pair-load limit of `char/library.tcl`. The limit itself comes from the
+each cell's pair-load limit of `char/library.tcl`. The limits themselves come from the
 mismatch tests and the partner rows, as the section "Pair load" of
 `doc/characterisation.md` gives.
 
@@ -171,8 +171,9 @@ CELL is one of the testbench's circuits.
 | `CELL_mismatch_ratio` | | the largest ratio of the mismatch tests at 100 ps edges at which the cell keeps both rails high for at most the `rail_overlap` limit on both edges, with either output the heavier, at both loads of the table, with every smaller ratio and with equal loads. It is 1 where only equal loads keep the limit and 0 where they do not |
 | `CELL_slow_mismatch_ratio` | | the same at 1.5 ns edges |
 | `mismatch_ratio`, `slow_mismatch_ratio` | | the least of the cells' figures |
-| `pair_load_ratio` | | `mismatch_ratio`, or 1 where a cell misses its partner row's limit, the largest ratio that both the overlap and the partner rows support |
-| `mismatch_overlap_ps` | ps | the largest overlap of the mismatch tests at 100 ps edges at the ratios up to the pair-load limit of `char/library.tcl`, which the `pair_load_overlap` row limits |
+| `CELL_pair_load_ratio` | | `CELL_mismatch_ratio`, or 1 where the cell misses its partner row's limit, the largest ratio that both the overlap and the partner rows support |
+| `pair_load_ratio` | | the least of the cells' `CELL_pair_load_ratio` |
+| `mismatch_overlap_ps` | ps | the largest overlap of the mismatch tests at 100 ps edges of any cell at the ratios up to its own pair-load limit of `char/library.tcl`, which the `pair_load_overlap` row limits |
 | `chain_overlap_ps` | ps | the largest overlap of any stage of the chain on either edge, which the `chain_overlap` row limits |
 | `CELL_x_rise_per_kit` and the other three | | the delay over the kit pair's delay of the same arc |
 | `CELL_b_x_rise_per_kit` and the other three | | the same for the arcs of B |
@@ -214,11 +215,13 @@ signoff extracted them. It writes its files into `$SIGNOFF_DIR`.
 A run folder holds the deck `output_stage.sp`, the log, `waves.txt` with
 the waveforms of every overlap pair, `figures.txt` and `session.txt` with
 the session's time. The runner reads the `rail_overlap` and partner rows
-of `signoff/cecasc.toml` for the mismatch figures. In `make benches` at the
-commit that adds the pair-load check, with both corners side by side while
-other sessions ran on the machine, one session of 536 measurements and 284
-overlap pairs took 536.1 s at tt_025C_1v80 and 502.3 s at ss_100C_1v60 on
-one core and held about 5 GB. Before the mismatch tests it took 81.7 and
+of `signoff/cecasc.toml` for the mismatch figures. In the runs on the
+layouts of commit a18fcff, with both corners side by side while other
+sessions ran on the machine, one session of 848 measurements took 736.1 s
+at tt_025C_1v80 and 718.9 s at ss_100C_1v60 on one core and held about
+6.7 GB. In `make benches` at the commit that added the pair-load check,
+before the xor2 cells, one session of 536 measurements took 536.1 and
+502.3 s and held about 5 GB. Before the mismatch tests it took 81.7 and
 72.3 s, of which loading the models was about 8 s. The 204 instances of
 the mismatch tests hold 4,624 transistors, about twice as many as the rest
 of the deck, and the session's time grows faster than their number.
@@ -248,7 +251,7 @@ every cell would take about 9 min.
 | `output_stage-3.1` to `output_stage-3.5` | that a missing netlist, an ngspice error and a failed or missing measurement fail the runner with no figure printed, and that an unknown corner fails it |
 | `output_stage-4.1` to `output_stage-4.8` | the kit ratios, the chain's overlap, the later rail and the time per stage, computed from fixed figures |
 | `output_stage-4.9` to `output_stage-4.12` | the kit ratios of an exclusive-or over both held levels, each against the kit pair at the same level, with the worst arc and the larger energy on either level, from `tests/cases/output_stage/per_kit_xor.txt`, and the output's edge that the function gives |
-| `output_stage-4.13` to `output_stage-4.18` | from fixed figures, that a cell's ratio stops below the first ratio just past the limit with either output the heavier and on either edge, holds at the limit exactly, and is 0 when equal loads pass it, that the library takes the least cell and the largest overlap with the cells in either order, that a partner change past its row leaves the pair-load ratio at 1, and that a missing figure, a configuration without the limit's row or a pair-load limit outside the list fails |
+| `output_stage-4.13` to `output_stage-4.19` | from fixed figures, that a cell's ratio stops below the first ratio just past the limit with either output the heavier and on either edge, holds at the limit exactly, and is 0 when equal loads pass it, that the library takes the least cell and the largest overlap with the cells in either order, that a partner change past its row leaves the pair-load ratio at 1, that a missing figure, a configuration without the limit's row, a cell's pair-load limit outside the list or a cell without one fails, and that the mismatch overlap takes each cell's ratios up to its own limit, in either order of the cells |
 | `output_stage-5.1` | that the Makefile and signoff's bench entry name the bench's kit cells |
 
 ## Results
@@ -524,27 +527,26 @@ and the pair-load limit drawn from these figures are in
 
 ### dcvs_xor2
 
-The figures of `dcvs_xor2_1` and `dcvs_xor2_2` come from `make benches` on
-the netlists that `signoff extract` writes from their layouts, which are
-not drawn yet. The tables below are filled from that run. The cells stand
-against the kit pairs `xor2_1_xnor2_1` and `xor2_2_xnor2_2` at 8 fF times d,
-each arc against the kit pair's arc of the same input, held level and
-output edge.
+The figures of `dcvs_xor2_1` and `dcvs_xor2_2` come from runs of the
+testbench at both corners on the netlists that `signoff extract` wrote from
+the layouts of commit a18fcff. The cells stand against the kit pairs
+`xor2_1_xnor2_1` and `xor2_2_xnor2_2` at 8 fF times d, each arc against the
+kit pair's arc of the same input, held level and output edge.
 
-| cell | corner | worst arc against the kit | its delay per kit | energy per kit, B high | energy per kit, B low | partner change | overlap, B high (ps) | overlap, B low (ps) |
+| cell | corner | worst arc against the kit | its delay, and the kit's (ps) | delay per kit | energy, B high and low (fJ) | energy per kit | partner change | overlap at the smallest load, B high and low (ps) |
 |---|---|---|---|---|---|---|---|---|
-| `dcvs_xor2_1` | tt_025C_1v80 | | | | | | | |
-| `dcvs_xor2_1` | ss_100C_1v60 | | | | | | | |
-| `dcvs_xor2_2` | tt_025C_1v80 | | | | | | | |
-| `dcvs_xor2_2` | ss_100C_1v60 | | | | | | | |
+| `dcvs_xor2_1` | tt_025C_1v80 | A to X_N falling, B low | 300.4, 107.7 | 2.79 | 108.4, 109.5 | 2.29 | 0.83 % | 75.2, 76.4 |
+| `dcvs_xor2_1` | ss_100C_1v60 | A to X_N falling, B low | 520.9, 164.8 | 3.16 | 96.2, 97.4 | 2.52 | 1.00 % | 120.4, 121.8 |
+| `dcvs_xor2_2` | tt_025C_1v80 | A to X falling, B high | 294.3, 105.7 | 2.78 | 214.3, 211.5 | 2.29 | 0.88 % | 76.9, 73.9 |
+| `dcvs_xor2_2` | ss_100C_1v60 | A to X falling, B high | 506.5, 161.2 | 3.14 | 190.0, 187.0 | 2.53 | 1.00 % | 123.6, 118.6 |
 
 | goal or limit | row | result |
 |---|---|---|
-| `CELL_delay_per_kit`, at most 1 | `dcvs_xor2_d_delay` | |
-| `CELL_energy_per_kit`, at most 1.5 | `dcvs_xor2_d_energy` | |
-| `CELL.area_um2`, at most the hs pair, 15 and 21 sites | `dcvs_xor2_d_area` | |
-| `CELL_partner_pct`, at most 5 % | `dcvs_xor2_d_partner` | |
-| the overlap limit | `rail_overlap` | |
+| `CELL_delay_per_kit`, at most 1 | `dcvs_xor2_d_delay` | missed, 2.78 to 3.16 |
+| `CELL_energy_per_kit`, at most 1.5 | `dcvs_xor2_d_energy` | missed, 2.29 to 2.53 |
+| `CELL.area_um2`, at most the hs pair, 15 and 21 sites | `dcvs_xor2_d_area` | missed, 16 and 31 sites |
+| `CELL_partner_pct`, at most 5 % | `dcvs_xor2_d_partner` | met, at most 1.00 % |
+| the overlap limit | `rail_overlap` | met, at most 123.6 ps at ss |
 
 Every falling output of `dcvs_xor2` waits for its core node to rise
 through the cross-coupled pfets once the other node has fallen, as in
@@ -553,7 +555,11 @@ in one stage. The arcs where the kit falls in one stage are therefore the
 worst against the kit, and the delay goal stands in pending row
 `plan:goal:dcvs_xor2_delay`. The energy counts both core nodes, the
 cross-coupled fingers and the moment with both rails high, and its goal
-stands in `plan:goal:dcvs_xor2_energy`.
+stands in `plan:goal:dcvs_xor2_energy`. The area stands in
+`plan:goal:dcvs_xor2_area`. With a pfet on every output finger, on the
+layouts of commit ea5609a, signoff's run of the testbench found both rails
+of `dcvs_xor2_1` high for 196 ps at ss at the smallest load, which is why
+the output inverters carry a pfet on half their fingers (`doc/cells.md`).
 
 ### Chain
 
