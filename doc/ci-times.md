@@ -3,18 +3,25 @@
 The budget of `.ci/run` is set for 2 cores and measured with
 `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone.
 
-The whole run below comes from commit 6bcbc5e, which draws `dcvs_and2`
-with one inverter on each core node, on a clean clone with
+The whole run below comes from commit e25dbd5, which adds `dcvs_xor2`,
+both xor2 stages of `eqcmp8`, its timing, function and pair-load runs and
+the mismatch tests of the output-stage testbench, on a clean clone with
 `taskset -c 0,1`. `.ci/run` reports the time of each of its steps.
 
 | step | budget on 2 cores | measured |
 |---|---|---|
 | installs | 2 min | 4 s |
-| tool check | | 0 s |
-| build, `make -j2`: cells, LEF, block, characterisation and Verilog | 22 min | 169 s |
-| of which each corner's characterisation session, side by side | 10 min | 154 and 151 s |
-| test, `make test`: checker, tests and `signoff run` | 26 min | 304 s |
-| whole `.ci/run` | 60 min | 477 s |
+| tool check | | 1 s |
+| build, `make -j2`: cells, LEF, block, characterisation and Verilog | 22 min | 552 s |
+| of which each corner's characterisation session, side by side | 10 min | 518 and 526 s |
+| test, `make test`: checker, function, timing and pair-load runs, tests and `signoff run` | 26 min | 1191 s |
+| of which signoff's output-stage testbench, both corners side by side | | 772 and 777 s |
+| whole `.ci/run` | 60 min | 1748 s |
+
+The run before these additions, of commit 6bcbc5e, took 477 s, with
+characterisation sessions of 154 and 151 s and a test step of 304 s. The
+xor2 cells doubled the measurements of a characterisation session, from
+7,920 to 14,984, and the session came within 82 s of its budget.
 
 The build budget is the sum of the budgets of assembling, the block flow
 and the characterisation, and the test budget that of the checker, the
@@ -38,13 +45,12 @@ run of 518 s.
 
 The mismatch tests of the output-stage testbench, added with the
 pair-load check, made each corner's session 536 s at tt and 502 s at ss on
-one core in `make -j2 benches`, from about 80 s, past the testbench's budget
-of 2 min, and each holds about 5 GB. Its tests run the mismatch tests of
-`dcvs_spl_1` alone and took 115 s. `taskset -c 6,7 make test` at that commit,
-after `make -j2 all`, took 759 s, of which signoff's spec check, which runs
-the testbench at both corners, took 509 s. Both runs shared the machine
-with other sessions. The test budget of 26 min still holds, and the
-testbench's own budget stands in pending row `plan:ci:bench_time`.
+one core in `make -j2 benches`, from about 80 s, and each held about 5 GB.
+With the xor2 cells a session holds 848 measurements, takes about 12 to
+13 min and holds about 6.7 GB. Its tests run the mismatch tests of
+`dcvs_spl_1` alone. The test budget of 26 min still holds, and the
+testbench's own budget of 2 min stands in pending row
+`plan:ci:bench_time`.
 
 The characterisation sessions grew from 101 to 136 s on an otherwise idle
 machine when the characteriser tightened its tolerances and added the
