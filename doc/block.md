@@ -256,8 +256,8 @@ design.
 ## Results
 
 The figures come from `make block`, `make timing`, `make function` and
-`make pairs` on the commit that puts the second xor2 stage on drive 1
-(design review Z4). The flow's figures are those of
+`make pairs` on commit e25dbd5, which puts the second xor2 stage on
+drive 1 (design review Z4). The flow's figures are those of
 `build/block/eqcmp8.rpt`.
 
 | figure | value |
@@ -358,9 +358,8 @@ begins with `pair_load:` on any of these.
 | both | no pair, or a rail with no load |
 
 `make pairs` stops with a message when `build/block/eqcmp8.spef` is missing.
-The figures below come from `make pairs` on the block of the commit that
-puts the second xor2 stage on drive 1, with the committed Liberty of
-tt_025C_1v80. All 42 pairs lie within their limits at both corners.
+The figures below come from `make pairs` on the block of commit e25dbd5,
+with the committed Liberty of tt_025C_1v80. All 42 pairs lie within their limits at both corners.
 
 | instance | cell | X | load (fF) | X_N | load (fF) | ratio | limit |
 |---|---|---|---|---|---|---|---|
