@@ -270,7 +270,8 @@ proc pair_load::spef {path} {
 }
 
 # The load of every net in F as a decimal: its total capacitance and the
-# capacitance of each instance pin that it drives. A port adds nothing.
+# capacitance of each instance pin that it drives, of connections that
+# pairs has checked against the Liberty. A port adds nothing here.
 proc pair_load::loads {nets cells} {
     set loads {}
     dict for {net record} $nets {
@@ -281,19 +282,6 @@ proc pair_load::loads {nets cells} {
             }
             set pin [dict get $connection pin]
             set cell [dict get $connection cell]
-            set instance [dict get $connection instance]
-            if {$cell eq ""} {
-                error "net $net: the SPEF gives no cell (*D) of instance $instance"
-            }
-            if {![dict exists $cells $cell]} {
-                error "net $net: cell $cell of instance $instance is not in the Liberty"
-            }
-            if {![dict exists $cells $cell $pin]} {
-                error "net $net: cell $cell has no pin $pin in the Liberty"
-            }
-            if {[dict get $cells $cell $pin direction] ne "input"} {
-                error "net $net: pin $pin of $cell is a sink in the SPEF and an [dict get $cells $cell $pin direction] in the Liberty"
-            }
             set load [add $load [dict get $cells $cell $pin capacitance]]
         }
         dict set loads $net $load
@@ -308,7 +296,6 @@ proc pair_load::loads {nets cells} {
 # that the SPEF names must lie on one of its nets, so that a file cut
 # between two nets fails.
 proc pair_load::pairs {nets cells port_load} {
-    set loads [loads $nets $cells]
     set instances {}
     set ports {}
     dict for {net record} $nets {
@@ -341,6 +328,7 @@ proc pair_load::pairs {nets cells port_load} {
         }
     }
 
+    set loads [loads $nets $cells]
     set pairs {}
     foreach instance [lsort -dictionary [dict keys $instances]] {
         set cell [dict get $instances $instance cell]

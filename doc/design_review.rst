@@ -1131,13 +1131,15 @@ such a run or with arithmetic.
        ``doc/block.md`` still described one limit of 1.5 and ports with no
        load, the mismatch table had no xor2 rows, and ``char/library.tcl``
        said the limits hold at every corner where the bench runs two.
-       The reviewer's runs held ``dcvs_xor2_1`` at a ratio of 5 within
+       Runs of the review held ``dcvs_xor2_1`` at a ratio of 5 within
        133 ps at ss 100 C and ss -40 C.
      - The sections describe the limit of each cell and the port load,
        the table gives the xor2 rows from the bench, and the comment names
        the two corners.
      - ``doc/characterisation.md`` and ``doc/block.md``, sections "Pair
-       load", and ``char/library.tcl``.
+       load", with the bench runs on the layouts of commit a18fcff that
+       give the table, and test ``pair_load-5.1``, which holds every drawn
+       cell to a limit among the bench's ratios.
    * - Z3
      - costs
      - ``doc/block.md`` gave the floorplan and results of the block before
@@ -1147,7 +1149,11 @@ such a run or with arithmetic.
        against A's one.
      - The sections are written from the report and the timing run of one
        named commit.
-     - ``doc/block.md``, sections "Floorplan" and "Results".
+     - ``doc/block.md``, sections "Floorplan" and "Results", from
+       ``make block``, ``make timing`` and ``make pairs`` on commit
+       e25dbd5, and tests ``block-3.6``, ``block-3.7`` and ``block-5.9``,
+       which repeat the area, the cell counts and the floorplan's rule
+       from the report.
    * - Z4
      - costs
      - The second xor2 stage used ``dcvs_xor2_2``, which is slower than
@@ -1157,7 +1163,9 @@ such a run or with arithmetic.
        2.3902 ns at ss, and the cells would take 191.8 um² less.
      - The second stage takes ``dcvs_xor2_1``, and one instance keeps
        ``dcvs_xor2_2`` so that the routed check places both drives.
-     - ``block/eqcmp8.v`` and ``doc/block.md``, section "Instances".
+     - ``block/eqcmp8.v``, ``doc/block.md``, section "Instances", and
+       test ``block-3.7``, which counts 15 ``dcvs_xor2_1`` and one
+       ``dcvs_xor2_2`` in the routed block.
    * - Z5
      - costs
      - ``max_capacitance`` comes from ss at 100 C, and the xor2 outputs,
