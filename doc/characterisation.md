@@ -187,8 +187,7 @@ every arc and both edges. These are the figures of
 ngspice's default gmin. The and2 cells add no point beyond the bar, and the
 largest errors are still the splitters'. The study takes each arc by its
 input, output and sense, so each arc of an exclusive-or is compared with
-its own tables. Its figures for `dcvs_xor2` come from the run on their
-extracted layouts.
+its own tables. `dcvs_xor2` is not in the study.
 
 | corner | kind | largest error | largest relative error | points beyond 5 % and 2 ps |
 |---|---|---|---|---|
@@ -376,8 +375,9 @@ held it until then).
 
 ## Figures
 
-The figures come from `make lib` in the CI run of commit 6bcbc5e, on a
-clean clone with both corners side by side on two cores.
+The figures of the splitters and of `dcvs_and2` come from `make lib` in the
+CI run of commit 6bcbc5e, on a clean clone with both corners side by side on
+two cores.
 
 | figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
@@ -388,9 +388,10 @@ clean clone with both corners side by side on two cores.
 | `dcvs_and2_1` pin capacitance of A_N | 1.875 fF | 1.830 fF |
 | `dcvs_and2_1` cell leakage | 91.8 pW | 787.3 pW |
 | `dcvs_and2_1` internal power of A with B low, at 0.28 ns, rise and fall | −1.028 and 1.044 fJ | −0.791 and 0.810 fJ |
-| `dcvs_xor2_1` pin capacitance of A and of B | from the extracted run | from the extracted run |
-| `dcvs_xor2_1` cell leakage | from the extracted run | from the extracted run |
-| `dcvs_xor2_1` delay of A to X at entry \[3\]\[3\], rise and fall, with B low and with B high | from the extracted run | from the extracted run |
+| `dcvs_xor2_1` pin capacitance of A and of B | 1.614 and 3.079 fF | 1.568 and 3.036 fF |
+| `dcvs_xor2_1` cell leakage | 69.6 pW | 604.9 pW |
+| `dcvs_xor2_1` delay of A to X at entry \[3\]\[3\] with B low, rise and fall | 382.8 and 371.9 ps | 599.3 and 586.2 ps |
+| `dcvs_xor2_1` delay of A to X at entry \[3\]\[3\] with B high, rise and fall | 381.9 and 369.7 ps | 590.8 and 586.0 ps |
 
 With ngspice's default gmin the cell leakage was 73.1 pW for `dcvs_spl_1`
 and 119.4 pW for the earlier `dcvs_and2_1` at tt, on the layouts of commit
@@ -404,8 +405,8 @@ a0ca994, 28 and 31 % above their leakage without it.
 | `dcvs_and2_1` | 110.51 fF | 110.58 fF |
 | `dcvs_and2_2` | 221.03 fF | 221.21 fF |
 | `dcvs_and2_4` | 331.56 fF | 331.85 fF |
-| `dcvs_xor2_1` | from the extracted run | from the extracted run |
-| `dcvs_xor2_2` | from the extracted run | from the extracted run |
+| `dcvs_xor2_1` | 54.47 fF | 54.44 fF |
+| `dcvs_xor2_2` | 109.23 fF | 109.21 fF |
 
 The and2's `max_capacitance` follows the width of its output pfets, 0.84,
 1.68 and 2.52 um, which set the slew at 1.5 ns. At drive 1 they equal the
@@ -415,10 +416,10 @@ Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within
 5 % of 1.5 ns.
 
-The rows of `dcvs_xor2` are filled from `make lib` on the netlists that
-`signoff extract` writes from their layouts, which are not drawn yet. Test
+The rows of `dcvs_xor2` in both tables come from `make lib` on commit
+a18fcff, which wrote the committed Liberty files. Test
 `char-14.5` runs the built `dcvs_xor2_1` at tt in a separate deck at input
-slew 0.28 ns and 14 fF on each output, with A switching in both states of B,
+slew 0.28 ns and 7 fF on each output, with A switching in both states of B,
 and finds each of the eight delays of A within 2 % of entry \[3\]\[3\] of
 the arc of its sense and `when`. Test `char-14.2` writes a made-up
 exclusive-or whose states differ, once with B high slower and once with B
