@@ -416,8 +416,9 @@ Test `char-9.2` loads both outputs of `dcvs_spl_1` with the `max_capacitance`
 of X in a separate ngspice deck at ss and finds the slower edge of X within
 5 % of 1.5 ns.
 
-The rows of `dcvs_xor2` in both tables come from `make lib` on commit
-a18fcff, which wrote the committed Liberty files. Test
+The rows of `dcvs_xor2` in both tables come from `make lib` in the CI run
+of commit 7aff41a, whose Liberty files equal the committed ones byte for
+byte. Test
 `char-14.5` runs the built `dcvs_xor2_1` at tt in a separate deck at input
 slew 0.28 ns and 7 fF on each output, with A switching in both states of B,
 and finds each of the eight delays of A within 2 % of entry \[3\]\[3\] of
